@@ -47,10 +47,12 @@ def _window(time, values, start, stop):
     return time, values
 
 
-def tone(time, values, frequency, start, stop, points_per_period=64):
+def tone(time, values, frequency, start, stop):
     """Amplitude and phase (cosine reference, radians) of one tone over whole periods.
 
-    The waveform is resampled on a uniform grid because ngspice steps unevenly.
+    The waveform is taken as the straight lines between the simulator's own points, and its
+    product with the tone is integrated exactly on each of those segments. Resampling on a
+    grid tied to the tone's period would alias the LO residue of a mixer output into the IF.
     """
     time, values = _window(time, values, start, stop)
     if frequency <= 0:
@@ -60,11 +62,29 @@ def tone(time, values, frequency, start, stop, points_per_period=64):
         raise MeasureError(
             f"the window holds {periods:.6g} periods of {frequency:.6g} Hz, not a whole number")
 
-    count = int(round(periods)) * points_per_period
-    grid = start + (stop - start) * np.arange(count) / count
-    samples = np.interp(grid, time, values)
-    coefficient = 2.0 / count * np.sum(samples * np.exp(-2j * math.pi * frequency * grid))
+    inside = (time > start) & (time < stop)
+    knots = np.concatenate(([start], time[inside], [stop]))
+    levels = np.interp(knots, time, values)
+    coefficient = 2.0 / (stop - start) * _segment_integral(knots, levels, 2 * math.pi * frequency)
     return abs(coefficient), math.atan2(coefficient.imag, coefficient.real)
+
+
+def _segment_integral(knots, levels, omega):
+    """Integral of the piecewise-linear waveform times exp(-j omega t), summed over segments.
+
+    On a segment of width h starting at t0 with values v0 and v1 it is
+    h exp(-j omega t0) (v0 E1(x) + (v1 - v0) E2(x)), x = omega h, with
+    E1 = (1 - exp(-jx)) / (jx) and E2 = ((1 + jx) exp(-jx) - 1) / x**2.
+    """
+    width = np.diff(knots)
+    x = omega * width
+    small = x < 1e-3
+    xs = np.where(small, 1.0, x)
+    e1 = np.where(small, 1 - 0.5j * x - x ** 2 / 6, -np.expm1(-1j * xs) / (1j * xs))
+    e2 = np.where(small, 0.5 - 1j * x / 3 - x ** 2 / 8,
+                  ((1 + 1j * xs) * np.exp(-1j * xs) - 1) / xs ** 2)
+    start_levels, steps = levels[:-1], np.diff(levels)
+    return np.sum(width * np.exp(-1j * omega * knots[:-1]) * (start_levels * e1 + steps * e2))
 
 
 def gain_db(output_amplitude, input_amplitude):

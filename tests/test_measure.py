@@ -25,6 +25,17 @@ def test_tone_amplitude_and_phase_on_uneven_steps():
     assert phase == pytest.approx(0.4, abs=5e-3)
 
 
+@pytest.mark.parametrize("residue_hz", [4.8e9, 4.81e9, 4.82e9])
+def test_tone_ignores_a_large_lo_residue(residue_hz):
+    # a mixer output: a 10 mV IF tone under a 300 mV residue near twice the LO,
+    # on the simulator's uneven steps of up to 10 ps and on a plain 10 ps grid
+    for time in (uneven_time(150e-9, 20000, seed=11), np.arange(15001) * 10e-12):
+        wave = 0.010 * np.cos(2 * math.pi * 10e6 * time + 0.3) + 0.3 * np.cos(2 * math.pi * residue_hz * time + 1.1)
+        amplitude, phase = tone(time, wave, 10e6, 50e-9, 150e-9)
+        assert amplitude == pytest.approx(0.010, rel=1.5e-3)
+        assert phase == pytest.approx(0.3, abs=2e-3)
+
+
 def test_tone_sign_of_phase():
     time = np.linspace(0, 100e-9, 20001)
     amplitude, phase = tone(time, np.sin(2 * math.pi * 10e6 * time), 10e6, 0, 100e-9)
