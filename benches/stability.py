@@ -8,10 +8,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from squall.loopgain import LoopGainError, margin, read_wrdata, tian, worst  # noqa: E402
 
+# each loop by the nets that its feedback resistors join, output side first, written as
+# extraction names them: the path below the core joined to the net by underscores
 LOOPS = [
-    ("lnta_stage1", "lnta", ("xrf1_p", "xrf1_n")),
-    ("lnta_stage2", "lnta", ("xrf2_p", "xrf2_n")),
-    ("gm_selfbias", "transconductor", ("xrfb_p", "xrfb_n")),
+    ("lnta_stage1", (("xlnta_s1_p", "xlnta_in1_p"), ("xlnta_s1_n", "xlnta_in1_n"))),
+    ("lnta_stage2", (("ln_p", "xlnta_s1_p"), ("ln_n", "xlnta_s1_n"))),
+    ("gm_selfbias", (("gm_p", "xgm_gate_p"), ("gm_n", "xgm_gate_n"))),
 ]
 SWEEP = "dec 20 100k 200g"
 BALUN = Path(__file__).resolve().parent / "parts" / "balun.sp"
@@ -68,16 +70,6 @@ def children(subckts, name):
     return found
 
 
-def instance_chains(subckts, top, cell):
-    """Every chain of instances from the top cell down to the cell, as (name, model, nodes)."""
-    if top == cell:
-        return [[]]
-    chains = []
-    for instance, model, nodes in children(subckts, top):
-        chains += [[(instance, model, nodes)] + chain for chain in instance_chains(subckts, model, cell)]
-    return chains
-
-
 def net_name(subckts, top, chain, node):
     """Simulator name of a node of the cell at the end of chain, with the top placed as xdut."""
     levels = [("xdut", top, subckts[top]["ports"])] + chain
@@ -89,31 +81,93 @@ def net_name(subckts, top, chain, node):
     return node
 
 
-def top_cell(subckts, cells):
+def top_cell(subckts):
     used = {model for name in subckts for _, model, _ in children(subckts, name)}
-    tops = [name for name in subckts if name not in used
-            and any(instance_chains(subckts, name, cell) for cell in cells)]
+    tops = [name for name in subckts if name not in used]
     if len(tops) != 1:
-        raise BenchError(f"expected one top cell holding {', '.join(cells)}, found {tops or 'none'}")
+        raise BenchError(f"expected one top cell, found {tops or 'none'}")
     return tops[0]
 
 
-def insert_probes(subckts, cell, resistors):
-    body = subckts[cell]["body"]
-    nodes = []
-    for resistor in resistors:
-        matches = [k for k, line in enumerate(body) if line.split()[0].lower() == resistor]
+def is_resistor(tokens, subckts):
+    if tokens[0].lower().startswith("r"):
+        return True
+    model = [t for t in tokens if "=" not in t][-1].lower()
+    return tokens[0].lower().startswith("x") and model not in subckts and "__res_" in model
+
+
+def flat_name(path, node):
+    return "_".join([instance for instance, _ in path] + [node])
+
+
+def resistors(subckts, top):
+    """Every resistor under the top cell as (path, subckt, line index, terminal nets).
+
+    The path is a list of (instance, model) from the top down, and each terminal net is given by
+    its flat name, the name of the highest level that the net reaches.
+    """
+    found = []
+
+    def walk(name, path, names):
+        for index, line in enumerate(subckts[name]["body"]):
+            tokens = line.split()
+            if is_resistor(tokens, subckts):
+                nets = [names.get(t.lower(), flat_name(path, t.lower())) for t in tokens[1:3]]
+                found.append((path, name, index, nets))
+        for instance, model, nodes in children(subckts, name):
+            ports = subckts[model]["ports"]
+            inner = {port: names.get(node, flat_name(path, node)) for port, node in zip(ports, nodes)}
+            walk(model, path + [(instance, model)], inner)
+
+    walk(top, [], {port: port for port in subckts[top]["ports"]})
+    return found
+
+
+def insert_probes(subckts, top, loop, sides):
+    """Break each feedback resistor of a loop at its output side and add Tian's probes there.
+
+    Returns the instance path of the cell that holds the probes and, for each side, the probe's
+    name and the simulator name of the output net. A cell on the way must be used once only,
+    because a probe added to it would appear in every copy.
+    """
+    found = resistors(subckts, top)
+    holders = set()
+    probes = []
+    for side, (output, feedback) in enumerate(sides):
+        matches = [r for r in found if sorted(r[3]) == sorted([output, feedback])]
         if len(matches) != 1:
-            raise BenchError(f"{cell} has {len(matches)} instances named {resistor}")
-        tokens = body[matches[0]].split()
-        node = tokens[1].lower()
-        tokens[1] = f"tian_{resistor}"
-        body[matches[0]] = " ".join(tokens)
+            raise BenchError(f"{loop}: {len(matches)} resistors join {output} and {feedback}")
+        path, cell, index, nets = matches[0]
+        for _, model in path:
+            uses = sum(1 for name in subckts for _, child, _ in children(subckts, name) if child == model)
+            if uses != 1:
+                raise BenchError(f"{loop}: {model} is used {uses} times, so a probe in it would repeat")
+        holders.add(tuple(path))
+        body = subckts[cell]["body"]
+        tokens = body[index].split()
+        position = 1 + nets.index(output)
+        node = tokens[position].lower()
+        probe = f"{loop}_{side}"
+        tokens[position] = f"tian_{probe}"
+        body[index] = " ".join(tokens)
         # the voltage source's negative node is the stage output, the driving side of the break
-        body.append(f"vtian_{resistor} tian_{resistor} {node} dc 0 ac 0")
-        body.append(f"itian_{resistor} 0 {node} dc 0 ac 0")
-        nodes.append(node)
-    return nodes
+        body.append(f"vtian_{probe} tian_{probe} {node} dc 0 ac 0")
+        body.append(f"itian_{probe} 0 {node} dc 0 ac 0")
+        probes.append((probe, simulator_name(subckts, top, path, node)))
+    if len(holders) != 1:
+        raise BenchError(f"{loop}: the two sides sit in different cells")
+    path = ".".join(["xdut"] + [instance for instance, _ in matches[0][0]])
+    return path, probes
+
+
+def simulator_name(subckts, top, path, node):
+    """ngspice name of a node of the cell at the end of path, with the top placed as xdut."""
+    chain = []
+    for instance, model in path:
+        parent = chain[-1][1] if chain else top
+        nodes = next(n for i, m, n in children(subckts, parent) if i == instance)
+        chain.append((instance, model, nodes))
+    return net_name(subckts, top, chain, node)
 
 
 def write_netlist(subckts, outside):
@@ -160,39 +214,40 @@ def bench_lines(ports):
 
 def run_plan(probes):
     plan = []
-    for loop, path, resistors, nodes in probes:
+    for loop, path, sides in probes:
         for mode in ("dm", "cm"):
             for run in ("volt", "curr"):
-                plan.append((loop, path, resistors, nodes, mode, run, f"{loop}_{mode}_{run}.txt"))
+                plan.append((loop, path, sides, mode, run, f"{loop}_{mode}_{run}.txt"))
     return plan
+
+
+def vector_names(path, sides):
+    return [f"v({net})" for _, net in sides] + [f"i(v.{path}.vtian_{probe})" for probe, _ in sides]
 
 
 def control_lines(plan):
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "option noinit"]
-    for loop, path, resistors, nodes, mode, run, filename in plan:
-        for side, resistor in enumerate(resistors):
+    for loop, path, sides, mode, run, filename in plan:
+        for side, (probe, _) in enumerate(sides):
             phase = 180 if (mode == "dm" and side == 1) else 0
             for kind in ("v", "i"):
                 on = (kind == "v") == (run == "volt")
-                device = f"@{kind}.{path}.{kind}tian_{resistor}"
+                device = f"@{kind}.{path}.{kind}tian_{probe}"
                 lines.append(f"alter {device}[acmag] = {1 if on else 0}")
                 lines.append(f"alter {device}[acphase] = {phase}")
         lines.append(f"ac {SWEEP}")
-        vectors = [f"v({net})" for net in nodes]
-        vectors += [f"i(v.{path}.vtian_{resistor})" for resistor in resistors]
-        lines.append(f"wrdata {filename} {' '.join(vectors)}")
-        for resistor in resistors:
+        lines.append(f"wrdata {filename} {' '.join(vector_names(path, sides))}")
+        for probe, _ in sides:
             for kind in ("v", "i"):
-                lines.append(f"alter @{kind}.{path}.{kind}tian_{resistor}[acmag] = 0")
+                lines.append(f"alter @{kind}.{path}.{kind}tian_{probe}[acmag] = 0")
     lines += [".endc", ".end"]
     return lines
 
 
 def loop_gains(workdir, plan):
     runs = {}
-    for loop, path, resistors, nodes, mode, run, filename in plan:
-        names = [f"v({net})" for net in nodes]
-        names += [f"i(v.{path}.vtian_{resistor})" for resistor in resistors]
+    for loop, path, sides, mode, run, filename in plan:
+        names = vector_names(path, sides)
         freq, vectors = read_wrdata(workdir / filename, names)
         sign = -1 if mode == "dm" else 1
         voltage = (vectors[names[0]] + sign * vectors[names[1]]) / 2
@@ -220,23 +275,11 @@ def main():
 
     try:
         subckts, outside = parse_subckts(logical_lines(netlist.read_text()))
-        cells = sorted({cell for _, cell, _ in LOOPS if cell in subckts})
-        if "lnta" not in cells:
-            raise BenchError(f"{netlist} holds no lnta")
-        top = top_cell(subckts, cells)
-
+        top = top_cell(subckts)
         probes = []
-        for loop, cell, resistors in LOOPS:
-            if cell not in subckts:
-                print(f"note: {loop} not measured, the netlist holds no {cell}")
-                continue
-            chains = instance_chains(subckts, top, cell)
-            if len(chains) != 1:
-                raise BenchError(f"{cell} appears {len(chains)} times under {top}")
-            nodes = insert_probes(subckts, cell, resistors)
-            path = ".".join(["xdut"] + [instance for instance, _, _ in chains[0]])
-            nets = [net_name(subckts, top, chains[0], node) for node in nodes]
-            probes.append((loop, path, resistors, nets))
+        for loop, sides in LOOPS:
+            path, named = insert_probes(subckts, top, loop, sides)
+            probes.append((loop, path, named))
 
         plan = run_plan(probes)
         deck = [f"stability of {top} by tian's method",
