@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 B ?= rx_tran
 C ?= tt
 
-.PHONY: sim bench block deps test signoff check taps clean
+.PHONY: sim bench block crossings deps test signoff check taps clean
 
 # main job: the whole receiver at the typical corner
 sim:
@@ -16,6 +16,18 @@ bench:
 # a block bench of benches/blocks, outside sign-off
 block:
 	$(SIGNOFF) sim benches/blocks/blocks.toml $(B) --corner $(C)
+
+# each block's shortest bench at the crossings of benches/crossings.toml, outside CI
+CROSSING_BENCHES := startup ctl_bias ctl_dac lnta_ac mix_static gain_steps s11 rx_tran
+CROSSING_CORNERS := ff_hot_low ss_rc_low ff_rc_high
+crossings:
+	@mkdir -p build/crossings
+	@status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner \
+	    --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	  grep "^$$bench $$corner:" build/crossings/$$bench.$$corner.log \
+	    || { echo "$$bench $$corner: failed, see build/crossings/$$bench.$$corner.log"; status=1; }; \
+	done; done; exit $$status
 
 taps:
 	$(PYTHON) tools/dac_taps.py

@@ -35,6 +35,8 @@ let i_lo = -1e6 * i(vm_lo)
 let isupply = -1e6 * i(vdd)
 let vcm = v(lo_cm)
 let istart = 1e6 * abs(@m.xbias.xmsu_inj.msky130_fd_pr__nfet_01v8[id])
+let rb_ohm = v(xbias.nrb) / @m.xbias.xmn2.msky130_fd_pr__nfet_01v8[id]
+let gm_rb = @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[gm] * rb_ohm
 echo core_ua = $&icore
 echo ibp_lnta1_ua = $&i_lnta1
 echo ibp_lnta2_ua = $&i_lnta2
@@ -45,6 +47,8 @@ echo ibn_lo_ua = $&i_lo
 echo bias_supply_ua = $&isupply
 echo lo_cm = $&vcm
 echo startup_ua = $&istart
+echo rb_ohm = $&rb_ohm
+echo gm_rb = $&gm_rb
 set lo_cm_op = $&vcm
 
 alter ilocm dc = 5u
