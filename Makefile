@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 B ?= rx_tran
 C ?= tt
 
-.PHONY: sim bench block deps test signoff check taps clean
+.PHONY: sim bench block deps test layout signoff check taps clean
 
 # main job: the whole receiver at the typical corner
 sim:
@@ -16,6 +16,14 @@ bench:
 # a block bench of benches/blocks, outside sign-off
 block:
 	$(SIGNOFF) sim benches/blocks/blocks.toml $(B) --corner $(C)
+
+# the drawn core, from its magic script
+layout:
+	mkdir -p build
+	rm -f build/gds/rf_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/rf_core.tcl \
+	  < /dev/null > build/rf_core_layout.log 2>&1
+	@test -s build/gds/rf_core.gds || { tail -20 build/rf_core_layout.log; exit 1; }
 
 taps:
 	$(PYTHON) tools/dac_taps.py
@@ -34,7 +42,7 @@ signoff:
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-check: test signoff
+check: test layout signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

@@ -1,13 +1,16 @@
 * quad: double-balanced switching quad with its own tails and loads
 
 .subckt quad src_p src_n lo_p lo_n if_p if_n ibn vdd vss
+xdevices src_p src_n lo_p lo_n if_p if_n ibn vss quad_devices
+xloads if_p if_n vdd vss quad_loads
 
-* loads, two 168 ohm legs a side, about 84 ohm
-* the lnta gives about 6 dB more than its budget, so the loads set the conversion gain near 18.5 dB
-xrl_p1 vdd if_p vss sky130_fd_pr__res_high_po w=5.73 l=1.68
-xrl_p2 vdd if_p vss sky130_fd_pr__res_high_po w=5.73 l=1.68
-xrl_n1 vdd if_n vss sky130_fd_pr__res_high_po w=5.73 l=1.68
-xrl_n2 vdd if_n vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+* estimated wire loads, lo routing across the row
+* the drawn core is extracted instead, so only the block benches see these
+cwire_lo_p lo_p vss 25f
+cwire_lo_n lo_n vss 25f
+.ends quad
+
+.subckt quad_devices src_p src_n lo_p lo_n if_p if_n ibn vss
 
 * switches, dummies at both ends of the row
 * the dummies share the outer diffusion with their neighbours, so both ends sit on that pair's source
@@ -23,8 +26,14 @@ xmdum_2 src_n vss src_n vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.
 xmref ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtail_p src_p ibn vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=50 ad=14.5 as=15.08 pd=114.5 ps=119.1
 xmtail_n src_n ibn vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=50 ad=14.5 as=15.08 pd=114.5 ps=119.1
+.ends quad_devices
 
-* estimated wire loads, lo routing across the row
-cwire_lo_p lo_p vss 25f
-cwire_lo_n lo_n vss 25f
-.ends quad
+.subckt quad_loads if_p if_n vdd vss
+
+* two 168 ohm legs a side, about 84 ohm
+* the lnta gives about 6 dB more than its budget, so the loads set the conversion gain near 18.5 dB
+xrl_p1 vdd if_p vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+xrl_p2 vdd if_p vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+xrl_n1 vdd if_n vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+xrl_n2 vdd if_n vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+.ends quad_loads

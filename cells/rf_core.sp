@@ -1,12 +1,11 @@
-* rf_core: the drawn core of squall_rx
+* rf_core: the drawn core of squall_rx, every transistor of the lnta, transconductor and quad
 .include lnta.sp
 .include transconductor.sp
-.include gain_shunt.sp
 .include quad.sp
 
-.subckt rf_core rf_p rf_n lob_p lob_n if_p if_n vgate sense ibp_lnta1 ibp_lnta2 ibp_gm ibn_quad vdd vss
-xlnta rf_p rf_n ln_p ln_n ibp_lnta1 ibp_lnta2 vdd vss lnta
-xgm ln_p ln_n gm_p gm_n src_p src_n ibp_gm vdd vss transconductor
-xshunt gm_p gm_n vgate sense vss gain_shunt
-xquad src_p src_n lob_p lob_n if_p if_n ibn_quad vdd vss quad
+.subckt rf_core in1_p in1_n s1_p s1_n ln_p ln_n gate_p gate_n gm_p gm_n src_p src_n lob_p lob_n if_p if_n
++ ibp_lnta1 ibp_lnta2 ibp_gm ibn_quad vdd vss
+xlnta in1_p in1_n s1_p s1_n ln_p ln_n ibp_lnta1 ibp_lnta2 vdd vss lnta_devices
+xgm gate_p gate_n gm_p gm_n ibp_gm vdd vss transconductor_devices
+xquad src_p src_n lob_p lob_n if_p if_n ibn_quad vss quad_devices
 .ends rf_core

@@ -1,0 +1,297 @@
+# device sizes, as in the lnta, transconductor and quad schematics
+set w_md1 2;      set l_md1 0.5;    set nf_md1 1
+set w_mh1 260;    set l_mh1 0.5;    set nf_mh1 130
+set w_mp1 144;    set l_mp1 0.35;   set nf_mp1 24
+set w_mn1 144;    set l_mn1 0.15;   set nf_mn1 24
+set w_md2 2;      set l_md2 0.5;    set nf_md2 1
+set w_mh2 84;     set l_mh2 0.5;    set nf_mh2 42
+set w_mp2 96;     set l_mp2 0.35;   set nf_mp2 16
+set w_mn2 48;     set l_mn2 0.15;   set nf_mn2 8
+set w_mref 2;     set l_mref 0.35;  set nf_mref 1
+set w_mhead 184;  set l_mhead 0.35; set nf_mhead 46
+set w_mn 32;      set l_mn 0.15;    set nf_mn 8
+set w_mp 64;      set l_mp 0.35;    set nf_mp 16
+set w_minj 1;     set l_minj 0.35;  set nf_minj 1
+set w_mdum 5;     set l_mdum 0.15;  set nf_mdum 1
+set w_msw 40;     set l_msw 0.15;   set nf_msw 8
+set w_mqref 2;    set l_mqref 0.5;  set nf_mqref 1
+set w_mtail 100;  set l_mtail 0.5;  set nf_mtail 50
+
+# wiring rules
+set ring_gap 2.2
+set strap_gap 0.2
+set strap_max 1.0
+set stub_width 0.4
+set stub_pitch 15.0
+set track_width 0.5
+set rail_width 2.5
+set track_space 0.4
+set channel_clearance 1.2
+
+set nvt sky130_fd_pr__nfet_01v8_lvt
+set pvt sky130_fd_pr__pfet_01v8_lvt
+set nrv sky130_fd_pr__nfet_01v8
+
+# name model size drain gate source body mirrored, left to right along one row
+set row [list \
+    xlnta_xmd1     $pvt md1   ibp_lnta1 ibp_lnta1 vdd   vdd  0 \
+    xlnta_xmh1     $pvt mh1   hdr1      ibp_lnta1 vdd   vdd  0 \
+    xlnta_xmd2     $pvt md2   ibp_lnta2 ibp_lnta2 vdd   vdd  0 \
+    xlnta_xmh2     $pvt mh2   hdr2      ibp_lnta2 vdd   vdd  0 \
+    xlnta_xmn1_p   $nvt mn1   s1_p      in1_p     vss   vss  0 \
+    xlnta_xmp1_p   $pvt mp1   s1_p      in1_p     hdr1  hdr1 0 \
+    xlnta_xmp2_p   $pvt mp2   ln_p      s1_p      hdr2  hdr2 0 \
+    xlnta_xmn2_p   $nvt mn2   ln_p      s1_p      vss   vss  0 \
+    xgm_xmn_p      $nvt mn    gm_p      gate_p    vss   vss  0 \
+    xgm_xmp_p      $pvt mp    gm_p      gate_p    head  head 0 \
+    xgm_xminj_p    $pvt minj  gate_p    ibp_gm    vdd   vdd  0 \
+    xquad_xmtail_p $nrv mtail src_p     ibn_quad  vss   vss  0 \
+    xquad_xmdum_1  $nvt mdum  src_p     vss       src_p vss  0 \
+    xquad_xmsw_1   $nvt msw   if_p      lob_p     src_p vss  0 \
+    xquad_xmsw_3   $nvt msw   if_n      lob_p     src_n vss  0 \
+    xquad_xmsw_4   $nvt msw   if_p      lob_n     src_n vss  1 \
+    xquad_xmsw_2   $nvt msw   if_n      lob_n     src_p vss  1 \
+    xquad_xmdum_2  $nvt mdum  src_n     vss       src_n vss  1 \
+    xquad_xmtail_n $nrv mtail src_n     ibn_quad  vss   vss  1 \
+    xgm_xminj_n    $pvt minj  gate_n    ibp_gm    vdd   vdd  1 \
+    xgm_xmp_n      $pvt mp    gm_n      gate_n    head  head 1 \
+    xgm_xmn_n      $nvt mn    gm_n      gate_n    vss   vss  1 \
+    xlnta_xmn2_n   $nvt mn2   ln_n      s1_n      vss   vss  1 \
+    xlnta_xmp2_n   $pvt mp2   ln_n      s1_n      hdr2  hdr2 1 \
+    xlnta_xmp1_n   $pvt mp1   s1_n      in1_n     hdr1  hdr1 1 \
+    xlnta_xmn1_n   $nvt mn1   s1_n      in1_n     vss   vss  1 \
+    xquad_xmref    $nrv mqref ibn_quad  ibn_quad  vss   vss  1 \
+    xgm_xmref      $pvt mref  ibp_gm    ibp_gm    vdd   vdd  1 \
+    xgm_xmhead     $pvt mhead head      ibp_gm    vdd   vdd  1 \
+]
+
+# channel tracks, nearest the row first
+# nets on one line share a track and must not overlap
+set upper_tracks {
+    {in1_p in1_n} {s1_p s1_n} {ln_p ln_n} {gm_p gm_n} {lob_p lob_n}
+    {src_p} {src_n} {ibn_quad} {vdd}
+}
+set lower_tracks {
+    {gate_p gate_n} {if_p} {if_n} {ibp_lnta1 ibp_gm} {ibp_lnta2} {hdr1} {hdr2} {head} {vss}
+}
+set rails {vdd vss}
+
+set ports {in1_p in1_n s1_p s1_n ln_p ln_n gate_p gate_n gm_p gm_n src_p src_n lob_p lob_n
+    if_p if_n ibp_lnta1 ibp_lnta2 ibp_gm ibn_quad vdd vss}
+
+proc grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
+    paint $layer
+}
+
+proc found {layer x0 y0 x1 y1} {
+    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
+    select clear
+    select area $layer
+    set extent [select bbox]
+    select clear
+    return $extent
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+set stubs [dict create]
+
+# stub from a pin on metal 2 to its net's channel, closed at the track later
+proc stub {net x y up} {
+    global stubs
+    dict lappend stubs $net [list $x $y $up]
+}
+
+drc off
+load rf_core -silent
+units microns
+box values 0 0 0 0
+
+# place and measure
+set cursor 0.0
+set top 0.0
+set bottom 0.0
+foreach {name model size drain gate source body mirrored} $row {
+    set w [set w_$size]
+    set l [set l_$size]
+    set nf [set nf_$size]
+    box values $cursor 0 $cursor 0
+    magic::gencell sky130::$model $name w [expr {double($w) / $nf}] l $l nf $nf guard 1
+
+    select cell $name
+    lassign [box values] bx0 by0 bx1 by1
+    move s [grid [expr {($by0 + $by1) / 2.0}]]
+    move e [grid [expr {$cursor - $bx0}]]
+    select cell $name
+    lassign [box values] bx0 by0 bx1 by1
+    select clear
+
+    # the ring's centre line sits 0.265 inside the cell's bounding box
+    set ring_left [expr {$bx0 + 0.265}]
+    set ring_right [expr {$bx1 - 0.265}]
+    set ring_bottom [expr {$by0 + 0.265}]
+    set ring_top [expr {$by1 - 0.265}]
+
+    lassign [found m1 [expr {$ring_left + 0.2}] -0.005 [expr {$ring_right - 0.2}] 0.005] stripe_x0 - stripe_x1 -
+    set first [expr {$stripe_x0 + 0.115}]
+    set pitch [expr {($stripe_x1 - $stripe_x0 - 0.23) / $nf}]
+    lassign [found m1 [expr {$first - 0.005}] [expr {$ring_bottom + 0.2}] [expr {$first + 0.005}] [expr {$ring_top - 0.2}]] - stripe_y0 - stripe_y1
+    set gate_top [found m1 [expr {$ring_left + 0.2}] [expr {$stripe_y1 + 0.01}] [expr {$ring_right - 0.2}] [expr {$ring_top - 0.2}]]
+    set gate_bottom [found m1 [expr {$ring_left + 0.2}] [expr {$ring_bottom + 0.2}] [expr {$ring_right - 0.2}] [expr {$stripe_y0 - 0.01}]]
+
+    set device($name) [dict create drain $drain gate $gate source $source body $body mirrored $mirrored \
+        nf $nf left $ring_left right $ring_right bottom $ring_bottom top $ring_top \
+        first $first pitch $pitch stripe_y0 $stripe_y0 stripe_y1 $stripe_y1 \
+        gate_top $gate_top gate_bottom $gate_bottom]
+    lappend order $name
+    set cursor [expr {$bx1 + $ring_gap - 2 * ($ring_left - $bx0)}]
+    set top [expr {max($top, $by1)}]
+    set bottom [expr {min($bottom, $by0)}]
+}
+
+foreach net [concat {*}$upper_tracks] {dict set channel $net upper}
+foreach net [concat {*}$lower_tracks] {dict set channel $net lower}
+
+# device straps
+foreach name $order {
+    dict with device($name) {}
+    set side [expr {$mirrored ? -1 : 1}]
+    set join_x [expr {$mirrored ? $right + 0.6 : $left - 0.6}]
+    set leg_x [expr {$mirrored ? $left : $right}]
+
+    # gate rows joined outside the ring
+    foreach row_extent [list $gate_top $gate_bottom] {
+        lassign $row_extent gx0 gy0 gx1 gy1
+        rect m1 [expr {min($gx0, $join_x)}] $gy0 [expr {max($gx1, $join_x)}] $gy1
+    }
+    set join_y0 [lindex $gate_bottom 1]
+    set join_y1 [lindex $gate_top 3]
+    rect m1 [expr {$join_x - 0.2}] $join_y0 [expr {$join_x + 0.2}] $join_y1
+    if {[dict get $channel $gate] eq "upper"} {
+        via1 $join_x [expr {$join_y1 - 0.16}]
+        stub $gate $join_x [expr {$join_y1 - 0.16}] 1
+    } else {
+        via1 $join_x [expr {$join_y0 + 0.16}]
+        stub $gate $join_x [expr {$join_y0 + 0.16}] 0
+    }
+
+    # body ring on metal 1 along the far leg
+    rect mcon [expr {$leg_x - 0.085}] [expr {$bottom + 0.3}] [expr {$leg_x + 0.085}] [expr {$top - 0.3}]
+    rect m1 [expr {$leg_x - 0.16}] [expr {$bottom + 0.24}] [expr {$leg_x + 0.16}] [expr {$top - 0.24}]
+
+    # source on the even contacts counted from the gate side, drain on the odd ones
+    set stripes {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$mirrored} {
+            lappend stripes [expr {$first + ($nf - $k) * $pitch}]
+        } else {
+            lappend stripes [expr {$first + $k * $pitch}]
+        }
+    }
+    set middle [expr {($stripe_y0 + $stripe_y1) / 2.0}]
+    set height [expr {min($strap_max, ($stripe_y1 - $stripe_y0 - $strap_gap) / 2.0 - 0.06)}]
+    if {$drain eq $source} {
+        set straps [list $source [lsort -real $stripes]]
+    } else {
+        set even {}
+        set odd {}
+        foreach x $stripes k [lsearch -all $stripes *] {
+            if {$k % 2 == 0} {lappend even $x} else {lappend odd $x}
+        }
+        set straps [list $source [lsort -real $even] $drain [lsort -real $odd]]
+    }
+    foreach {net xs} $straps {
+        set up [expr {[dict get $channel $net] eq "upper"}]
+        if {$up} {
+            set y0 [expr {$middle + $strap_gap / 2.0}]
+            set y1 [expr {$y0 + $height}]
+        } else {
+            set y1 [expr {$middle - $strap_gap / 2.0}]
+            set y0 [expr {$y1 - $height}]
+        }
+        set x0 [expr {[lindex $xs 0] - 0.23}]
+        set x1 [expr {[lindex $xs end] + 0.23}]
+        foreach x $xs {
+            rect m1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+            rect via1 [expr {$x - 0.13}] [expr {$y0 + 0.03}] [expr {$x + 0.13}] [expr {$y1 - 0.03}]
+        }
+        set count [expr {max(1, int(ceil(($x1 - $x0) / $stub_pitch)))}]
+        for {set k 0} {$k < $count} {incr k} {
+            set x [expr {$x0 + ($k + 0.5) * ($x1 - $x0) / $count}]
+            stub $net $x [expr {$up ? $y1 - 0.1 : $y0 + 0.1}] $up
+        }
+        if {$net eq $body} {
+            rect via1 [expr {$leg_x - 0.13}] [expr {$y0 + 0.03}] [expr {$leg_x + 0.13}] [expr {$y1 - 0.03}]
+            set x0 [expr {min($x0, $leg_x - 0.2)}]
+            set x1 [expr {max($x1, $leg_x + 0.2)}]
+        }
+        rect m2 $x0 $y0 $x1 $y1
+    }
+    if {$body ne $source && $body ne $drain} {
+        set up [expr {[dict get $channel $body] eq "upper"}]
+        set y [expr {$up ? $top - 0.4 : $bottom + 0.4}]
+        rect via1 [expr {$leg_x - 0.13}] [expr {$y - 0.13}] [expr {$leg_x + 0.13}] [expr {$y + 0.13}]
+        stub $body $leg_x $y $up
+    }
+}
+
+# channel tracks
+proc channel {tracks start direction} {
+    global stubs rails rail_width track_width track_space stub_width track_y track_span
+    set edge $start
+    foreach level $tracks {
+        set width $track_width
+        foreach net $level {
+            if {$net in $rails} {set width $rail_width}
+        }
+        set y [expr {$edge + $direction * $width / 2.0}]
+        set edge [expr {$edge + $direction * ($width + $track_space)}]
+        set spans {}
+        foreach net $level {
+            set xs {}
+            foreach pin [dict get $stubs $net] {
+                lassign $pin x y0 up
+                lappend xs $x
+                rect m2 [expr {$x - $stub_width / 2.0}] [expr {$y0 - $direction * 0.2}] [expr {$x + $stub_width / 2.0}] [expr {$y + $direction * 0.2}]
+                rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+            }
+            set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
+            set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
+            foreach span $spans {
+                lassign $span other a b
+                if {$x0 < $b + 0.5 && $x1 > $a - 0.5} {
+                    error "tracks of $net and $other overlap"
+                }
+            }
+            lappend spans [list $net $x0 $x1]
+            rect m3 $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}]
+            set track_y($net) $y
+            set track_span($net) [list $x0 $x1]
+        }
+    }
+}
+channel $upper_tracks [expr {$top + $channel_clearance}] 1
+channel $lower_tracks [expr {$bottom - $channel_clearance}] -1
+
+# port labels on the tracks
+foreach net $ports {
+    set x [expr {[lindex $track_span($net) 0] + 0.25}]
+    box values [grid $x] [grid $track_y($net)] [grid $x] [grid $track_y($net)]
+    label $net c metal3
+    port make
+}
+
+select top cell
+file mkdir build/gds
+gds write build/gds/rf_core.gds
+quit -noprompt
