@@ -43,6 +43,7 @@ xif_load if_p if_n if_load
 
 .control
 let worst = vector(2)
+let high = 0
 op
 let const.high = v(vdd)
 
