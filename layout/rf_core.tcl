@@ -107,9 +107,9 @@ proc via1 {x y} {
 set stubs [dict create]
 
 # stub from a pin on metal 2 to its net's channel, closed at the track later
-proc stub {net x y up} {
+proc stub {net x y} {
     global stubs
-    dict lappend stubs $net [list $x $y $up]
+    dict lappend stubs $net [list $x $y]
 }
 
 drc off
@@ -179,10 +179,10 @@ foreach name $order {
     rect m1 [expr {$join_x - 0.2}] $join_y0 [expr {$join_x + 0.2}] $join_y1
     if {[dict get $channel $gate] eq "upper"} {
         via1 $join_x [expr {$join_y1 - 0.16}]
-        stub $gate $join_x [expr {$join_y1 - 0.16}] 1
+        stub $gate $join_x [expr {$join_y1 - 0.16}]
     } else {
         via1 $join_x [expr {$join_y0 + 0.16}]
-        stub $gate $join_x [expr {$join_y0 + 0.16}] 0
+        stub $gate $join_x [expr {$join_y0 + 0.16}]
     }
 
     # body ring on metal 1 along the far leg
@@ -228,7 +228,7 @@ foreach name $order {
         set count [expr {max(1, int(ceil(($x1 - $x0) / $stub_pitch)))}]
         for {set k 0} {$k < $count} {incr k} {
             set x [expr {$x0 + ($k + 0.5) * ($x1 - $x0) / $count}]
-            stub $net $x [expr {$up ? $y1 - 0.1 : $y0 + 0.1}] $up
+            stub $net $x [expr {$up ? $y1 - 0.1 : $y0 + 0.1}]
         }
         if {$net eq $body} {
             rect via1 [expr {$leg_x - 0.13}] [expr {$y0 + 0.03}] [expr {$leg_x + 0.13}] [expr {$y1 - 0.03}]
@@ -241,7 +241,7 @@ foreach name $order {
         set up [expr {[dict get $channel $body] eq "upper"}]
         set y [expr {$up ? $top - 0.4 : $bottom + 0.4}]
         rect via1 [expr {$leg_x - 0.13}] [expr {$y - 0.13}] [expr {$leg_x + 0.13}] [expr {$y + 0.13}]
-        stub $body $leg_x $y $up
+        stub $body $leg_x $y
     }
 }
 
@@ -260,7 +260,7 @@ proc channel {tracks start direction} {
         foreach net $level {
             set xs {}
             foreach pin [dict get $stubs $net] {
-                lassign $pin x y0 up
+                lassign $pin x y0
                 lappend xs $x
                 rect m2 [expr {$x - $stub_width / 2.0}] [expr {$y0 - $direction * 0.2}] [expr {$x + $stub_width / 2.0}] [expr {$y + $direction * 0.2}]
                 rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
