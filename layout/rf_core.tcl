@@ -19,7 +19,6 @@ set w_mtail 100;  set l_mtail 0.5;  set nf_mtail 50
 
 # wiring rules
 set ring_gap 2.2
-set strap_gap 0.2
 set strap_max 1.0
 set stub_width 0.4
 set stub_pitch 15.0
@@ -117,6 +116,11 @@ load rf_core -silent
 units microns
 box values 0 0 0 0
 
+foreach net [concat {*}$upper_tracks] {dict set channel $net upper}
+foreach net [concat {*}$lower_tracks] {dict set channel $net lower}
+set anchor(upper) -
+set anchor(lower) +
+
 # place and measure
 set cursor 0.0
 set top 0.0
@@ -125,8 +129,23 @@ foreach {name model size drain gate source body mirrored} $row {
     set w [set w_$size]
     set l [set l_$size]
     set nf [set nf_$size]
+    set finger [expr {double($w) / $nf}]
+    set contact [expr {$finger - 0.12}]
+    set height [expr {max(0.32, min($strap_max, $contact / 2.0 - 0.2))}]
+    set cover [format %.1f [expr {min(100.0, 100.0 * ($height + 0.1) / $contact)}]]
+
+    # metal 1 covers each contact only at its own strap, so drain and source stripes never face
+    # each other on metal 1 (about 1 dB of gain at ss_cold went to that coupling)
+    # the generator's drains are the even contacts from the left
+    if {!$mirrored || $nf % 2 == 0} {
+        lassign [list $source $drain] even_net odd_net
+    } else {
+        lassign [list $drain $source] even_net odd_net
+    }
+    set viadrn $anchor([dict get $channel $even_net])$cover
+    set viasrc $anchor([dict get $channel $odd_net])$cover
     box values $cursor 0 $cursor 0
-    magic::gencell sky130::$model $name w [expr {double($w) / $nf}] l $l nf $nf guard 1
+    magic::gencell sky130::$model $name w $finger l $l nf $nf guard 1 viadrn $viadrn viasrc $viasrc
 
     select cell $name
     lassign [box values] bx0 by0 bx1 by1
@@ -142,16 +161,26 @@ foreach {name model size drain gate source body mirrored} $row {
     set ring_bottom [expr {$by0 + 0.265}]
     set ring_top [expr {$by1 - 0.265}]
 
-    lassign [found m1 [expr {$ring_left + 0.2}] -0.005 [expr {$ring_right - 0.2}] 0.005] stripe_x0 - stripe_x1 -
-    set first [expr {$stripe_x0 + 0.115}]
-    set pitch [expr {($stripe_x1 - $stripe_x0 - 0.23) / $nf}]
-    lassign [found m1 [expr {$first - 0.005}] [expr {$ring_bottom + 0.2}] [expr {$first + 0.005}] [expr {$ring_top - 0.2}]] - stripe_y0 - stripe_y1
+    set middle [expr {($ring_bottom + $ring_top) / 2.0}]
+    set stripe_y0 [expr {$middle - $finger / 2.0}]
+    set stripe_y1 [expr {$middle + $finger / 2.0}]
+    set stripe_x0 {}
+    set stripe_x1 {}
+    foreach y [list [expr {$stripe_y0 + 0.1}] [expr {$stripe_y1 - 0.1}]] {
+        lassign [found m1 [expr {$ring_left + 0.2}] [expr {$y - 0.005}] [expr {$ring_right - 0.2}] [expr {$y + 0.005}]] x0 y0 x1 y1
+        if {$x1 > $x0 + 0.01} {
+            lappend stripe_x0 $x0
+            lappend stripe_x1 $x1
+        }
+    }
+    set first [expr {[tcl::mathfunc::min {*}$stripe_x0] + 0.115}]
+    set pitch [expr {([tcl::mathfunc::max {*}$stripe_x1] - $first - 0.115) / $nf}]
     set gate_top [found m1 [expr {$ring_left + 0.2}] [expr {$stripe_y1 + 0.01}] [expr {$ring_right - 0.2}] [expr {$ring_top - 0.2}]]
     set gate_bottom [found m1 [expr {$ring_left + 0.2}] [expr {$ring_bottom + 0.2}] [expr {$ring_right - 0.2}] [expr {$stripe_y0 - 0.01}]]
 
     set device($name) [dict create drain $drain gate $gate source $source body $body mirrored $mirrored \
         nf $nf left $ring_left right $ring_right bottom $ring_bottom top $ring_top \
-        first $first pitch $pitch stripe_y0 $stripe_y0 stripe_y1 $stripe_y1 \
+        first $first pitch $pitch stripe_y0 $stripe_y0 stripe_y1 $stripe_y1 height $height \
         gate_top $gate_top gate_bottom $gate_bottom]
     lappend order $name
     set cursor [expr {$bx1 + $ring_gap - 2 * ($ring_left - $bx0)}]
@@ -159,13 +188,10 @@ foreach {name model size drain gate source body mirrored} $row {
     set bottom [expr {min($bottom, $by0)}]
 }
 
-foreach net [concat {*}$upper_tracks] {dict set channel $net upper}
-foreach net [concat {*}$lower_tracks] {dict set channel $net lower}
 
 # device straps
 foreach name $order {
     dict with device($name) {}
-    set side [expr {$mirrored ? -1 : 1}]
     set join_x [expr {$mirrored ? $right + 0.6 : $left - 0.6}]
     set leg_x [expr {$mirrored ? $left : $right}]
 
@@ -198,8 +224,6 @@ foreach name $order {
             lappend stripes [expr {$first + $k * $pitch}]
         }
     }
-    set middle [expr {($stripe_y0 + $stripe_y1) / 2.0}]
-    set height [expr {min($strap_max, ($stripe_y1 - $stripe_y0 - $strap_gap) / 2.0 - 0.06)}]
     if {$drain eq $source} {
         set straps [list $source [lsort -real $stripes]]
     } else {
@@ -213,11 +237,11 @@ foreach name $order {
     foreach {net xs} $straps {
         set up [expr {[dict get $channel $net] eq "upper"}]
         if {$up} {
-            set y0 [expr {$middle + $strap_gap / 2.0}]
-            set y1 [expr {$y0 + $height}]
-        } else {
-            set y1 [expr {$middle - $strap_gap / 2.0}]
+            set y1 [expr {$stripe_y1 - 0.03}]
             set y0 [expr {$y1 - $height}]
+        } else {
+            set y0 [expr {$stripe_y0 + 0.03}]
+            set y1 [expr {$y0 + $height}]
         }
         set x0 [expr {[lindex $xs 0] - 0.23}]
         set x1 [expr {[lindex $xs end] + 0.23}]
