@@ -135,7 +135,7 @@ foreach {name model size drain gate source body mirrored} $row {
     set cover [format %.1f [expr {min(100.0, 100.0 * ($height + 0.1) / $contact)}]]
 
     # metal 1 covers each contact only at its own strap, so drain and source stripes never face
-    # each other on metal 1 (about 1 dB of gain at ss_cold went to that coupling)
+    # each other on metal 1 (that coupling cost 0.6 dB of conversion gain at ss_cold)
     # the generator's drains are the even contacts from the left
     if {!$mirrored || $nf % 2 == 0} {
         lassign [list $source $drain] even_net odd_net
