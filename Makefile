@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 B ?= rx_tran
 C ?= tt
 
-.PHONY: sim bench block crossings deps test signoff check taps clean
+.PHONY: sim bench block crossings deps test layout signoff check taps clean
 
 # main job: the whole receiver at the typical corner
 sim:
@@ -29,6 +29,14 @@ crossings:
 	    || { echo "$$bench $$corner: failed, see build/crossings/$$bench.$$corner.log"; status=1; }; \
 	done; done; exit $$status
 
+# the drawn core, from its magic script
+layout:
+	mkdir -p build
+	rm -f build/gds/rf_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/rf_core.tcl \
+	  < /dev/null > build/rf_core_layout.log 2>&1
+	@test -s build/gds/rf_core.gds || { tail -20 build/rf_core_layout.log; exit 1; }
+
 taps:
 	$(PYTHON) tools/dac_taps.py
 
@@ -46,7 +54,7 @@ signoff:
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-check: test signoff
+check: test layout signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
