@@ -10,6 +10,7 @@ rrf port 0 50
 xbalun port rf_p rf_n 0 balun
 
 * static lo from a quiet generator, set once the operating point is known
+* each state is shown by the dc drive at the quad gates, because device probes do not survive extraction
 vlo_p lo_emf_p 0 dc 1.55
 vlo_n lo_emf_n 0 dc 0.75
 rlo_p lo_emf_p lo_p 50
@@ -58,9 +59,8 @@ while case < 4
   end
   if case < 2
     op
-    let state_p_ua = 1e6 * @m.xdut.xcore.xquad.xmsw_1.msky130_fd_pr__nfet_01v8_lvt[id]
-    let state_n_ua = 1e6 * @m.xdut.xcore.xquad.xmsw_2.msky130_fd_pr__nfet_01v8_lvt[id]
-    echo "state $&case switch currents (lo_p side, lo_n side): $&state_p_ua uA, $&state_n_ua uA"
+    let state_lo_mv = 1e3 * (v(xdut.lob_p) - v(xdut.lob_n))
+    echo "state $&case quad gate drive: $&state_lo_mv mV"
   end
   ac lin 1 1meg 1meg
   let ratio = -db(v(if_p) - v(if_n))

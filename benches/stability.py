@@ -8,15 +8,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from squall.loopgain import LoopGainError, margin, read_wrdata, tian, worst  # noqa: E402
 
-# each loop by the nets that its feedback resistors join, output side first, written as
-# extraction names them: the path below the core joined to the net by underscores
+# each loop by the nets that its feedback resistors join, output side first, named as in
+# the receiver's top level; a net inside a cell is its instance path and name joined by
+# underscores, which is also how extraction names it
 LOOPS = [
-    ("lnta_stage1", (("xlnta_s1_p", "xlnta_in1_p"), ("xlnta_s1_n", "xlnta_in1_n"))),
-    ("lnta_stage2", (("ln_p", "xlnta_s1_p"), ("ln_n", "xlnta_s1_n"))),
-    ("gm_selfbias", (("gm_p", "xgm_gate_p"), ("gm_n", "xgm_gate_n"))),
+    ("lnta_stage1", (("s1_p", "in1_p"), ("s1_n", "in1_n"))),
+    ("lnta_stage2", (("ln_p", "s1_p"), ("ln_n", "s1_n"))),
+    ("gm_selfbias", (("gm_p", "gate_p"), ("gm_n", "gate_n"))),
 ]
 SWEEP = "dec 20 100k 200g"
-BALUN = Path(__file__).resolve().parent / "parts" / "balun.sp"
+ROOT = Path(__file__).resolve().parents[1]
+TOP = "squall_rx"
+RECEIVER = ROOT / "cells" / "squall_rx.sp"
+BALUN = ROOT / "benches" / "parts" / "balun.sp"
+IF_LOAD = ROOT / "benches" / "parts" / "if_load.sp"
 
 
 class BenchError(RuntimeError):
@@ -179,36 +184,55 @@ def write_netlist(subckts, outside):
     return "\n".join(text)
 
 
-def bench_lines(ports):
-    lines = ["vdd vdd 0 {vdd}", "vss vss 0 0"]
-    for port in ports:
-        if port in ("vdd", "vss"):
-            continue
-        elif port in ("rf_p", "rf_n"):
-            lines.append(f"cwire_{port} {port} 0 60f")
-        elif port in ("out_p", "out_n"):
-            # stands in for the transconductor input when the lnta is simulated alone
-            lines.append(f"cload_{port} {port} 0 0.3p")
-        elif port in ("lob_p", "lob_n"):
-            # static quad state, one switch of each pair on
-            level = -0.1 if port == "lob_p" else -0.9
-            lines += [f"vdrv_{port} drv_{port} vdd dc {level}", f"rdrv_{port} drv_{port} {port} 200"]
-        elif port in ("if_p", "if_n"):
-            lines.append(f"cload_{port} {port} 0 2p")
-        elif port == "vgate":
-            lines.append("vgate vgate 0 0")
-        elif port == "sense":
-            lines.append("isense 0 sense dc 20u")
-        elif port.startswith("ibp"):
-            lines.append(f"i_{port} {port} 0 dc 20u")
-        elif port.startswith("ibn"):
-            lines.append(f"i_{port} 0 {port} dc 20u")
+def read_with_includes(path, seen=()):
+    path = Path(path).resolve()
+    if path in seen:
+        raise BenchError(f"{path} includes itself")
+    lines = []
+    for line in path.read_text().splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].lower() == ".include":
+            lines += read_with_includes(path.parent / tokens[1].strip("'\""), seen + (path,))
         else:
-            raise BenchError(f"no bench connection for port {port}")
-    if "rf_p" in ports:
-        lines += ["vport src 0 dc 0", "rport src port 50", "xbalun port rf_p rf_n 0 balun"]
-    if "if_p" in ports:
-        lines.append("rload_if if_p if_n 10k")
+            lines.append(line)
+    return lines
+
+
+def receiver(netlist):
+    """The receiver's subcircuits, with the cell that signoff gives in place of the project's."""
+    subckts, _ = parse_subckts(logical_lines("\n".join(read_with_includes(RECEIVER))))
+    given, outside = parse_subckts(logical_lines(netlist.read_text()))
+    if not given:
+        raise BenchError(f"{netlist} holds no subcircuit")
+    subckts.update(given)
+    if TOP not in subckts:
+        raise BenchError(f"{RECEIVER} holds no {TOP}")
+
+    reached = set()
+    pending = [TOP]
+    while pending:
+        name = pending.pop()
+        if name not in reached:
+            reached.add(name)
+            pending += [model for _, model, _ in children(subckts, name)]
+    missing = set(given) - reached
+    if missing:
+        raise BenchError(f"the receiver does not use {', '.join(sorted(missing))}")
+    return {name: subckts[name] for name in subckts if name in reached}, outside
+
+
+def bench_lines(ports):
+    if ports != ["rf_p", "rf_n", "lo_p", "lo_n", "if_p", "if_n", "gain3", "gain2", "gain1", "gain0", "vdd", "vss"]:
+        raise BenchError(f"no bench connection for the ports {' '.join(ports)}")
+    lines = ["vdd vdd 0 {vdd}", "vss vss 0 0",
+             "vport src 0 dc 0", "rport src port 50", "xbalun port rf_p rf_n 0 balun",
+             "xif_load if_p if_n if_load"]
+    # lo generator through dc blocks, at rest, so the quad sits at its balanced point
+    for side in ("p", "n"):
+        lines += [f"rlo_{side} lo_emf_{side} lo_{side} 50", f"clo_{side} lo_emf_{side} 0 100p"]
+    # code 15, the shunt off, where the transconductor loop has its most gain
+    lines.append("vgain gain_drive 0 {vdd}")
+    lines += [f"rgain{bit} gain_drive gain{bit} 1k" for bit in range(4)]
     return lines
 
 
@@ -274,8 +298,8 @@ def main():
         return 2
 
     try:
-        subckts, outside = parse_subckts(logical_lines(netlist.read_text()))
-        top = top_cell(subckts)
+        subckts, outside = receiver(netlist)
+        top = TOP
         probes = []
         for loop, sides in LOOPS:
             path, named = insert_probes(subckts, top, loop, sides)
@@ -285,6 +309,7 @@ def main():
         deck = [f"stability of {top} by tian's method",
                 f".include {header}",
                 f".include {BALUN}",
+                f".include {IF_LOAD}",
                 write_netlist(subckts, outside),
                 f"xdut {' '.join(subckts[top]['ports'])} {top}"]
         deck += bench_lines(subckts[top]["ports"])

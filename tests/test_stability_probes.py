@@ -58,3 +58,24 @@ def test_a_cell_used_twice_fails():
     subckts["amp"]["body"] = [line.replace("stage_n", "stage_p") for line in subckts["amp"]["body"]]
     with pytest.raises(stability.BenchError, match="used 2 times"):
         stability.insert_probes(subckts, top, "stage1", STAGE1)
+
+
+def test_the_given_core_takes_the_place_of_the_schematic(tmp_path):
+    core = tmp_path / "rf_core.spice"
+    ports = stability.parse_subckts(stability.logical_lines(
+        "\n".join(stability.read_with_includes(ROOT / "cells" / "rf_core.sp"))))[0]["rf_core"]["ports"]
+    core.write_text(f".subckt rf_core {' '.join(ports)}\nC0 if_p vss 1f\n.ends rf_core\n")
+    subckts, _ = stability.receiver(core)
+    assert subckts["rf_core"]["body"] == ["C0 if_p vss 1f"]
+    assert "squall_rx" in subckts
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* nothing here\n", "holds no subcircuit"),
+    (".subckt stray a b\nR1 a b 1k\n.ends stray\n", "does not use stray"),
+])
+def test_a_core_netlist_that_does_not_fit_fails(tmp_path, text, message):
+    core = tmp_path / "rf_core.spice"
+    core.write_text(text)
+    with pytest.raises(stability.BenchError, match=message):
+        stability.receiver(core)
