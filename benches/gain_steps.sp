@@ -47,6 +47,8 @@ echo "switch_off_ua = $&switch_off_ua"
 
 * the differential voltage across the quad's sources is its rf current times a
 * source impedance that no code changes, so it stands for that current
+* a static lo leaves out the 2 x lo ripple on the triode, so the range reads about
+* 1 dB above the range in conversion (block bench rx_code at codes 0 and 15)
 while code < 16
   let level3 = floor(code / 8) * high
   let level2 = (floor(code / 4) - 2 * floor(code / 8)) * high
