@@ -4,6 +4,9 @@ noise: dsb noise figure estimate at code 15 from .noise of each block
 .include ../parts/balun.sp
 .include ../parts/if_load.sp
 
+* klu breaks .noise, so the solver is pinned
+.options sparse
+
 .param vlo_cm=1.15
 
 vdd vdd 0 {vdd}
