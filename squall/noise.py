@@ -9,7 +9,8 @@ N_src, N_rf    noise of the 50 ohm source, and of the balun, LNTA, Gm and shunt,
                differential current into the quad (A^2/Hz), summed over both sidebands
                (f_LO - f_IF and f_LO + f_IF), one switch of each pair on
 S_tail         white part of the quad tails' noise at the IF output (V^2/Hz), one switch of
-               each pair on; a tail's current is converted like the signal, from both sidebands
+               each pair on; a tail's current is converted like the signal, from both sidebands,
+               and its flicker at the IF is commutated away from the IF
 S_hard, S_bal  switches, loads and LO buffer at the IF output (V^2/Hz, flicker included), one
                switch of each pair on, and with both pairs balanced
 H              static transimpedance from the quad input current to the IF output, at the IF
