@@ -31,6 +31,7 @@ GM_OUTPUT_V = 0.454
 STRING_CURRENT = 19.5e-6
 
 # placement, in conversion at tt
+# the range is 1.5 dB lower at ss_cold; the top tap keeps 0.1 V across the string source there
 RANGE_DB = 18.0
 TOP_MAX = 1.37
 
@@ -223,7 +224,7 @@ def print_table(codes, drawn, gate, conductance, eta_top, gate_node, segments, a
         print(f"{upper + '-' + lower:>14} {actual:8.0f} {width:6.2f} {length:7.2f}")
 
 
-def fit_quad(gate, conductance, codes, drawn, measured_db):
+def fit_quad(gate, conductance, drawn, measured_db):
     g_top = conductance[0]
     g_bottom = float(np.interp(drawn["tap0"], gate, conductance))
 
@@ -272,7 +273,7 @@ def main():
 
     gate_node, segments, drawn = build_string(codes, taps, ref, args, fits)
     if args.fit is not None:
-        quad = fit_quad(gate, conductance, codes, drawn, args.fit)
+        quad = fit_quad(gate, conductance, drawn, args.fit)
         print(f"QUAD_CONDUCTANCE = {quad:.4g}")
         return
     write_netlist(args.output, gate_node, segments, args)
