@@ -40,10 +40,9 @@ alter vlo_p dc = $&lo_high
 alter vlo_n dc = $&lo_low
 
 op
-let switch_on_ua = 1e6 * @m.xdut.xcore.xquad.xmsw_1.msky130_fd_pr__nfet_01v8_lvt[id]
-let switch_off_ua = 1e6 * @m.xdut.xcore.xquad.xmsw_2.msky130_fd_pr__nfet_01v8_lvt[id]
-echo "switch_on_ua = $&switch_on_ua"
-echo "switch_off_ua = $&switch_off_ua"
+* the quad state shows as the dc drive at its gates, because device probes do not survive extraction
+let quad_gate_drive_mv = 1e3 * (v(xdut.lob_p) - v(xdut.lob_n))
+echo "quad_gate_drive_mv = $&quad_gate_drive_mv"
 
 * the differential voltage across the quad's sources is its rf current times a
 * source impedance that no code changes, so it stands for that current
@@ -59,7 +58,7 @@ while code < 16
   alter vgain1 dc = $&level1
   alter vgain0 dc = $&level0
   ac lin 1 2.41g 2.41g
-  let point = db(v(xdut.xcore.src_p) - v(xdut.xcore.src_n))
+  let point = db(v(xdut.src_p) - v(xdut.src_n))
   let const.gain_db[code] = point
   let code = code + 1
 end
