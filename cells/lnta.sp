@@ -14,10 +14,10 @@ xmp1_p s1_p in1_p hdr1 hdr1 sky130_fd_pr__pfet_01v8_lvt w=192 l=0.35 nf=32 ad=27
 * gm/id near 17 for the noise
 xmn1_p s1_p in1_p vss vss sky130_fd_pr__nfet_01v8_lvt w=168 l=0.15 nf=28 ad=24.36 as=26.1 pd=176.1 ps=188.7
 * 600 ohm for less noise and gain, the balun shunt inductor finishes the match
-xrf1_p s1_p in1_p vss sky130_fd_pr__res_high_po w=5.73 l=7.53
+xrf1_p s1_p in1_p vss sky130_fd_pr__res_high_po w=5.73 l=8.41
 xmp1_n s1_n in1_n hdr1 hdr1 sky130_fd_pr__pfet_01v8_lvt w=192 l=0.35 nf=32 ad=27.84 as=29.58 pd=201.3 ps=213.9
 xmn1_n s1_n in1_n vss vss sky130_fd_pr__nfet_01v8_lvt w=168 l=0.15 nf=28 ad=24.36 as=26.1 pd=176.1 ps=188.7
-xrf1_n s1_n in1_n vss sky130_fd_pr__res_high_po w=5.73 l=7.53
+xrf1_n s1_n in1_n vss sky130_fd_pr__res_high_po w=5.73 l=8.41
 
 * stage 2 header
 xmd2 ibp2 ibp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58

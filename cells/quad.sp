@@ -4,10 +4,10 @@
 
 * loads, two 168 ohm legs a side, about 84 ohm
 * the lnta gives about 6 dB more than its budget, so the loads set the conversion gain near 18.5 dB
-xrl_p1 vdd if_p vss sky130_fd_pr__res_high_po w=5.73 l=6.65
-xrl_p2 vdd if_p vss sky130_fd_pr__res_high_po w=5.73 l=6.65
-xrl_n1 vdd if_n vss sky130_fd_pr__res_high_po w=5.73 l=6.65
-xrl_n2 vdd if_n vss sky130_fd_pr__res_high_po w=5.73 l=6.65
+xrl_p1 vdd if_p vss sky130_fd_pr__res_high_po w=5.73 l=6.92
+xrl_p2 vdd if_p vss sky130_fd_pr__res_high_po w=5.73 l=6.92
+xrl_n1 vdd if_n vss sky130_fd_pr__res_high_po w=5.73 l=6.92
+xrl_n2 vdd if_n vss sky130_fd_pr__res_high_po w=5.73 l=6.92
 
 * switches, dummies at both ends of the row
 * the dummies share the outer diffusion with their neighbours, so both ends sit on that pair's source
@@ -20,9 +20,9 @@ xmsw_4 if_p lo_n src_n vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 a
 xmdum_2 src_n vss src_n vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * tails, 50 times the reference each
-xmref ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtail_p src_p ibn vss vss sky130_fd_pr__nfet_01v8 w=56 l=2 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
-xmtail_n src_n ibn vss vss sky130_fd_pr__nfet_01v8 w=56 l=2 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
+xmref ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtail_p src_p ibn vss vss sky130_fd_pr__nfet_01v8 w=112 l=2 nf=28 ad=16.24 as=17.4 pd=120.1 ps=128.7
+xmtail_n src_n ibn vss vss sky130_fd_pr__nfet_01v8 w=112 l=2 nf=28 ad=16.24 as=17.4 pd=120.1 ps=128.7
 
 * estimated wire loads, lo routing across the row
 cwire_lo_p lo_p vss 25f

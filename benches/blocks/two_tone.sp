@@ -9,10 +9,12 @@ two_tone: whole receiver at code 15 with two tones, for a first third-order inte
 vsupply vdd 0 {vdd}
 xdut rf_p rf_n lo_p lo_n if_p if_n gain3 gain2 gain1 gain0 vdd 0 squall_rx
 
-* rf: two tones of -35 dBm available each from 50 ohm, through the balun
-* emf amplitude sqrt(8 * 50 ohm * 0.316 uW) = 11.25 mV; the post script reads it back from rf_emf
-vrf1 rf_emf rf_mid sin(0 11.25m 2413.125meg)
-vrf2 rf_mid 0 sin(0 11.25m 2417.25meg)
+* rf: two tones of tone_dbm available each from 50 ohm, through the balun
+* emf amplitude sqrt(8 * 50 ohm * P), 11.25 mV at -35 dBm; the post script reads it back from rf_emf
+.param tone_dbm=-35
+.param tone_emf={sqrt(8*50*1e-3*pwr(10,tone_dbm/10))}
+vrf1 rf_emf rf_mid sin(0 {tone_emf} 2413.125meg)
+vrf2 rf_mid 0 sin(0 {tone_emf} 2417.25meg)
 rrf rf_emf port 50
 xbalun port rf_p rf_n 0 balun
 
