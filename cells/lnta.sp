@@ -5,23 +5,23 @@ xcin_p rf_p in1_p sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xcin_n rf_n in1_n sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * stage 1 header
-xmd1 ibp1 ibp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmd1 ibp1 ibp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * ratio 130, not 120, makes up for the header's lower vds
-xmh1 hdr1 ibp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1116 l=0.5 nf=186 ad=161.8 as=163.6 pd=1170 ps=1183
+xmh1 hdr1 ibp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1302 l=0.5 nf=217 ad=189.7 as=189.7 pd=1371 ps=1371
 
 * stage 1, 1.2 mA a side
 xmp1_p s1_p in1_p hdr1 hdr1 sky130_fd_pr__pfet_01v8_lvt w=192 l=0.35 nf=32 ad=27.84 as=29.58 pd=201.3 ps=213.9
 * gm/id near 17 for the noise
-xmn1_p s1_p in1_p vss vss sky130_fd_pr__nfet_01v8_lvt w=168 l=0.15 nf=28 ad=24.36 as=26.1 pd=176.1 ps=188.7
+xmn1_p s1_p in1_p vss vss sky130_fd_pr__nfet_01v8_lvt w=156 l=0.15 nf=26 ad=22.62 as=24.36 pd=163.5 ps=176.1
 * 600 ohm for less noise and gain, the balun shunt inductor finishes the match
 xrf1_p s1_p in1_p vss sky130_fd_pr__res_high_po w=5.73 l=8.41
 xmp1_n s1_n in1_n hdr1 hdr1 sky130_fd_pr__pfet_01v8_lvt w=192 l=0.35 nf=32 ad=27.84 as=29.58 pd=201.3 ps=213.9
-xmn1_n s1_n in1_n vss vss sky130_fd_pr__nfet_01v8_lvt w=168 l=0.15 nf=28 ad=24.36 as=26.1 pd=176.1 ps=188.7
+xmn1_n s1_n in1_n vss vss sky130_fd_pr__nfet_01v8_lvt w=156 l=0.15 nf=26 ad=22.62 as=24.36 pd=163.5 ps=176.1
 xrf1_n s1_n in1_n vss sky130_fd_pr__res_high_po w=5.73 l=8.41
 
 * stage 2 header
-xmd2 ibp2 ibp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmh2 hdr2 ibp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=528 l=0.5 nf=88 ad=76.56 as=78.3 pd=553.5 ps=566.1
+xmd2 ibp2 ibp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmh2 hdr2 ibp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=660 l=0.5 nf=110 ad=95.7 as=97.44 pd=691.9 ps=704.5
 
 * stage 2, 0.4 mA a side
 * stage 2 is DC-coupled, so its nmos keeps the current density of stage 1 (w/3 at i/3) to sit at the same vgs

@@ -4,10 +4,10 @@
 
 * loads, two 168 ohm legs a side, about 84 ohm
 * the lnta gives about 6 dB more than its budget, so the loads set the conversion gain near 18.5 dB
-xrl_p1 vdd if_p vss sky130_fd_pr__res_high_po w=5.73 l=6.92
-xrl_p2 vdd if_p vss sky130_fd_pr__res_high_po w=5.73 l=6.92
-xrl_n1 vdd if_n vss sky130_fd_pr__res_high_po w=5.73 l=6.92
-xrl_n2 vdd if_n vss sky130_fd_pr__res_high_po w=5.73 l=6.92
+xrl_p1 vdd if_p vss sky130_fd_pr__res_high_po w=5.73 l=8.68
+xrl_p2 vdd if_p vss sky130_fd_pr__res_high_po w=5.73 l=8.68
+xrl_n1 vdd if_n vss sky130_fd_pr__res_high_po w=5.73 l=8.68
+xrl_n2 vdd if_n vss sky130_fd_pr__res_high_po w=5.73 l=8.68
 
 * switches, dummies at both ends of the row
 * the dummies share the outer diffusion with their neighbours, so both ends sit on that pair's source

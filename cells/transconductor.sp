@@ -7,22 +7,22 @@ xcc1_p in_p gate_p sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 xcc1_n in_n gate_n sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 
 * reference and header
-xmref ibp ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmref ibp ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 92 times the reference for 1.6 mA, because the header has far less source-drain voltage than the diode
-xmhead head ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=864 l=0.5 nf=144 ad=125.3 as=127 pd=905.8 ps=918.3
+xmhead head ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1002 l=0.5 nf=167 ad=146.2 as=146.2 pd=1057 ps=1057
 
 * inverters
 * lvt nmos so the input, and with it the output, stays low at ss and cold
 xmn_p out_p gate_p vss vss sky130_fd_pr__nfet_01v8_lvt w=38 l=0.15 nf=8 ad=5.51 as=6.887 pd=40.32 ps=50.4
 xmn_n out_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=38 l=0.15 nf=8 ad=5.51 as=6.887 pd=40.32 ps=50.4
 * wells tied to the header node, because body effect would take the little headroom left at ss_cold
-xmp_p out_p gate_p head head sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=36 ad=31.32 as=33.06 pd=226.4 ps=239
-xmp_n out_n gate_n head head sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=36 ad=31.32 as=33.06 pd=226.4 ps=239
+xmp_p out_p gate_p head head sky130_fd_pr__pfet_01v8_lvt w=264 l=0.35 nf=44 ad=38.28 as=40.02 pd=276.8 ps=289.3
+xmp_n out_n gate_n head head sky130_fd_pr__pfet_01v8_lvt w=264 l=0.35 nf=44 ad=38.28 as=40.02 pd=276.8 ps=289.3
 
 * self-bias with level shift
 * about 10 uA through the 25 kohm feedback resistor holds each gate near 0.28 V above its output
-xminj_p gate_p ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xminj_n gate_n ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xminj_p gate_p ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xminj_n gate_n ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrfb_p out_p gate_p vss sky130_fd_pr__res_high_po w=0.69 l=52
 xrfb_n out_n gate_n vss sky130_fd_pr__res_high_po w=0.69 l=52
 
