@@ -15,29 +15,29 @@ cwire_src_n src_n vss 20f
 .subckt transconductor_devices gate_p gate_n out_p out_n ibp vdd vss
 
 * reference and header
-xmref ibp ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmref ibp ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 92 times the reference for 1.6 mA, because the header has far less source-drain voltage than the diode
-xmhead head ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=184 l=0.35 nf=46 ad=26.68 as=27.84 pd=197.3 ps=205.9
+xmhead head ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1002 l=0.5 nf=167 ad=146.2 as=146.2 pd=1057 ps=1057
 
 * inverters
 * lvt nmos so the input, and with it the output, stays low at ss and cold
-xmn_p out_p gate_p vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xmn_n out_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmn_p out_p gate_p vss vss sky130_fd_pr__nfet_01v8_lvt w=38 l=0.15 nf=8 ad=5.51 as=6.887 pd=40.32 ps=50.4
+xmn_n out_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=38 l=0.15 nf=8 ad=5.51 as=6.887 pd=40.32 ps=50.4
 * wells tied to the header node, because body effect would take the little headroom left at ss_cold
-xmp_p out_p gate_p head head sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
-xmp_n out_n gate_n head head sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xmp_p out_p gate_p head head sky130_fd_pr__pfet_01v8_lvt w=264 l=0.35 nf=44 ad=38.28 as=40.02 pd=276.8 ps=289.3
+xmp_n out_n gate_n head head sky130_fd_pr__pfet_01v8_lvt w=264 l=0.35 nf=44 ad=38.28 as=40.02 pd=276.8 ps=289.3
 
 * level-shift injectors
 * about 10 uA through the 25 kohm feedback resistor holds each gate near 0.28 V above its output
-xminj_p gate_p ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xminj_n gate_n ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xminj_p gate_p ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xminj_n gate_n ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends transconductor_devices
 
 .subckt transconductor_passives in_p in_n gate_p gate_n out_p out_n src_p src_n vss
 
 * input coupling
-xcc1_p in_p gate_p sky130_fd_pr__cap_mim_m3_1 w=30 l=25
-xcc1_n in_n gate_n sky130_fd_pr__cap_mim_m3_1 w=30 l=25
+xcc1_p in_p gate_p sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
+xcc1_n in_n gate_n sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 
 * self-bias feedback
 xrfb_p out_p gate_p vss sky130_fd_pr__res_high_po w=0.69 l=52
