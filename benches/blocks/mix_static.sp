@@ -52,13 +52,13 @@ op
 let gm_out_v = v(gm_p)
 let gm_gate_v = v(xgm.gate_p)
 let src_v = v(src_p)
-let sw_on_ua = 1e6*@m.xquad.xmsw_1.msky130_fd_pr__nfet_01v8_lvt[id]
-let sw_off_ua = 1e6*@m.xquad.xmsw_2.msky130_fd_pr__nfet_01v8_lvt[id]
-let sw_on_gm_ms = 1e3*@m.xquad.xmsw_1.msky130_fd_pr__nfet_01v8_lvt[gm]
+let sw_on_ua = 1e6*@m.xquad.xdevices.xmsw_1.msky130_fd_pr__nfet_01v8_lvt[id]
+let sw_off_ua = 1e6*@m.xquad.xdevices.xmsw_2.msky130_fd_pr__nfet_01v8_lvt[id]
+let sw_on_gm_ms = 1e3*@m.xquad.xdevices.xmsw_1.msky130_fd_pr__nfet_01v8_lvt[gm]
 let idd_gm_ma = -1e3*i(vdd_gm)
 let idd_quad_ma = -1e3*i(vdd_q)
 let idd_lo_ma = -1e3*i(vdd_lo)
-echo "gm_header_v = $&v(xgm.head)"
+echo "gm_header_v = $&v(xgm.xdevices.head)"
 print gm_out_v gm_gate_v src_v sw_on_ua sw_off_ua sw_on_gm_ms idd_gm_ma idd_quad_ma idd_lo_ma
 
 ac lin 1 2.41g 2.41g

@@ -50,8 +50,8 @@ xif_load if_p if_n if_load
 * rf and lo both sit at zero at the operating point, so the quad is balanced there
 .control
 op
-let isw = @m.xquad.xmsw_1.msky130_fd_pr__nfet_01v8_lvt[id]
-let gmsw = @m.xquad.xmsw_1.msky130_fd_pr__nfet_01v8_lvt[gm]
+let isw = @m.xquad.xdevices.xmsw_1.msky130_fd_pr__nfet_01v8_lvt[id]
+let gmsw = @m.xquad.xdevices.xmsw_1.msky130_fd_pr__nfet_01v8_lvt[gm]
 let vsw_mv = 1e3*2*isw/gmsw
 let rl_ohm = (v(vdd_q) - v(if_p))/(-i(vdd_q)/2)
 print vsw_mv rl_ohm
