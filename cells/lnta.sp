@@ -6,14 +6,15 @@ xcin_n rf_n in1_n sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * stage 1 header
 xmd1 ibp1 ibp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* ratio 130, not 120, makes up for the header's lower vds
+* 130 times the reference, 2.7 mA at tt
+* wide with l=0.5, so it stays in saturation with 0.19 V across it at ss, -20 C and low resistors
 xmh1 hdr1 ibp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1302 l=0.5 nf=217 ad=189.7 as=189.7 pd=1371 ps=1371
 
-* stage 1, 1.2 mA a side
+* stage 1, 1.35 mA a side
 xmp1_p s1_p in1_p hdr1 hdr1 sky130_fd_pr__pfet_01v8_lvt w=192 l=0.35 nf=32 ad=27.84 as=29.58 pd=201.3 ps=213.9
 * gm/id near 17 for the noise
 xmn1_p s1_p in1_p vss vss sky130_fd_pr__nfet_01v8_lvt w=156 l=0.15 nf=26 ad=22.62 as=24.36 pd=163.5 ps=176.1
-* 600 ohm for less noise and gain, the balun shunt inductor finishes the match
+* 550 ohm, not 600, for stage 1 linearity at ss_cold, the balun shunt inductor finishes the match
 xrf1_p s1_p in1_p vss sky130_fd_pr__res_high_po w=5.73 l=8.41
 xmp1_n s1_n in1_n hdr1 hdr1 sky130_fd_pr__pfet_01v8_lvt w=192 l=0.35 nf=32 ad=27.84 as=29.58 pd=201.3 ps=213.9
 xmn1_n s1_n in1_n vss vss sky130_fd_pr__nfet_01v8_lvt w=156 l=0.15 nf=26 ad=22.62 as=24.36 pd=163.5 ps=176.1
@@ -23,11 +24,11 @@ xrf1_n s1_n in1_n vss sky130_fd_pr__res_high_po w=5.73 l=8.41
 xmd2 ibp2 ibp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmh2 hdr2 ibp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=660 l=0.5 nf=110 ad=95.7 as=97.44 pd=691.9 ps=704.5
 
-* stage 2, 0.4 mA a side
-* stage 2 is DC-coupled, so its nmos keeps the current density of stage 1 (w/3 at i/3) to sit at the same vgs
+* stage 2, 66 times the reference, 0.7 mA a side
+* stage 2 is DC-coupled, so its nmos keeps the current density of stage 1 to sit at the same vgs
 xmp2_p out_p s1_p hdr2 hdr2 sky130_fd_pr__pfet_01v8_lvt w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5
 xmn2_p out_p s1_p vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
-* 1 kohm holds yin2 to about 2.7 mS at 2.41 GHz
+* 500 ohm and the higher current keep stage 2 linear, at the cost of a lower stage 1 gain (about 8.7 dB)
 xrf2_p out_p s1_p vss sky130_fd_pr__res_high_po w=2.85 l=3.13
 xmp2_n out_n s1_n hdr2 hdr2 sky130_fd_pr__pfet_01v8_lvt w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5
 xmn2_n out_n s1_n vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38

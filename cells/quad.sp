@@ -2,24 +2,26 @@
 
 .subckt quad src_p src_n lo_p lo_n if_p if_n ibn vdd vss
 
-* loads, two 168 ohm legs a side, about 84 ohm
-* the lnta gives about 6 dB more than its budget, so the loads set the conversion gain near 18.5 dB
-xrl_p1 vdd if_p vss sky130_fd_pr__res_high_po w=5.73 l=8.68
-xrl_p2 vdd if_p vss sky130_fd_pr__res_high_po w=5.73 l=8.68
-xrl_n1 vdd if_n vss sky130_fd_pr__res_high_po w=5.73 l=8.68
-xrl_n2 vdd if_n vss sky130_fd_pr__res_high_po w=5.73 l=8.68
+* loads, two 600 ohm legs a side, about 300 ohm
+* the gain is taken here rather than ahead of the quad, so the rf current stays small against the tails
+xrl_p1 vdd if_p vss sky130_fd_pr__res_high_po w=5.73 l=9.26
+xrl_p2 vdd if_p vss sky130_fd_pr__res_high_po w=5.73 l=9.26
+xrl_n1 vdd if_n vss sky130_fd_pr__res_high_po w=5.73 l=9.26
+xrl_n2 vdd if_n vss sky130_fd_pr__res_high_po w=5.73 l=9.26
 
 * switches, dummies at both ends of the row
 * the dummies share the outer diffusion with their neighbours, so both ends sit on that pair's source
 xmdum_1 src_p vss src_p vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 40 um keeps 2I/gm near 0.13 V at the balanced point, a quarter of the lo amplitude
+* 20 um keeps the on-switch gm near 8 mS, which the gain shunt range depends on, and 2I/gm near 0.19 V,
+* a third of the lo amplitude
 xmsw_1 if_p lo_p src_p vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmsw_2 if_n lo_n src_p vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmsw_3 if_n lo_p src_n vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmsw_4 if_p lo_n src_n vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmdum_2 src_n vss src_n vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* tails, 50 times the reference each
+* tails, 56 times the reference each, 1.2 mA at tt
+* l=2 and high overdrive for a low gm, because tail noise near the lo converts like the rf signal
 xmref ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtail_p src_p ibn vss vss sky130_fd_pr__nfet_01v8 w=112 l=2 nf=28 ad=16.24 as=17.4 pd=120.1 ps=128.7
 xmtail_n src_n ibn vss vss sky130_fd_pr__nfet_01v8 w=112 l=2 nf=28 ad=16.24 as=17.4 pd=120.1 ps=128.7

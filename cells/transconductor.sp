@@ -3,12 +3,15 @@
 .subckt transconductor in_p in_n out_p out_n src_p src_n ibp vdd vss
 
 * input coupling
+* about 140 fF against the gm input capacitance divides the lnta output by about 4, which keeps the
+* gm input swing and its third-order products low
 xcc1_p in_p gate_p sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 xcc1_n in_n gate_n sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 
 * reference and header
 xmref ibp ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 92 times the reference for 1.6 mA, because the header has far less source-drain voltage than the diode
+* 100 times the reference, 2.1 mA at tt
+* wide with l=0.5, so it stays in saturation at ss, -20 C and low resistors
 xmhead head ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1002 l=0.5 nf=167 ad=146.2 as=146.2 pd=1057 ps=1057
 
 * inverters
@@ -20,7 +23,7 @@ xmp_p out_p gate_p head head sky130_fd_pr__pfet_01v8_lvt w=264 l=0.35 nf=44 ad=3
 xmp_n out_n gate_n head head sky130_fd_pr__pfet_01v8_lvt w=264 l=0.35 nf=44 ad=38.28 as=40.02 pd=276.8 ps=289.3
 
 * self-bias with level shift
-* about 10 uA through the 25 kohm feedback resistor holds each gate near 0.28 V above its output
+* about 10 uA through the 25 kohm feedback resistor holds each gate near 0.32 V above its output
 xminj_p gate_p ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xminj_n gate_n ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrfb_p out_p gate_p vss sky130_fd_pr__res_high_po w=0.69 l=52
