@@ -35,7 +35,7 @@ WINDOW_S = (50e-9, 150e-9)
 SOURCE = "rsrc"
 RF_BLOCKS = ("xbalun", "xlnta", "xgm", "xshunt")
 QUAD_BLOCKS = ("xquad", "xlo")
-TAIL_PREFIX = "xquad.xmtail"
+TAIL_INSTANCE = "xmtail"
 FLICKER_SUFFIXES = (".1overf", "_1overf")
 
 
@@ -94,6 +94,12 @@ def block_of(device):
     return device.split(".", 1)[0]
 
 
+def is_tail(device):
+    """A quad tail, at any depth below the quad's instance (xquad.xdevices.xmtail_p...)."""
+    return block_of(device) == "xquad" and any(
+        level.startswith(TAIL_INSTANCE) for level in device.split(".")[1:])
+
+
 def transition_fraction(commutation):
     """Fraction d of the LO period spent in transition, from c = (2/pi) sinc(d/2)."""
     target = commutation * math.pi / 2
@@ -144,7 +150,7 @@ def noise_figure(rf_low, rf_high, if_hard, if_balanced, transimpedance):
     for device in set(hard) | set(balanced):
         if block_of(device) not in QUAD_BLOCKS:
             continue
-        if device.startswith(TAIL_PREFIX):
+        if is_tail(device):
             total, flicker = hard.get(device, (0, 0))
             parts[device] = 2 * (total - flicker) / static ** 2 / source
         else:

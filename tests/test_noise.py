@@ -114,3 +114,13 @@ def test_missing_files_fail(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert noise.main() == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("device, tail", [
+    (f"xquad.xmtail_p.{NMOS}", True),
+    (f"xquad.xdevices.xmtail_n.{NMOS}", True),
+    (f"xquad.xdevices.xmsw_1.{NMOS}", False),
+    (f"xlo.xmtail.{NMOS}", False),
+])
+def test_tails_are_found_at_any_depth_of_the_quad(device, tail):
+    assert noise.is_tail(device) is tail
