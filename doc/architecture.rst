@@ -13,10 +13,10 @@ Signal path
 
    50 ohm -- lattice balun --+- rf_p - Cin - LNTA 1 - LNTA 2 - Cc1 - Gm -+- Cc2 - quad - RL - if_p
    source   1:4, Q 10,       +- rf_n - Cin - LNTA 1 - LNTA 2 - Cc1 - Gm -+- Cc2 - quad - RL - if_n
-            25 nH shunt                                                  |
+            18 nH shunt                                                  |
                                                        triode shunt -----+---- sense (CM of Gm outputs)
                                                             | gate                  |
-              gain[3:0] ---------- dac (string, replica, tree, RC) --------- replica on sense
+              gain[3:0] ---------- dac (string, replica, tree, RC to sense) -- replica on sense
               lo_p/lo_n -- 2 x 50 ohm to lo_cm -- CML lo_buffer -- quad gates
               bias (constant gm, start-up) -- 20 uA references to every block, lo_cm
 
@@ -24,20 +24,31 @@ Each side of the LNTA is a CMOS inverter (current reuse) with a res_high_po feed
 to gate, twice in cascade. Stage 2 is DC-coupled to stage 1, and its NMOS runs at the current density of
 stage 1 so both stages sit at the same bias voltage. The two sides of each stage share one PMOS header,
 so the header node is a virtual ground for the differential signal and the bias current sets each
-stage's gm. The transconductor (Gm) is an inverter pair under one header, AC-coupled at both ends. A
-10 uA current injected into each Gm gate and returned through its 25 kohm feedback resistor holds the Gm
-output about 0.29 V below its gate. The Gm output current enters the common sources of the
-double-balanced quad through Cc2. The quad carries its own NMOS tails and res_high_po loads.
+stage's gm. The transconductor (Gm) is an inverter pair under one header, AC-coupled at both ends. Its
+input cap Cc1 is about 140 fF, so against the Gm input capacitance it divides the LNTA output by about
+4. A 10 uA current injected into each Gm gate and returned through its 25 kohm feedback resistor holds
+the Gm output about 0.32 V below its gate. The Gm output current enters the common sources of the
+double-balanced quad through Cc2. The quad carries its own NMOS tails and res_high_po loads of about
+300 ohm a side.
+
+Most of the conversion gain is taken in the quad loads rather than ahead of the quad. The RF current
+that reaches the quad then stays near 0.15 mA a tone at -35 dBm, well under the 1.2 mA tails, and the
+Gm input swing, which was the largest third-order term of the first cut, is cut by the Cc1 divider.
 
 A triode nfet_01v8_lvt across the two Gm outputs diverts signal current away from the quad, so gain
 falls as its gate rises. Two 2 kohm res_high_po from the Gm outputs form `sense`, the Gm output common
 mode. The DAC string hangs from a replica nfet_01v8_lvt whose source is `sense`, whose drain is the
-bottom of the string (tap 14) and whose gate joins the string at tap 5. The whole string current of
-19.4 uA flows through the replica into `sense` and back through the Gm NMOS. Taps are therefore measured
-from the triode's own source voltage and threshold. Code 15 is the highest gain, where the tree ties the
-triode gate to vss. Taps 14 to 0 are placed by ``tools/dac_taps.py`` from the kit model's simulated
-triode conductance at tt (weak inversion included) for steps of 1.3 dB, and its output
-``cells/dac_string.sp`` is committed.
+bottom of the string (tap 14) and whose gate joins the string at tap 5. The whole string current flows
+through the replica into `sense` and back through the Gm NMOS. Taps are therefore measured from the
+triode's own source voltage and threshold. Code 15 is the highest gain, where the tree ties the triode
+gate to vss. Taps 14 to 0 are placed by ``tools/dac_taps.py`` from the kit model's simulated triode
+conductance at tt (weak inversion included), and its output ``cells/dac_string.sp`` is committed.
+
+The DAC filter capacitor returns to `sense`, not to vss. The quad sources carry a common-mode ripple
+at twice the LO (about 70 mV), which Cc2 puts on the triode's drain and source. With the gate held to
+vss the ripple modulated the triode's conductance and converted part of the RF current to the image,
+which the quad brought to the same IF, so code 0 read high in conversion. With the cap on `sense` the
+gate follows most of the ripple.
 
 Every gain-setting gm comes from the constant-gm bias by mirrors, and the string is fed from the same
 bias current, so the triode's on-resistance follows RB squared over the string resistance and the
@@ -47,8 +58,26 @@ The LO input is DC-coupled through a centre-tapped termination of 2 x 50 ohm hel
 tt, made in the bias block). A generator connects through external DC blocks. Static benches drive
 lo_cm +-0.4 V through 50 ohm a side, which puts the whole tail current in one switch of each pair.
 
+Drawn core
+----------
+
+The drawn cell ``rf_core`` (``cells/rf_core.sp``, layout from ``layout/rf_core.tcl``) contains every
+transistor of the LNTA, the transconductor and the quad, with the tails, references and dummies. The
+MIM capacitors, the feedback resistors, the quad loads and the gain shunt stay in the schematic leaf
+cell ``rf_passives`` beside it, because the kit's MIM generator stops at 30 um a side. Each block file
+holds a ``*_devices`` subcircuit (drawn) and a ``*_passives`` subcircuit (schematic), and keeps its old
+name as a wrapper with estimated wire loads for the block benches. The drawn cell's schematic carries
+no wire loads: in the receiver it is simulated as extracted (capacitance only).
+
+The quad is placed in common centroid with each switch pair interleaved about the centre (dummy, sw1,
+sw3, sw4, sw2, dummy), and the two halves of the LNTA and transconductor are mirrored about the same
+axis. The layout fault ``body_leg_contacts`` leaves out the body contacts of every device, which LVS
+catches.
+
 Blocks
 ------
+
+Currents are block-bench figures at tt with ideal 20 uA references (``lnta_ac``, ``mix_static``).
 
 .. list-table::
    :header-rows: 1
@@ -59,31 +88,32 @@ Blocks
      - Supply current (tt)
    * - lnta
      - cells/lnta.sp
-     - 3.2 pF input MIM caps. Stage 1: nfet_lvt 144/0.15, pfet_lvt 144/0.35, RF1 600 ohm, header 130 x
-       the reference. Stage 2: nfet_lvt 48/0.15, pfet_lvt 96/0.35, RF2 1 kohm, header 42 x
-     - 3.20 mA
+     - 3.2 pF input MIM caps. Stage 1: nfet_lvt 156/0.15, pfet_lvt 192/0.35, RF1 550 ohm, header
+       1302/0.5, 130 x a 10/0.5 reference. Stage 2: nfet_lvt 80/0.15, pfet_lvt 144/0.35, RF2 500 ohm,
+       header 660/0.5, 66 x
+     - 3.98 mA
    * - transconductor
      - cells/transconductor.sp
-     - Cc1 3 pF, nfet_lvt 32/0.15 and pfet_lvt 64/0.35 a side, header 92 x, RFB 25 kohm, 10 uA level
-       shift a side, Cc2 4 pF
-     - 1.54 mA
+     - Cc1 8.2 x 8.2 um, nfet_lvt 38/0.15 and pfet_lvt 264/0.35 a side, header 1002/0.5 (100 x),
+       RFB 25 kohm, 10 uA level shift a side, Cc2 4 pF
+     - 2.04 mA
    * - gain_shunt
      - cells/gain_shunt.sp
      - nfet_lvt 140/0.15 in 28 fingers, two 2 kohm sense resistors
      - 0
    * - quad
      - cells/quad.sp
-     - Four nfet_lvt 40/0.15 switches, a 5 um dummy at each end, two 1 mA tails 100/0.5, loads of two
-       168 ohm legs a side (84 ohm)
-     - 2.01 mA
-   * - rf_core
-     - cells/rf_core.sp
-     - lnta, transconductor, gain_shunt and quad. This is the core to be drawn
+     - Four nfet_lvt 20/0.15 switches, a 5 um dummy at each end, two 1.2 mA tails 112/2 (56 x a 2/2
+       reference), loads of two 600 ohm legs a side
+     - 2.38 mA
+   * - rf_core, rf_passives
+     - cells/rf_core.sp, cells/rf_passives.sp
+     - The drawn transistors, and the passives and gain shunt beside them
      -
    * - dac
      - cells/dac.sp, cells/dac_string.sp
      - PMOS string source 160/1, 15-segment res_high_po string, replica, 4-level transmission-gate
-       tree with a vss leg for code 15, local inverters, res_high_po and 1.25 pF MIM filter (75 ns at tt)
+       tree with a vss leg for code 15, local inverters, res_high_po and 1.25 pF MIM filter to sense
      - 0.04 mA
    * - lo_buffer
      - cells/lo_buffer.sp
@@ -129,41 +159,105 @@ Inside the top level, every bias reference is a 20 uA current at tt. An ``ibp_*`
 diode-connected PMOS in the receiving block from which the bias block sinks the current, and an
 ``ibn_*`` net is a diode-connected NMOS into which it sources the current.
 
-Gain plan
----------
+Gain, current and noise budget
+------------------------------
+
+Every figure below is from the schematic. The block figures come from block benches with ideal 20 uA
+references, so they leave out the bias block's own spread (14.9 uA at ss_cold, ``ctl_bias``).
 
 .. list-table::
    :header-rows: 1
 
-   * - Stage (code 15, tt)
-     - Figure
-     - Source
-   * - Balun and LNTA, port to LNTA output
-     - 25.7 dB voltage gain (A1 11.5 dB, A2 7.4 dB)
-     - block bench lnta_ac at tt
-   * - Gm
-     - 10.05 mS a side
-     - block bench mix_static at tt
-   * - Current division at code 15
-     - 0.932
-     - block bench mix_static at tt
-   * - Quad commutation factor
-     - 0.61
-     - block bench mix_tran at tt
-   * - Quad load
-     - 84 ohm a side
-     - block bench mix_tran at tt
+   * - Figure (code 15)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Bench
+   * - Port to LNTA output, voltage gain (dB)
+     - 25.8
+     - 26.3
+     - 25.8
+     - 24.8
+     - lnta_ac
+   * - Gm from the LNTA output through Cc1 (mS a side)
+     - 3.47
+     - 4.24
+     - 3.28
+     - 3.51
+     - mix_static
+   * - Current division to the quad
+     - 0.907
+     - 0.913
+     - 0.896
+     - 0.911
+     - mix_static
+   * - Commutation factor
+     - 0.575
+     - 0.584
+     - 0.556
+     - 0.577
+     - mix_tran
+   * - Quad load (ohm a side)
+     - 299
+     - 332
+     - 349
+     - 251
+     - mix_tran
+   * - Conversion gain (dB)
+     - 20.17
+     - 20.10
+     - 19.76
+     - 18.87
+     - rx_tran
+   * - IIP3 at -35 dBm a tone (dBm)
+     - -11.82
+     - -14.17
+     - -11.71
+     - -10.70
+     - two_tone
+   * - DSB noise figure estimate (dB)
+     - 7.98
+     - 7.06
+     - 8.67
+     - 8.19
+     - noise
+   * - LNTA current (mA)
+     - 3.98
+     - 2.91
+     - 3.66
+     - 4.38
+     - lnta_ac
+   * - Gm current (mA)
+     - 2.04
+     - 1.47
+     - 1.86
+     - 2.24
+     - mix_static
+   * - Quad and LO buffer current (mA)
+     - 2.38, 1.44
+     - 2.44, 1.47
+     - 2.36, 1.47
+     - 2.39, 1.41
+     - mix_static
 
-The LNTA gives about 6 dB more gain than first budgeted, so the quad loads are cut to 84 ohm to hold the
-conversion gain near 18.5 dB at tt. The balun's 25 nH shunt inductor tunes out most of the LNTA input
-capacitance.
+The supply power of the whole receiver at tt is 18.59 mW (rx_tran). The noise figure is an estimate from
+``.noise``, because ngspice has no periodic noise analysis: the RF chain is taken in both sidebands at
+the quad input with one switch of each pair on, and the quad, its loads and the LO buffer at the IF
+output, weighted between the hard-switched and balanced states by the time in transition that the
+commutation factor gives. The LNTA stage 1 NMOS is the largest single term at every corner.
+
+Every header and tail stays in saturation at the four corners and at the crossings. The tightest is the
+Gm header at ss with low resistors (0.18 V across it against 0.15 V of saturation voltage).
 
 Corners and benches
 -------------------
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V,
--20 C), with poly resistors and MIM caps high at ss and low at ff. Every bench is a plain ngspice deck
-unless marked as a command.
+-20 C), with poly resistors and MIM caps high at ss and low at ff. The crossings of ``make crossings``
+(``benches/crossings.toml``) are ff at 85 C and 1.62 V with passives low (ff_hot_low), ss at -20 C and
+1.62 V with passives low (ss_rc_low), and ff at -20 C and 1.98 V with passives high (ff_rc_high). Every
+bench is a plain ngspice deck unless marked as a command.
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +268,8 @@ unless marked as a command.
    * - rx_tran
      - cg_code15_tt, cg_code15, power
      - Whole receiver from its operating point at code 15, RF -40 dBm at 2.41 GHz, LO 2.40 GHz, 150 ns
-       at 10 ps. ``squall.rx_tran`` takes the tones by a DFT over the last 100 ns
+       at 10 ps. ``squall.rx_tran`` integrates each tone exactly over the simulator's own steps in the
+       last 100 ns
    * - gain_steps
      - gain_range, gain_step_min
      - Hard-switched static quad, AC at 2.41 GHz for each of the 16 codes, the differential voltage
@@ -192,8 +287,19 @@ unless marked as a command.
    * - stability (command)
      - stability
      - Tian's loop gain at both sides of each feedback resistor at once, differential and common mode,
-       for LNTA stages 1 (with the balun) and 2 and the Gm self-bias loop
+       for LNTA stages 1 (with the balun) and 2 and the Gm self-bias loop, in the whole receiver at
+       code 15 with the given rf_core (schematic or extracted). Each loop is found by the nets that its
+       resistors join
    * - startup
      - startup
      - Bias block with its loads, supply ramps of 1 us and 100 us from zero. The final value is the
        live operating point, which must lie within 30 % of 20 uA
+   * - core_s11 (rf_core configuration)
+     - s11_core
+     - rf_core and rf_passives through the balun, bench bias currents through 2 Mohm, gain shunt gate
+       through 10 kohm at 0 V and at vdd, 2.40 to 2.48 GHz
+
+The block benches of ``benches/blocks/`` are design aids and gate nothing: ``lnta_ac``, ``mix_static``,
+``mix_tran``, ``ctl_dac``, ``ctl_bias``, ``two_tone`` (the whole receiver with the tone plan of the iip3
+row, with the level as the parameter ``tone_dbm``), ``rx_code`` (rx_tran with the code as the parameter
+``code``) and ``noise`` (the noise estimate above, which prints that it is one).
