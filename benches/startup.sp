@@ -28,13 +28,17 @@ set noaskquit
 set failed = 0
 
 * designed point and the live operating point
+* the core holds gm times RB at one, so its current follows mobility and RB over the corners
+* (20 uA at tt, 27 uA at ff, 85 C and low resistors); a dead or half-started core misses one
 op
 let iop = @m.xbias_op.xmn1.msky130_fd_pr__nfet_01v8[id]
 let iop_ua = 1e6 * iop
+let gm_rb = @m.xbias_op.xmn1.msky130_fd_pr__nfet_01v8[gm] * v(xbias_op.nrb) / @m.xbias_op.xmn2.msky130_fd_pr__nfet_01v8[id]
 echo op_core_ua = $&iop_ua
+echo op_gm_rb = $&gm_rb
 set iop_value = $&iop
-if abs(iop / 20u - 1) > 0.3
-  echo startup failure: operating point $&iop_ua uA is more than 30% from the designed 20 uA
+if abs(gm_rb - 1) > 0.2
+  echo startup failure: the operating point has gm times RB of $&gm_rb, more than 20% from one
   set failed = 1
 end
 
