@@ -31,7 +31,7 @@ Feedback resistor of stage 1
    RF1 of 750 ohm lowered the noise figure to 5.5 dB but raised S11 to -14.3 dB at tt, so 600 ohm was
    kept for margin over the corners.
 
-Current at ss_cold (open)
+Current at ss_cold (closed by the headers below)
    At 1.62 V and -20 C the inverters need 1.43 V, which leaves the header 0.19 V, and the LNTA current
    falls to 2.2 mA (69 % of tt). Gains and match still hold (A1 11.5 dB, A2 7.2 dB, S11 -16.5 dB in
    ``lnta_ac``). Doubling the header width gained only 0.16 mA. This is left for the corner work.
@@ -44,6 +44,22 @@ LNTA gain above its budget
    at ss_cold (rx_tran). The larger swing at the Gm input is a risk for iip3, which is judged once the
    model exists.
 
+Headers at L = 0.35 um
+   With the headers at L = 0.35 um, stage 1 drew only 53 % of its tt current at ss_cold, lost to
+   channel-length modulation at 0.2 V across the header. The headers are now L = 0.5 um from 10/0.5
+   references (stage 1 1302 um at 130 times, stage 2 660 um at 66 times), and keep 0.23 V against
+   0.13 V of saturation voltage at ss_cold and 0.19 V against 0.15 V at ss with low resistors
+   (whole-receiver operating point).
+
+Stage 2 linearity
+   RF2 cut to 500 ohm alone barely moved stage 2's third-order term and raised the noise estimate by
+   0.5 dB, because at a fixed gm/id the stage's distortion follows the swing that stage 1 hands it.
+   Stage 2 now runs at 0.7 mA a side with 500 ohm feedback (two_tone).
+
+Balun shunt inductor
+   With the reworked LNTA the 25 nH shunt gave -9.8 dB of S11. 21, 18, 15 and 12 nH were tried and
+   18 nH (Q of 10) gives the best match, -13.6 dB at tt and -12.4 dB at ss_hot (s11).
+
 Transconductor
 --------------
 
@@ -52,12 +68,26 @@ Header current
    has about 0.4 V across it against about 0.65 V on the diode, and the short PMOS loses current to the
    difference. The header was widened to 92 times the reference (184 um), for 1.50 mA.
 
-Header dropout at ss_cold (open)
+Header dropout at ss_cold (closed by the headers below)
    At 1.62 V and -20 C the header has only 0.13 V across it and enters triode. The transconductor
    current falls to 0.85 mA and its gm to 8.3 mS a side, 1.6 dB below tt (``mix_static`` at ss_cold). A
    wider device pair (PMOS 96 um, header 368 um) reached 1.0 mA and 9.4 mS but raised the input load
    from 159 fF to 203 fF a side, which falls on LNTA stage 2, so it was not adopted. The headroom of
    the stack is to be reworked with the corners.
+
+Header at L = 0.5 um
+   The header is now 1002/0.5 at 100 times a 10/0.5 reference, with a 264 um PMOS pair. It keeps
+   0.23 V against 0.13 V of saturation voltage at ss_cold, where the first cut had 0.13 V and left
+   saturation, and 0.18 V against 0.15 V at ss with low resistors (whole-receiver operating point).
+
+Narrower NMOS
+   A 16 um NMOS was more linear but raised the gate voltage until the header left saturation at tt.
+   The Gm input swing is cut instead by the 140 fF Cc1 against the Gm input capacitance, about a
+   quarter, which took the largest third-order term out of the chain (two_tone).
+
+Header slip
+   A header of 138 times its reference drew 2.5 mA and put the receiver at 21.8 mW at tt (rx_tran).
+   It is 100 times, 2.1 mA.
 
 Gain shunt
 ----------
@@ -83,6 +113,22 @@ Junction perimeters
    perimeters that left out the gate-side edges, below what a drawn device has (the quad switches had
    pd = 2.32 um for 40 um of width). Every MOS now takes its areas and perimeters from the finger count
    (0.29 um diffusions, shared between fingers), as the LNTA already did.
+
+Tails and loads alone
+   Doubling the tails, halving the switches and doubling the loads left IIP3 at -18.1 dBm at tt
+   (two_tone), because the transconductor still carried 0.45 mA a tone on a 0.77 mA bias. The gain
+   had to leave the LNTA and transconductor first, and the loads then rose to about 300 ohm.
+
+Tail noise
+   Tails of 1.7 mA at L = 1 um raised the static noise estimate to 7.5 dB, since tail noise near the
+   LO converts like the signal. They are now 1.2 mA at L = 2 um and high overdrive. From a 1 um wide
+   reference the L = 2 um tail left saturation at ss_hot (0.49 V against 0.56 V). The reference and
+   tails were doubled in width (2/2 and 112/2).
+
+Gain at the fast, hot, low-supply crossing
+   At ff, 85 C and 1.62 V with low resistors the gain read 14.24 and then 14.80 dB (rx_tran), because
+   the Cc1 divider follows the MIM corner. The loads were raised twice, to two 600 ohm legs a side,
+   for 15.20 dB there and 20.17 dB at tt.
 
 Bias
 ----
@@ -125,6 +171,23 @@ Filter time constant
    The filter first had a 144 ns time constant at ss_hot, set by the transmission-gate PMOS near 1.4 V.
    A 2 um switch PMOS and a shorter filter resistor bring it to 98 ns at ss_hot (``ctl_dac``).
 
+Range in conversion
+   gain_steps read 17.16 dB at tt and 16.00 dB at ss_cold, while the receiver's conversion range was
+   15.32 and 13.97 dB (rx_tran, and rx_code at code 0). The quad sources carry about 70 mV of common
+   mode at twice the LO, which Cc2 puts on the triode's drain and source. With the filter cap to vss
+   the gate stayed still, the ripple modulated the triode and turned part of the RF current into image
+   current, which the quad brings to the same IF, so code 0 read high. The evidence: at tt the RF tone
+   at the Gm outputs differs by 17.38 dB between codes 15 and 0 in the receiver's transient, and
+   averaging gain_steps over eight LO phases gave 17.15 dB. The filter cap now returns to sense, which
+   recovered 0.8 dB, and the taps were placed for the range in conversion. On the reworked chain
+   gain_steps reads 20.86 and 19.30 dB and the conversion range 20.86 and 19.03 dB at tt and ss_cold
+   (gain_steps, rx_tran and rx_code on the schematic).
+
+Tap script without the kit's compatibility mode
+   Run from a bare folder, ngspice read the kit without its compatibility mode and the top tap's
+   conductance moved from 44.3 to 43.2 mS. ``tools/dac_taps.py`` now writes the kit's ``.spiceinit``
+   beside its decks.
+
 Benches
 -------
 
@@ -133,13 +196,63 @@ Supply rejection deck
    ngspice held as a scalar, and then indexed a vector through a name held in another plot. Every
    mismatch sample failed. It now runs one AC point a frequency and indexes the constant plot directly.
 
+Tone measurement
+   ``squall.measure.tone`` resampled 64 points a period of the tone it measured, so a 10 MHz IF was
+   sampled at 640 MS/s and the LO residue folded into it. On one rx_tran waveform at tt it read
+   18.776 dB against 18.678 dB with 512 points a period. It now integrates the product of the tone
+   and the simulator's own piecewise-linear waveform exactly on each step, and reads 18.679 dB. A
+   test puts a 300 mV residue at 4.80, 4.81 and 4.82 GHz on a 10 mV tone at 10 MHz, which the old
+   method missed by up to 0.26 dB.
+
+Loops by instance name
+   The stability bench found each feedback resistor by its instance name, which extraction replaces.
+   It now finds each resistor by the two nets it joins, in the whole receiver with the given rf_core,
+   and reads 63.72 degrees on the schematic and 64.46 degrees with the extracted first layout at tt.
+
+Switch currents on the extracted core
+   gain_steps and psrr printed the switch currents from device probes, which the renumbered devices
+   of an extracted core do not have. They print the DC drive at the quad gates instead.
+
+Noise tails below the split quad
+   Once the quad was split into its drawn devices and its loads, the noise script no longer
+   recognised the tails (now below ``xquad.xdevices``) and counted them as IF noise. It now finds a
+   tail at any depth below the quad.
+
+Start-up check over the crossings
+   The startup bench held the live bias point within 30 % of 20 uA, and failed at ff, 85 C and
+   1.62 V with low resistors, where the core runs at 27.07 uA. The core keeps gm times RB at 0.91 to
+   1.02 over the corners and crossings (``ctl_bias``), so the higher current is the constant-gm law
+   making up for the lower mobility, not a fault. The bench now holds gm times RB within 20 % of one,
+   which still fails a dead core (the fault startup_injector_off reads 130 us).
+
 Receiver
 --------
 
-Third-order intercept (open)
+Third-order intercept of the first cut
    The block bench ``two_tone`` at tt, the whole receiver with tones at 2413.125 and 2417.25 MHz, the
    LO at 2400.75 MHz, 100 ns of settling and a 242.42 ns window, reads an IIP3 of -18.53 dBm at
    -35 dBm a tone, against -15 dBm. Each tone comes out 0.6 dB under its linear value from the gain of
    rx_tran at -40 dBm. The cause is the RF current that reaches the 1 mA quad tails: the LNTA
    and transconductor carry about 6 dB more gain than budgeted, and the 84 ohm loads give it back. The
    gating figure waits for the model.
+
+Layout
+------
+
+Name clashes in Magic
+   A script procedure named ``snap`` replaced Magic's own command, and instance names with dots
+   could not be selected. The procedure is ``grid`` and instance names use underscores.
+
+Via enclosure
+   Metal 2 did not enclose the via1 cuts (KLayout m2.5 35 errors, Magic met2.5 145). Stubs start past
+   the via and the strap vias are inset.
+
+First layout fault
+   The first planted layout fault stopped a contact loop one short, which crashed the build on
+   single-finger devices, and a crash is no catch. The fault leaves out the body contacts instead,
+   which LVS catches.
+
+Drain-source metal
+   Metal 1 over the whole height of every contact put 78 fF on s1 and gave 13.92 dB at ss_cold with
+   the extracted first layout (rx_tran). Metal 1 now covers each contact only at its own strap, and
+   s1 fell to 49 fF.
