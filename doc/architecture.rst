@@ -27,7 +27,9 @@ so the header node is a virtual ground for the differential signal and the bias 
 stage's gm. The transconductor (Gm) is an inverter pair under one header, AC-coupled at both ends. Its
 input cap Cc1 is about 140 fF, so against the Gm input capacitance it divides the LNTA output by about
 4. A 10 uA current injected into each Gm gate and returned through its 25 kohm feedback resistor holds
-the Gm output about 0.32 V below its gate. The Gm output current enters the common sources of the
+the Gm output about 0.31 V below its gate at tt (mix_static). The Gm NMOS threshold (0.51 to 0.67 V
+over the corners and crossings) stays above that shift, so the NMOS keeps at least 0.24 V over its
+saturation voltage. The Gm output current enters the common sources of the
 double-balanced quad through Cc2. The quad carries its own NMOS tails and res_high_po loads of about
 300 ohm a side.
 
@@ -67,7 +69,9 @@ MIM capacitors, the feedback resistors, the quad loads and the gain shunt stay i
 cell ``rf_passives`` beside it, because the kit's MIM generator stops at 30 um a side. Each block file
 holds a ``*_devices`` subcircuit (drawn) and a ``*_passives`` subcircuit (schematic), and keeps its old
 name as a wrapper with estimated wire loads for the block benches. The drawn cell's schematic carries
-no wire loads: in the receiver it is simulated as extracted (capacitance only).
+no wire loads: in the receiver it is simulated as extracted (capacitance only). The routes between
+the drawn core and the passives are not drawn, so ``rf_passives`` carries estimated wire loads on
+each net that crosses between them.
 
 The quad is placed in common centroid with each switch pair interleaved about the centre (dummy, sw1,
 sw3, sw4, sw2, dummy), and the two halves of the LNTA and transconductor are mirrored about the same
@@ -147,7 +151,8 @@ Ports
      - Differential LO sine at 2.40 GHz, 0 dBm into 100 ohm differential, DC-coupled at lo_cm
    * - if_p, if_n
      - output
-     - Differential IF, common mode about vdd - 0.085 V
+     - Differential IF, common mode about 0.36 V below vdd at tt (1.19 mA a side in about 300 ohm,
+       mix_static and mix_tran)
    * - gain3..gain0
      - input
      - Gain code, CMOS levels of the shared supply, 15 is the highest gain

@@ -59,6 +59,10 @@ let idd_gm_ma = -1e3*i(vdd_gm)
 let idd_quad_ma = -1e3*i(vdd_q)
 let idd_lo_ma = -1e3*i(vdd_lo)
 echo "gm_header_v = $&v(xgm.xdevices.head)"
+let gm_nmos_vds = @m.xgm.xdevices.xmn_p.msky130_fd_pr__nfet_01v8_lvt[vds]
+let gm_nmos_vdsat = @m.xgm.xdevices.xmn_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let gm_nmos_vth = @m.xgm.xdevices.xmn_p.msky130_fd_pr__nfet_01v8_lvt[vth]
+print gm_nmos_vds gm_nmos_vdsat gm_nmos_vth
 print gm_out_v gm_gate_v src_v sw_on_ua sw_off_ua sw_on_gm_ms idd_gm_ma idd_quad_ma idd_lo_ma
 
 ac lin 1 2.41g 2.41g
