@@ -1,21 +1,21 @@
 # device sizes, as in the lnta, transconductor and quad schematics
-set w_md1 2;      set l_md1 0.5;    set nf_md1 1
-set w_mh1 260;    set l_mh1 0.5;    set nf_mh1 130
-set w_mp1 144;    set l_mp1 0.35;   set nf_mp1 24
-set w_mn1 144;    set l_mn1 0.15;   set nf_mn1 24
-set w_md2 2;      set l_md2 0.5;    set nf_md2 1
-set w_mh2 84;     set l_mh2 0.5;    set nf_mh2 42
-set w_mp2 96;     set l_mp2 0.35;   set nf_mp2 16
-set w_mn2 48;     set l_mn2 0.15;   set nf_mn2 8
-set w_mref 2;     set l_mref 0.35;  set nf_mref 1
-set w_mhead 184;  set l_mhead 0.35; set nf_mhead 46
-set w_mn 32;      set l_mn 0.15;    set nf_mn 8
-set w_mp 64;      set l_mp 0.35;    set nf_mp 16
-set w_minj 1;     set l_minj 0.35;  set nf_minj 1
+set w_md1 10;     set l_md1 0.5;    set nf_md1 1
+set w_mh1 1302;   set l_mh1 0.5;    set nf_mh1 217
+set w_mp1 192;    set l_mp1 0.35;   set nf_mp1 32
+set w_mn1 156;    set l_mn1 0.15;   set nf_mn1 26
+set w_md2 10;     set l_md2 0.5;    set nf_md2 1
+set w_mh2 660;    set l_mh2 0.5;    set nf_mh2 110
+set w_mp2 144;    set l_mp2 0.35;   set nf_mp2 24
+set w_mn2 80;     set l_mn2 0.15;   set nf_mn2 20
+set w_mref 10;    set l_mref 0.5;   set nf_mref 1
+set w_mhead 1002; set l_mhead 0.5;  set nf_mhead 167
+set w_mn 38;      set l_mn 0.15;    set nf_mn 8
+set w_mp 264;     set l_mp 0.35;    set nf_mp 44
+set w_minj 5;     set l_minj 0.5;   set nf_minj 1
 set w_mdum 5;     set l_mdum 0.15;  set nf_mdum 1
-set w_msw 40;     set l_msw 0.15;   set nf_msw 8
-set w_mqref 2;    set l_mqref 0.5;  set nf_mqref 1
-set w_mtail 100;  set l_mtail 0.5;  set nf_mtail 50
+set w_msw 20;     set l_msw 0.15;   set nf_msw 4
+set w_mqref 2;    set l_mqref 2;    set nf_mqref 1
+set w_mtail 112;  set l_mtail 2;    set nf_mtail 28
 
 # wiring rules
 set ring_gap 2.2
@@ -23,27 +23,65 @@ set strap_max 1.0
 set stub_width 0.4
 set stub_pitch 15.0
 set track_width 0.5
+set wide_width 1.0
 set rail_width 2.5
 set track_space 0.4
 set channel_clearance 1.2
+set row_space 1.0
+set riser_width 1.0
+set riser_space 0.6
+set riser_pitch 30.0
 
 set nvt sky130_fd_pr__nfet_01v8_lvt
 set pvt sky130_fd_pr__pfet_01v8_lvt
 set nrv sky130_fd_pr__nfet_01v8
 
-# name model size drain gate source body mirrored, left to right along one row
-set row [list \
+# rows from the top, each device as name model size drain gate source body mirrored
+# instances of one size on the same nets share out its fingers, so a wide device is split
+# tracks are listed nearest the row first, and nets on one line share a track
+set rows {}
+lappend rows [dict create devices [list \
+    xlnta_xmh1_1   $pvt mh1   hdr1      ibp_lnta1 vdd   vdd  1 \
     xlnta_xmd1     $pvt md1   ibp_lnta1 ibp_lnta1 vdd   vdd  0 \
-    xlnta_xmh1     $pvt mh1   hdr1      ibp_lnta1 vdd   vdd  0 \
+    xlnta_xmh1_2   $pvt mh1   hdr1      ibp_lnta1 vdd   vdd  0 \
+] upper {
+    {vdd}
+} lower {
+    {hdr1} {ibp_lnta1}
+}]
+lappend rows [dict create devices [list \
+    xgm_xmhead_1   $pvt mhead head      ibp_gm    vdd   vdd  1 \
+    xlnta_xmh2_1   $pvt mh2   hdr2      ibp_lnta2 vdd   vdd  1 \
     xlnta_xmd2     $pvt md2   ibp_lnta2 ibp_lnta2 vdd   vdd  0 \
-    xlnta_xmh2     $pvt mh2   hdr2      ibp_lnta2 vdd   vdd  0 \
-    xlnta_xmn1_p   $nvt mn1   s1_p      in1_p     vss   vss  0 \
+    xgm_xmref      $pvt mref  ibp_gm    ibp_gm    vdd   vdd  1 \
+    xlnta_xmh2_2   $pvt mh2   hdr2      ibp_lnta2 vdd   vdd  0 \
+    xgm_xmhead_2   $pvt mhead head      ibp_gm    vdd   vdd  0 \
+] upper {
+    {vdd}
+} lower {
+    {hdr2} {head} {ibp_lnta2} {ibp_gm}
+}]
+lappend rows [dict create devices [list \
     xlnta_xmp1_p   $pvt mp1   s1_p      in1_p     hdr1  hdr1 0 \
-    xlnta_xmp2_p   $pvt mp2   ln_p      s1_p      hdr2  hdr2 0 \
+    xlnta_xmn1_p   $nvt mn1   s1_p      in1_p     vss   vss  0 \
     xlnta_xmn2_p   $nvt mn2   ln_p      s1_p      vss   vss  0 \
-    xgm_xmn_p      $nvt mn    gm_p      gate_p    vss   vss  0 \
+    xlnta_xmp2_p   $pvt mp2   ln_p      s1_p      hdr2  hdr2 0 \
     xgm_xmp_p      $pvt mp    gm_p      gate_p    head  head 0 \
+    xgm_xmn_p      $nvt mn    gm_p      gate_p    vss   vss  0 \
     xgm_xminj_p    $pvt minj  gate_p    ibp_gm    vdd   vdd  0 \
+    xgm_xminj_n    $pvt minj  gate_n    ibp_gm    vdd   vdd  1 \
+    xgm_xmn_n      $nvt mn    gm_n      gate_n    vss   vss  1 \
+    xgm_xmp_n      $pvt mp    gm_n      gate_n    head  head 1 \
+    xlnta_xmp2_n   $pvt mp2   ln_n      s1_n      hdr2  hdr2 1 \
+    xlnta_xmn2_n   $nvt mn2   ln_n      s1_n      vss   vss  1 \
+    xlnta_xmn1_n   $nvt mn1   s1_n      in1_n     vss   vss  1 \
+    xlnta_xmp1_n   $pvt mp1   s1_n      in1_n     hdr1  hdr1 1 \
+] upper {
+    {in1_p ln_p gm_p gm_n ln_n in1_n} {s1_p s1_n} {vdd}
+} lower {
+    {gate_p gate_n} {ibp_gm} {hdr1} {hdr2} {head} {vss}
+}]
+lappend rows [dict create devices [list \
     xquad_xmtail_p $nrv mtail src_p     ibn_quad  vss   vss  0 \
     xquad_xmdum_1  $nvt mdum  src_p     vss       src_p vss  0 \
     xquad_xmsw_1   $nvt msw   if_p      lob_p     src_p vss  0 \
@@ -52,28 +90,14 @@ set row [list \
     xquad_xmsw_2   $nvt msw   if_n      lob_n     src_p vss  1 \
     xquad_xmdum_2  $nvt mdum  src_n     vss       src_n vss  1 \
     xquad_xmtail_n $nrv mtail src_n     ibn_quad  vss   vss  1 \
-    xgm_xminj_n    $pvt minj  gate_n    ibp_gm    vdd   vdd  1 \
-    xgm_xmp_n      $pvt mp    gm_n      gate_n    head  head 1 \
-    xgm_xmn_n      $nvt mn    gm_n      gate_n    vss   vss  1 \
-    xlnta_xmn2_n   $nvt mn2   ln_n      s1_n      vss   vss  1 \
-    xlnta_xmp2_n   $pvt mp2   ln_n      s1_n      hdr2  hdr2 1 \
-    xlnta_xmp1_n   $pvt mp1   s1_n      in1_n     hdr1  hdr1 1 \
-    xlnta_xmn1_n   $nvt mn1   s1_n      in1_n     vss   vss  1 \
     xquad_xmref    $nrv mqref ibn_quad  ibn_quad  vss   vss  1 \
-    xgm_xmref      $pvt mref  ibp_gm    ibp_gm    vdd   vdd  1 \
-    xgm_xmhead     $pvt mhead head      ibp_gm    vdd   vdd  1 \
-]
-
-# channel tracks, nearest the row first
-# nets on one line share a track and must not overlap
-set upper_tracks {
-    {in1_p in1_n} {s1_p s1_n} {ln_p ln_n} {gm_p gm_n} {lob_p lob_n}
-    {src_p} {src_n} {ibn_quad} {vdd}
-}
-set lower_tracks {
-    {gate_p gate_n} {if_p} {if_n} {ibp_lnta1 ibp_gm} {ibp_lnta2} {hdr1} {hdr2} {head} {vss}
-}
+] upper {
+    {lob_p lob_n} {src_p} {src_n} {ibn_quad}
+} lower {
+    {if_p} {if_n} {vss}
+}]
 set rails {vdd vss}
+set wide {hdr1 hdr2 head}
 
 set ports {in1_p in1_n s1_p s1_n ln_p ln_n gate_p gate_n gm_p gm_n src_p src_n lob_p lob_n
     if_p if_n ibp_lnta1 ibp_lnta2 ibp_gm ibn_quad vdd vss}
@@ -98,17 +122,46 @@ proc found {layer x0 y0 x1 y1} {
     return $extent
 }
 
+proc shift {name dx dy} {
+    select cell $name
+    if {$dx > 0} {move e [grid $dx]} elseif {$dx < 0} {move w [grid [expr {-$dx}]]}
+    if {$dy > 0} {move n [grid $dy]} elseif {$dy < 0} {move s [grid [expr {-$dy}]]}
+    select clear
+}
+
 proc via1 {x y} {
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+proc width_of {level} {
+    global rails wide rail_width wide_width track_width
+    set width $track_width
+    foreach net $level {
+        if {$net in $rails} {
+            set width [expr {max($width, $rail_width)}]
+        } elseif {$net in $wide} {
+            set width [expr {max($width, $wide_width)}]
+        }
+    }
+    return $width
+}
+
+proc depth_of {tracks} {
+    global track_space
+    set depth 0.0
+    foreach level $tracks {
+        set depth [expr {$depth + [width_of $level] + $track_space}]
+    }
+    return $depth
+}
+
 set stubs [dict create]
 
-# stub from a pin on metal 2 to its net's channel, closed at the track later
-proc stub {net x y} {
+# stub from a pin on metal 2 to its net's track in the row's channel, closed at the track later
+proc stub {row net x y} {
     global stubs
-    dict lappend stubs $net [list $x $y]
+    dict lappend stubs $row,$net [list $x $y]
 }
 
 drc off
@@ -116,44 +169,96 @@ load rf_core -silent
 units microns
 box values 0 0 0 0
 
-foreach net [concat {*}$upper_tracks] {dict set channel $net upper}
-foreach net [concat {*}$lower_tracks] {dict set channel $net lower}
-set anchor(upper) -
-set anchor(lower) +
-
-# place and measure
-set cursor 0.0
-set top 0.0
-set bottom 0.0
-foreach {name model size drain gate source body mirrored} $row {
-    set w [set w_$size]
-    set l [set l_$size]
-    set nf [set nf_$size]
-    set finger [expr {double($w) / $nf}]
-    set contact [expr {$finger - 0.12}]
-    set height [expr {max(0.32, min($strap_max, $contact / 2.0 - 0.2))}]
-    set cover [format %.1f [expr {min(100.0, 100.0 * ($height + 0.1) / $contact)}]]
-
-    # metal 1 covers each contact only at its own strap, so drain and source stripes never face
-    # each other on metal 1 (that coupling cost 0.6 dB of conversion gain at ss_cold)
-    # the generator's drains are the even contacts from the left
-    if {!$mirrored || $nf % 2 == 0} {
-        lassign [list $source $drain] even_net odd_net
-    } else {
-        lassign [list $drain $source] even_net odd_net
+# fingers shared out between instances of one device
+set parts [dict create]
+foreach row $rows {
+    foreach {name model size drain gate source body mirrored} [dict get $row devices] {
+        dict incr parts [list $size $drain $gate $source $body]
     }
-    set viadrn $anchor([dict get $channel $even_net])$cover
-    set viasrc $anchor([dict get $channel $odd_net])$cover
-    box values $cursor 0 $cursor 0
-    magic::gencell sky130::$model $name w $finger l $l nf $nf guard 1 viadrn $viadrn viasrc $viasrc
+}
+set dealt [dict create]
 
-    select cell $name
-    lassign [box values] bx0 by0 bx1 by1
-    move s [grid [expr {($by0 + $by1) / 2.0}]]
-    move e [grid [expr {$cursor - $bx0}]]
+# place each row, centre it on the axis and hang it below the row above
+set order {}
+set row_top 0.0
+for {set r 0} {$r < [llength $rows]} {incr r} {
+    set row [lindex $rows $r]
+    set channel($r) [dict create]
+    foreach side {upper lower} {
+        foreach net [concat {*}[dict get $row $side]] {
+            if {[dict exists $channel($r) $net]} {error "$net has two channels in row $r"}
+            dict set channel($r) $net $side
+        }
+    }
+
+    set cursor 0.0
+    set top 0.0
+    set bottom 0.0
+    set members {}
+    foreach {name model size drain gate source body mirrored} [dict get $row devices] {
+        set key [list $size $drain $gate $source $body]
+        set count [dict get $parts $key]
+        set part [expr {[dict exists $dealt $key] ? [dict get $dealt $key] : 0}]
+        dict set dealt $key [expr {$part + 1}]
+        set total [set nf_$size]
+        set nf [expr {$total / $count + ($part < $total % $count ? 1 : 0)}]
+        set finger [expr {double([set w_$size]) / $total}]
+        set l [set l_$size]
+
+        set contact [expr {$finger - 0.12}]
+        set height [expr {max(0.32, min($strap_max, $contact / 2.0 - 0.2))}]
+        set cover [format %.1f [expr {min(100.0, 100.0 * ($height + 0.1) / $contact)}]]
+
+        # metal 1 covers each contact only at its own strap, so drain and source stripes never face
+        # each other on metal 1 (that coupling cost 0.6 dB of conversion gain at ss_cold)
+        # the generator's drains are the even contacts from the left
+        if {!$mirrored || $nf % 2 == 0} {
+            lassign [list $source $drain] even_net odd_net
+        } else {
+            lassign [list $drain $source] even_net odd_net
+        }
+        set anchor(upper) -
+        set anchor(lower) +
+        set viadrn $anchor([dict get $channel($r) $even_net])$cover
+        set viasrc $anchor([dict get $channel($r) $odd_net])$cover
+        box values $cursor 0 $cursor 0
+        magic::gencell sky130::$model $name w $finger l $l nf $nf guard 1 viadrn $viadrn viasrc $viasrc
+
+        select cell $name
+        lassign [box values] bx0 by0 bx1 by1
+        move s [grid [expr {($by0 + $by1) / 2.0}]]
+        move e [grid [expr {$cursor - $bx0}]]
+        select cell $name
+        lassign [box values] bx0 by0 bx1 by1
+        select clear
+
+        set device($name) [dict create row $r drain $drain gate $gate source $source body $body \
+            mirrored $mirrored nf $nf finger $finger height $height]
+        lappend members $name
+        set ring_left [expr {$bx0 + 0.265}]
+        set cursor [expr {$bx1 + $ring_gap - 2 * ($ring_left - $bx0)}]
+        set top [expr {max($top, $by1)}]
+        set bottom [expr {min($bottom, $by0)}]
+        set right $bx1
+    }
+
+    set dx [expr {-$right / 2.0}]
+    set dy [expr {$row_top - [depth_of [dict get $row upper]] - $channel_clearance - $top}]
+    set dx [grid $dx]
+    set dy [grid $dy]
+    foreach name $members {shift $name $dx $dy}
+    set extent($r) [list [expr {$dx}] [expr {$dy + $bottom}] [expr {$right + $dx}] [expr {$dy + $top}]]
+    set row_top [expr {$dy + $bottom - $channel_clearance - [depth_of [dict get $row lower]] - $row_space}]
+    lappend order {*}$members
+}
+
+# measure each device where it now sits
+foreach name $order {
     select cell $name
     lassign [box values] bx0 by0 bx1 by1
     select clear
+    set finger [dict get $device($name) finger]
+    set nf [dict get $device($name) nf]
 
     # the ring's centre line sits 0.265 inside the cell's bounding box
     set ring_left [expr {$bx0 + 0.265}]
@@ -178,20 +283,22 @@ foreach {name model size drain gate source body mirrored} $row {
     set gate_top [found m1 [expr {$ring_left + 0.2}] [expr {$stripe_y1 + 0.01}] [expr {$ring_right - 0.2}] [expr {$ring_top - 0.2}]]
     set gate_bottom [found m1 [expr {$ring_left + 0.2}] [expr {$ring_bottom + 0.2}] [expr {$ring_right - 0.2}] [expr {$stripe_y0 - 0.01}]]
 
-    set device($name) [dict create drain $drain gate $gate source $source body $body mirrored $mirrored \
-        nf $nf left $ring_left right $ring_right bottom $ring_bottom top $ring_top \
-        first $first pitch $pitch stripe_y0 $stripe_y0 stripe_y1 $stripe_y1 height $height \
-        gate_top $gate_top gate_bottom $gate_bottom]
-    lappend order $name
-    set cursor [expr {$bx1 + $ring_gap - 2 * ($ring_left - $bx0)}]
-    set top [expr {max($top, $by1)}]
-    set bottom [expr {min($bottom, $by0)}]
+    dict set device($name) left $ring_left
+    dict set device($name) right $ring_right
+    dict set device($name) bottom $ring_bottom
+    dict set device($name) top $ring_top
+    dict set device($name) first $first
+    dict set device($name) pitch $pitch
+    dict set device($name) stripe_y0 $stripe_y0
+    dict set device($name) stripe_y1 $stripe_y1
+    dict set device($name) gate_top $gate_top
+    dict set device($name) gate_bottom $gate_bottom
 }
-
 
 # device straps
 foreach name $order {
     dict with device($name) {}
+    set lane $channel($row)
     set join_x [expr {$mirrored ? $right + 0.6 : $left - 0.6}]
     set leg_x [expr {$mirrored ? $left : $right}]
 
@@ -203,12 +310,12 @@ foreach name $order {
     set join_y0 [lindex $gate_bottom 1]
     set join_y1 [lindex $gate_top 3]
     rect m1 [expr {$join_x - 0.2}] $join_y0 [expr {$join_x + 0.2}] $join_y1
-    if {[dict get $channel $gate] eq "upper"} {
+    if {[dict get $lane $gate] eq "upper"} {
         via1 $join_x [expr {$join_y1 - 0.16}]
-        stub $gate $join_x [expr {$join_y1 - 0.16}]
+        stub $row $gate $join_x [expr {$join_y1 - 0.16}]
     } else {
         via1 $join_x [expr {$join_y0 + 0.16}]
-        stub $gate $join_x [expr {$join_y0 + 0.16}]
+        stub $row $gate $join_x [expr {$join_y0 + 0.16}]
     }
 
     # body ring on metal 1 along the far leg
@@ -235,7 +342,7 @@ foreach name $order {
         set straps [list $source [lsort -real $even] $drain [lsort -real $odd]]
     }
     foreach {net xs} $straps {
-        set up [expr {[dict get $channel $net] eq "upper"}]
+        set up [expr {[dict get $lane $net] eq "upper"}]
         if {$up} {
             set y1 [expr {$stripe_y1 - 0.03}]
             set y0 [expr {$y1 - $height}]
@@ -252,7 +359,7 @@ foreach name $order {
         set count [expr {max(1, int(ceil(($x1 - $x0) / $stub_pitch)))}]
         for {set k 0} {$k < $count} {incr k} {
             set x [expr {$x0 + ($k + 0.5) * ($x1 - $x0) / $count}]
-            stub $net $x [expr {$up ? $y1 - 0.1 : $y0 + 0.1}]
+            stub $row $net $x [expr {$up ? $y1 - 0.1 : $y0 + 0.1}]
         }
         if {$net eq $body} {
             rect via1 [expr {$leg_x - 0.13}] [expr {$y0 + 0.03}] [expr {$leg_x + 0.13}] [expr {$y1 - 0.03}]
@@ -262,55 +369,105 @@ foreach name $order {
         rect m2 $x0 $y0 $x1 $y1
     }
     if {$body ne $source && $body ne $drain} {
-        set up [expr {[dict get $channel $body] eq "upper"}]
+        set up [expr {[dict get $lane $body] eq "upper"}]
         set y [expr {$up ? $top - 0.4 : $bottom + 0.4}]
         rect via1 [expr {$leg_x - 0.13}] [expr {$y - 0.13}] [expr {$leg_x + 0.13}] [expr {$y + 0.13}]
-        stub $body $leg_x $y
+        stub $row $body $leg_x $y
     }
 }
 
-# channel tracks
-proc channel {tracks start direction} {
-    global stubs rails rail_width track_width track_space stub_width track_y track_span
+# channel tracks on metal 3, rails along the whole row
+set tracks [dict create]
+proc channel {row levels start direction} {
+    global stubs rails stub_width track_space tracks extent
+    lassign $extent($row) row_left - row_right -
     set edge $start
-    foreach level $tracks {
-        set width $track_width
-        foreach net $level {
-            if {$net in $rails} {set width $rail_width}
-        }
+    foreach level $levels {
+        set width [width_of $level]
         set y [expr {$edge + $direction * $width / 2.0}]
         set edge [expr {$edge + $direction * ($width + $track_space)}]
         set spans {}
         foreach net $level {
             set xs {}
-            foreach pin [dict get $stubs $net] {
+            foreach pin [dict get $stubs $row,$net] {
                 lassign $pin x y0
                 lappend xs $x
-                rect m2 [expr {$x - $stub_width / 2.0}] [expr {$y0 - $direction * 0.2}] [expr {$x + $stub_width / 2.0}] [expr {$y + $direction * 0.2}]
+                rect m2 [expr {$x - $stub_width / 2.0}] [expr {min($y0, $y) - 0.2}] [expr {$x + $stub_width / 2.0}] [expr {max($y0, $y) + 0.2}]
                 rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
             }
             set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
             set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
+            if {$net in $rails} {
+                set x0 [expr {min($x0, $row_left)}]
+                set x1 [expr {max($x1, $row_right)}]
+            }
             foreach span $spans {
                 lassign $span other a b
                 if {$x0 < $b + 0.5 && $x1 > $a - 0.5} {
-                    error "tracks of $net and $other overlap"
+                    error "tracks of $net and $other overlap in row $row"
                 }
             }
             lappend spans [list $net $x0 $x1]
             rect m3 $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}]
-            set track_y($net) $y
-            set track_span($net) [list $x0 $x1]
+            dict lappend tracks $net [list $y $width $x0 $x1]
         }
     }
 }
-channel $upper_tracks [expr {$top + $channel_clearance}] 1
-channel $lower_tracks [expr {$bottom - $channel_clearance}] -1
+for {set r 0} {$r < [llength $rows]} {incr r} {
+    lassign $extent($r) - row_bottom - row_top
+    channel $r [dict get [lindex $rows $r] upper] [expr {$row_top + $channel_clearance}] 1
+    channel $r [dict get [lindex $rows $r] lower] [expr {$row_bottom - $channel_clearance}] -1
+}
+
+# risers on metal 4 join a net's tracks from row to row, the narrowest overlap placed first
+set links {}
+dict for {net levels} $tracks {
+    set levels [lsort -real -decreasing -index 0 $levels]
+    for {set k 1} {$k < [llength $levels]} {incr k} {
+        lassign [lindex $levels [expr {$k - 1}]] ya wa a0 a1
+        lassign [lindex $levels $k] yb wb b0 b1
+        set lo [expr {max($a0, $b0) + $riser_width / 2.0 + 0.1}]
+        set hi [expr {min($a1, $b1) - $riser_width / 2.0 - 0.1}]
+        if {$hi < $lo} {error "tracks of $net do not overlap"}
+        lappend links [list [expr {$hi - $lo}] $net $lo $hi [expr {$yb - $wb / 2.0}] [expr {$ya + $wa / 2.0}] $ya $wa $yb $wb]
+    }
+}
+set risers {}
+foreach link [lsort -real -index 0 $links] {
+    lassign $link length net lo hi y0 y1 ya wa yb wb
+    set count [expr {max(1, int(ceil($length / $riser_pitch)))}]
+    for {set k 0} {$k < $count} {incr k} {
+        set want [expr {$lo + ($k + 0.5) * $length / $count}]
+        set placed 0
+        for {set step 0} {$step < 400 && !$placed} {incr step} {
+            set x [expr {$want + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * 0.2}]
+            if {$x < $lo || $x > $hi} continue
+            set free 1
+            foreach other $risers {
+                lassign $other ox oy0 oy1
+                if {abs($x - $ox) < $riser_width + $riser_space && $y0 < $oy1 + $riser_space && $y1 > $oy0 - $riser_space} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} {
+                lappend risers [list $x $y0 $y1]
+                rect m4 [expr {$x - $riser_width / 2.0}] $y0 [expr {$x + $riser_width / 2.0}] $y1
+                foreach {y w} [list $ya $wa $yb $wb] {
+                    rect via3 [expr {$x - $riser_width / 2.0 + 0.03}] [expr {$y - $w / 2.0 + 0.05}] [expr {$x + $riser_width / 2.0 - 0.03}] [expr {$y + $w / 2.0 - 0.05}]
+                }
+                set placed 1
+            }
+        }
+        if {!$placed} {error "no room for a riser of $net"}
+    }
+}
 
 # port labels on the tracks
 foreach net $ports {
-    set x [expr {[lindex $track_span($net) 0] + 0.25}]
-    box values [grid $x] [grid $track_y($net)] [grid $x] [grid $track_y($net)]
+    lassign [lindex [dict get $tracks $net] 0] y width x0 x1
+    set x [expr {$x0 + 0.25}]
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
     label $net c metal3
     port make
 }
