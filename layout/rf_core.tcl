@@ -98,6 +98,7 @@ lappend rows [dict create devices [list \
 }]
 set rails {vdd vss}
 set wide {hdr1 hdr2 head}
+set quiet {mdum msw}
 
 set ports {in1_p in1_n s1_p s1_n ln_p ln_n gate_p gate_n gm_p gm_n src_p src_n lob_p lob_n
     if_p if_n ibp_lnta1 ibp_lnta2 ibp_gm ibn_quad vdd vss}
@@ -232,7 +233,7 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
         lassign [box values] bx0 by0 bx1 by1
         select clear
 
-        set device($name) [dict create row $r drain $drain gate $gate source $source body $body \
+        set device($name) [dict create row $r size $size drain $drain gate $gate source $source body $body \
             mirrored $mirrored nf $nf finger $finger height $height]
         lappend members $name
         set ring_left [expr {$bx0 + 0.265}]
@@ -419,6 +420,21 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
     channel $r [dict get [lindex $rows $r] lower] [expr {$row_bottom - $channel_clearance}] -1
 }
 
+# no riser crosses the quad's switches and dummies
+set keepouts {}
+for {set r 0} {$r < [llength $rows]} {incr r} {
+    set xs {}
+    foreach name $order {
+        if {[dict get $device($name) row] == $r && [dict get $device($name) size] in $quiet} {
+            lappend xs [dict get $device($name) left] [dict get $device($name) right]
+        }
+    }
+    if {[llength $xs]} {
+        lassign $extent($r) - ky0 - ky1
+        lappend keepouts [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $ky0 $ky1]
+    }
+}
+
 # risers on metal 4 join a net's tracks from row to row, the narrowest overlap placed first
 set links {}
 dict for {net levels} $tracks {
@@ -443,6 +459,12 @@ foreach link [lsort -real -index 0 $links] {
             set x [expr {$want + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * 0.2}]
             if {$x < $lo || $x > $hi} continue
             set free 1
+            foreach keepout $keepouts {
+                lassign $keepout kx0 kx1 ky0 ky1
+                if {$x + $riser_width / 2.0 + 1.0 > $kx0 && $x - $riser_width / 2.0 - 1.0 < $kx1 && $y0 < $ky1 && $y1 > $ky0} {
+                    set free 0
+                }
+            }
             foreach other $risers {
                 lassign $other ox oy0 oy1
                 if {abs($x - $ox) < $riser_width + $riser_space && $y0 < $oy1 + $riser_space && $y1 > $oy0 - $riser_space} {
