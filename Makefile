@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 B ?= rx_tran
 C ?= tt
 
-.PHONY: sim bench block crossings deps test layout signoff check taps clean
+.PHONY: sim bench block crossings deps test layout layout-png signoff check taps clean
 
 # main job: the whole receiver at the typical corner
 sim:
@@ -36,6 +36,10 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/rf_core.tcl \
 	  < /dev/null > build/rf_core_layout.log 2>&1
 	@test -s build/gds/rf_core.gds || { tail -20 build/rf_core_layout.log; exit 1; }
+
+# doc/rf_core_layout.png, generated from the built layout
+layout-png: layout
+	$${PYTHON_EXE:-$(PYTHON)} tools/layout_png.py
 
 taps:
 	$(PYTHON) tools/dac_taps.py

@@ -73,8 +73,9 @@ no wire loads: in the receiver it is simulated as extracted (capacitance only). 
 the drawn core and the passives are not drawn, so ``rf_passives`` carries estimated wire loads on
 each net that crosses between them.
 
-The quad is placed in common centroid with each switch pair interleaved about the centre (dummy, sw1,
-sw3, sw4, sw2, dummy), and the two halves of the LNTA and transconductor are mirrored about the same
+The quad is placed in common centroid: each switch is drawn as two halves placed symmetrically about
+the centre (dummy, sw1, sw3, sw4, sw2, sw2, sw4, sw3, sw1, dummy), so every switch and every pair has
+its centroid on the differential axis, and the two halves of the LNTA and transconductor are mirrored about the same
 axis. The layout fault ``body_leg_contacts`` leaves out the body contacts of every device, which LVS
 catches.
 

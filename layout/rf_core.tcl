@@ -84,15 +84,19 @@ lappend rows [dict create devices [list \
 lappend rows [dict create devices [list \
     xquad_xmtail_p $nrv mtail src_p     ibn_quad  vss   vss  0 \
     xquad_xmdum_1  $nvt mdum  src_p     vss       src_p vss  0 \
-    xquad_xmsw_1   $nvt msw   if_p      lob_p     src_p vss  0 \
-    xquad_xmsw_3   $nvt msw   if_n      lob_p     src_n vss  0 \
-    xquad_xmsw_4   $nvt msw   if_p      lob_n     src_n vss  1 \
-    xquad_xmsw_2   $nvt msw   if_n      lob_n     src_p vss  1 \
+    xquad_xmsw_1_1 $nvt msw   if_p      lob_p     src_p vss  0 \
+    xquad_xmsw_3_1 $nvt msw   if_n      lob_p     src_n vss  0 \
+    xquad_xmsw_4_1 $nvt msw   if_p      lob_n     src_n vss  0 \
+    xquad_xmsw_2_1 $nvt msw   if_n      lob_n     src_p vss  0 \
+    xquad_xmsw_2_2 $nvt msw   if_n      lob_n     src_p vss  1 \
+    xquad_xmsw_4_2 $nvt msw   if_p      lob_n     src_n vss  1 \
+    xquad_xmsw_3_2 $nvt msw   if_n      lob_p     src_n vss  1 \
+    xquad_xmsw_1_2 $nvt msw   if_p      lob_p     src_p vss  1 \
     xquad_xmdum_2  $nvt mdum  src_n     vss       src_n vss  1 \
     xquad_xmtail_n $nrv mtail src_n     ibn_quad  vss   vss  1 \
     xquad_xmref    $nrv mqref ibn_quad  ibn_quad  vss   vss  1 \
 ] upper {
-    {lob_p lob_n} {src_p} {src_n} {ibn_quad}
+    {lob_p} {lob_n} {src_p} {src_n} {ibn_quad}
 } lower {
     {if_p} {if_n} {vss}
 }]
