@@ -14,14 +14,14 @@ xrt_n3 in_n lo_cm vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 xrt_n4 in_n lo_cm vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 
 * pair and loads
-* 400 ohm loads give 0.8 V of static swing, which the quad gate load cuts to about 0.7 V at 2.4 GHz
+* 400 ohm loads give 0.7 V of static swing, which the quad gate load cuts to about 0.62 V at 2.4 GHz
 xmin_p out_n in_p tail vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 xmin_n out_p in_n tail vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 xrl_p vdd out_p vss sky130_fd_pr__res_high_po w=2.85 l=2.25
 xrl_n vdd out_n vss sky130_fd_pr__res_high_po w=2.85 l=2.25
 
-* tail, 100 times the reference
+* tail, 88 times the reference
 * the larger swing shortens the time that the quad spends with both switches of a pair on
 xmref ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtail tail ibn vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=100 ad=29 as=29.58 pd=229 ps=233.6
+xmtail tail ibn vss vss sky130_fd_pr__nfet_01v8 w=176 l=0.5 nf=88 ad=25.52 as=26.1 pd=201.5 ps=206.1
 .ends lo_buffer

@@ -25,9 +25,10 @@ xmdum_2 src_n vss src_n vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.
 
 * tails, 56 times the reference each, 1.2 mA at tt
 * l=2 and high overdrive for a low gm, because tail noise near the lo converts like the rf signal
-xmref ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtail_p src_p ibn vss vss sky130_fd_pr__nfet_01v8 w=112 l=2 nf=28 ad=16.24 as=17.4 pd=120.1 ps=128.7
-xmtail_n src_n ibn vss vss sky130_fd_pr__nfet_01v8 w=112 l=2 nf=28 ad=16.24 as=17.4 pd=120.1 ps=128.7
+* 140 um keeps them in saturation at ss_hot when the larger lo swing pulls the sources down at each crossing
+xmref ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmtail_p src_p ibn vss vss sky130_fd_pr__nfet_01v8 w=140 l=2 nf=35 ad=20.88 as=20.88 pd=154.4 ps=154.4
+xmtail_n src_n ibn vss vss sky130_fd_pr__nfet_01v8 w=140 l=2 nf=35 ad=20.88 as=20.88 pd=154.4 ps=154.4
 .ends quad_devices
 
 .subckt quad_loads if_p if_n vdd vss
