@@ -1,8 +1,8 @@
 # device sizes, as in the lnta, transconductor and quad schematics
 set w_md1 10;     set l_md1 0.5;    set nf_md1 1
-set w_mh1 1302;   set l_mh1 0.5;    set nf_mh1 217
+set w_mh1 1560;   set l_mh1 0.5;    set nf_mh1 260
 set w_mp1 192;    set l_mp1 0.35;   set nf_mp1 32
-set w_mn1 156;    set l_mn1 0.15;   set nf_mn1 26
+set w_mn1 186;    set l_mn1 0.15;   set nf_mn1 31
 set w_md2 10;     set l_md2 0.5;    set nf_md2 1
 set w_mh2 660;    set l_mh2 0.5;    set nf_mh2 110
 set w_mp2 144;    set l_mp2 0.35;   set nf_mp2 24
@@ -14,8 +14,8 @@ set w_mp 264;     set l_mp 0.35;    set nf_mp 44
 set w_minj 5;     set l_minj 0.5;   set nf_minj 1
 set w_mdum 5;     set l_mdum 0.15;  set nf_mdum 1
 set w_msw 20;     set l_msw 0.15;   set nf_msw 4
-set w_mqref 2;    set l_mqref 2;    set nf_mqref 1
-set w_mtail 112;  set l_mtail 2;    set nf_mtail 28
+set w_mqref 2.5;  set l_mqref 2;    set nf_mqref 1
+set w_mtail 140;  set l_mtail 2;    set nf_mtail 35
 
 # wiring rules
 set ring_gap 2.2
