@@ -18,7 +18,7 @@ block:
 	$(SIGNOFF) sim benches/blocks/blocks.toml $(B) --corner $(C)
 
 # each block's shortest bench at the crossings of benches/crossings.toml, outside CI
-CROSSING_BENCHES := startup ctl_bias ctl_dac lnta_ac mix_static gain_steps s11 rx_tran
+CROSSING_BENCHES := startup ctl_bias ctl_dac lnta_ac mix_static gain_steps s11 rx_tran noise two_tone
 CROSSING_CORNERS := ff_hot_low ss_rc_low ff_rc_high
 crossings:
 	@mkdir -p build/crossings

@@ -35,8 +35,8 @@ xmtail_n src_n ibn vss vss sky130_fd_pr__nfet_01v8 w=140 l=2 nf=35 ad=20.88 as=2
 
 * two 410 ohm legs a side, about 205 ohm
 * the gain is taken here rather than ahead of the quad, so the rf current stays small against the tails
-xrl_p1 vdd if_p vss sky130_fd_pr__res_high_po w=5.73 l=6.1
-xrl_p2 vdd if_p vss sky130_fd_pr__res_high_po w=5.73 l=6.1
-xrl_n1 vdd if_n vss sky130_fd_pr__res_high_po w=5.73 l=6.1
-xrl_n2 vdd if_n vss sky130_fd_pr__res_high_po w=5.73 l=6.1
+xrl_p1 vdd if_p vss sky130_fd_pr__res_high_po w=5.73 l=7.2
+xrl_p2 vdd if_p vss sky130_fd_pr__res_high_po w=5.73 l=7.2
+xrl_n1 vdd if_n vss sky130_fd_pr__res_high_po w=5.73 l=7.2
+xrl_n2 vdd if_n vss sky130_fd_pr__res_high_po w=5.73 l=7.2
 .ends quad_loads

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who worked concrete cases through it
 with only the specification and the plan in hand. A second review of the plan added cases 10 to 12. Rows 13 to 19
 come from a review of the as-built first cut, given only the specification and the as-built plan of
-the architecture document. Every row below is a fault that was argued with a failing case; a row that a
+the architecture document. Rows 20 to 26 come from runs of the committed first-cut decks at tt and
+ss_cold. Rows 27 to 36 come from a review of the reworked plan (the architecture document after the
+gain rework and the drawn core), given only the specification and that plan, and worked by hand. Every row below is a fault that was argued with a failing case; a row that a
 run showed wrong says so and names the run. The last column names the run or test that
 covers the fix, and says so where that part is not built yet.
 
@@ -167,3 +169,132 @@ covers the fix, and says so where that part is not built yet.
      - Wrong: the s11 bench reads -17.4 dB at tt and -12.7 dB at its worst corner, ss_hot, at codes 0
        and 15, with that inductor in the bench's balun.
      - s11 at all four corners
+
+   * - 20
+     - two_tone read -18.8 dBm at -45 dBm a tone and -18.5 dBm at -35 dBm, third order all along the
+       chain. The LNTA (25.3 dB port to output) and the quad's conversion were the largest terms, and
+       both grew with the gain ahead of the quad.
+     - Breaks iip3
+     - Fixed at the cause. The gain ahead of the quad was cut (Cc1 of about 200 fF divides the LNTA
+       output by about 3.4 at the Gm input, stage 2 at 0.7 mA a side with 500 ohm feedback) and given
+       back in the quad loads (about 230 ohm a side), with 1.2 mA tails. two_tone on the schematic at
+       -35 and -45 dBm a tone: -12.56 and -12.62 dBm at tt, -14.63 and -14.83 at ss_cold, -12.16 and
+       -12.08 at ss_hot, -11.69 and -11.76 at ff_cold, with IM3 rising 29.8 dB for 10 dB at tt.
+       ss_cold keeps 0.17 dB over -15 dBm. The gating figure waits for the model.
+     - two_tone at the four corners at two levels; iip3 pending (model)
+   * - 21
+     - With less gain ahead of the quad, the transconductor, quad and loads count more in the noise,
+       and no bench estimated the DSB noise figure.
+     - Breaks nf_dsb
+     - The block bench noise estimates the DSB noise figure from ``.noise`` of each block (RF chain in
+       both sidebands at the quad input, quad and LO buffer at the IF weighted by the time in
+       transition that the commutation factor gives, tails converted like the signal). The first
+       reworked chain read 7.98 dB at tt and 8.67 dB at ss_hot. A larger LO tail, a 200 fF Cc1 and
+       20 % more stage 1 current bring it to 6.95, 6.34, 7.67 and 7.00 dB at tt, ss_cold, ss_hot and
+       ff_cold. The stage 1 NMOS is the largest device term at every corner.
+     - noise at the four corners; nf_dsb pending (model)
+   * - 22
+     - rx_tran at code 0 gave a conversion range of 15.3 dB at tt and 13.9 dB at ss_cold, while
+       gain_steps read 17.16 and 16.00 dB.
+     - Breaks gain_range in conversion
+     - Cause: about 70 mV of common mode at twice the LO on the quad sources reaches the triode through
+       Cc2, and with its filter cap to vss the triode's gate stood still, so the ripple modulated it and
+       turned part of the RF current into image current at the same IF. The filter cap now returns to
+       sense. On the reworked chain the conversion range is 20.34, 18.61, 19.11 and 21.32 dB at tt,
+       ss_cold, ss_hot and ff_cold (rx_tran and rx_code on the schematic), and gain_steps reads within
+       0.3 dB of it at tt and ss_cold.
+     - gain_steps at the four corners (gain_range, gain_step_min); rx_code at code 0
+   * - 23
+     - cg_code15 read 15.83 dB at ss_cold, 0.83 dB above the limit before extraction.
+     - Thin margin on cg_code15
+     - The schematic now reads 18.3 to 19.3 dB over the corners, and the extracted core keeps the gain
+       inside the window at every corner (table of the README, rx_tran with the extracted core).
+     - rx_tran at the four corners with the extracted core
+   * - 24
+     - The LNTA headers kept 0.1 to 0.2 V at ss_cold (69 % of the tt current) and the transconductor
+       header left saturation.
+     - Thin margin on cg_code15 and s11
+     - Headers at L = 0.5 um from 10/0.5 references. Every header and tail stays in saturation at the
+       four corners and the crossings, the tightest by 35 to 50 mV at ss_cold and at ss with low
+       resistors (operating points of the receiver).
+     - mix_static and lnta_ac at the corners and crossings
+   * - 25
+     - The stability bench found each loop by a resistor's instance name, which extraction renames.
+     - Leaves stability unjudged on the extracted core
+     - Each loop is found by the nets that its resistors join, in the whole receiver with the given
+       rf_core. It reads the same on the schematic and on the extracted core.
+     - stability at the four corners with the extracted core; tests/test_stability_probes.py
+   * - 26
+     - ``squall.measure.tone`` resampled 64 points a period, so the LO residue folded into the IF
+       (18.776 dB against 18.678 dB at tt).
+     - Biases cg_code15 by 0.1 dB
+     - Exact integration over the simulator's own steps (18.679 dB on the same waveform).
+     - tests/test_measure.py, a 300 mV residue at 4.80 to 4.82 GHz on a 10 mV IF tone
+   * - 27
+     - By the plan's own figures the noise estimate was 8.67 dB at ss_hot and 8.19 dB at ff_cold.
+     - Breaks nf_dsb
+     - Fixed as in row 21 (7.67 dB at ss_hot now). The crossing ff_hot_low is estimated too (table of
+       the design notes).
+     - noise at the four corners and at the crossings
+   * - 28
+     - The block gains of the plan multiply to 23.8 dB at ss_cold against 20.1 dB from the receiver,
+       so either the 22 dB ceiling or the model's agreement breaks.
+     - Breaks model_agreement if the model takes these figures
+     - Held in part. The block benches use ideal 20 uA references, and the bias block gives 14.9 uA at
+       ss_cold, so the blocks overstate the gain there. The receiver itself stays under 22 dB
+       (rx_tran, every corner and crossing). The model must take its block figures with the bias block
+       at the same corner; this stands in the pending row of model_agreement.
+     - rx_tran at the corners and crossings; model not built
+   * - 29
+     - The LNTA and Gm currents fall 27 % at ss_cold with ideal references, which a saturated header
+       should not allow.
+     - Unjudged headroom
+     - Held in part. The headers stay above their saturation voltage, but with 0.2 V across them
+       against 0.9 V on their reference diodes they lose current to channel-length modulation. The
+       whole-receiver figures include it (two_tone at ss_cold, -14.83 dBm).
+     - two_tone and rx_tran at ss_cold
+   * - 30
+     - The production-test logic is missing from the plan.
+     - Breaks the sequencer and flow rows
+     - Not built yet. It stands in the pending list.
+     - Not built yet
+   * - 31
+     - The model rows have no bench, and a whole-receiver IIP3 with tones 4.125 MHz apart at the
+       rx_tran plan needs an 8 us window.
+     - Breaks nf_dsb, iip3, model_agreement
+     - The model is not built yet. The window finding is wrong for the plan used: the tone plan of
+       row 12 puts every tone on a 4.125 MHz grid with the LO at 2400.75 MHz, in one 242.4 ns window.
+     - Not built yet (model); two_tone meanwhile
+   * - 32
+     - gain_steps measures a static quad, while the ripple of row 22 changes the range in conversion.
+     - Unjudged gain_range in conversion
+     - Held. The conversion range is run at codes 0 and 15 at every corner (row 22). The codes between
+       are not run in conversion; that stands in the pending list as conversion_steps.
+     - rx_code at code 0 and rx_tran at code 15; intermediate codes not run
+   * - 33
+     - The nets between the drawn core and its passives carried no wire load once the core was
+       extracted, and each 30 fF on the Gm gate costs about 0.4 dB.
+     - Unjudged cg_code15 and s11
+     - Fixed. rf_passives carries estimated wire loads of 10 to 20 fF on every net that crosses to the
+       drawn core, which cost 0.1 to 0.15 dB on the schematic at tt and ss_cold.
+     - rx_tran and s11 with the extracted core
+   * - 34
+     - The Gm NMOS saturates only while its threshold exceeds the level shift of 0.25 V plus the ripple.
+     - Unjudged headroom
+     - Wrong. The shift is 0.31 V at tt and the NMOS threshold is 0.51 to 0.67 V over the corners and
+       crossings, so the NMOS keeps 0.24 V or more over its saturation voltage (mix_static prints it).
+     - mix_static at the corners and crossings
+   * - 35
+     - The start-up window of 30 % around 20 uA mostly tests process spread, and a hot crossing with
+       low resistors runs at about 27 uA.
+     - Thin margin on startup
+     - Fixed. The live operating point must hold gm times RB within 20 % of one, which the constant-gm
+       core keeps at 0.91 to 1.02 over the corners and crossings, while a dead core reads zero.
+     - startup at the four corners and at the crossings; the fault startup_injector_off
+   * - 36
+     - The IF common mode was given as vdd - 0.085 V, and the quad's single-device ABBA order leaves
+       each switch's centroid off the axis under a gradient.
+     - Cosmetic; unjudged offset
+     - Fixed. The common mode is given from the runs, and each switch is drawn in two halves placed
+       symmetrically about the centre (sw1 sw3 sw4 sw2 sw2 sw4 sw3 sw1 between the dummies).
+     - The layout picture; offset at tt with the extracted core
