@@ -25,13 +25,13 @@ to gate, twice in cascade. Stage 2 is DC-coupled to stage 1, and its NMOS runs a
 stage 1 so both stages sit at the same bias voltage. The two sides of each stage share one PMOS header,
 so the header node is a virtual ground for the differential signal and the bias current sets each
 stage's gm. The transconductor (Gm) is an inverter pair under one header, AC-coupled at both ends. Its
-input cap Cc1 is about 140 fF, so against the Gm input capacitance it divides the LNTA output by about
-4. A 10 uA current injected into each Gm gate and returned through its 25 kohm feedback resistor holds
+input cap Cc1 is about 200 fF, so against the Gm input capacitance it divides the LNTA output by about
+3.4. A 10 uA current injected into each Gm gate and returned through its 25 kohm feedback resistor holds
 the Gm output about 0.31 V below its gate at tt (mix_static). The Gm NMOS threshold (0.51 to 0.67 V
 over the corners and crossings) stays above that shift, so the NMOS keeps at least 0.24 V over its
 saturation voltage. The Gm output current enters the common sources of the
 double-balanced quad through Cc2. The quad carries its own NMOS tails and res_high_po loads of about
-300 ohm a side.
+240 ohm a side at tt.
 
 Most of the conversion gain is taken in the quad loads rather than ahead of the quad. The RF current
 that reaches the quad then stays near 0.15 mA a tone at -35 dBm, well under the 1.2 mA tails, and the
@@ -93,13 +93,13 @@ Currents are block-bench figures at tt with ideal 20 uA references (``lnta_ac``,
      - Supply current (tt)
    * - lnta
      - cells/lnta.sp
-     - 3.2 pF input MIM caps. Stage 1: nfet_lvt 156/0.15, pfet_lvt 192/0.35, RF1 550 ohm, header
-       1302/0.5, 130 x a 10/0.5 reference. Stage 2: nfet_lvt 80/0.15, pfet_lvt 144/0.35, RF2 500 ohm,
+     - 3.2 pF input MIM caps. Stage 1: nfet_lvt 186/0.15, pfet_lvt 192/0.35, RF1 550 ohm, header
+       1560/0.5, 156 x a 10/0.5 reference. Stage 2: nfet_lvt 80/0.15, pfet_lvt 144/0.35, RF2 500 ohm,
        header 660/0.5, 66 x
-     - 3.98 mA
+     - 4.46 mA
    * - transconductor
      - cells/transconductor.sp
-     - Cc1 8.2 x 8.2 um, nfet_lvt 38/0.15 and pfet_lvt 264/0.35 a side, header 1002/0.5 (100 x),
+     - Cc1 9.8 x 9.8 um, nfet_lvt 38/0.15 and pfet_lvt 264/0.35 a side, header 1002/0.5 (100 x),
        RFB 25 kohm, 10 uA level shift a side, Cc2 4 pF
      - 2.04 mA
    * - gain_shunt
@@ -108,9 +108,9 @@ Currents are block-bench figures at tt with ideal 20 uA references (``lnta_ac``,
      - 0
    * - quad
      - cells/quad.sp
-     - Four nfet_lvt 20/0.15 switches, a 5 um dummy at each end, two 1.2 mA tails 112/2 (56 x a 2/2
-       reference), loads of two 600 ohm legs a side
-     - 2.38 mA
+     - Four nfet_lvt 20/0.15 switches, a 5 um dummy at each end, two 1.2 mA tails 140/2 (56 x a 2.5/2
+       reference), loads of two res_high_po legs a side (about 240 ohm at tt)
+     - 2.36 mA
    * - rf_core, rf_passives
      - cells/rf_core.sp, cells/rf_passives.sp
      - The drawn transistors, and the passives and gain shunt beside them
@@ -123,8 +123,8 @@ Currents are block-bench figures at tt with ideal 20 uA references (``lnta_ac``,
    * - lo_buffer
      - cells/lo_buffer.sp
      - 2 x 50 ohm termination (four 200 ohm legs a side), nfet_lvt 30/0.15 pair, 400 ohm loads,
-       1.5 mA tail
-     - 1.44 mA
+       1.76 mA tail (88 x the reference)
+     - 1.69 mA
    * - bias
      - cells/bias.sp
      - Constant-gm core (RB res_high_po, PMOS lvt l = 2), start-up injector, four 20 uA sinks, two
@@ -181,58 +181,70 @@ references, so they leave out the bias block's own spread (14.9 uA at ss_cold, `
      - ff_cold
      - Bench
    * - Port to LNTA output, voltage gain (dB)
-     - 25.8
-     - 26.3
-     - 25.8
-     - 24.8
+     - 25.6
+     - 26.0
+     - 25.4
+     - 24.7
      - lnta_ac
    * - Gm from the LNTA output through Cc1 (mS a side)
-     - 3.47
-     - 4.24
-     - 3.28
-     - 3.51
+     - 4.49
+     - 5.34
+     - 4.21
+     - 4.61
      - mix_static
    * - Current division to the quad
-     - 0.907
-     - 0.913
-     - 0.896
+     - 0.905
+     - 0.912
+     - 0.895
      - 0.911
      - mix_static
    * - Commutation factor
-     - 0.575
-     - 0.584
-     - 0.556
-     - 0.577
+     - 0.591
+     - 0.596
+     - 0.571
+     - 0.594
      - mix_tran
    * - Quad load (ohm a side)
-     - 299
-     - 332
-     - 349
-     - 251
+     - 240
+     - 268
+     - 281
+     - 202
      - mix_tran
-   * - Conversion gain (dB)
-     - 20.17
-     - 20.10
-     - 19.76
-     - 18.87
+   * - Conversion gain, schematic (dB)
+     - 20.38
+     - 19.92
+     - 19.74
+     - 19.37
+     - rx_tran
+   * - Conversion gain, extracted core (dB)
+     - 18.13
+     - 17.00
+     - 16.88
+     - 17.57
      - rx_tran
    * - IIP3 at -35 dBm a tone (dBm)
-     - -11.82
-     - -14.17
-     - -11.71
-     - -10.70
+     - -12.56
+     - -14.63
+     - -12.17
+     - -11.70
+     - two_tone
+   * - IIP3 at -45 dBm a tone (dBm)
+     - -12.62
+     - -14.83
+     - -12.08
+     - -11.77
      - two_tone
    * - DSB noise figure estimate (dB)
-     - 7.98
-     - 7.06
-     - 8.67
-     - 8.19
+     - 6.92
+     - 6.33
+     - 7.65
+     - 6.97
      - noise
    * - LNTA current (mA)
-     - 3.98
-     - 2.91
-     - 3.66
-     - 4.38
+     - 4.46
+     - 3.22
+     - 4.07
+     - 4.91
      - lnta_ac
    * - Gm current (mA)
      - 2.04
@@ -241,13 +253,13 @@ references, so they leave out the bias block's own spread (14.9 uA at ss_cold, `
      - 2.24
      - mix_static
    * - Quad and LO buffer current (mA)
-     - 2.38, 1.44
-     - 2.44, 1.47
-     - 2.36, 1.47
-     - 2.39, 1.41
+     - 2.36, 1.69
+     - 2.39, 1.72
+     - 2.34, 1.71
+     - 2.37, 1.65
      - mix_static
 
-The supply power of the whole receiver at tt is 18.59 mW (rx_tran). The noise figure is an estimate from
+The supply power of the whole receiver at tt is 19.91 mW (rx_tran). The noise figure is an estimate from
 ``.noise``, because ngspice has no periodic noise analysis: the RF chain is taken in both sidebands at
 the quad input with one switch of each pair on, and the quad, its loads and the LO buffer at the IF
 output, weighted between the hard-switched and balanced states by the time in transition that the

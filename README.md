@@ -20,34 +20,50 @@ steps are set by ratios of poly resistors. A CML buffer takes the bench's differ
 
 The design is described in [doc/architecture.rst](doc/architecture.rst). The review of its plan is
 [doc/design_review.rst](doc/design_review.rst), and the design failures met on the way are in
-[doc/design_notes.rst](doc/design_notes.rst).
+[doc/design_notes.rst](doc/design_notes.rst). The drawn core is pictured in
+[doc/rf_core_layout.png](doc/rf_core_layout.png), the whole core above and the quad row enlarged below.
 
 ## Results
 
-Every figure below is from the schematic on transistors (no layout is drawn yet), from
-`signoff sim signoff/squall_rx.toml BENCH --corner CORNER` on 2026-12-22, one bench at one corner. The
-worst corner is named. Mismatch rows use 10 fixed-seed samples.
+The rows below come from `signoff run signoff/squall_rx.toml` and `signoff run signoff/rf_core.toml` on
+2026-12-22, with the drawn rf_core extracted (capacitance only) and the DAC, LO buffer and bias as
+schematics. signoff labels these rows "schematic" because those three cells are, while rx_tran, s11,
+gain_steps, psrr, offset, stability and startup all run with the extracted rf_core. The schematic
+column is `signoff sim ... --schematic` on the same day. Mismatch rows use 10 fixed-seed samples.
 
-| Row | Limit | tt | Worst corner | Source |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
+|---|---|---|---|---|---|---|
+| cg_code15_tt, cg_code15 (dB) | 15 to 22 | 18.13 | 17.00 | 16.88 | 17.57 | extracted core, rx_tran |
+| same, schematic (dB) | | 20.38 | 19.92 | 19.74 | 19.37 | schematic, rx_tran |
+| power (mW) | at most 25 | 19.91 | | | | extracted core, rx_tran |
+| gain_range (dB) | at least 15 | 20.09 | 18.36 | 18.63 | 21.14 | extracted core, gain_steps |
+| gain_step_min (dB) | at least 0.2 | 1.21 | 1.09 | 1.12 | 0.81 | extracted core, gain_steps |
+| s11 at codes 0 and 15 (dB) | at most -8 | -14.45 | -14.38 | -13.14 | -13.98 | extracted core, s11 |
+| s11_core (dB) | at most -8 | -15.30 | -15.72 | -13.59 | -15.44 | extracted core, core_s11 |
+| psrr, worst of 10 samples (dB) | at least 30 | 61.38 | 57.98 | 59.62 | 62.74 | extracted core with mismatch, psrr |
+| if_offset, sigma of 10 samples (mV) | no limit | 3.34 | | | | extracted core with mismatch, offset |
+| stability, worst phase margin (deg) | at least 45 | 70.63 | 60.15 | 65.61 | 75.89 | extracted core, stability |
+| startup (us) | at most 10 | 0 | 0.13 | 0.04 | 0 | schematic (bias), startup |
+| nf_dsb, iip3, model_agreement | 8 dB, -15 dBm, 1 dB | not built | | | | model (not built) |
+| sequencer and flow rows | | not built | | | | |
+
+The rf_core layout has zero DRC errors in KLayout and Magic, matches its schematic in LVS, and carries
+2100 fF of extracted wiring capacitance. Both planted faults of the receiver (startup_injector_off,
+dac_taps_exchanged) and the layout fault (body_leg_contacts) are caught.
+
+Until the model exists, two block benches stand in for its rows. They gate nothing. The figures are
+from the schematic.
+
+| Block bench | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| cg_code15_tt, cg_code15: conversion gain at code 15 | 15 to 22 dB | 18.78 dB | 15.83 dB (ss_cold) | schematic, rx_tran |
-| power at code 15 | at most 25 mW | 15.43 mW | tt only | schematic, rx_tran |
-| gain_range | at least 15 dB | 17.16 dB | 16.00 dB (ss_cold) | schematic, gain_steps |
-| gain_step_min | at least 0.2 dB | 0.77 dB | 0.39 dB (ff_cold) | schematic, gain_steps |
-| s11 at codes 0 and 15 | at most -8 dB | -17.40 dB | -12.68 dB (ss_hot) | schematic, s11 |
-| psrr at 1 and 10 MHz, worst of 10 samples | at least 30 dB | 60.15 dB | 54.53 dB (ss_cold) | schematic with mismatch, psrr |
-| if_offset, sigma of 10 samples | no limit | 1.10 mV | tt only | schematic with mismatch, offset |
-| stability, worst phase margin | at least 45 deg | 63.8 deg | 54.4 deg (ss_cold) | schematic, stability |
-| startup, settling after a ramp | at most 10 us | 0 us | 0.13 us (ss_cold) | schematic, startup |
-| nf_dsb, iip3, model_agreement | 8 dB, -15 dBm, 1 dB | not built | | model (not built) |
-| sequencer and flow rows | | not built | | |
+| noise, DSB noise figure estimate from `.noise` (dB) | 6.92 | 6.33 | 7.65 | 6.97 |
+| two_tone, IIP3 at -35 dBm a tone (dBm) | -12.56 | -14.63 | -12.17 | -11.70 |
+| two_tone, IIP3 at -45 dBm a tone (dBm) | -12.62 | -14.83 | -12.08 | -11.77 |
+| conversion gain range, codes 0 to 15 (dB) | 20.43 | 18.67 | 19.17 | 21.42 |
 
-Before the model exists, the block bench `two_tone` (`make block B=two_tone`, the whole receiver at tt
-with the tone plan of the iip3 row) reads an IIP3 of -18.53 dBm at -35 dBm a tone, short of -15 dBm.
-It gates nothing; the case stands in `signoff/pending`.
-
-The rows cg_code15 and s11 are specified on the extracted core. Until the core is drawn they are judged
-on the schematic, and the layout stands in `signoff/pending`.
+The last row is rx_tran at code 15 against rx_code at code 0 (`make block B=rx_code`, with
+`--at code=0`). `make crossings` runs each block's shortest bench at three crossings of the specified
+ranges. Its results, with the cases that miss, are in the design notes and in `signoff/pending`.
 
 ## Sign-off
 
@@ -67,7 +83,9 @@ make check    # unit tests, then signoff run on every configuration, then the pe
 ```
 
 `make bench B=gain_steps C=ss_cold` runs one bench at one corner, `make block B=lnta_ac` runs a block
-bench of `benches/blocks/`, and `make taps` regenerates `cells/dac_string.sp`. CI runs `.ci/run`, which
+bench of `benches/blocks/`, `make taps` regenerates `cells/dac_string.sp`, `make layout` builds
+the drawn core under build/, `make layout-png` regenerates its picture `doc/rf_core_layout.png`, and
+`make crossings` runs the crossing benches, outside CI. CI runs `.ci/run`, which
 installs the packages and runs `make check`.
 
 ## Layout of the repository
@@ -76,7 +94,8 @@ installs the packages and runs `make check`.
 |---|---|
 | cells/ | One SPICE subcircuit a block, and the top level `squall_rx.sp` |
 | benches/ | Receiver benches, the balun (`parts/balun.sp`) and the block benches (`blocks/`) |
-| squall/ | Tone extraction for rx_tran and the two_tone block bench, and loop-gain arithmetic for the stability bench |
-| tools/ | The DAC tap generator |
+| squall/ | Tone extraction for rx_tran and the two_tone block bench, the noise estimate, and loop-gain arithmetic for the stability bench |
+| layout/ | The Magic script that draws rf_core |
+| tools/ | The DAC tap generator and the layout picture's generator |
 | signoff/ | The configuration, the locked limits and the pending list |
 | tests/ | Unit tests, their inputs (`cases/`) and planted faults (`faults/`) |
