@@ -130,6 +130,20 @@ Gain at the fast, hot, low-supply crossing
    the Cc1 divider follows the MIM corner. The loads were raised twice, to two 600 ohm legs a side,
    for 15.20 dB there and 20.17 dB at tt.
 
+Noise of the reworked chain
+   The first reworked chain read 7.98 dB at tt and 8.67 dB at ss_hot in the noise estimate, with
+   the switches half the LO period in transition. A 1.76 mA LO tail cut the transition fraction from
+   0.49 to 0.375, Cc1 went from 140 to 200 fF so the transconductor and quad noise count 1.6 times
+   less at the port, and stage 1 took 20 % more current with a wider NMOS. The estimate reads 6.92,
+   6.33, 7.65 and 6.97 dB at tt, ss_cold, ss_hot and ff_cold (noise). The larger LO swing pulled the
+   tail sources 80 mV lower at each crossing of the LO, and the 112 um tails left saturation at
+   ss_hot (0.376 V against 0.410 V), so the tails are 140 um.
+
+Gain margin with the extracted core
+   With loads cut to hold the schematic under 20.5 dB, the extracted core read 15.82 dB at ss_hot
+   (signoff run), because the drawn core and the routes to its passives cost 2.2 to 2.8 dB. The
+   loads were raised about 18 %, for 16.88 to 18.13 dB extracted over the four corners (rx_tran).
+
 Bias
 ----
 
@@ -256,3 +270,61 @@ Drain-source metal
    Metal 1 over the whole height of every contact put 78 fF on s1 and gave 13.92 dB at ss_cold with
    the extracted first layout (rx_tran). Metal 1 now covers each contact only at its own strap, and
    s1 fell to 49 fF.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench on the schematic at ff, 85 C and 1.62 V with low
+passives (ff_hot_low), ss at -20 C and 1.62 V with low passives (ss_rc_low), and ff at -20 C and 1.98 V
+with high passives (ff_rc_high). The last run, on the committed design:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - ff_hot_low
+     - ss_rc_low
+     - ff_rc_high
+   * - startup, bias core (uA), gm times RB, settling (us)
+     - 27.07, 0.92, 0
+     - 21.66, 0.91, 0.12
+     - 15.90, 1.02, 0
+   * - lnta_ac, S11 (dB), supply (mA)
+     - -13.41, 4.85
+     - -16.10, 3.22
+     - -14.14, 4.91
+   * - mix_static, Gm NMOS vds and vdsat (V)
+     - 0.42, 0.16
+     - 0.56, 0.11
+     - 0.35, 0.11
+   * - gain_steps, range and smallest step (dB)
+     - 20.16, 1.20
+     - 19.33, 1.04
+     - 21.46, 0.75
+   * - s11 (dB)
+     - -13.58
+     - -16.06
+     - -14.25
+   * - rx_tran, conversion gain (dB) and power (mW)
+     - 15.87, 24.05
+     - 16.58, 15.56
+     - 23.32, 18.89
+   * - noise, DSB estimate (dB)
+     - 10.02
+     - 8.42
+     - 5.33
+   * - two_tone at -35 dBm a tone, IIP3 (dBm)
+     - -9.93
+     - -12.36
+     - -14.38
+
+The bias at ff_hot_low reads 27.07 uA against its designed 20 uA. The core keeps gm times RB between
+0.91 and 1.02 at every corner and crossing (``ctl_bias``), so the higher current is the constant-gm law
+making up for the lower mobility at 85 C with low resistors, not a fault.
+
+Three cases miss. The conversion gain reads 23.32 dB at ff_rc_high, over the 22 dB limit, and 15.87 dB
+at ff_hot_low, where the extracted core would lose about 2 dB more. The Cc1 divider and the quad loads
+follow the passives, while every gm follows the bias, so the gain no longer tracks as a ratio across
+passives against transistors. The noise estimate reads 10.02 dB at ff_hot_low and 8.42 dB at ss_rc_low.
+None of these is mended yet. They stand in ``signoff/pending`` as crossing_gain_spread and
+crossing_noise.

@@ -177,7 +177,7 @@ covers the fix, and says so where that part is not built yet.
      - Breaks iip3
      - Fixed at the cause. The gain ahead of the quad was cut (Cc1 of about 200 fF divides the LNTA
        output by about 3.4 at the Gm input, stage 2 at 0.7 mA a side with 500 ohm feedback) and given
-       back in the quad loads (about 230 ohm a side), with 1.2 mA tails. two_tone on the schematic at
+       back in the quad loads (about 240 ohm a side), with 1.2 mA tails. two_tone on the schematic at
        -35 and -45 dBm a tone: -12.56 and -12.62 dBm at tt, -14.63 and -14.83 at ss_cold, -12.16 and
        -12.08 at ss_hot, -11.69 and -11.76 at ff_cold, with IM3 rising 29.8 dB for 10 dB at tt.
        ss_cold keeps 0.17 dB over -15 dBm. The gating figure waits for the model.
@@ -190,7 +190,7 @@ covers the fix, and says so where that part is not built yet.
        both sidebands at the quad input, quad and LO buffer at the IF weighted by the time in
        transition that the commutation factor gives, tails converted like the signal). The first
        reworked chain read 7.98 dB at tt and 8.67 dB at ss_hot. A larger LO tail, a 200 fF Cc1 and
-       20 % more stage 1 current bring it to 6.95, 6.34, 7.67 and 7.00 dB at tt, ss_cold, ss_hot and
+       20 % more stage 1 current bring it to 6.92, 6.33, 7.65 and 6.97 dB at tt, ss_cold, ss_hot and
        ff_cold. The stage 1 NMOS is the largest device term at every corner.
      - noise at the four corners; nf_dsb pending (model)
    * - 22
@@ -200,15 +200,16 @@ covers the fix, and says so where that part is not built yet.
      - Cause: about 70 mV of common mode at twice the LO on the quad sources reaches the triode through
        Cc2, and with its filter cap to vss the triode's gate stood still, so the ripple modulated it and
        turned part of the RF current into image current at the same IF. The filter cap now returns to
-       sense. On the reworked chain the conversion range is 20.34, 18.61, 19.11 and 21.32 dB at tt,
-       ss_cold, ss_hot and ff_cold (rx_tran and rx_code on the schematic), and gain_steps reads within
-       0.3 dB of it at tt and ss_cold.
+       sense. On the reworked chain the conversion range is 20.43, 18.67, 19.17 and 21.42 dB at tt,
+       ss_cold, ss_hot and ff_cold (rx_tran and rx_code on the schematic). gain_steps with the extracted
+       core reads 20.09 and 18.36 dB at tt and ss_cold, 0.34 and 0.31 dB under that range, so the
+       static figure no longer overstates it. Both keep more than 3 dB over the 15 dB limit.
      - gain_steps at the four corners (gain_range, gain_step_min); rx_code at code 0
    * - 23
      - cg_code15 read 15.83 dB at ss_cold, 0.83 dB above the limit before extraction.
      - Thin margin on cg_code15
-     - The schematic now reads 18.3 to 19.3 dB over the corners, and the extracted core keeps the gain
-       inside the window at every corner (table of the README, rx_tran with the extracted core).
+     - The schematic now reads 19.37 to 20.38 dB and the extracted core 16.88 to 18.13 dB over the
+       four corners (rx_tran), so the extracted core keeps 1.88 dB over the limit.
      - rx_tran at the four corners with the extracted core
    * - 24
      - The LNTA headers kept 0.1 to 0.2 V at ss_cold (69 % of the tt current) and the transconductor
@@ -233,8 +234,9 @@ covers the fix, and says so where that part is not built yet.
    * - 27
      - By the plan's own figures the noise estimate was 8.67 dB at ss_hot and 8.19 dB at ff_cold.
      - Breaks nf_dsb
-     - Fixed as in row 21 (7.67 dB at ss_hot now). The crossing ff_hot_low is estimated too (table of
-       the design notes).
+     - Fixed at the four corners as in row 21 (7.65 dB at ss_hot now). At the crossings the estimate
+       reads 10.02 dB at ff, 85 C and 1.62 V with low passives and 8.42 dB at ss with low passives
+       (make crossings). These stand in the pending list as crossing_noise.
      - noise at the four corners and at the crossings
    * - 28
      - The block gains of the plan multiply to 23.8 dB at ss_cold against 20.1 dB from the receiver,
