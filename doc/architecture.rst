@@ -265,8 +265,11 @@ the quad input with one switch of each pair on, and the quad, its loads and the 
 output, weighted between the hard-switched and balanced states by the time in transition that the
 commutation factor gives. The LNTA stage 1 NMOS is the largest single term at every corner.
 
-Every header and tail stays in saturation at the four corners and at the crossings. The tightest is the
-Gm header at ss with low resistors (0.18 V across it against 0.15 V of saturation voltage).
+Every header and tail was in saturation at the four corners and the crossings before the noise rework,
+the tightest being the Gm header at ss with low resistors (0.18 V across it against 0.15 V of saturation
+voltage). After the rework the operating point of the noise bench gives 0.18 V against 0.145 V for the
+stage 1 header at ss_cold and 0.42 V against 0.37 V for the quad tails at ss_hot. The headers were not
+read again at the crossings, where only the Gm NMOS (``mix_static``) was.
 
 Corners and benches
 -------------------

@@ -215,9 +215,10 @@ covers the fix, and says so where that part is not built yet.
      - The LNTA headers kept 0.1 to 0.2 V at ss_cold (69 % of the tt current) and the transconductor
        header left saturation.
      - Thin margin on cg_code15 and s11
-     - Headers at L = 0.5 um from 10/0.5 references. Every header and tail stays in saturation at the
-       four corners and the crossings, the tightest by 35 to 50 mV at ss_cold and at ss with low
-       resistors (operating points of the receiver).
+     - Headers at L = 0.5 um from 10/0.5 references. Every header and tail was in saturation at the
+       four corners and the crossings before the noise rework (operating points of the receiver), and
+       after it the stage 1 header keeps 35 mV at ss_cold and the tails 50 mV at ss_hot (operating
+       point of the noise bench). The headers were not read again at the crossings.
      - mix_static and lnta_ac at the corners and crossings
    * - 25
      - The stability bench found each loop by a resistor's instance name, which extraction renames.
