@@ -5,19 +5,15 @@ vdd vdd 0 {vdd}
 vdd_load vdd_load 0 {vdd}
 xbias ibp_lnta1 ibp_lnta2 ibp_gm ibp_dac ibn_quad ibn_lo lo_cm vdd 0 bias
 
-* receiving references, sized as in their blocks, each with an ammeter
+* receiving references, sized as in their blocks, each behind an ammeter
+.include ../parts/bias_loads.sp
+xloads ref_lnta1 ref_lnta2 ref_gm ref_dac ref_quad ref_lo vdd_load 0 bias_loads
 vm_lnta1 ibp_lnta1 ref_lnta1 0
-xref_lnta1 ref_lnta1 ref_lnta1 vdd_load vdd_load sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vm_lnta2 ibp_lnta2 ref_lnta2 0
-xref_lnta2 ref_lnta2 ref_lnta2 vdd_load vdd_load sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vm_gm ibp_gm ref_gm 0
-xref_gm ref_gm ref_gm vdd_load vdd_load sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vm_dac ibp_dac ref_dac 0
-xref_dac ref_dac ref_dac vdd_load vdd_load sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=23.2 pd=164.6 ps=164.6
 vm_quad ref_quad ibn_quad 0
-xref_quad ref_quad ref_quad 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vm_lo ref_lo ibn_lo 0
-xref_lo ref_lo ref_lo 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * lo_cm load test, 5 uA out of and into the node
 ilocm lo_cm 0 dc 0
