@@ -232,6 +232,12 @@ Noise tails below the split quad
    recognised the tails (now below ``xquad.xdevices``) and counted them as IF noise. It now finds a
    tail at any depth below the quad.
 
+Receiving references in two benches
+   The startup and ctl_bias benches each held their own copy of the blocks' receiving references,
+   and the ctl_bias copy had kept the first-cut sizes (2 um) after the blocks moved to 10/0.5 and
+   2.5/2 references. Both benches now include one bench part, ``benches/parts/bias_loads.sp``. The
+   core figures did not move (20.28 uA and gm times RB 0.958 at tt, ctl_bias).
+
 Start-up check over the crossings
    The startup bench held the live bias point within 30 % of 20 uA, and failed at ff, 85 C and
    1.62 V with low resistors, where the core runs at 27.07 uA. The core keeps gm times RB at 0.91 to
