@@ -60,6 +60,7 @@ while code < 16
   ac lin 1 2.41g 2.41g
   let point = db(v(xdut.src_p) - v(xdut.src_n))
   let const.gain_db[code] = point
+  echo "gain_code$&code = $&point"
   let code = code + 1
 end
 
