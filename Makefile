@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 B ?= rx_tran
 C ?= tt
 
-.PHONY: sim bench block crossings deps test layout layout-png signoff check taps clean
+.PHONY: sim bench block crossings conversion-steps deps test layout layout-png signoff check taps clean
 
 # main job: the whole receiver at the typical corner
 sim:
@@ -28,6 +28,21 @@ crossings:
 	  grep "^$$bench $$corner:" build/crossings/$$bench.$$corner.log \
 	    || { echo "$$bench $$corner: failed, see build/crossings/$$bench.$$corner.log"; status=1; }; \
 	done; done; exit $$status
+
+# rx_code at every code against gain_steps, with the extracted core, three runs at a time, outside CI
+CONVERSION_CORNERS := tt ss_cold
+CONVERSION_CODES := 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+conversion-steps: layout
+	@rm -rf build/conversion && mkdir -p build/conversion
+	@status=0; for corner in $(CONVERSION_CORNERS); do \
+	  for code in $(CONVERSION_CODES); do echo "$$corner.rx_code.$$code rx_code $$corner --at code=$$code"; done; \
+	  echo "$$corner.gain_steps gain_steps $$corner"; \
+	done | xargs -P 3 -L 1 sh -c 'name=$$1 bench=$$2 corner=$$3; shift 3; \
+	  $(SIGNOFF) sim benches/conversion.toml $$bench --corner $$corner "$$@" --out build/conversion/$$name \
+	    > build/conversion/$$name.log 2>&1 || { echo "$$name: failed, see build/conversion/$$name.log"; exit 1; }' job \
+	  || status=1; \
+	$(PYTHON) tools/conversion_steps.py build/conversion $(CONVERSION_CORNERS) || status=1; \
+	exit $$status
 
 # the drawn core, from its magic script
 layout:
