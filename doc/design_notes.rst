@@ -334,3 +334,244 @@ follow the passives, while every gm follows the bias, so the gain no longer trac
 passives against transistors. The noise estimate reads 10.02 dB at ff_hot_low and 8.42 dB at ss_rc_low.
 None of these is mended yet. They stand in ``signoff/pending`` as crossing_gain_spread and
 crossing_noise.
+
+Gain steps in conversion
+------------------------
+
+``make conversion-steps`` runs the block bench ``rx_code`` at codes 0 to 15 and ``gain_steps`` once,
+both with the extracted core and the DAC, LO buffer and bias as schematics, at tt and ss_cold. It
+compares the conversion gain code by code with the small-signal gain at the quad sources. Because the
+two gains have different references, the difference is taken relative to code 15, where the triode is
+off (conversion minus small-signal, each less its own code 15 value). The last run, on the committed
+design, took 32 minutes with three simulations at a time.
+
+.. list-table:: tt, extracted core (dB)
+   :header-rows: 1
+
+   * - Code
+     - Conversion
+     - Small-signal
+     - Conversion step
+     - Small-signal step
+     - Difference
+   * - 0
+     - -1.78
+     - -10.74
+     -
+     -
+     - 0.18
+   * - 1
+     - -0.52
+     - -9.53
+     - 1.26
+     - 1.21
+     - 0.23
+   * - 2
+     - 0.76
+     - -8.31
+     - 1.28
+     - 1.22
+     - 0.28
+   * - 3
+     - 2.05
+     - -7.07
+     - 1.29
+     - 1.24
+     - 0.33
+   * - 4
+     - 3.36
+     - -5.81
+     - 1.31
+     - 1.26
+     - 0.39
+   * - 5
+     - 4.69
+     - -4.53
+     - 1.32
+     - 1.28
+     - 0.43
+   * - 6
+     - 6.04
+     - -3.22
+     - 1.35
+     - 1.31
+     - 0.47
+   * - 7
+     - 7.40
+     - -1.89
+     - 1.36
+     - 1.33
+     - 0.50
+   * - 8
+     - 8.76
+     - -0.53
+     - 1.37
+     - 1.36
+     - 0.50
+   * - 9
+     - 10.13
+     - 0.87
+     - 1.37
+     - 1.39
+     - 0.48
+   * - 10
+     - 11.50
+     - 2.28
+     - 1.37
+     - 1.42
+     - 0.43
+   * - 11
+     - 12.86
+     - 3.72
+     - 1.35
+     - 1.44
+     - 0.35
+   * - 12
+     - 14.19
+     - 5.17
+     - 1.34
+     - 1.44
+     - 0.24
+   * - 13
+     - 15.49
+     - 6.59
+     - 1.30
+     - 1.43
+     - 0.11
+   * - 14
+     - 16.75
+     - 7.96
+     - 1.27
+     - 1.37
+     - 0.01
+   * - 15
+     - 18.13
+     - 9.34
+     - 1.38
+     - 1.38
+     - 0.00
+
+.. list-table:: ss_cold, extracted core (dB)
+   :header-rows: 1
+
+   * - Code
+     - Conversion
+     - Small-signal
+     - Conversion step
+     - Small-signal step
+     - Difference
+   * - 0
+     - -1.12
+     - -11.26
+     -
+     -
+     - 0.24
+   * - 1
+     - 0.11
+     - -10.06
+     - 1.23
+     - 1.20
+     - 0.27
+   * - 2
+     - 1.32
+     - -8.89
+     - 1.21
+     - 1.17
+     - 0.31
+   * - 3
+     - 2.50
+     - -7.73
+     - 1.18
+     - 1.15
+     - 0.34
+   * - 4
+     - 3.65
+     - -6.60
+     - 1.15
+     - 1.13
+     - 0.36
+   * - 5
+     - 4.78
+     - -5.49
+     - 1.13
+     - 1.11
+     - 0.37
+   * - 6
+     - 5.88
+     - -4.39
+     - 1.11
+     - 1.10
+     - 0.38
+   * - 7
+     - 6.97
+     - -3.30
+     - 1.08
+     - 1.09
+     - 0.37
+   * - 8
+     - 8.04
+     - -2.21
+     - 1.07
+     - 1.09
+     - 0.35
+   * - 9
+     - 9.09
+     - -1.12
+     - 1.05
+     - 1.09
+     - 0.31
+   * - 10
+     - 10.15
+     - -0.01
+     - 1.06
+     - 1.11
+     - 0.26
+   * - 11
+     - 11.21
+     - 1.12
+     - 1.06
+     - 1.13
+     - 0.19
+   * - 12
+     - 12.31
+     - 2.30
+     - 1.10
+     - 1.18
+     - 0.11
+   * - 13
+     - 13.47
+     - 3.56
+     - 1.16
+     - 1.26
+     - 0.02
+   * - 14
+     - 14.79
+     - 4.96
+     - 1.32
+     - 1.40
+     - -0.07
+   * - 15
+     - 17.00
+     - 7.11
+     - 2.21
+     - 2.15
+     - 0.00
+
+The range in conversion is 19.91 dB at tt and 18.12 dB at ss_cold, against 20.09 and 18.36 dB
+small-signal. Every step in conversion rises, and the smallest is 1.26 dB (code 0 to 1) at tt and
+1.05 dB (code 8 to 9) at ss_cold, so the range and the 0.2 dB step both hold in conversion with wide
+margin. Every code below 14 loses less gain in conversion than gain_steps predicts, by at most
+0.50 dB at tt and 0.38 dB at ss_cold. Only code 8 at tt goes over 0.5 dB, by 0.004 dB (0.504 dB, with
+code 7 at 0.498 dB). ss_hot and ff_cold were not run in conversion at the intermediate codes.
+
+The difference comes from the quad rather than the triode. gain_steps holds one switch of each pair
+fully on, while in conversion each pair passes through its balanced state twice a period, where the
+two switches share the tail, the quad's input conductance is higher and the triode takes a smaller
+share of the Gm current. A copy of gain_steps with the quad balanced (LO offset zero, not committed)
+reads a range of 17.94 dB at tt against 20.09 dB hard-switched. A copy of rx_code that also records
+the quad sources (not committed) shows the split at tt. The RF voltage across the quad sources falls
+from code 15 to code 8 by 9.95 dB in conversion against 9.87 dB in gain_steps, while the IF per volt
+at the quad sources rises 0.58 dB from code 15 to code 8. At code 0 the voltage falls 0.33 dB more
+than in gain_steps and the IF per volt rises 0.51 dB, so the two terms partly cancel there and the
+difference is largest at the middle codes. The common-mode ripple at twice the LO on the quad sources
+reads 53 mV at codes 0, 8 and 15 alike.
