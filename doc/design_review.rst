@@ -271,9 +271,13 @@ covers the fix, and says so where that part is not built yet.
    * - 32
      - gain_steps measures a static quad, while the ripple of row 22 changes the range in conversion.
      - Unjudged gain_range in conversion
-     - Held. The conversion range is run at codes 0 and 15 at every corner (row 22). The codes between
-       are not run in conversion; that stands in the pending list as conversion_steps.
-     - rx_code at code 0 and rx_tran at code 15; intermediate codes not run
+     - Held. Every code is run in conversion against gain_steps with the extracted core at tt and
+       ss_cold. The range in conversion is 19.91 and 18.12 dB, every step rises, and the smallest is
+       1.26 and 1.05 dB. The middle codes lose up to 0.50 dB less in conversion than in gain_steps,
+       because the quad's input conductance is higher in its balanced state (Design notes, Gain steps
+       in conversion). ss_hot and ff_cold are run in conversion at codes 0 and 15 only (row 22).
+     - ``make conversion-steps`` (rx_code at codes 0 to 15 and gain_steps, tt and ss_cold); gain_steps
+       at the four corners
    * - 33
      - The nets between the drawn core and its passives carried no wire load once the core was
        extracted, and each 30 fF on the Gm gate costs about 0.4 dB.
