@@ -16,16 +16,16 @@ cwire_out_n out_n vss 20f
 
 * stage 1 header
 xmd1 ibp1 ibp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 156 times the reference, 3.1 mA at tt
+* 187 times the reference, 3.7 mA at tt, for the noise at ss_hot
 * wide with l=0.5, so it stays in saturation with 0.19 V across it at ss, -20 C and low resistors
-xmh1 hdr1 ibp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1560 l=0.5 nf=260 ad=226.2 as=227.9 pd=1635 ps=1648
+xmh1 hdr1 ibp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1872 l=0.5 nf=312 ad=271.44 as=273.18 pd=1962.48 ps=1975.06
 
-* stage 1, 1.55 mA a side
-xmp1_p s1_p in1_p hdr1 hdr1 sky130_fd_pr__pfet_01v8_lvt w=192 l=0.35 nf=32 ad=27.84 as=29.58 pd=201.3 ps=213.9
+* stage 1, 1.87 mA a side
+xmp1_p s1_p in1_p hdr1 hdr1 sky130_fd_pr__pfet_01v8_lvt w=228 l=0.35 nf=38 ad=33.06 as=34.8 pd=239.02 ps=251.6
 * gm/id near 17 for the noise, and the nmos widened with the current to hold its vgs
-xmn1_p s1_p in1_p vss vss sky130_fd_pr__nfet_01v8_lvt w=186 l=0.15 nf=31 ad=27.84 as=27.84 pd=201.3 ps=201.3
-xmp1_n s1_n in1_n hdr1 hdr1 sky130_fd_pr__pfet_01v8_lvt w=192 l=0.35 nf=32 ad=27.84 as=29.58 pd=201.3 ps=213.9
-xmn1_n s1_n in1_n vss vss sky130_fd_pr__nfet_01v8_lvt w=186 l=0.15 nf=31 ad=27.84 as=27.84 pd=201.3 ps=201.3
+xmn1_p s1_p in1_p vss vss sky130_fd_pr__nfet_01v8_lvt w=222 l=0.15 nf=37 ad=33.06 as=33.06 pd=239.02 ps=239.02
+xmp1_n s1_n in1_n hdr1 hdr1 sky130_fd_pr__pfet_01v8_lvt w=228 l=0.35 nf=38 ad=33.06 as=34.8 pd=239.02 ps=251.6
+xmn1_n s1_n in1_n vss vss sky130_fd_pr__nfet_01v8_lvt w=222 l=0.15 nf=37 ad=33.06 as=33.06 pd=239.02 ps=239.02
 
 * stage 2 header
 xmd2 ibp2 ibp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -37,10 +37,14 @@ xminj_n gate_n ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45
 .subckt transconductor_passives in_p in_n gate_p gate_n out_p out_n src_p src_n vss
 
 * input coupling
-* about 200 fF against the gm input capacitance divides the lnta output by about 3.4, which keeps the
-* gm input swing low while the gm noise, seen through the divider, stays small against the lnta's
-xcc1_p in_p gate_p sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-xcc1_n in_n gate_n sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+* about 380 fF into the gm input capacitance and a 170 fF mim across the gates divides the lnta output
+* by about 3.2, which keeps the gm input swing low while the gm noise, seen through the divider, stays
+* small against the lnta's
+* the mim across the gates makes the ratio follow the mim corner less, and as the lnta's load it lowers
+* the lnta gain when the mim is high, so the gain tracks the passives against the transistors
+xcc1_p in_p gate_p sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xcc1_n in_n gate_n sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xcdiv gate_p gate_n sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * self-bias feedback
 xrfb_p out_p gate_p vss sky130_fd_pr__res_high_po w=0.69 l=52

@@ -1,8 +1,8 @@
 # device sizes, as in the lnta, transconductor and quad schematics
 set w_md1 10;     set l_md1 0.5;    set nf_md1 1
-set w_mh1 1560;   set l_mh1 0.5;    set nf_mh1 260
-set w_mp1 192;    set l_mp1 0.35;   set nf_mp1 32
-set w_mn1 186;    set l_mn1 0.15;   set nf_mn1 31
+set w_mh1 1872;   set l_mh1 0.5;    set nf_mh1 312
+set w_mp1 228;    set l_mp1 0.35;   set nf_mp1 38
+set w_mn1 222;    set l_mn1 0.15;   set nf_mn1 37
 set w_md2 10;     set l_md2 0.5;    set nf_md2 1
 set w_mh2 660;    set l_mh2 0.5;    set nf_mh2 110
 set w_mp2 144;    set l_mp2 0.35;   set nf_mp2 24
