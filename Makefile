@@ -30,7 +30,7 @@ crossings: layout
 	done; done; exit $$status
 
 # rx_code at every code against gain_steps, with the extracted core, outside CI
-CONVERSION_CORNERS := tt ss_cold
+CONVERSION_CORNERS := tt ss_cold ss_hot ff_cold
 CONVERSION_CODES := 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 CONVERSION_JOBS ?= 3
 conversion-steps: layout

@@ -47,8 +47,8 @@ echo "quad_gate_drive_mv = $&quad_gate_drive_mv"
 * the differential voltage across the quad's sources is its rf current times a
 * source impedance that no code changes, so it stands for that current
 * a hard-switched quad never passes through the balanced state, where its input conductance
-* is higher and the triode takes a smaller share, so the range reads about 0.2 dB above the
-* range in conversion (make conversion-steps)
+* is higher and the triode takes a smaller share, so the middle codes read up to 0.6 dB low
+* against conversion, while the range agrees within about 0.1 dB (make conversion-steps)
 while code < 16
   let level3 = floor(code / 8) * high
   let level2 = (floor(code / 4) - 2 * floor(code / 8)) * high

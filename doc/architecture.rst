@@ -25,13 +25,20 @@ to gate, twice in cascade. Stage 2 is DC-coupled to stage 1, and its NMOS runs a
 stage 1 so both stages sit at the same bias voltage. The two sides of each stage share one PMOS header,
 so the header node is a virtual ground for the differential signal and the bias current sets each
 stage's gm. The transconductor (Gm) is an inverter pair under one header, AC-coupled at both ends. Its
-input cap Cc1 is about 200 fF, so against the Gm input capacitance it divides the LNTA output by about
-3.4. A 10 uA current injected into each Gm gate and returned through its 25 kohm feedback resistor holds
+input cap Cc1 (about 380 fF) works into the Gm input capacitance and a 170 fF MIM cap across the two Gm
+gates, which divides the LNTA output by about 3.2 at tt. A 10 uA current injected into each Gm gate and returned through its 25 kohm feedback resistor holds
 the Gm output about 0.31 V below its gate at tt (mix_static). The Gm NMOS threshold (0.51 to 0.67 V
 over the corners and crossings) stays above that shift, so the NMOS keeps at least 0.24 V over its
 saturation voltage. The Gm output current enters the common sources of the
 double-balanced quad through Cc2. The quad carries its own NMOS tails and res_high_po loads of about
-240 ohm a side at tt.
+300 ohm a side at tt.
+
+The MIM cap across the Gm gates keeps the gain from following the passives. Without it the Cc1 divider
+was a MIM cap against a gate capacitance, and with the LNTA feedback resistors and the quad loads it
+made the gain rise with the poly and MIM corner while every gm follows the transistors. With MIM caps
+on both sides the ratio moves less, and the larger MIM load lowers the LNTA's own gain when the MIM
+corner is high. At tt the static gain to the quad sources moves 0.24 dB between passives low and high,
+against 2.2 dB before (Design notes, Gain across the passives).
 
 Most of the conversion gain is taken in the quad loads rather than ahead of the quad. The RF current
 that reaches the quad then stays near 0.15 mA a tone at -35 dBm, well under the 1.2 mA tails, and the
@@ -93,13 +100,13 @@ Currents are block-bench figures at tt with ideal 20 uA references (``lnta_ac``,
      - Supply current (tt)
    * - lnta
      - cells/lnta.sp
-     - 3.2 pF input MIM caps. Stage 1: nfet_lvt 186/0.15, pfet_lvt 192/0.35, RF1 550 ohm, header
-       1560/0.5, 156 x a 10/0.5 reference. Stage 2: nfet_lvt 80/0.15, pfet_lvt 144/0.35, RF2 500 ohm,
+     - 3.2 pF input MIM caps. Stage 1: nfet_lvt 222/0.15, pfet_lvt 228/0.35, RF1 550 ohm, header
+       1872/0.5, 187 x a 10/0.5 reference. Stage 2: nfet_lvt 80/0.15, pfet_lvt 144/0.35, RF2 500 ohm,
        header 660/0.5, 66 x
-     - 4.46 mA
+     - 5.08 mA
    * - transconductor
      - cells/transconductor.sp
-     - Cc1 9.8 x 9.8 um, nfet_lvt 38/0.15 and pfet_lvt 264/0.35 a side, header 1002/0.5 (100 x),
+     - Cc1 13.5 x 13.5 um, 9 x 9 um MIM across the gates, nfet_lvt 38/0.15 and pfet_lvt 264/0.35 a side, header 1002/0.5 (100 x),
        RFB 25 kohm, 10 uA level shift a side, Cc2 4 pF
      - 2.04 mA
    * - gain_shunt
@@ -109,7 +116,7 @@ Currents are block-bench figures at tt with ideal 20 uA references (``lnta_ac``,
    * - quad
      - cells/quad.sp
      - Four nfet_lvt 20/0.15 switches, a 5 um dummy at each end, two 1.2 mA tails 140/2 (56 x a 2.5/2
-       reference), loads of two res_high_po legs a side (about 240 ohm at tt)
+       reference), loads of two res_high_po legs a side (about 300 ohm at tt)
      - 2.36 mA
    * - rf_core, rf_passives
      - cells/rf_core.sp, cells/rf_passives.sp
@@ -181,70 +188,70 @@ references, so they leave out the bias block's own spread (14.9 uA at ss_cold, `
      - ff_cold
      - Bench
    * - Port to LNTA output, voltage gain (dB)
-     - 25.6
-     - 26.0
-     - 25.4
-     - 24.7
+     - 23.9
+     - 23.8
+     - 23.2
+     - 23.4
      - lnta_ac
    * - Gm from the LNTA output through Cc1 (mS a side)
-     - 4.49
-     - 5.34
-     - 4.21
-     - 4.61
+     - 4.79
+     - 5.14
+     - 4.29
+     - 5.19
      - mix_static
    * - Current division to the quad
      - 0.905
-     - 0.912
-     - 0.895
      - 0.911
+     - 0.894
+     - 0.910
      - mix_static
    * - Commutation factor
-     - 0.591
-     - 0.596
-     - 0.571
-     - 0.594
+     - 0.584
+     - 0.590
+     - 0.563
+     - 0.587
      - mix_tran
    * - Quad load (ohm a side)
-     - 240
-     - 268
-     - 281
-     - 202
+     - 305
+     - 340
+     - 357
+     - 257
      - mix_tran
    * - Conversion gain, schematic (dB)
-     - 20.38
-     - 19.92
-     - 19.74
-     - 19.37
+     - 21.12
+     - 19.17
+     - 19.54
+     - 21.06
      - rx_tran
    * - Conversion gain, extracted core (dB)
-     - 18.13
-     - 17.00
-     - 16.88
-     - 17.57
+     - 18.97
+     - 16.42
+     - 16.73
+     - 19.36
      - rx_tran
    * - IIP3 at -35 dBm a tone (dBm)
-     - -12.56
-     - -14.63
-     - -12.17
-     - -11.70
+     - -12.83
+     - -13.92
+     - -11.79
+     - -12.49
      - two_tone
    * - IIP3 at -45 dBm a tone (dBm)
-     - -12.62
-     - -14.83
-     - -12.08
-     - -11.77
+     - -12.90
+     - -14.14
+     - -11.64
+     - -12.59
      - two_tone
    * - DSB noise figure estimate (dB)
-     - 6.92
-     - 6.33
-     - 7.65
-     - 6.97
+     - 6.80
+     - 6.53
+     - 7.94
+     - 6.59
      - noise
    * - LNTA current (mA)
-     - 4.46
-     - 3.22
-     - 4.07
-     - 4.91
+     - 5.08
+     - 3.65
+     - 4.63
+     - 5.59
      - lnta_ac
    * - Gm current (mA)
      - 2.04
@@ -259,17 +266,22 @@ references, so they leave out the bias block's own spread (14.9 uA at ss_cold, `
      - 2.37, 1.65
      - mix_static
 
-The supply power of the whole receiver at tt is 19.91 mW (rx_tran). The noise figure is an estimate from
+The supply power of the whole receiver at tt is 21.06 mW (rx_tran, extracted core). The noise figure is an estimate from
 ``.noise``, because ngspice has no periodic noise analysis: the RF chain is taken in both sidebands at
 the quad input with one switch of each pair on, and the quad, its loads and the LO buffer at the IF
 output, weighted between the hard-switched and balanced states by the time in transition that the
-commutation factor gives. The LNTA stage 1 NMOS is the largest single term at every corner.
+commutation factor gives. The LNTA stage 1 NMOS is the largest single term at every corner. With
+every reference of the noise bench set to the bias block's current at that corner instead of 20 uA,
+the estimate reads 8.16 dB at ss_hot and 7.95 dB at ss_cold (review row 38), so the ideal references
+flatter the slow corners.
 
-Every header and tail was in saturation at the four corners and the crossings before the noise rework,
-the tightest being the Gm header at ss with low resistors (0.18 V across it against 0.15 V of saturation
-voltage). After the rework the operating point of the noise bench gives 0.18 V against 0.145 V for the
-stage 1 header at ss_cold and 0.42 V against 0.37 V for the quad tails at ss_hot. The headers were not
-read again at the crossings, where only the Gm NMOS (``mix_static``) was.
+The headroom figures above come from block benches with ideal 20 uA references. In the receiver with
+its own bias block (a scratch copy of the gain_steps deck with operating-point prints, code 15, static
+LO, not committed) the stage 1 header keeps 0.215 V against 0.128 V of saturation voltage at ss_cold
+and 0.169 V against 0.150 V at ss_rc_low, and the quad tails 0.672 V against 0.356 V at ss_hot. The
+PMOS headers carry only 68 to 75 % of their mirror ratio at ss_cold and ss_rc_low (90 % at ss_hot,
+98 % at tt), because each sits near 0.2 V while its diode reference sits near 0.75 V. Review row 40
+and the pending row header_ratio hold this open.
 
 Corners and benches
 -------------------
@@ -277,8 +289,9 @@ Corners and benches
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V,
 -20 C), with poly resistors and MIM caps high at ss and low at ff. The crossings of ``make crossings``
 (``benches/crossings.toml``) are ff at 85 C and 1.62 V with passives low (ff_hot_low), ss at -20 C and
-1.62 V with passives low (ss_rc_low), and ff at -20 C and 1.98 V with passives high (ff_rc_high). Every
-bench is a plain ngspice deck unless marked as a command.
+1.62 V with passives low (ss_rc_low), and ff at -20 C and 1.98 V with passives high (ff_rc_high).
+``signoff/squall_rx_crossings.toml`` holds cg_code15, gain_range, gain_step_min and s11 at the same three
+crossings with the extracted core. Every bench is a plain ngspice deck unless marked as a command.
 
 .. list-table::
    :header-rows: 1
@@ -314,7 +327,7 @@ bench is a plain ngspice deck unless marked as a command.
    * - startup
      - startup
      - Bias block with its loads, supply ramps of 1 us and 100 us from zero. The final value is the
-       live operating point, which must lie within 30 % of 20 uA
+       live operating point, which must hold gm times RB within 20 % of one
    * - core_s11 (rf_core configuration)
      - s11_core
      - rf_core and rf_passives through the balun, bench bias currents through 2 Mohm, gain shunt gate

@@ -280,9 +280,10 @@ Drain-source metal
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest bench on the schematic at ff, 85 C and 1.62 V with low
-passives (ff_hot_low), ss at -20 C and 1.62 V with low passives (ss_rc_low), and ff at -20 C and 1.98 V
-with high passives (ff_rc_high). The last run, on the committed design:
+``make crossings`` runs each block's shortest bench at ff, 85 C and 1.62 V with low passives
+(ff_hot_low), ss at -20 C and 1.62 V with low passives (ss_rc_low), and ff at -20 C and 1.98 V with high
+passives (ff_rc_high). The receiver benches (gain_steps, s11, rx_tran) run with the extracted core, as in
+sign-off, and the block benches on the schematic. The last run, on the committed design:
 
 .. list-table::
    :header-rows: 1
@@ -296,282 +297,262 @@ with high passives (ff_rc_high). The last run, on the committed design:
      - 21.66, 0.91, 0.12
      - 15.90, 1.02, 0
    * - lnta_ac, S11 (dB), supply (mA)
-     - -13.41, 4.85
-     - -16.10, 3.22
-     - -14.14, 4.91
+     - -13.54, 5.51
+     - -17.34, 3.65
+     - -13.79, 5.59
    * - mix_static, Gm NMOS vds and vdsat (V)
      - 0.42, 0.16
      - 0.56, 0.11
      - 0.35, 0.11
-   * - gain_steps, range and smallest step (dB)
-     - 20.16, 1.20
-     - 19.33, 1.04
-     - 21.46, 0.75
-   * - s11 (dB)
-     - -13.58
-     - -16.06
-     - -14.25
-   * - rx_tran, conversion gain (dB) and power (mW)
-     - 15.87, 24.05
-     - 16.58, 15.56
-     - 23.32, 18.89
+   * - gain_steps, range and smallest step (dB), extracted core
+     - 19.77, 1.11
+     - 18.86, 1.04
+     - 21.07, 0.71
+   * - s11 (dB), extracted core
+     - -12.61
+     - -16.76
+     - -13.47
+   * - rx_tran, conversion gain (dB) and power (mW), extracted core
+     - 15.84, 25.67
+     - 15.39, 16.11
+     - 21.16, 20.31
    * - noise, DSB estimate (dB)
-     - 10.02
-     - 8.42
-     - 5.33
+     - 9.45
+     - 8.16
+     - 5.35
    * - two_tone at -35 dBm a tone, IIP3 (dBm)
-     - -9.93
-     - -12.36
-     - -14.38
+     - -9.62
+     - -11.86
+     - -13.39
 
 The bias at ff_hot_low reads 27.07 uA against its designed 20 uA. The core keeps gm times RB between
 0.91 and 1.02 at every corner and crossing (``ctl_bias``), so the higher current is the constant-gm law
 making up for the lower mobility at 85 C with low resistors, not a fault.
 
-Three cases miss. The conversion gain reads 23.32 dB at ff_rc_high, over the 22 dB limit, and 15.87 dB
-at ff_hot_low, where the extracted core would lose about 2 dB more. The Cc1 divider and the quad loads
-follow the passives, while every gm follows the bias, so the gain no longer tracks as a ratio across
-passives against transistors. The noise estimate reads 10.02 dB at ff_hot_low and 8.42 dB at ss_rc_low.
-None of these is mended yet. They stand in ``signoff/pending`` as crossing_gain_spread and
-crossing_noise.
+The conversion gain, gain steps and S11 at the three crossings are rows of
+``signoff/squall_rx_crossings.toml``, which CI runs. Every row of the receiver holds at the crossings
+except the noise estimate, which reads 9.45 dB at
+ff_hot_low and 8.16 dB at ss_rc_low against 8 dB. It stands in ``signoff/pending`` as crossing_noise,
+after the three attempts below.
+
+Gain across the passives
+   The first run of the crossings with the extracted core gave 13.95 dB at ff_hot_low, 14.09 dB at
+   ss_rc_low and 21.22 dB at ff_rc_high (rx_tran), a spread of 7.3 dB against the 7 dB between the
+   limits. A scratch configuration with tt devices and the passives moved alone (not committed) gave
+   16.22, 18.13 and 19.50 dB with passives low, typical and high. A scratch deck (not committed) took
+   the static gain at 2.41 GHz stage by stage with a hard-switched LO. From passives high to low at
+   tt, the Cc1 divider lost 2.12 dB, the input match 1.13 dB and LNTA stage 1 0.85 dB, while stage 2
+   and the Gm gained 1.38 and 0.50 dB from the higher bias current. The divider was a MIM cap against
+   the Gm gate capacitance, so its ratio followed the MIM corner. A MIM cap across the Gm gates puts
+   MIM on both sides of the divider and loads the LNTA with MIM, whose gain then falls as the MIM corner
+   rises. With 15 um and 9 um caps the static gain at tt moved 0.24 dB across the passives, against
+   2.2 dB before, and the extracted crossings with 8.9 um load legs read 15.57 to 21.72 dB.
+
+Noise and intercept after the divider change
+   The larger MIM load lowers the LNTA gain where the MIM is high, so the Gm and quad count more at
+   ss_hot. With 15 um Cc1 and 8.6 um load legs the noise estimate read 8.13 dB at ss_hot and IIP3
+   -13.13 dBm at tt. A 27 % larger LO buffer tail, to shorten the switches' time in transition, moved
+   the noise at ss_hot by 0.03 dB and was not kept. LNTA stage 1 now runs 20 % more current (187 times
+   the reference, with its devices widened to keep their bias), which brought ss_hot to 7.74 dB, and Cc1
+   of 13.5 um trades a little of that for the intercept at tt. The quad loads of 9.5 um legs (about
+   300 ohm a side) give the gain back, and the intercept does not move with them, because the
+   third-order products come from ahead of the quad.
+
+Noise at the crossings
+   At ff_hot_low the quad's share of the output noise is 38 %, of which the two tails, the largest
+   single terms there, take 16 %. The switches spend 54 % of the LO period in transition, and the
+   LNTA's share is 31 % and the Gm's 16 %. Three attempts were run
+   with the block bench noise at ff_hot_low. The divider change with 15 um Cc1 and 8.6 um loads moved
+   it from 10.02 to 9.45 dB. The larger LO buffer tail moved it from 10.04 to 9.93 dB (with 13 um Cc1 and
+   9.9 um loads). The stronger LNTA stage 1 gave 9.05 dB with 15 um Cc1. The committed design reads
+   9.45 dB at ff_hot_low and 8.16 dB at ss_rc_low. None of the three reaches 8 dB at ff_hot_low
+   without more current in the LNTA and the quad. The bench feeds every block from an ideal 20 uA,
+   while the bias block gives 27.07 and 21.85 uA at these crossings. With those references the
+   estimate reads 7.91 and 7.74 dB (design review row 38), so part of the miss is the bench itself.
 
 Gain steps in conversion
 ------------------------
 
-``make conversion-steps`` runs the block bench ``rx_code`` at codes 0 to 15 and ``gain_steps`` once,
-both with the extracted core and the DAC, LO buffer and bias as schematics, at tt and ss_cold. It
+``make conversion-steps`` runs the block bench ``rx_code`` at codes 0 to 15 and ``gain_steps`` once at
+each of the four corners, with the extracted core and the DAC, LO buffer and bias as schematics. It
 compares the conversion gain code by code with the small-signal gain at the quad sources. Because the
 two gains have different references, the difference is taken relative to code 15, where the triode is
 off (conversion minus small-signal, each less its own code 15 value). The last run, on the committed
-design, took 32 minutes with three simulations at a time.
+design, was made in two parts, tt and ss_cold with three simulations at a time (43 minutes, beside
+other runs) and ss_hot and ff_cold with six (20 minutes).
 
-.. list-table:: tt, extracted core (dB)
+.. list-table:: Conversion gain at each code and its difference from gain_steps, extracted core (dB)
    :header-rows: 1
 
    * - Code
-     - Conversion
-     - Small-signal
-     - Conversion step
-     - Small-signal step
-     - Difference
+     - tt
+     - tt difference
+     - ss_cold
+     - ss_cold difference
+     - ss_hot
+     - ss_hot difference
+     - ff_cold
+     - ff_cold difference
    * - 0
-     - -1.78
-     - -10.74
-     -
-     -
-     - 0.18
-   * - 1
-     - -0.52
-     - -9.53
-     - 1.26
-     - 1.21
-     - 0.23
-   * - 2
-     - 0.76
-     - -8.31
-     - 1.28
-     - 1.22
-     - 0.28
-   * - 3
-     - 2.05
-     - -7.07
-     - 1.29
-     - 1.24
-     - 0.33
-   * - 4
-     - 3.36
-     - -5.81
-     - 1.31
-     - 1.26
-     - 0.39
-   * - 5
-     - 4.69
-     - -4.53
-     - 1.32
-     - 1.28
-     - 0.43
-   * - 6
-     - 6.04
-     - -3.22
-     - 1.35
-     - 1.31
-     - 0.47
-   * - 7
-     - 7.40
-     - -1.89
-     - 1.36
-     - 1.33
-     - 0.50
-   * - 8
-     - 8.76
-     - -0.53
-     - 1.37
-     - 1.36
-     - 0.50
-   * - 9
-     - 10.13
-     - 0.87
-     - 1.37
-     - 1.39
-     - 0.48
-   * - 10
-     - 11.50
-     - 2.28
-     - 1.37
-     - 1.42
-     - 0.43
-   * - 11
-     - 12.86
-     - 3.72
-     - 1.35
-     - 1.44
-     - 0.35
-   * - 12
-     - 14.19
-     - 5.17
-     - 1.34
-     - 1.44
-     - 0.24
-   * - 13
-     - 15.49
-     - 6.59
-     - 1.30
-     - 1.43
-     - 0.11
-   * - 14
-     - 16.75
-     - 7.96
-     - 1.27
-     - 1.37
+     - -1.24
      - 0.01
-   * - 15
-     - 18.13
-     - 9.34
-     - 1.38
-     - 1.38
-     - 0.00
-
-.. list-table:: ss_cold, extracted core (dB)
-   :header-rows: 1
-
-   * - Code
-     - Conversion
-     - Small-signal
-     - Conversion step
-     - Small-signal step
-     - Difference
-   * - 0
-     - -1.12
-     - -11.26
-     -
-     -
-     - 0.24
+     - -1.95
+     - 0.13
+     - -1.94
+     - 0.07
+     - -1.94
+     - -0.03
    * - 1
-     - 0.11
-     - -10.06
-     - 1.23
-     - 1.20
-     - 0.27
+     - 0.03
+     - 0.05
+     - -0.72
+     - 0.16
+     - -0.78
+     - 0.09
+     - -0.55
+     - 0.03
    * - 2
-     - 1.32
-     - -8.89
-     - 1.21
-     - 1.17
-     - 0.31
-   * - 3
-     - 2.50
-     - -7.73
-     - 1.18
-     - 1.15
-     - 0.34
-   * - 4
-     - 3.65
-     - -6.60
-     - 1.15
-     - 1.13
-     - 0.36
-   * - 5
-     - 4.78
-     - -5.49
-     - 1.13
-     - 1.11
-     - 0.37
-   * - 6
-     - 5.88
-     - -4.39
-     - 1.11
-     - 1.10
-     - 0.38
-   * - 7
-     - 6.97
-     - -3.30
-     - 1.08
-     - 1.09
-     - 0.37
-   * - 8
-     - 8.04
-     - -2.21
-     - 1.07
-     - 1.09
-     - 0.35
-   * - 9
-     - 9.09
-     - -1.12
-     - 1.05
-     - 1.09
-     - 0.31
-   * - 10
-     - 10.15
-     - -0.01
-     - 1.06
-     - 1.11
-     - 0.26
-   * - 11
-     - 11.21
-     - 1.12
-     - 1.06
-     - 1.13
-     - 0.19
-   * - 12
-     - 12.31
-     - 2.30
-     - 1.10
-     - 1.18
+     - 1.31
      - 0.11
+     - 0.50
+     - 0.20
+     - 0.39
+     - 0.12
+     - 0.90
+     - 0.13
+   * - 3
+     - 2.61
+     - 0.16
+     - 1.69
+     - 0.23
+     - 1.54
+     - 0.15
+     - 2.37
+     - 0.21
+   * - 4
+     - 3.93
+     - 0.22
+     - 2.85
+     - 0.26
+     - 2.70
+     - 0.18
+     - 3.91
+     - 0.32
+   * - 5
+     - 5.26
+     - 0.27
+     - 3.99
+     - 0.28
+     - 3.85
+     - 0.20
+     - 5.46
+     - 0.39
+   * - 6
+     - 6.62
+     - 0.32
+     - 5.11
+     - 0.30
+     - 5.00
+     - 0.21
+     - 7.09
+     - 0.49
+   * - 7
+     - 8.00
+     - 0.35
+     - 6.21
+     - 0.30
+     - 6.15
+     - 0.22
+     - 8.72
+     - 0.55
+   * - 8
+     - 9.38
+     - 0.36
+     - 7.29
+     - 0.29
+     - 7.29
+     - 0.21
+     - 10.38
+     - 0.61
+   * - 9
+     - 10.77
+     - 0.35
+     - 8.37
+     - 0.26
+     - 8.45
+     - 0.19
+     - 11.99
+     - 0.59
+   * - 10
+     - 12.17
+     - 0.32
+     - 9.44
+     - 0.22
+     - 9.61
+     - 0.17
+     - 13.59
+     - 0.56
+   * - 11
+     - 13.55
+     - 0.25
+     - 10.53
+     - 0.16
+     - 10.79
+     - 0.12
+     - 15.07
+     - 0.46
+   * - 12
+     - 14.92
+     - 0.16
+     - 11.65
+     - 0.08
+     - 12.01
+     - 0.06
+     - 16.45
+     - 0.33
    * - 13
-     - 13.47
-     - 3.56
-     - 1.16
-     - 1.26
-     - 0.02
+     - 16.25
+     - 0.06
+     - 12.83
+     - -0.00
+     - 13.29
+     - -0.01
+     - 17.63
+     - 0.17
    * - 14
-     - 14.79
-     - 4.96
-     - 1.32
-     - 1.40
+     - 17.55
+     - -0.02
+     - 14.17
+     - -0.08
+     - 14.67
      - -0.07
+     - 18.59
+     - 0.05
    * - 15
-     - 17.00
-     - 7.11
-     - 2.21
-     - 2.15
+     - 18.97
+     - 0.00
+     - 16.42
+     - 0.00
+     - 16.73
+     - 0.00
+     - 19.36
      - 0.00
 
-The range in conversion is 19.91 dB at tt and 18.12 dB at ss_cold, against 20.09 and 18.36 dB
-small-signal. Every step in conversion rises, and the smallest is 1.26 dB (code 0 to 1) at tt and
-1.05 dB (code 8 to 9) at ss_cold, so the range and the 0.2 dB step both hold in conversion with wide
-margin. Every code below 14 loses less gain in conversion than gain_steps predicts, by at most
-0.50 dB at tt and 0.38 dB at ss_cold. Only code 8 at tt goes over 0.5 dB, by 0.004 dB (0.504 dB, with
-code 7 at 0.498 dB). ss_hot and ff_cold were not run in conversion at the intermediate codes.
+The range in conversion is 20.20, 18.37, 18.67 and 21.30 dB at tt, ss_cold, ss_hot and ff_cold,
+against 20.21, 18.49, 18.74 and 21.26 dB from gain_steps. Every step in conversion rises. The smallest
+is 1.26 dB (code 0 to 1) at tt, 1.07 dB (code 8 to 9) at ss_cold, 1.15 dB (code 6 to 7) at ss_hot and
+0.77 dB (code 14 to 15) at ff_cold. The middle codes lose less gain in conversion than gain_steps
+predicts, by at most 0.36 dB at tt, 0.30 dB at ss_cold, 0.22 dB at ss_hot and 0.61 dB at ff_cold,
+where codes 7 to 10 differ by more than 0.5 dB.
 
 The difference comes from the quad rather than the triode. gain_steps holds one switch of each pair
 fully on, while in conversion each pair passes through its balanced state twice a period, where the
 two switches share the tail, the quad's input conductance is higher and the triode takes a smaller
-share of the Gm current. A copy of gain_steps with the quad balanced (LO offset zero, not committed)
-reads a range of 17.94 dB at tt against 20.09 dB hard-switched. A copy of rx_code that also records
-the quad sources (not committed) shows the split at tt. The RF voltage across the quad sources falls
-from code 15 to code 8 by 9.95 dB in conversion against 9.87 dB in gain_steps, while the IF per volt
-at the quad sources rises 0.58 dB from code 15 to code 8. At code 0 the voltage falls 0.33 dB more
-than in gain_steps and the IF per volt rises 0.51 dB, so the two terms partly cancel there and the
-difference is largest at the middle codes. The common-mode ripple at twice the LO on the quad sources
-reads 53 mV at codes 0, 8 and 15 alike.
+share of the Gm current. On the design before the divider revision, a copy of gain_steps with the
+quad balanced (LO offset zero, not committed) read a range of 17.94 dB at tt against 20.09 dB
+hard-switched, and a copy of rx_code that also records the quad sources (not committed) showed the
+split at tt. The RF voltage across the quad sources fell from code 15 to code 8 by 9.95 dB in
+conversion against 9.87 dB in gain_steps, while the IF per volt at the quad sources rose 0.58 dB. At
+code 0 the voltage fell 0.33 dB more than in gain_steps and the IF per volt rose 0.51 dB, so the two
+terms partly cancel there and the difference is largest at the middle codes. The common-mode ripple
+at twice the LO on the quad sources read 53 mV at codes 0, 8 and 15 alike.

@@ -6,7 +6,10 @@ with only the specification and the plan in hand. A second review of the plan ad
 come from a review of the as-built first cut, given only the specification and the as-built plan of
 the architecture document. Rows 20 to 26 come from runs of the committed first-cut decks at tt and
 ss_cold. Rows 27 to 36 come from a review of the reworked plan (the architecture document after the
-gain rework and the drawn core), given only the specification and that plan, and worked by hand. Every row below is a fault that was argued with a failing case; a row that a
+gain rework and the drawn core), given only the specification and that plan, and worked by hand. Row 37
+comes from the crossing runs with the extracted core. Rows 38 to 45 come from a review of the plan after
+the divider revision of row 37, given only the specification and that plan, and worked with runs of the
+committed circuits. Every row below is a fault that was argued with a failing case; a row that a
 run showed wrong says so and names the run. The last column names the run or test that
 covers the fix, and says so where that part is not built yet.
 
@@ -180,7 +183,9 @@ covers the fix, and says so where that part is not built yet.
        back in the quad loads (about 240 ohm a side), with 1.2 mA tails. two_tone on the schematic at
        -35 and -45 dBm a tone: -12.56 and -12.62 dBm at tt, -14.63 and -14.83 at ss_cold, -12.16 and
        -12.08 at ss_hot, -11.69 and -11.76 at ff_cold, with IM3 rising 29.8 dB for 10 dB at tt.
-       ss_cold keeps 0.17 dB over -15 dBm. The gating figure waits for the model.
+       After the divider revision of row 37 they read -12.83 and -12.90 at tt, -13.92 and -14.14 at
+       ss_cold, -11.79 and -11.64 at ss_hot, -12.49 and -12.59 at ff_cold (IM3 rising 29.7 dB for 10 dB
+       at tt). The gating figure waits for the model.
      - two_tone at the four corners at two levels; iip3 pending (model)
    * - 21
      - With less gain ahead of the quad, the transconductor, quad and loads count more in the noise,
@@ -191,7 +196,8 @@ covers the fix, and says so where that part is not built yet.
        transition that the commutation factor gives, tails converted like the signal). The first
        reworked chain read 7.98 dB at tt and 8.67 dB at ss_hot. A larger LO tail, a 200 fF Cc1 and
        20 % more stage 1 current bring it to 6.92, 6.33, 7.65 and 6.97 dB at tt, ss_cold, ss_hot and
-       ff_cold. The stage 1 NMOS is the largest device term at every corner.
+       ff_cold. After the divider revision of row 37, with another 20 % of stage 1 current, it reads
+       6.80, 6.53, 7.94 and 6.59 dB. The stage 1 NMOS is the largest device term at every corner.
      - noise at the four corners; nf_dsb pending (model)
    * - 22
      - rx_tran at code 0 gave a conversion range of 15.3 dB at tt and 13.9 dB at ss_cold, while
@@ -208,8 +214,9 @@ covers the fix, and says so where that part is not built yet.
    * - 23
      - cg_code15 read 15.83 dB at ss_cold, 0.83 dB above the limit before extraction.
      - Thin margin on cg_code15
-     - The schematic now reads 19.37 to 20.38 dB and the extracted core 16.88 to 18.13 dB over the
-       four corners (rx_tran), so the extracted core keeps 1.88 dB over the limit.
+     - After the divider revision of row 37 the schematic reads 19.17 to 21.12 dB and the extracted
+       core 16.42 to 18.97 dB over the four corners (rx_tran), so the extracted core keeps 1.42 dB over
+       the limit, and 15.39 to 21.16 dB at the crossings.
      - rx_tran at the four corners with the extracted core
    * - 24
      - The LNTA headers kept 0.1 to 0.2 V at ss_cold (69 % of the tt current) and the transconductor
@@ -235,9 +242,10 @@ covers the fix, and says so where that part is not built yet.
    * - 27
      - By the plan's own figures the noise estimate was 8.67 dB at ss_hot and 8.19 dB at ff_cold.
      - Breaks nf_dsb
-     - Fixed at the four corners as in row 21 (7.65 dB at ss_hot now). At the crossings the estimate
-       reads 10.02 dB at ff, 85 C and 1.62 V with low passives and 8.42 dB at ss with low passives
-       (make crossings). These stand in the pending list as crossing_noise.
+     - Fixed at the four corners as in row 21 (7.94 dB at ss_hot now). At the crossings the estimate
+       reads 9.45 dB at ff, 85 C and 1.62 V with low passives and 8.16 dB at ss with low passives
+       (make crossings), after three recorded attempts (Design notes, Noise at the crossings). These
+       stand in the pending list as crossing_noise.
      - noise at the four corners and at the crossings
    * - 28
      - The block gains of the plan multiply to 23.8 dB at ss_cold against 20.1 dB from the receiver,
@@ -271,12 +279,13 @@ covers the fix, and says so where that part is not built yet.
    * - 32
      - gain_steps measures a static quad, while the ripple of row 22 changes the range in conversion.
      - Unjudged gain_range in conversion
-     - Held. Every code is run in conversion against gain_steps with the extracted core at tt and
-       ss_cold. The range in conversion is 19.91 and 18.12 dB, every step rises, and the smallest is
-       1.26 and 1.05 dB. The middle codes lose up to 0.50 dB less in conversion than in gain_steps,
+     - Held. Every code is run in conversion against gain_steps with the extracted core at the four
+       corners. The range in conversion is 20.20, 18.37, 18.67 and 21.30 dB at tt, ss_cold, ss_hot and
+       ff_cold, within 0.12 dB of gain_steps, every step rises, and the smallest is 0.77 dB (ff_cold,
+       code 14 to 15). The middle codes lose up to 0.61 dB less in conversion than in gain_steps,
        because the quad's input conductance is higher in its balanced state (Design notes, Gain steps
-       in conversion). ss_hot and ff_cold are run in conversion at codes 0 and 15 only (row 22).
-     - ``make conversion-steps`` (rx_code at codes 0 to 15 and gain_steps, tt and ss_cold); gain_steps
+       in conversion).
+     - ``make conversion-steps`` (rx_code at codes 0 to 15 and gain_steps, four corners); gain_steps
        at the four corners
    * - 33
      - The nets between the drawn core and its passives carried no wire load once the core was
@@ -305,3 +314,72 @@ covers the fix, and says so where that part is not built yet.
      - Fixed. The common mode is given from the runs, and each switch is drawn in two halves placed
        symmetrically about the centre (sw1 sw3 sw4 sw2 sw2 sw4 sw3 sw1 between the dummies).
      - The layout picture; offset at tt with the extracted core
+   * - 37
+     - With the extracted core the crossings read 13.95 dB at ff, 85 C and 1.62 V with low passives,
+       14.09 dB at ss, -20 C and 1.62 V with low passives, and 21.22 dB at ff, -20 C and 1.98 V with
+       high passives (rx_tran), a 7.3 dB spread against the 7 dB between the limits. The Cc1 divider,
+       a MIM cap against the Gm gate capacitance, moved 2.1 dB between passives low and high at tt.
+     - Breaks cg_code15 at the crossings
+     - Fixed. A 170 fF MIM cap across the Gm gates, Cc1 of 13.5 um, LNTA stage 1 at 187 times its
+       reference and quad loads of about 300 ohm (Design notes, Gain across the passives). The
+       crossings read 15.84, 15.39 and 21.16 dB, and the four corners 16.42 to 18.97 dB.
+     - The rows of signoff/squall_rx_crossings.toml (cg_code15, gain_range, gain_step_min, s11 at the
+       three crossings, extracted core); make crossings
+   * - 38
+     - The noise bench feeds every block from an ideal 20 uA reference. With each reference set to the
+       bias block's current at that corner (19.17 uA at ss_hot, 15.1 uA at ss_cold) the estimate reads
+       8.16 dB at ss_hot and 7.95 dB at ss_cold, against 7.94 and 6.53 dB with 20 uA. At the crossings
+       with low passives it reads 7.91 and 7.74 dB rather than 9.45 and 8.16 dB.
+     - Breaks nf_dsb at ss_hot
+     - Held open. The model must take its block figures with the bias block at the same corner (row
+       28), and the margin at ss_hot must come back through the header currents of row 40. Pending as
+       block_references.
+     - noise with scratch references (not committed); nf_dsb pending (model)
+   * - 39
+     - The product of the budget's block rows gives 22.69 dB at ss_cold against 19.17 dB from rx_tran
+       on the schematic, and 20.02 against 21.06 dB at ff_cold, while tt agrees within 0.02 dB.
+     - Breaks model_agreement if the model takes these figures
+     - Held, as row 28. The spread is the bias block's current (15.1, 19.2 and 24.1 uA at ss_cold,
+       ss_hot and ff_cold), which the block benches leave out.
+     - model_agreement pending (model)
+   * - 40
+     - The PMOS headers carry 70 to 75 % of their mirror ratio at ss_cold and 68 % at ss_rc_low (stage 1
+       2.10 mA in the receiver at ss_cold against 187 x 15.1 uA), while their vds exceeds vdsat. Each
+       header sits near 0.2 V and its diode reference near 0.75 V, and l = 0.5 um leaves that
+       difference in the current.
+     - Thin margin on nf_dsb and cg_code15 at ss
+     - Held open. A reference that sees the header's own vds (a diode over a scaled replica of the
+       stage it feeds) and a check of each header's current against its ratio at every corner are the
+       fix. Pending as header_ratio.
+     - Operating points of the receiver from a scratch copy of gain_steps (not committed)
+   * - 41
+     - At the crossings the extracted conversion gain keeps 0.39 dB at ss_rc_low, 0.84 dB at ff_hot_low
+       and 0.84 dB under 22 dB at ff_rc_high.
+     - Thin margin on cg_code15 at the crossings
+     - Held. The crossings are now rows of the project's own configuration, so a change that loses the
+       margin fails CI.
+     - signoff/squall_rx_crossings.toml
+   * - 42
+     - The plan gave 19.91 mW at tt, while rx_tran reads 21.06 mW after the stage 1 current rose.
+     - Cosmetic
+     - Fixed in the architecture document.
+     - power at tt (rx_tran)
+   * - 43
+     - rx_tran takes 3 to 3.7 CPU minutes a corner and offset runs the same transient for each of its
+       10 samples, so CI needs about 50 CPU minutes, over the 30 minute aim on one core.
+     - CI time
+     - Held. signoff runs the samples and corners in parallel, and CI on 8 cores takes under 10
+       minutes of wall time (the closing CI run is recorded in the README's results).
+     - .ci/run wall time
+   * - 44
+     - The plan said the start-up bench wants the final current within 30 % of 20 uA, which ff, 85 C and
+       1.62 V with low resistors (27.07 uA) would fail, while the bench judges gm times RB.
+     - Cosmetic
+     - Fixed. The plan gives the bench's own criterion, gm times RB within 20 % of one.
+     - startup at the four corners and at the crossings
+   * - 45
+     - The plan's headroom figures come from block benches with ideal references. In the receiver the
+       quad tails keep 0.672 V against 0.356 V at ss_hot, and the headers read as in row 40.
+     - Cosmetic
+     - Fixed. The plan quotes the receiver's operating points beside the block figures.
+     - Operating points of the receiver from a scratch copy of gain_steps (not committed)

@@ -33,37 +33,49 @@ column is `signoff sim ... --schematic` on the same day. Mismatch rows use 10 fi
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| cg_code15_tt, cg_code15 (dB) | 15 to 22 | 18.13 | 17.00 | 16.88 | 17.57 | extracted core, rx_tran |
-| same, schematic (dB) | | 20.38 | 19.92 | 19.74 | 19.37 | schematic, rx_tran |
-| power (mW) | at most 25 | 19.91 | | | | extracted core, rx_tran |
-| gain_range (dB) | at least 15 | 20.09 | 18.36 | 18.63 | 21.14 | extracted core, gain_steps |
-| gain_step_min (dB) | at least 0.2 | 1.21 | 1.09 | 1.12 | 0.81 | extracted core, gain_steps |
-| s11 at codes 0 and 15 (dB) | at most -8 | -14.45 | -14.38 | -13.14 | -13.98 | extracted core, s11 |
-| s11_core (dB) | at most -8 | -15.30 | -15.72 | -13.59 | -15.44 | extracted core, core_s11 |
-| psrr, worst of 10 samples (dB) | at least 30 | 61.38 | 57.98 | 59.62 | 62.74 | extracted core with mismatch, psrr |
-| if_offset, sigma of 10 samples (mV) | no limit | 3.34 | | | | extracted core with mismatch, offset |
-| stability, worst phase margin (deg) | at least 45 | 70.63 | 60.15 | 65.61 | 75.89 | extracted core, stability |
+| cg_code15_tt, cg_code15 (dB) | 15 to 22 | 18.97 | 16.42 | 16.73 | 19.36 | extracted core, rx_tran |
+| same, schematic (dB) | | 21.12 | 19.17 | 19.54 | 21.06 | schematic, rx_tran |
+| power (mW) | at most 25 | 21.06 | | | | extracted core, rx_tran |
+| gain_range (dB) | at least 15 | 20.21 | 18.50 | 18.74 | 21.26 | extracted core, gain_steps |
+| gain_step_min (dB) | at least 0.2 | 1.21 | 1.10 | 1.13 | 0.82 | extracted core, gain_steps |
+| s11 at codes 0 and 15 (dB) | at most -8 | -14.48 | -15.75 | -13.72 | -12.72 | extracted core, s11 |
+| s11_core (dB) | at most -8 | -16.17 | -18.22 | -14.82 | -14.74 | extracted core, core_s11 |
+| psrr, worst of 10 samples (dB) | at least 30 | 58.31 | 53.16 | 56.31 | 60.29 | extracted core with mismatch, psrr |
+| if_offset, sigma of 10 samples (mV) | no limit | 2.22 | | | | extracted core with mismatch, offset |
+| stability, worst phase margin (deg) | at least 45 | 68.38 | 57.28 | 63.08 | 74.23 | extracted core, stability |
 | startup (us) | at most 10 | 0 | 0.13 | 0.04 | 0 | schematic (bias), startup |
 | nf_dsb, iip3, model_agreement | 8 dB, -15 dBm, 1 dB | not built | | | | model (not built) |
 | sequencer and flow rows | | not built | | | | |
 
+`signoff run signoff/squall_rx_crossings.toml` holds the same rows at the crossings of the specified
+ranges that the four corners leave out, with the extracted core (SIGNOFF PASS on 2026-12-22):
+
+| Row | Limit | ff, 85 C, 1.62 V, passives low | ss, -20 C, 1.62 V, passives low | ff, -20 C, 1.98 V, passives high |
+|---|---|---|---|---|
+| cg_code15 (dB) | 15 to 22 | 15.84 | 15.39 | 21.16 |
+| gain_range (dB) | at least 15 | 19.77 | 18.86 | 21.07 |
+| gain_step_min (dB) | at least 0.2 | 1.11 | 1.04 | 0.71 |
+| s11 (dB) | at most -8 | -12.61 | -16.76 | -13.47 |
+
 The rf_core layout has zero DRC errors in KLayout and Magic, matches its schematic in LVS, and carries
-2100 fF of extracted wiring capacitance. Both planted faults of the receiver (startup_injector_off,
+2245 fF of extracted wiring capacitance. Both planted faults of the receiver (startup_injector_off,
 dac_taps_exchanged) and the layout fault (body_leg_contacts) are caught.
 
-Until the model exists, two block benches stand in for its rows. They gate nothing. The figures are
+Until the model exists, two block benches stand in for its rows. They gate nothing. Their figures are
 from the schematic.
 
 | Block bench | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| noise, DSB noise figure estimate from `.noise` (dB) | 6.92 | 6.33 | 7.65 | 6.97 |
-| two_tone, IIP3 at -35 dBm a tone (dBm) | -12.56 | -14.63 | -12.17 | -11.70 |
-| two_tone, IIP3 at -45 dBm a tone (dBm) | -12.62 | -14.83 | -12.08 | -11.77 |
-| conversion gain range, codes 0 to 15 (dB) | 20.43 | 18.67 | 19.17 | 21.42 |
+| noise, DSB noise figure estimate from `.noise` (dB) | 6.80 | 6.53 | 7.94 | 6.59 |
+| two_tone, IIP3 at -35 dBm a tone (dBm) | -12.83 | -13.92 | -11.79 | -12.49 |
+| two_tone, IIP3 at -45 dBm a tone (dBm) | -12.90 | -14.14 | -11.64 | -12.59 |
+| conversion gain range, codes 0 to 15, extracted core (dB) | 20.20 | 18.37 | 18.67 | 21.30 |
 
-The last row is rx_tran at code 15 against rx_code at code 0 (`make block B=rx_code`, with
-`--at code=0`). `make crossings` runs each block's shortest bench at three crossings of the specified
-ranges. Its results, with the cases that miss, are in the design notes and in `signoff/pending`.
+The last row is rx_code at every code with the extracted core (`make conversion-steps`), which also
+compares each code with gain_steps. `make crossings` runs each block's shortest bench at three crossings
+of the specified ranges, and `signoff/squall_rx_crossings.toml` holds the receiver's gain, gain steps
+and S11 at the same crossings in CI. The crossing results, with the noise estimate that misses there,
+are in the design notes and in `signoff/pending`.
 
 ## Sign-off
 
@@ -85,7 +97,8 @@ make check    # unit tests, then signoff run on every configuration, then the pe
 `make bench B=gain_steps C=ss_cold` runs one bench at one corner, `make block B=lnta_ac` runs a block
 bench of `benches/blocks/`, `make taps` regenerates `cells/dac_string.sp`, `make layout` builds
 the drawn core under build/, `make layout-png` regenerates its picture `doc/rf_core_layout.png`, and
-`make crossings` runs the crossing benches, outside CI. CI runs `.ci/run`, which
+`make crossings` runs the crossing benches and `make conversion-steps` the gain code by code in
+conversion, both outside CI. CI runs `.ci/run`, which
 installs the packages and runs `make check`.
 
 ## Layout of the repository
