@@ -350,7 +350,8 @@ covers the fix, and says so where that part is not built yet.
      - Thin margin on nf_dsb and cg_code15 at ss
      - Held open. A reference that sees the header's own vds (a diode over a scaled replica of the
        stage it feeds) and a check of each header's current against its ratio at every corner are the
-       fix. Pending as header_ratio.
+       fix. A longer header alone leaves 13 % at l = 1 um and 8 % at l = 2 um (scratch mirror run at
+       ss_cold, not committed). Pending as header_ratio.
      - Operating points of the receiver from a scratch copy of gain_steps (not committed)
    * - 41
      - At the crossings the extracted conversion gain keeps 0.39 dB at ss_rc_low, 0.84 dB at ff_hot_low
