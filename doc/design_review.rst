@@ -369,8 +369,8 @@ covers the fix, and says so where that part is not built yet.
      - rx_tran takes 3 to 3.7 CPU minutes a corner and offset runs the same transient for each of its
        10 samples, so CI needs about 50 CPU minutes, over the 30 minute aim on one core.
      - CI time
-     - Held. signoff runs the samples and corners in parallel, and CI on 8 cores takes under 10
-       minutes of wall time (the closing CI run is recorded in the README's results).
+     - Held. signoff runs the samples and corners in parallel. ``.ci/run`` on a fresh clone took
+       10 min 50 s of wall time on 8 cores, with all three configurations.
      - .ci/run wall time
    * - 44
      - The plan said the start-up bench wants the final current within 30 % of 20 uA, which ff, 85 C and
