@@ -17,10 +17,11 @@ bench:
 block:
 	$(SIGNOFF) sim benches/blocks/blocks.toml $(B) --corner $(C)
 
-# each block's shortest bench at the crossings of benches/crossings.toml, outside CI
-CROSSING_BENCHES := startup ctl_bias ctl_dac lnta_ac mix_static gain_steps s11 rx_tran noise two_tone
+# each block's shortest bench at the crossings of benches/crossings.toml, outside CI;
+# the receiver's own rows there are signed off by signoff/squall_rx_crossings.toml
+CROSSING_BENCHES := startup ctl_bias ctl_dac lnta_ac mix_static noise two_tone
 CROSSING_CORNERS := ff_hot_low ss_rc_low ff_rc_high
-crossings: layout
+crossings:
 	@mkdir -p build/crossings
 	@status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner \
@@ -29,14 +30,14 @@ crossings: layout
 	    || { echo "$$bench $$corner: failed, see build/crossings/$$bench.$$corner.log"; status=1; }; \
 	done; done; exit $$status
 
-# rx_code at every code against gain_steps, with the extracted core, outside CI
+# rx_tran at every code against gain_steps, with the extracted core, outside CI
 CONVERSION_CORNERS := tt ss_cold ss_hot ff_cold
 CONVERSION_CODES := 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 CONVERSION_JOBS ?= 3
 conversion-steps: layout
 	@rm -rf build/conversion && mkdir -p build/conversion
 	@status=0; for corner in $(CONVERSION_CORNERS); do \
-	  for code in $(CONVERSION_CODES); do echo "$$corner.rx_code.$$code rx_code $$corner --at code=$$code"; done; \
+	  for code in $(CONVERSION_CODES); do echo "$$corner.rx_tran.$$code rx_tran $$corner --at code=$$code"; done; \
 	  echo "$$corner.gain_steps gain_steps $$corner"; \
 	done | xargs -P $(CONVERSION_JOBS) -L 1 sh -c 'name=$$1 bench=$$2 corner=$$3; shift 3; \
 	  $(SIGNOFF) sim benches/conversion.toml $$bench --corner $$corner "$$@" --out build/conversion/$$name \

@@ -17,7 +17,7 @@ cwire_out_n out_n vss 20f
 * stage 1 header
 xmd1 ibp1 ibp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 187 times the reference, 3.7 mA at tt, for the noise at ss_hot
-* wide with l=0.5, so it stays in saturation with 0.19 V across it at ss, -20 C and low resistors
+* wide with l=0.5, so it stays in saturation at ss, -20 C with low resistors (0.17 V across it against 0.15 V)
 xmh1 hdr1 ibp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1872 l=0.5 nf=312 ad=271.44 as=273.18 pd=1962.48 ps=1975.06
 
 * stage 1, 1.87 mA a side

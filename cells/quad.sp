@@ -33,7 +33,7 @@ xmtail_n src_n ibn vss vss sky130_fd_pr__nfet_01v8 w=140 l=2 nf=35 ad=20.88 as=2
 
 .subckt quad_loads if_p if_n vdd vss
 
-* two legs of about 600 ohm a side at tt (300 ohm), set for gain margin at the crossings with the core extracted
+* two legs of about 600 ohm a side (300 ohm at tt), set for gain margin at the crossings
 * the gain is taken here rather than ahead of the quad, so the rf current stays small against the tails
 xrl_p1 vdd if_p vss sky130_fd_pr__res_high_po w=5.73 l=9.5
 xrl_p2 vdd if_p vss sky130_fd_pr__res_high_po w=5.73 l=9.5

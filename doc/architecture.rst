@@ -301,9 +301,9 @@ crossings with the extracted core. Every bench is a plain ngspice deck unless ma
      - What it runs
    * - rx_tran
      - cg_code15_tt, cg_code15, power
-     - Whole receiver from its operating point at code 15, RF -40 dBm at 2.41 GHz, LO 2.40 GHz, 150 ns
-       at 10 ps. ``squall.rx_tran`` integrates each tone exactly over the simulator's own steps in the
-       last 100 ns
+     - Whole receiver from its operating point at code 15 (the parameter ``code`` sets another), RF
+       -40 dBm at 2.41 GHz, LO 2.40 GHz, 150 ns at 10 ps. ``squall.rx_tran`` integrates each tone
+       exactly over the simulator's own steps in the last 100 ns
    * - gain_steps
      - gain_range, gain_step_min
      - Hard-switched static quad, AC at 2.41 GHz for each of the 16 codes, the differential voltage
@@ -335,5 +335,4 @@ crossings with the extracted core. Every bench is a plain ngspice deck unless ma
 
 The block benches of ``benches/blocks/`` are design aids and gate nothing: ``lnta_ac``, ``mix_static``,
 ``mix_tran``, ``ctl_dac``, ``ctl_bias``, ``two_tone`` (the whole receiver with the tone plan of the iip3
-row, with the level as the parameter ``tone_dbm``), ``rx_code`` (rx_tran with the code as the parameter
-``code``) and ``noise`` (the noise estimate above, which prints that it is one).
+row, with the level as the parameter ``tone_dbm``) and ``noise`` (the noise estimate above, which prints that it is one).

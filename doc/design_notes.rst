@@ -187,7 +187,7 @@ Filter time constant
 
 Range in conversion
    gain_steps read 17.16 dB at tt and 16.00 dB at ss_cold, while the receiver's conversion range was
-   15.32 and 13.97 dB (rx_tran, and rx_code at code 0). The quad sources carry about 70 mV of common
+   15.32 and 13.97 dB (rx_tran at codes 15 and 0). The quad sources carry about 70 mV of common
    mode at twice the LO, which Cc2 puts on the triode's drain and source. With the filter cap to vss
    the gate stayed still, the ripple modulated the triode and turned part of the RF current into image
    current, which the quad brings to the same IF, so code 0 read high. The evidence: at tt the RF tone
@@ -195,7 +195,7 @@ Range in conversion
    averaging gain_steps over eight LO phases gave 17.15 dB. The filter cap now returns to sense, which
    recovered 0.8 dB, and the taps were placed for the range in conversion. On the reworked chain
    gain_steps reads 20.86 and 19.30 dB and the conversion range 20.86 and 19.03 dB at tt and ss_cold
-   (gain_steps, rx_tran and rx_code on the schematic).
+   (gain_steps and rx_tran on the schematic).
 
 Tap script without the kit's compatibility mode
    Run from a bare folder, ngspice read the kit without its compatibility mode and the top tap's
@@ -280,10 +280,12 @@ Drain-source metal
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest bench at ff, 85 C and 1.62 V with low passives
-(ff_hot_low), ss at -20 C and 1.62 V with low passives (ss_rc_low), and ff at -20 C and 1.98 V with high
-passives (ff_rc_high). The receiver benches (gain_steps, s11, rx_tran) run with the extracted core, as in
-sign-off, and the block benches on the schematic. The last run, on the committed design:
+``make crossings`` runs each block's shortest bench on the schematic at ff, 85 C and 1.62 V with low
+passives (ff_hot_low), ss at -20 C and 1.62 V with low passives (ss_rc_low), and ff at -20 C and 1.98 V
+with high passives (ff_rc_high). The receiver benches (gain_steps, s11, rx_tran) in the table were run
+at the same crossings with the extracted core, by ``make crossings`` before they moved into
+``signoff/squall_rx_crossings.toml``, which CI signs off and which gives the same gain, steps and S11.
+The last runs, on the committed design:
 
 .. list-table::
    :header-rows: 1
@@ -330,7 +332,7 @@ The bias at ff_hot_low reads 27.07 uA against its designed 20 uA. The core keeps
 making up for the lower mobility at 85 C with low resistors, not a fault.
 
 The conversion gain, gain steps and S11 at the three crossings are rows of
-``signoff/squall_rx_crossings.toml``, which CI runs. Every row of the receiver holds at the crossings
+``signoff/squall_rx_crossings.toml``. Every row of the receiver holds at the crossings
 except the noise estimate, which reads 9.45 dB at
 ff_hot_low and 8.16 dB at ss_rc_low against 8 dB. It stands in ``signoff/pending`` as crossing_noise,
 after the three attempts below.
@@ -373,7 +375,7 @@ Noise at the crossings
 Gain steps in conversion
 ------------------------
 
-``make conversion-steps`` runs the block bench ``rx_code`` at codes 0 to 15 and ``gain_steps`` once at
+``make conversion-steps`` runs ``rx_tran`` at codes 0 to 15 (its parameter ``code``) and ``gain_steps`` once at
 each of the four corners, with the extracted core and the DAC, LO buffer and bias as schematics. It
 compares the conversion gain code by code with the small-signal gain at the quad sources. Because the
 two gains have different references, the difference is taken relative to code 15, where the triode is
@@ -550,7 +552,7 @@ fully on, while in conversion each pair passes through its balanced state twice 
 two switches share the tail, the quad's input conductance is higher and the triode takes a smaller
 share of the Gm current. On the design before the divider revision, a copy of gain_steps with the
 quad balanced (LO offset zero, not committed) read a range of 17.94 dB at tt against 20.09 dB
-hard-switched, and a copy of rx_code that also records the quad sources (not committed) showed the
+hard-switched, and a copy of the conversion bench that also records the quad sources (not committed) showed the
 split at tt. The RF voltage across the quad sources fell from code 15 to code 8 by 9.95 dB in
 conversion against 9.87 dB in gain_steps, while the IF per volt at the quad sources rose 0.58 dB. At
 code 0 the voltage fell 0.33 dB more than in gain_steps and the IF per volt rose 0.51 dB, so the two

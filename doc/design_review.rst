@@ -207,10 +207,10 @@ covers the fix, and says so where that part is not built yet.
        Cc2, and with its filter cap to vss the triode's gate stood still, so the ripple modulated it and
        turned part of the RF current into image current at the same IF. The filter cap now returns to
        sense. On the reworked chain the conversion range is 20.43, 18.67, 19.17 and 21.42 dB at tt,
-       ss_cold, ss_hot and ff_cold (rx_tran and rx_code on the schematic). gain_steps with the extracted
+       ss_cold, ss_hot and ff_cold (rx_tran at codes 15 and 0 on the schematic). gain_steps with the extracted
        core reads 20.09 and 18.36 dB at tt and ss_cold, 0.34 and 0.31 dB under that range, so the
        static figure no longer overstates it. Both keep more than 3 dB over the 15 dB limit.
-     - gain_steps at the four corners (gain_range, gain_step_min); rx_code at code 0
+     - gain_steps at the four corners (gain_range, gain_step_min); rx_tran at code 0
    * - 23
      - cg_code15 read 15.83 dB at ss_cold, 0.83 dB above the limit before extraction.
      - Thin margin on cg_code15
@@ -285,7 +285,7 @@ covers the fix, and says so where that part is not built yet.
        code 14 to 15). The middle codes lose up to 0.61 dB less in conversion than in gain_steps,
        because the quad's input conductance is higher in its balanced state (Design notes, Gain steps
        in conversion).
-     - ``make conversion-steps`` (rx_code at codes 0 to 15 and gain_steps, four corners); gain_steps
+     - ``make conversion-steps`` (rx_tran at codes 0 to 15 and gain_steps, four corners); gain_steps
        at the four corners
    * - 33
      - The nets between the drawn core and its passives carried no wire load once the core was

@@ -20,7 +20,7 @@ def figures(folder, corner, bench, code=None):
     if not os.path.exists(log):
         raise RunError(f"{name}: no log {log}")
 
-    # signoff sums up a run in one line, such as "rx_code tt code=7.0: cg_db=7.3954, ..."
+    # signoff sums up a run in one line, such as "rx_tran tt code=7.0: cg_db=7.3954, ..."
     where = re.escape(bench) + " " + re.escape(corner)
     if code is not None:
         where += rf" code={code}(\.0)?"
@@ -51,7 +51,7 @@ def corner_table(folder, corner):
     small = figures(folder, corner, "gain_steps")
     small_db = [figure(small, f"gain_code{code}", f"{corner} gain_steps") for code in CODES]
     conversion_db = [
-        figure(figures(folder, corner, "rx_code", code), "cg_db", f"{corner} rx_code {code}")
+        figure(figures(folder, corner, "rx_tran", code), "cg_db", f"{corner} rx_tran {code}")
         for code in CODES
     ]
 
@@ -61,7 +61,7 @@ def corner_table(folder, corner):
     conversion_steps = [conversion_db[code] - conversion_db[code - 1] for code in CODES[1:]]
     small_steps = [small_db[code] - small_db[code - 1] for code in CODES[1:]]
 
-    print(f"{corner}, extracted core: conversion gain (rx_code) and small-signal gain (gain_steps), dB")
+    print(f"{corner}, extracted core: conversion gain (rx_tran) and small-signal gain (gain_steps), dB")
     print(f"{'code':>4} {'conversion':>10} {'small':>8} {'step':>6} {'step':>6} {'difference':>10}")
     print(f"{'':>4} {'':>10} {'signal':>8} {'conv':>6} {'small':>6} {'to code 15':>10}")
     for code in CODES:

@@ -25,7 +25,7 @@ OUTPUT = ROOT / "cells" / "dac_string.sp"
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 # from simulation at tt; after a change to the quad or the transconductor, run
-# rx_code at codes 0 and 15, refit with --fit RANGE_DB, and enter the result here
+# rx_tran at codes 0 and 15 (--at code=0), refit with --fit RANGE_DB, and enter the result here
 QUAD_CONDUCTANCE = 15.4e-3
 GM_OUTPUT_V = 0.454
 STRING_CURRENT = 19.5e-6

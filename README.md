@@ -71,7 +71,7 @@ from the schematic.
 | two_tone, IIP3 at -45 dBm a tone (dBm) | -12.90 | -14.14 | -11.64 | -12.59 |
 | conversion gain range, codes 0 to 15, extracted core (dB) | 20.20 | 18.37 | 18.67 | 21.30 |
 
-The last row is rx_code at every code with the extracted core (`make conversion-steps`), which also
+The last row is rx_tran at every code with the extracted core (`make conversion-steps`), which also
 compares each code with gain_steps. `make crossings` runs each block's shortest bench at three crossings
 of the specified ranges, and `signoff/squall_rx_crossings.toml` holds the receiver's gain, gain steps
 and S11 at the same crossings in CI. The crossing results, with the noise estimate that misses there,
