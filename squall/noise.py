@@ -100,6 +100,15 @@ def is_tail(device):
         level.startswith(TAIL_INSTANCE) for level in device.split(".")[1:])
 
 
+def block_group(device):
+    """Part of the figure that a device of the block bench belongs to: rf, quad, tail or none."""
+    if block_of(device) in RF_BLOCKS:
+        return "rf"
+    if block_of(device) in QUAD_BLOCKS:
+        return "tail" if is_tail(device) else "quad"
+    return None
+
+
 def transition_fraction(commutation):
     """Fraction d of the LO period spent in transition, from c = (2/pi) sinc(d/2)."""
     target = commutation * math.pi / 2
@@ -128,8 +137,12 @@ def conversion_transimpedance(columns):
     return if_amplitude / rf_current
 
 
-def noise_figure(rf_low, rf_high, if_hard, if_balanced, transimpedance):
-    """DSB noise factor and each device's part of it, by the formula of this module."""
+def noise_figure(rf_low, rf_high, if_hard, if_balanced, transimpedance, group=block_group):
+    """DSB noise factor and each device's part of it, by the formula of this module.
+
+    group names the part of the figure that each device belongs to (rf, quad or tail), or
+    None for the bench's own sources and loads.
+    """
     static = if_hard["onoise_spectrum"] / if_hard["inoise_spectrum"] \
         if if_hard["inoise_spectrum"] > 0 else 0.0
     if not static > 0:
@@ -145,26 +158,23 @@ def noise_figure(rf_low, rf_high, if_hard, if_balanced, transimpedance):
 
     parts = {}
     for device in set(low) | set(high):
-        if block_of(device) in RF_BLOCKS:
+        if group(device) == "rf":
             parts[device] = (low.get(device, (0, 0))[0] + high.get(device, (0, 0))[0]) / source
     for device in set(hard) | set(balanced):
-        if block_of(device) not in QUAD_BLOCKS:
-            continue
-        if is_tail(device):
+        if group(device) == "tail":
             total, flicker = hard.get(device, (0, 0))
             parts[device] = 2 * (total - flicker) / static ** 2 / source
-        else:
+        elif group(device) == "quad":
             mixed = ((1 - fraction) * hard.get(device, (0, 0))[0]
                      + fraction * balanced.get(device, (0, 0))[0])
             parts[device] = mixed / transimpedance ** 2 / source
-    if not any(block_of(device) in RF_BLOCKS for device in parts):
+    if not any(group(device) == "rf" for device in parts):
         raise MeasureError("no device of the rf chain is in the rf noise files")
-    if not any(block_of(device) in QUAD_BLOCKS for device in parts):
+    if not any(group(device) in ("quad", "tail") for device in parts):
         raise MeasureError("no device of the quad is in the if noise files")
 
     factor = 1 + sum(parts.values())
-    rf_factor = 1 + sum(value for device, value in parts.items()
-                        if block_of(device) in RF_BLOCKS)
+    rf_factor = 1 + sum(value for device, value in parts.items() if group(device) == "rf")
     return {
         "factor": factor,
         "rf_factor": rf_factor,

@@ -1,0 +1,100 @@
+"""Receiver model: conversion gain at each code, DSB noise figure and third-order intercept.
+
+Each parameter is a block figure that the model bench simulates at the corner it runs at, with
+the bias block's own currents:
+
+    CG(code) = A_rf * D * G(code) * c * H
+
+    A_rf     balun and LNTA, differential LNTA output over the port voltage at 2.41 GHz
+    D        Cc1 divider, transconductor gate over LNTA output
+    G(code)  transconductor with the gain shunt, current into the quad over its gate voltage,
+             with the quad hard-switched (the current division eta(code) is inside it)
+    c        commutation factor, conversion over static transimpedance of the quad
+    H        static transimpedance of the quad and its loads at the IF
+
+    F = 1 + N_rf / N_src + N_quad / N_src
+
+    Friis with every term referred to the quad's input current, both sidebands: the source's
+    noise N_src, the RF chain's N_rf, and the quad's N_quad (tails, switches, loads, LO buffer)
+    from .noise in static LO states, weighted by the commutation factor.
+
+    1 / X^2 = sum over stages of (a_1 ... a_(k-1))^2 / X_k^2
+
+    the coherent cascade of third-order intercepts, X_k at the input of stage k in its own unit
+    (emf volts, or amperes into the quad) and a_k the small-signal gain of stage k.
+"""
+
+import math
+
+SOURCE_OHM = 50.0
+
+
+class ModelError(ValueError):
+    pass
+
+
+def _positive(name, value):
+    if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+        raise ModelError(f"{name} must be a positive finite number, not {value!r}")
+    return float(value)
+
+
+def conversion_gain(a_rf, divider, transconductance_s, commutation, static_ohm):
+    """Differential IF amplitude over port voltage, as a plain ratio."""
+    return (_positive("a_rf", a_rf) * _positive("divider", divider)
+            * _positive("transconductance_s", transconductance_s)
+            * _positive("commutation", commutation) * _positive("static_ohm", static_ohm))
+
+
+def noise_factor(rf_chain_excess, quad_excess):
+    """DSB noise factor from the excess of each stage, both referred to the source's noise."""
+    for name, value in (("rf_chain_excess", rf_chain_excess), ("quad_excess", quad_excess)):
+        if not (math.isfinite(value) and value >= 0):
+            raise ModelError(f"{name} must be finite and not negative, not {value!r}")
+    return 1.0 + rf_chain_excess + quad_excess
+
+
+def intercept_amplitude(input_amplitude, fundamental, product):
+    """Input amplitude at the third-order intercept, from a tone and its IM3 product.
+
+    The product rises three times as fast as the tone, so they meet where the input is
+    sqrt(fundamental / product) times larger.
+    """
+    _positive("input_amplitude", input_amplitude)
+    return input_amplitude * math.sqrt(_positive("fundamental", fundamental)
+                                       / _positive("product", product))
+
+
+def cascade_intercept(stages):
+    """Input intercept of stages in order, each given as (intercept at its input, its gain)."""
+    if not stages:
+        raise ModelError("a cascade needs at least one stage")
+    total = 0.0
+    gain = 1.0
+    for intercept, stage_gain in stages:
+        total += (gain / _positive("intercept", intercept)) ** 2
+        gain *= _positive("stage gain", stage_gain)
+    return 1.0 / math.sqrt(total)
+
+
+def available_dbm(emf_amplitude):
+    """Power that an emf of this peak amplitude delivers into a matched 50 ohm load."""
+    return 10.0 * math.log10(_positive("emf_amplitude", emf_amplitude) ** 2 / (8.0 * SOURCE_OHM) / 1e-3)
+
+
+def db20(ratio):
+    return 20.0 * math.log10(_positive("ratio", ratio))
+
+
+def worst_error_db(model_db, transistor_db):
+    """Largest absolute difference over the codes that both give, and the code it is at."""
+    if not model_db or set(model_db) != set(transistor_db):
+        raise ModelError(f"codes differ: model {sorted(model_db)}, transistors {sorted(transistor_db)}")
+    worst = None
+    for code in sorted(model_db):
+        error = abs(model_db[code] - transistor_db[code])
+        if not math.isfinite(error):
+            raise ModelError(f"code {code}: the error is not finite")
+        if worst is None or error > worst[0]:
+            worst = (error, code)
+    return worst

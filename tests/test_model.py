@@ -1,0 +1,140 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+from squall import model
+from squall.measure import MeasureError
+from squall.netlist import logical_lines, parse_subckts
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+
+# cascade: 1 V at the first input with 10 mS into a quad whose own intercept is 5 mA,
+# which refers to 0.5 V at the first input, so 1 / X^2 = 1 + 4 and X = 0.4472 V
+def test_cascade_matches_the_hand_worked_case():
+    assert model.cascade_intercept([(1.0, 0.01), (5e-3, 300.0)]) == pytest.approx(math.sqrt(0.2), rel=1e-9)
+
+
+def test_cascade_sees_a_gain_off_by_two_and_a_swapped_order():
+    right = model.cascade_intercept([(1.0, 0.01), (5e-3, 300.0)])
+    assert model.cascade_intercept([(1.0, 0.02), (5e-3, 300.0)]) < 0.6 * right
+    assert model.cascade_intercept([(5e-3, 300.0), (1.0, 0.01)]) < 0.01 * right
+
+
+def test_a_single_stage_is_its_own_intercept():
+    assert model.cascade_intercept([(0.25, 7.0)]) == pytest.approx(0.25)
+
+
+def test_intercept_amplitude_from_a_tone_40_db_over_its_product():
+    assert model.intercept_amplitude(1e-3, 10e-3, 0.1e-3) == pytest.approx(10e-3)
+    assert model.intercept_amplitude(1e-3, 0.1e-3, 10e-3) == pytest.approx(0.1e-3)
+
+
+def test_available_power_of_the_row_level():
+    assert model.available_dbm(math.sqrt(8 * 50 * 1e-3 * 10 ** -3.5)) == pytest.approx(-35.0)
+    assert model.available_dbm(11.25e-3) == pytest.approx(-35.0, abs=0.01)
+
+
+def test_conversion_gain_is_the_product_of_its_blocks():
+    gain = model.conversion_gain(14.0, 0.3, 6.7e-3, 0.58, 570.0)
+    assert gain == pytest.approx(14.0 * 0.3 * 6.7e-3 * 0.58 * 570.0)
+    assert model.db20(gain) == pytest.approx(20 * math.log10(gain))
+
+
+def test_noise_factor_adds_each_stage_excess():
+    assert model.noise_factor(0.5, 0.3) == pytest.approx(1.8)
+
+
+@pytest.mark.parametrize("model_db, transistor_db, expected", [
+    ({0: 1.0, 15: 18.0}, {0: 1.5, 15: 17.0}, (1.0, 15)),
+    ({0: 2.0, 15: 18.2}, {0: 1.0, 15: 18.0}, (1.0, 0)),
+    ({0: -1.0, 15: 18.0}, {0: 0.5, 15: 18.1}, (1.5, 0)),
+])
+def test_worst_error_is_taken_in_either_order(model_db, transistor_db, expected):
+    error, code = model.worst_error_db(model_db, transistor_db)
+    assert (error, code) == (pytest.approx(expected[0]), expected[1])
+    assert error >= 0
+
+
+@pytest.mark.parametrize("call", [
+    lambda: model.worst_error_db({0: 1.0, 15: 2.0}, {15: 2.0}),
+    lambda: model.worst_error_db({}, {}),
+    lambda: model.worst_error_db({0: float("nan")}, {0: 1.0}),
+    lambda: model.conversion_gain(14.0, 0.3, -6.7e-3, 0.58, 570.0),
+    lambda: model.conversion_gain(14.0, float("nan"), 6.7e-3, 0.58, 570.0),
+    lambda: model.cascade_intercept([]),
+    lambda: model.cascade_intercept([(0.0, 1.0)]),
+    lambda: model.intercept_amplitude(1e-3, 10e-3, 0.0),
+    lambda: model.noise_factor(-0.1, 0.3),
+])
+def test_a_missing_or_impossible_figure_fails(call):
+    with pytest.raises(model.ModelError):
+        call()
+
+
+def blocks_log(codes=range(16), extra=()):
+    lines = ["model quad_gate_drive_mv 676.6"]
+    for code in codes:
+        lines.append(f"model code {code} a_rf 14.4 divider 0.3 transconductance {1e-3 * (code + 1)} "
+                     "port_to_emf 0.46")
+    for code in (0, 15):
+        for frequency in ("1meg", "10meg"):
+            for node in ("ln", "gm", "if"):
+                lines.append(f"model supply {code} {frequency} {node} -20.5")
+    lines.append("model static_ohm 570.5")
+    return "\n".join(list(lines) + list(extra))
+
+
+def test_the_block_log_is_read_whole():
+    gains, supply, static, drive = bench.parse_blocks(blocks_log())
+    assert gains[15]["transconductance"] == pytest.approx(16e-3)
+    assert len(supply) == 12 and static == pytest.approx(570.5) and drive == pytest.approx(676.6)
+
+
+@pytest.mark.parametrize("log, message", [
+    (blocks_log(codes=range(15)), "not 0 to 15"),
+    (blocks_log(extra=["model code 3 a_rf 14.4 divider nan? transconductance 1 port_to_emf 1"]), "unread"),
+    (blocks_log(extra=["model static_ohm"]), "unread"),
+    (blocks_log(extra=["model gain 3"]), "unread"),
+    ("\n".join(line for line in blocks_log().splitlines() if "static_ohm" not in line), "static"),
+    ("\n".join(line for line in blocks_log().splitlines() if " if " not in line), "supply"),
+])
+def test_a_garbled_or_short_block_log_fails(log, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.parse_blocks(log)
+
+
+def grouping():
+    subckts, _ = parse_subckts(logical_lines((CASES / "model_core.sp").read_text()))
+    return bench.noise_grouping(subckts)
+
+
+@pytest.mark.parametrize("device, expected", [
+    ("xdut.xcore.x1.msky130_fd_pr__pfet_01v8_lvt", "rf"),
+    ("xdut.xcore.x2.msky130_fd_pr__nfet_01v8", "tail"),
+    ("xdut.xcore.x3.msky130_fd_pr__nfet_01v8_lvt", "quad"),
+    ("xdut.xcore.x4.msky130_fd_pr__nfet_01v8", "quad"),
+    ("xdut.xcore.xinner.x5.msky130_fd_pr__nfet_01v8", "tail"),
+    ("xdut.xnet.xquad.xrl_p1.rsky130_fd_pr__res_high_po", "quad"),
+    ("xdut.xnet.xshunt.xmtriode.msky130_fd_pr__nfet_01v8", "rf"),
+    ("xdut.xlo.xm1.msky130_fd_pr__nfet_01v8", "quad"),
+    ("xdut.xbias.xm1.msky130_fd_pr__nfet_01v8", "rf"),
+    ("xbalun.rbal_a", "rf"),
+    ("rsrc", None),
+    ("xif_load.rif", None),
+])
+def test_devices_are_grouped_by_their_nets(device, expected):
+    assert grouping()(device) == expected
+
+
+@pytest.mark.parametrize("device", ["xdut.xcore.x99.msky130_fd_pr__nfet_01v8", "xdut.xstray.xm1.m1"])
+def test_a_device_outside_the_known_blocks_fails(device):
+    with pytest.raises(MeasureError):
+        grouping()(device)
