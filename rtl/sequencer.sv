@@ -1,0 +1,54 @@
+`timescale 1ns / 1ps
+
+module sequencer #(
+    parameter int DWELL = 128,
+    parameter int SETTLE = 64
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       test_en,
+    input  logic [3:0] code_in,
+    output logic [3:0] gain,
+    output logic       strobe
+);
+
+    localparam int COUNT_WIDTH = $clog2(DWELL);
+
+    // test_en low clears the sweep without a clock, because the tester clock
+    // is absent in the patch and a restart must begin at code 0
+    logic clear_n;
+    assign clear_n = rst_n & test_en;
+
+    logic [3:0] code;
+    logic [COUNT_WIDTH-1:0] count;
+    logic done;
+    logic window;
+
+    logic last_count;
+    logic [COUNT_WIDTH-1:0] count_next;
+    logic done_next;
+
+    assign last_count = (count == COUNT_WIDTH'(DWELL - 1));
+    assign done_next = done | (last_count & (code == 4'd15));
+    assign count_next = (done | last_count) ? '0 : count + 1'b1;
+
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n) begin
+            code <= 4'd0;
+            count <= '0;
+            done <= 1'b0;
+            window <= 1'b0;
+        end else begin
+            if (last_count && !done && code != 4'd15)
+                code <= code + 4'd1;
+            count <= count_next;
+            done <= done_next;
+            window <= !done_next && (count_next >= COUNT_WIDTH'(SETTLE));
+        end
+    end
+
+    // outputs
+    assign gain = test_en ? code : code_in;
+    assign strobe = test_en & window;
+
+endmodule
