@@ -13,6 +13,11 @@ sim:
 bench:
 	$(SIGNOFF) sim signoff/squall_rx.toml $(B) --corner $(C)
 
+.PHONY: sequencer flow
+
+sequencer:
+	$(SIGNOFF) sim signoff/squall_rx.toml sequencer --corner tt
+
 # a block bench of benches/blocks, outside sign-off
 block:
 	$(SIGNOFF) sim benches/blocks/blocks.toml $(B) --corner $(C)

@@ -1,0 +1,40 @@
+#!/usr/bin/env bash
+set -u
+
+root=$(cd "$(dirname "$0")/../.." && pwd)
+work=${SIGNOFF_DIR:-$root/build/sequencer}
+mkdir -p "$work"
+status=0
+
+for tool in iverilog vvp; do
+    command -v "$tool" > /dev/null || { echo "$tool not found"; exit 1; }
+done
+
+run_test() {
+    local name=$1 figure=$2 log="$work/$1.log"
+    if ! iverilog -g2012 -Wall -o "$work/$name.vvp" "$root/tests/sequencer/$name.sv" "$root/rtl/sequencer.sv" \
+        > "$work/$name.build.log" 2>&1; then
+        cat "$work/$name.build.log"
+        echo "$name: compile failed"
+        status=1
+        return
+    fi
+
+    # a bench that finds faults exits non-zero, yet its figure still stands
+    vvp -n "$work/$name.vvp" > "$log" 2>&1
+    local code=$?
+    grep -v "^$figure = " "$log" | grep -v '\$finish called'
+    local line
+    line=$(grep -E "^$figure = [0-9]+$" "$log" | tail -1)
+    if [ -z "$line" ]; then
+        echo "$name: no $figure line (vvp exit $code)"
+        status=1
+        return
+    fi
+    echo "$line"
+    [ "$code" -eq 0 ] || status=1
+}
+
+run_test sequencer_tb failures
+run_test reset_tb unknown_outputs
+exit $status
