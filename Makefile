@@ -18,6 +18,10 @@ bench:
 sequencer:
 	$(SIGNOFF) sim signoff/squall_rx.toml sequencer --corner tt
 
+# the sequencer through OpenROAD-flow-scripts, in build/flow
+flow:
+	$(SIGNOFF) sim signoff/squall_rx.toml flow --corner tt
+
 # a block bench of benches/blocks, outside sign-off
 block:
 	$(SIGNOFF) sim benches/blocks/blocks.toml $(B) --corner $(C)
