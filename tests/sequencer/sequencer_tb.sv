@@ -16,7 +16,7 @@ module sequencer_tb;
     logic [3:0] gain;
     logic strobe;
 
-    sequencer #(.DWELL(DWELL), .SETTLE(SETTLE)) dut (
+    sequencer dut (
         .clk(clk),
         .rst_n(rst_n),
         .test_en(test_en),
