@@ -10,7 +10,7 @@ foreach corner $corners {
 }
 read_db $results/6_final.odb
 
-# the committed SDC again, so the derates are certainly those of the project
+# timed against the committed SDC rather than the flow's copy of it
 read_sdc $::env(SEQUENCER_SDC)
 set_propagated_clock [all_clocks]
 read_spef $results/6_final.spef

@@ -25,7 +25,7 @@ module sequencer_tb;
         .strobe(strobe)
     );
 
-    // reference model: clock edges counted since the last clear
+    // reference model, counting clock edges since the last clear
     int model_count = 0;
     int checks = 0;
     int failures = 0;
