@@ -1,3 +1,4 @@
+import cmath
 import math
 import os
 import re
@@ -23,11 +24,15 @@ CORE = "rf_core"
 RF_HZ = 2.41e9
 LO_HZ = 2400.75e6
 TONES_HZ = (2413.125e6, 2417.25e6)
-WINDOW_S = (100e-9, 100e-9 + 1 / 4.125e6)
+# one 242.4 ns window holds every tone and product on its own bin; the quad's IF takes 100 ns
+# to settle after the LO starts, and a window that opens earlier reads its tail as IM3
+RF_WINDOW_S = (30e-9, 30e-9 + 1 / 4.125e6)
+QUAD_WINDOW_S = (100e-9, 100e-9 + 1 / 4.125e6)
+RX_WINDOW_S = (50e-9, 150e-9)
 TONE_DBM = -35.0
 # the quad alone is driven 10 dB harder than the row's level, where its own IM3 stands
 # well clear of the simulator's error and still rises 3 dB for 1 dB
-QUAD_TONE_DBM = -25.0
+QUAD_TONE_DBM = -35.0
 CODES = (0, 15)
 JOBS = 4
 
@@ -177,9 +182,10 @@ def blocks_deck():
              "* klu breaks .noise, so the solver is pinned", ".options sparse",
              ".param code=15",
              "vsrc emf 0 dc 0 ac 1", "rsrc emf port 50", "xbalun port rf_p rf_n 0 balun",
-             "itest srcq_n srcq_p dc 0 ac 0"]
+             "itest srcq_n srcq_p dc 0 ac 0", "isource src_n src_p dc 0 ac 0"]
     lines += lo_lines(False)
-    control = [".control", "set wr_vecnames", "set wr_singlescale", "let vdd_level = 0"]
+    control = [".control", "set wr_vecnames", "set wr_singlescale", "let vdd_level = 0",
+               "let quad_re = 0", "let quad_im = 0"]
     control += STATIC_LO
     control += ["op", "let const.vdd_level = v(vdd)",
                 "let drive = 1e3 * (v(xdut.lob_p) - v(xdut.lob_n))",
@@ -192,7 +198,14 @@ def blocks_deck():
                     f"let transconductance = mag(v(iq) / {diff('gate')})",
                     f"let port_to_emf = mag(v(port) / v(emf))",
                     f'echo "model code {code} a_rf $&a_rf divider $&divider '
-                    f'transconductance $&transconductance port_to_emf $&port_to_emf"']
+                    f'transconductance $&transconductance port_to_emf $&port_to_emf"',
+                    "let const.quad_re = real((v(src_p) - v(src_n)) / v(iq))",
+                    "let const.quad_im = imag((v(src_p) - v(src_n)) / v(iq))",
+                    "alter @vsrc[acmag] = 0", "alter @isource[acmag] = 1",
+                    "ac lin 1 2.41g 2.41g",
+                    "let division_re = real(v(iq))", "let division_im = imag(v(iq))",
+                    f'echo "model division {code} $&division_re $&division_im $&quad_re $&quad_im"',
+                    "alter @isource[acmag] = 0", "alter @vsrc[acmag] = 1"]
         if code in CODES:
             control += ["alter @vsrc[acmag] = 0", "alter @vsupply[acmag] = 1"]
             for frequency in ("1meg", "10meg"):
@@ -228,7 +241,7 @@ def rf_tones_deck():
     lines += lo_lines(False)
     saved = "v(rf_emf) v(xdut.ln_p) v(xdut.ln_n) i(vam_q_p) i(vam_q_n)"
     control = [".control", "set wr_vecnames", "set wr_singlescale"] + STATIC_LO
-    control += [f"save {saved}", tran_line(), f"wrdata rf_tones.txt {saved}", ".endc"]
+    control += [f"save {saved}", tran_line(RF_WINDOW_S), f"wrdata rf_tones.txt {saved}", ".endc"]
     return lines, control
 
 
@@ -240,9 +253,9 @@ def quad_deck(tone_ampere):
              f"itone1 src_n src_p sin(0 {tone_ampere:.6g} {megahertz(TONES_HZ[0])})",
              f"itone2 src_n src_p sin(0 {tone_ampere:.6g} {megahertz(TONES_HZ[1])})"]
     lines += lo_lines(True)
-    saved = "v(if_p) v(if_n) i(vam_q_p) i(vam_q_n)"
+    saved = "v(if_p) v(if_n) v(src_p) v(src_n) i(vam_q_p) i(vam_q_n)"
     control = [".control", "set wr_vecnames", "set wr_singlescale",
-               f"save {saved}", tran_line(), f"wrdata quad_tones.txt {saved}", ".endc"]
+               f"save {saved}", tran_line(QUAD_WINDOW_S), f"wrdata quad_tones.txt {saved}", ".endc"]
     return lines, control
 
 
@@ -252,15 +265,16 @@ def receiver_deck(code):
              f".param code={code}", f".param lo_hz={megahertz(2.4e9)}",
              "vrf rf_emf 0 sin(0 6.325m 2.41g)", "rrf rf_emf port 50", "xbalun port rf_p rf_n 0 balun"]
     lines += lo_lines(True)
-    saved = "v(port) v(if_p) v(if_n) i(vsupply)"
+    saved = ("v(port) v(if_p) v(if_n) i(vsupply) v(xdut.ln_p) v(xdut.ln_n) v(xdut.gate_p) v(xdut.gate_n) "
+             "i(vam_q_p) i(vam_q_n)")
     control = [".control", "set wr_vecnames", "set wr_singlescale",
                f"save {saved}", "tran 10p 150n 0 10p", f"wrdata rx_code{code}.txt {saved}", ".endc"]
     return lines, control
 
 
-def tran_line():
-    # 100 ns to settle, then the one window that holds every tone and product on its own bin
-    return f"tran 10p {WINDOW_S[1] * 1e9 + 0.5:.1f}n 95n 10p"
+def tran_line(window):
+    start, stop = window
+    return f"tran 20p {stop * 1e9 + 0.5:.1f}n {start * 1e9 - 5:.0f}n 20p"
 
 
 def megahertz(frequency):
@@ -294,6 +308,7 @@ def run(workdir, path):
 
 def parse_blocks(log):
     gains = {}
+    division = {}
     supply = {}
     static = None
     drive = None
@@ -305,6 +320,9 @@ def parse_blocks(log):
             if tokens[1] == "code" and len(tokens) == 11:
                 values = dict(zip(tokens[3::2], (float(value) for value in tokens[4::2])))
                 gains[int(tokens[2])] = values
+            elif tokens[1] == "division" and len(tokens) == 7:
+                values = [float(value) for value in tokens[3:]]
+                division[int(tokens[2])] = (complex(values[0], values[1]), complex(values[2], values[3]))
             elif tokens[1] == "supply" and len(tokens) == 6:
                 supply[(int(tokens[2]), tokens[3], tokens[4])] = float(tokens[5])
             elif tokens[1] == "static_ohm" and len(tokens) == 3:
@@ -315,8 +333,8 @@ def parse_blocks(log):
                 raise BenchError(f"unread model line: {line.strip()}")
         except ValueError:
             raise BenchError(f"unread model line: {line.strip()}") from None
-    if sorted(gains) != list(range(16)):
-        raise BenchError(f"the ac runs gave codes {sorted(gains)}, not 0 to 15")
+    if sorted(gains) != list(range(16)) or sorted(division) != list(range(16)):
+        raise BenchError(f"the ac runs gave codes {sorted(gains)} and divisions {sorted(division)}, not 0 to 15")
     for code, values in gains.items():
         if set(values) != {"a_rf", "divider", "transconductance", "port_to_emf"}:
             raise BenchError(f"code {code}: ac figures {sorted(values)}")
@@ -324,13 +342,13 @@ def parse_blocks(log):
         raise BenchError(f"{len(supply)} supply coupling figures, expected {len(CODES) * 2 * len(SUPPLY_NODES)}")
     if static is None or drive is None:
         raise BenchError("the ac deck printed no static transimpedance or quad gate drive")
-    return gains, supply, static, drive
+    return gains, division, supply, static, drive
 
 
 def rf_intercepts(columns, emf_per_tone):
     """Intercepts of the rf chain at the LNTA output (volts) and at the quad input (amperes)."""
     time = columns["time"]
-    start, stop = WINDOW_S
+    start, stop = RF_WINDOW_S
     low, high = TONES_HZ
     products = (2 * low - high, 2 * high - low)
     emf = min(tone(time, columns["v(rf_emf)"], f, start, stop)[0] for f in TONES_HZ)
@@ -349,7 +367,7 @@ def rf_intercepts(columns, emf_per_tone):
 def quad_figures(columns):
     """Conversion transimpedance and input intercept (amperes) of the quad."""
     time = columns["time"]
-    start, stop = WINDOW_S
+    start, stop = QUAD_WINDOW_S
     current = (columns["i(vam_q_p)"] - columns["i(vam_q_n)"]) / 2
     output = columns["v(if_p)"] - columns["v(if_n)"]
     inputs = [tone(time, current, f, start, stop)[0] for f in TONES_HZ]
@@ -358,7 +376,26 @@ def quad_figures(columns):
     products = [tone(time, output, f, start, stop)[0] for f in (2 * low - high, 2 * high - low)]
     transimpedance = [o / i for o, i in zip(outputs, inputs)]
     intercept = min(model.intercept_amplitude(i, o, p) for i, o, p in zip(inputs, outputs, products))
-    return sum(transimpedance) / 2, intercept, min(inputs)
+    voltage = columns["v(src_p)"] - columns["v(src_n)"]
+    impedance = []
+    for frequency in TONES_HZ:
+        v_amplitude, v_phase = tone(time, voltage, frequency, start, stop)
+        i_amplitude, i_phase = tone(time, current, frequency, start, stop)
+        impedance.append(v_amplitude / i_amplitude * cmath.exp(1j * (v_phase - i_phase)))
+    return sum(transimpedance) / 2, intercept, min(inputs), sum(impedance) / 2
+
+
+def conversion_stages(columns):
+    """The model's stage gains read off the whole receiver in conversion at 2.41 GHz and 10 MHz."""
+    time = columns["time"]
+    start, stop = RX_WINDOW_S
+    port = tone(time, columns["v(port)"], RF_HZ, start, stop)[0]
+    ln = tone(time, columns["v(xdut.ln_p)"] - columns["v(xdut.ln_n)"], RF_HZ, start, stop)[0]
+    gate = tone(time, columns["v(xdut.gate_p)"] - columns["v(xdut.gate_n)"], RF_HZ, start, stop)[0]
+    current = tone(time, (columns["i(vam_q_p)"] - columns["i(vam_q_n)"]) / 2, RF_HZ, start, stop)[0]
+    output = tone(time, columns["v(if_p)"] - columns["v(if_n)"], RF_HZ - 2.4e9, start, stop)[0]
+    return {"a_rf": ln / port, "divider": gate / ln, "transconductance": current / gate,
+            "conversion_ohm": output / current}
 
 
 def main():
@@ -382,7 +419,7 @@ def main():
             return write_deck(workdir, name, header, netlist_text, ports, content)
 
         # block gains first, because the quad's test currents are scaled from them
-        gains, supply, static_ohm, drive = parse_blocks(run(workdir, deck("model_blocks", blocks_deck())))
+        gains, division, supply, static_ohm, drive = parse_blocks(run(workdir, deck("model_blocks", blocks_deck())))
         emf_per_tone = emf_amplitude(TONE_DBM)
         code15 = gains[15]
         chain_15 = code15["a_rf"] * code15["divider"] * code15["transconductance"] * code15["port_to_emf"]
@@ -394,14 +431,24 @@ def main():
             list(pool.map(lambda path: run(workdir, path), decks))
 
         # quad: conversion and intercept
-        transimpedance, quad_intercept, quad_current = quad_figures(read_wrdata(workdir / "quad_tones.txt"))
+        transimpedance, quad_intercept, quad_current, quad_ohm = quad_figures(read_wrdata(workdir / "quad_tones.txt"))
         commutation = transimpedance / static_ohm
 
         # conversion gain per code, against the transistors
+        # the transconductor's short-circuit current, divided against the quad in conversion
+        short_circuit = {}
+        eta = {}
+        for code in range(16):
+            static_division, static_quad = division[code]
+            output_ohm = model.output_impedance(static_quad, static_division)
+            short_circuit[code] = gains[code]["transconductance"] / abs(static_division)
+            eta[code] = model.current_division(output_ohm, quad_ohm)
         model_db = {code: model.db20(model.conversion_gain(
-            gains[code]["a_rf"], gains[code]["divider"], gains[code]["transconductance"],
+            gains[code]["a_rf"], gains[code]["divider"], short_circuit[code], eta[code],
             commutation, static_ohm)) for code in range(16)}
-        transistor = {code: rx_figures(read_wrdata(workdir / f"rx_code{code}.txt"), vdd) for code in CODES}
+        receiver_columns = {code: read_wrdata(workdir / f"rx_code{code}.txt") for code in CODES}
+        transistor = {code: rx_figures(columns, vdd) for code, columns in receiver_columns.items()}
+        in_conversion = {code: conversion_stages(columns) for code, columns in receiver_columns.items()}
         error, worst_code = model.worst_error_db({code: model_db[code] for code in CODES},
                                                  {code: transistor[code]["cg_db"] for code in CODES})
 
@@ -415,8 +462,11 @@ def main():
 
         # third order
         emf, chain = rf_intercepts(read_wrdata(workdir / "rf_tones.txt"), emf_per_tone)
-        emf_to_iq = chain_15
-        iip3_emf = model.cascade_intercept([(chain["iq"], emf_to_iq), (quad_intercept, transimpedance)])
+        # the rf chain ran into the hard-switched quad, so its current is moved to the division in conversion
+        in_conversion_scale = eta[15] / abs(division[15][0])
+        emf_to_iq = chain_15 * in_conversion_scale
+        iip3_emf = model.cascade_intercept([(chain["iq"] * in_conversion_scale, emf_to_iq),
+                                            (quad_intercept, transimpedance)])
     except (BenchError, NetlistError, MeasureError, model.ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -429,11 +479,21 @@ def main():
     for code in CODES:
         print(f"cg_transistors_code{code}_db = {transistor[code]['cg_db']:.3f}")
     print(f"worst agreement at code {worst_code}")
+    for code in CODES:
+        stages = in_conversion[code]
+        print(f"note: in conversion at code {code} a_rf {model.db20(stages['a_rf']):.3f} dB "
+              f"(model {model.db20(gains[code]['a_rf']):.3f}), divider {model.db20(stages['divider']):.3f} dB "
+              f"(model {model.db20(gains[code]['divider']):.3f}), transconductance "
+              f"{stages['transconductance'] * 1e3:.3f} mS "
+              f"(model {short_circuit[code] * eta[code] * 1e3:.3f}), "
+              f"conversion {stages['conversion_ohm']:.2f} ohm (model {transimpedance:.2f})")
     print(f"cg_error_db = {error:.3f}")
     print(f"a_rf_db = {model.db20(code15['a_rf']):.3f}")
     print(f"divider_db = {model.db20(code15['divider']):.3f}")
-    print(f"transconductance_code15_ms = {code15['transconductance'] * 1e3:.3f}")
-    print(f"transconductance_code0_ms = {gains[0]['transconductance'] * 1e3:.3f}")
+    for code in CODES:
+        print(f"transconductance_code{code}_ms = {short_circuit[code] * 1e3:.3f}")
+        print(f"division_code{code} = {eta[code]:.4f}")
+    print(f"quad_input_ohm = {abs(quad_ohm):.2f}")
     print(f"commutation = {commutation:.4f}")
     print(f"static_if_ohm = {static_ohm:.2f}")
     print(f"conversion_ohm = {transimpedance:.2f}")

@@ -3,12 +3,14 @@
 Each parameter is a block figure that the model bench simulates at the corner it runs at, with
 the bias block's own currents:
 
-    CG(code) = A_rf * D * G(code) * c * H
+    CG(code) = A_rf * D * G(code) * eta(code) * c * H
 
     A_rf     balun and LNTA, differential LNTA output over the port voltage at 2.41 GHz
     D        Cc1 divider, transconductor gate over LNTA output
-    G(code)  transconductor with the gain shunt, current into the quad over its gate voltage,
-             with the quad hard-switched (the current division eta(code) is inside it)
+    G(code)  transconductor with the gain shunt, short-circuit output current over gate voltage
+    eta      current division between the transconductor with its shunt (output impedance
+             Z_o(code)) and the quad in conversion (input impedance Z_q, taken with the LO
+             running): eta = |Z_o / (Z_o + Z_q)|
     c        commutation factor, conversion over static transimpedance of the quad
     H        static transimpedance of the quad and its loads at the IF
 
@@ -39,11 +41,30 @@ def _positive(name, value):
     return float(value)
 
 
-def conversion_gain(a_rf, divider, transconductance_s, commutation, static_ohm):
+def conversion_gain(a_rf, divider, transconductance_s, division, commutation, static_ohm):
     """Differential IF amplitude over port voltage, as a plain ratio."""
     return (_positive("a_rf", a_rf) * _positive("divider", divider)
-            * _positive("transconductance_s", transconductance_s)
+            * _positive("transconductance_s", transconductance_s) * _positive("division", division)
             * _positive("commutation", commutation) * _positive("static_ohm", static_ohm))
+
+
+def current_division(output_ohm, quad_ohm):
+    """Part of the transconductor's current that enters the quad, from two complex impedances."""
+    for name, value in (("output_ohm", output_ohm), ("quad_ohm", quad_ohm)):
+        if not (isinstance(value, (int, float, complex)) and math.isfinite(abs(value)) and abs(value) > 0):
+            raise ModelError(f"{name} must be a non-zero finite impedance, not {value!r}")
+    total = output_ohm + quad_ohm
+    if abs(total) == 0:
+        raise ModelError("the two impedances cancel")
+    return abs(output_ohm / total)
+
+
+def output_impedance(quad_ohm, division):
+    """Output impedance of the transconductor, from the quad's impedance and the complex division
+    that a test current sees: division = Z_o / (Z_o + Z_q)."""
+    if not (isinstance(division, (int, float, complex)) and 0 < abs(division) and abs(1 - division) > 0):
+        raise ModelError(f"the division {division!r} gives no output impedance")
+    return quad_ohm * division / (1 - division)
 
 
 def noise_factor(rf_chain_excess, quad_excess):

@@ -43,9 +43,23 @@ def test_available_power_of_the_row_level():
 
 
 def test_conversion_gain_is_the_product_of_its_blocks():
-    gain = model.conversion_gain(14.0, 0.3, 6.7e-3, 0.58, 570.0)
-    assert gain == pytest.approx(14.0 * 0.3 * 6.7e-3 * 0.58 * 570.0)
+    gain = model.conversion_gain(14.0, 0.3, 6.7e-3, 0.9, 0.58, 570.0)
+    assert gain == pytest.approx(14.0 * 0.3 * 6.7e-3 * 0.9 * 0.58 * 570.0)
     assert model.db20(gain) == pytest.approx(20 * math.log10(gain))
+
+
+def test_current_division_of_a_hand_worked_case():
+    # 300 ohm against 100 - 100j ohm: 300 / (400 - 100j) has magnitude 300 / sqrt(170000)
+    assert model.current_division(300.0, 100 - 100j) == pytest.approx(300 / math.sqrt(170000))
+    assert model.current_division(300.0, 100.0) == pytest.approx(0.75)
+
+
+def test_output_impedance_undoes_the_division():
+    quad = 40 + 25j
+    output = 250 - 60j
+    division = output / (output + quad)
+    assert model.output_impedance(quad, division) == pytest.approx(output)
+    assert model.current_division(model.output_impedance(quad, division), quad) == pytest.approx(abs(division))
 
 
 def test_noise_factor_adds_each_stage_excess():
@@ -67,8 +81,10 @@ def test_worst_error_is_taken_in_either_order(model_db, transistor_db, expected)
     lambda: model.worst_error_db({0: 1.0, 15: 2.0}, {15: 2.0}),
     lambda: model.worst_error_db({}, {}),
     lambda: model.worst_error_db({0: float("nan")}, {0: 1.0}),
-    lambda: model.conversion_gain(14.0, 0.3, -6.7e-3, 0.58, 570.0),
-    lambda: model.conversion_gain(14.0, float("nan"), 6.7e-3, 0.58, 570.0),
+    lambda: model.conversion_gain(14.0, 0.3, -6.7e-3, 0.9, 0.58, 570.0),
+    lambda: model.conversion_gain(14.0, float("nan"), 6.7e-3, 0.9, 0.58, 570.0),
+    lambda: model.current_division(300.0, float("inf")),
+    lambda: model.output_impedance(50.0, 1.0),
     lambda: model.cascade_intercept([]),
     lambda: model.cascade_intercept([(0.0, 1.0)]),
     lambda: model.intercept_amplitude(1e-3, 10e-3, 0.0),
@@ -84,6 +100,7 @@ def blocks_log(codes=range(16), extra=()):
     for code in codes:
         lines.append(f"model code {code} a_rf 14.4 divider 0.3 transconductance {1e-3 * (code + 1)} "
                      "port_to_emf 0.46")
+        lines.append(f"model division {code} 0.95 -0.05 42.0 18.5")
     for code in (0, 15):
         for frequency in ("1meg", "10meg"):
             for node in ("ln", "gm", "if"):
@@ -93,8 +110,9 @@ def blocks_log(codes=range(16), extra=()):
 
 
 def test_the_block_log_is_read_whole():
-    gains, supply, static, drive = bench.parse_blocks(blocks_log())
+    gains, division, supply, static, drive = bench.parse_blocks(blocks_log())
     assert gains[15]["transconductance"] == pytest.approx(16e-3)
+    assert division[7] == (0.95 - 0.05j, 42.0 + 18.5j)
     assert len(supply) == 12 and static == pytest.approx(570.5) and drive == pytest.approx(676.6)
 
 
@@ -103,6 +121,8 @@ def test_the_block_log_is_read_whole():
     (blocks_log(extra=["model code 3 a_rf 14.4 divider nan? transconductance 1 port_to_emf 1"]), "unread"),
     (blocks_log(extra=["model static_ohm"]), "unread"),
     (blocks_log(extra=["model gain 3"]), "unread"),
+    (blocks_log(extra=["model division 3 0.9 0.1 40"]), "unread"),
+    ("\n".join(line for line in blocks_log().splitlines() if "division 9 " not in line), "divisions"),
     ("\n".join(line for line in blocks_log().splitlines() if "static_ohm" not in line), "static"),
     ("\n".join(line for line in blocks_log().splitlines() if " if " not in line), "supply"),
 ])
