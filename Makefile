@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 B ?= rx_tran
 C ?= tt
 
-.PHONY: sim bench block crossings conversion-steps deps test layout layout-png signoff check taps clean
+.PHONY: sim bench block crossings conversion-steps two-tone-record deps test layout layout-png signoff check taps clean
 
 # main job: the whole receiver at the typical corner
 sim:
@@ -53,6 +53,26 @@ conversion-steps: layout
 	    > build/conversion/$$name.log 2>&1 || { echo "$$name: failed, see build/conversion/$$name.log"; exit 1; }' job \
 	  || status=1; \
 	$(PYTHON) tools/conversion_steps.py build/conversion $(CONVERSION_CORNERS) || status=1; \
+	exit $$status
+
+# the whole receiver's two-tone at two levels a tone and every corner, extracted core, outside CI;
+# TWO_TONE_SCHEMATIC=1 runs the schematic core instead
+TWO_TONE_CORNERS := tt ss_cold ss_hot ff_cold
+TWO_TONE_LEVELS := -35 -45
+TWO_TONE_JOBS ?= 2
+TWO_TONE_OUT = build/two_tone$(if $(TWO_TONE_SCHEMATIC),_schematic)
+two-tone-record: layout
+	@rm -rf $(TWO_TONE_OUT) && mkdir -p $(TWO_TONE_OUT)
+	@status=0; for corner in $(TWO_TONE_CORNERS); do for level in $(TWO_TONE_LEVELS); do \
+	  echo "$$corner $$level"; \
+	done; done | xargs -P $(TWO_TONE_JOBS) -L 1 sh -c 'corner=$$1 level=$$2; \
+	  $(SIGNOFF) sim benches/records.toml two_tone --corner $$corner --at tone_dbm=$$level \
+	    $(if $(TWO_TONE_SCHEMATIC),--schematic) --out $(TWO_TONE_OUT)/$$corner.$$level \
+	    > $(TWO_TONE_OUT)/$$corner.$$level.log 2>&1 \
+	    || { echo "two_tone $$corner $$level dBm: failed, see $(TWO_TONE_OUT)/$$corner.$$level.log"; exit 1; }' job \
+	  || status=1; \
+	$(PYTHON) tools/two_tone_record.py $(TWO_TONE_OUT) $(TWO_TONE_CORNERS) --levels $(TWO_TONE_LEVELS) \
+	  --view "$(if $(TWO_TONE_SCHEMATIC),schematic,extracted core)" || status=1; \
 	exit $$status
 
 # the drawn core, from its magic script
