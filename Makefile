@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 B ?= rx_tran
 C ?= tt
 
-.PHONY: sim bench block crossings conversion-steps two-tone-record deps test layout layout-png signoff check taps clean
+.PHONY: sim bench block crossings conversion-steps two-tone-record test-sweep deps test layout layout-png signoff check taps clean
 
 # main job: the whole receiver at the typical corner
 sim:
@@ -73,6 +73,22 @@ two-tone-record: layout
 	  || status=1; \
 	$(PYTHON) tools/two_tone_record.py $(TWO_TONE_OUT) $(TWO_TONE_CORNERS) --levels $(TWO_TONE_LEVELS) \
 	  --view "$(if $(TWO_TONE_SCHEMATIC),schematic,extracted core)" || status=1; \
+	exit $$status
+
+# the production-test sequencer stepping the gain code on transistors at ss_hot, outside CI;
+# the gate's settling at each strobe is taken to dB with gain_steps at the same corner
+SEQUENCER_RTL ?= rtl/sequencer.sv
+test-sweep: layout
+	@rm -rf build/test_sweep && mkdir -p build/test_sweep
+	iverilog -g2012 -o build/test_sweep/test_sweep_driver.vvp benches/test_sweep_driver.sv $(SEQUENCER_RTL)
+	@status=0; for bench in gain_steps test_sweep; do \
+	  start=$$(date +%s); \
+	  $(SIGNOFF) sim benches/records.toml $$bench --corner ss_hot --out build/test_sweep/$$bench \
+	    > build/test_sweep/$$bench.log 2>&1 || { echo "$$bench ss_hot: failed, see build/test_sweep/$$bench.log"; status=1; }; \
+	  echo "$$bench ss_hot: $$(( $$(date +%s) - start )) s of wall time"; \
+	done; \
+	$(PYTHON) tools/test_sweep.py build/test_sweep/test_sweep/spec/test_sweep/ss_hot/test_sweep.txt \
+	  build/test_sweep/gain_steps.log || status=1; \
 	exit $$status
 
 # the drawn core, from its magic script
