@@ -18,13 +18,13 @@ def write_run(folder, corner, level, im3_low, im3_high, tone=40.0, iip3=-12.5, p
 
 
 def test_third_order_slope(tmp_path, capsys):
-    # a product 1000 times larger for 10 dB more input rises 60 dB, so 60 dB per 10 dB
+    # a product 1000 times larger for 10 dB more input rises 60 dB, so 6 dB per dB
     write_run(tmp_path, "tt", -45, 0.01, 0.01, tone=10.0)
     write_run(tmp_path, "tt", -35, 0.3162, 0.01 * 1000, tone=31.62)
 
     assert two_tone_record.main([str(tmp_path), "tt", "--levels", "-35", "-45"]) == 0
     out = capsys.readouterr().out
-    assert "| tt | -35 | -35.00 | -12.50 | 0.3162, 10.0000 | 30.0, 60.0 | 10.0, 10.0 |" in out
+    assert "| tt | -35 | -35.00 | -12.50 | 0.3162, 10.0000 | 3.00, 6.00 | 1.00, 1.00 |" in out
     assert "every run gave its figures" in out
     assert (tmp_path / "table.md").read_text() == out
 
@@ -35,16 +35,16 @@ def test_slope_sign_does_not_follow_the_level_order(tmp_path, capsys, levels):
     write_run(tmp_path, "ss_hot", -35, 0.1, 0.1, tone=31.62)
 
     assert two_tone_record.main([str(tmp_path), "ss_hot", "--levels", *levels]) == 0
-    assert "| 20.0, 20.0 | 10.0, 10.0 |" in capsys.readouterr().out
+    assert "| 2.00, 2.00 | 1.00, 1.00 |" in capsys.readouterr().out
 
 
 def test_slope_uses_the_measured_input_power(tmp_path, capsys):
-    # 30 dB of rise over 5 dB of measured input is 60 dB per 10 dB
+    # 30 dB of rise over 5 dB of measured input is 6 dB per dB
     write_run(tmp_path, "tt", -45, 0.01, 0.01, pin=-40.0)
     write_run(tmp_path, "tt", -35, 0.3162, 0.3162, pin=-35.0)
 
     two_tone_record.main([str(tmp_path), "tt", "--levels", "-35", "-45"])
-    assert "| 60.0, 60.0 |" in capsys.readouterr().out
+    assert "| 6.00, 6.00 |" in capsys.readouterr().out
 
 
 def test_missing_run_is_a_listed_failure(tmp_path, capsys):

@@ -50,12 +50,12 @@ def figures(folder, corner, level):
 
 
 def slope(lower, upper, key):
-    """Rise of a product in dB for every 10 dB of input, between two levels."""
+    """Rise of a product in dB for every dB of input, between two levels."""
     rise_db = 20.0 * math.log10(upper[key] / lower[key])
     step_db = upper["pin_dbm"] - lower["pin_dbm"]
     if abs(step_db) < 1.0:
         raise RunError(f"levels {lower['pin_dbm']:.2f} and {upper['pin_dbm']:.2f} dBm are too close")
-    return 10.0 * rise_db / step_db
+    return rise_db / step_db
 
 
 def corner_slopes(runs):
@@ -78,7 +78,7 @@ def table(folder, corners, levels, view):
         f"two_tone, {view}: IIP3 at the 50 ohm port, code 15, tones 4.125 MHz apart",
         "",
         "| Corner | Tone (dBm) | Pin (dBm) | IIP3 (dBm) | IM3 lower, upper (mV) "
-        "| IM3 slope (dB per 10 dB) | Tone slope (dB per 10 dB) |",
+        "| IM3 slope (dB/dB) | Tone slope (dB/dB) |",
         "|---|---|---|---|---|---|---|",
     ]
     failures = []
@@ -97,8 +97,8 @@ def table(folder, corners, levels, view):
             slopes = None
             failures.append(f"{corner}: {error}")
         if slopes:
-            im3_text = f"{slopes['im3_low']:.1f}, {slopes['im3_high']:.1f}"
-            tone_text = f"{slopes['tone_low']:.1f}, {slopes['tone_high']:.1f}"
+            im3_text = f"{slopes['im3_low']:.2f}, {slopes['im3_high']:.2f}"
+            tone_text = f"{slopes['tone_low']:.2f}, {slopes['tone_high']:.2f}"
         else:
             im3_text = tone_text = "none"
 
