@@ -558,3 +558,81 @@ conversion against 9.87 dB in gain_steps, while the IF per volt at the quad sour
 code 0 the voltage fell 0.33 dB more than in gain_steps and the IF per volt rose 0.51 dB, so the two
 terms partly cancel there and the difference is largest at the middle codes. The common-mode ripple
 at twice the LO on the quad sources read 53 mV at codes 0, 8 and 15 alike.
+
+Two-tone and test-sweep records
+-------------------------------
+
+``make two-tone-record`` runs the block bench ``two_tone`` on the whole receiver with the extracted
+core (the DAC, LO buffer and bias as schematics) at code 15 and each of the four corners. The tones
+are at 2413.125 and 2417.25 MHz against an LO at 2400.75 MHz, at -35 and -45 dBm a tone, and are read
+in one 242.42 ns window after 100 ns of settling. IIP3 is the worse of the two products, each taken
+against the tone beside it. The slope is the rise of each product, and of each tone, in dB for every
+dB of input between the two levels. The last run took 38 minutes with two simulations at a time.
+
+.. list-table:: Two-tone record at code 15, extracted core (make two-tone-record)
+   :header-rows: 1
+
+   * - Corner
+     - IIP3 at -35 dBm (dBm)
+     - IIP3 at -45 dBm (dBm)
+     - IM3 slope, lower and upper (dB/dB)
+     - Tone slope (dB/dB)
+   * - tt
+     - -12.02
+     - -12.12
+     - 2.97, 2.95
+     - 0.99
+   * - ss_cold
+     - -13.00
+     - -13.29
+     - 2.95, 2.92
+     - 0.99
+   * - ss_hot
+     - -10.79
+     - -10.90
+     - 3.06, 2.95
+     - 0.99
+   * - ff_cold
+     - -11.78
+     - -11.87
+     - 2.97, 2.96
+     - 0.99
+
+Every product rises between 2.92 and 3.06 dB per dB and every tone 0.99 dB per dB, so both levels sit
+in the third-order region and the two intercepts agree within 0.29 dB. The lowest is -13.29 dBm at
+ss_cold. These figures gate nothing, because the iip3 row is judged on the model.
+
+``make test-sweep`` runs the bench ``test_sweep`` at ss_hot with the extracted core (the DAC and gain
+shunt as schematics). The sequencer RTL (DWELL 128, SETTLE 64) runs in Icarus through ``d_cosim`` on a
+50 MHz clock and drives gain3..gain0 through a kit inverter pair each. The RF port is terminated and
+the LO idle. The gate (vgate) at each strobe rise is compared with its value at the end of the same
+code's dwell. The difference is taken to dB with the gain of each code from ``gain_steps`` at ss_hot,
+linear in gate voltage between the final gates of adjacent codes, and must stay within 0.1 dB. The
+last run took 159 s for the sweep and 20 s for gain_steps.
+
+====  ===================  ===============  ====================  ===============
+Code  Gate at strobe (mV)  Difference (mV)  gain_steps gain (dB)  Gain error (dB)
+====  ===================  ===============  ====================  ===============
+0     1412.20              -0.017           -12.62                -0.0005
+1     1376.87              -0.006           -11.49                -0.0002
+2     1346.34              -0.008           -10.35                -0.0003
+3     1319.55              -0.002           -9.22                 -0.0001
+4     1295.61              -0.007           -8.09                 -0.0004
+5     1273.85              -0.003           -6.96                 -0.0002
+6     1253.69              -0.007           -5.83                 -0.0004
+7     1234.70              -0.003           -4.69                 -0.0002
+8     1216.37              -0.015           -3.54                 -0.0009
+9     1198.30              -0.003           -2.37                 -0.0002
+10    1179.93              -0.003           -1.17                 -0.0002
+11    1160.56              -0.001           0.06                  -0.0001
+12    1139.00              -0.002           1.34                  -0.0001
+13    1112.79              -0.001           2.68                  -0.0000
+14    1074.52              0.001            4.12                  0.0000
+15    0.00                 0.001            6.11                  0.0000
+====  ===================  ===============  ====================  ===============
+
+Every code settles within 0.1 dB at its strobe. The worst is code 8 at -0.0009 dB, where all four
+bits change. The filter time constant, from the 10 to 90 % time of the largest step (code 0, 1412 mV
+from vss), is 94.4 ns against the 180 ns that SETTLE allows. Code 0 has 63.5 clocks rather than 64
+before its strobe, because test_en starts it between clock edges while every later code starts on
+an edge.
