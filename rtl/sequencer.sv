@@ -19,6 +19,10 @@ module sequencer #(
     logic clear_n;
     assign clear_n = rst_n & test_en;
 
+    // the first edge after a clear only sets running, because test_en rises between edges and
+    // code 0 would otherwise get less than SETTLE whole clocks before its strobe. running is then
+    // the only flop whose input differs from its clear value when the clear is released.
+    logic running;
     logic [3:0] code;
     logic [COUNT_WIDTH-1:0] count;
     logic done;
@@ -30,15 +34,17 @@ module sequencer #(
 
     assign last_count = (count == COUNT_WIDTH'(DWELL - 1));
     assign done_next = done | (last_count & (code == 4'd15));
-    assign count_next = (done | last_count) ? '0 : count + 1'b1;
+    assign count_next = (!running || done || last_count) ? '0 : count + 1'b1;
 
     always_ff @(posedge clk or negedge clear_n) begin
         if (!clear_n) begin
+            running <= 1'b0;
             code <= 4'd0;
             count <= '0;
             done <= 1'b0;
             window <= 1'b0;
         end else begin
+            running <= 1'b1;
             if (last_count && !done && code != 4'd15)
                 code <= code + 4'd1;
             count <= count_next;

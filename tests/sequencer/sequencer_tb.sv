@@ -6,6 +6,7 @@ module sequencer_tb;
     localparam int SETTLE = 64;
     localparam int SWEEP = 16 * DWELL;
     localparam int HALF_PERIOD = 10;
+    localparam int PERIOD = 2 * HALF_PERIOD;
     localparam int SEED = 20261223;
     localparam int RANDOM_STEPS = 200000;
 
@@ -25,7 +26,9 @@ module sequencer_tb;
         .strobe(strobe)
     );
 
-    // reference model, counting clock edges since the last clear
+    // reference model, counting clock edges from the second edge after the last clear, because
+    // the first edge only starts the sweep and gives code 0 its whole SETTLE clocks
+    logic model_running = 1'b0;
     int model_count = 0;
     int checks = 0;
     int failures = 0;
@@ -40,6 +43,11 @@ module sequencer_tb;
     function automatic logic model_strobe();
         if (rst_n !== 1'b1 || test_en !== 1'b1) return 1'b0;
         return model_count < SWEEP && (model_count % DWELL) >= SETTLE;
+    endfunction
+
+    function automatic void model_clear();
+        model_running = 1'b0;
+        model_count = 0;
     endfunction
 
     task automatic check(input string where);
@@ -61,11 +69,14 @@ module sequencer_tb;
     endtask
 
     // stimulus, never within 1 ns of a clock edge
-    task automatic cycle();
-        #(HALF_PERIOD - 1);
+    task automatic cycle(input int low = HALF_PERIOD);
+        #(low - 1);
         check("before edge");
         #1 clk = 1'b1;
-        if (rst_n === 1'b1 && test_en === 1'b1 && model_count < SWEEP) model_count++;
+        if (rst_n === 1'b1 && test_en === 1'b1) begin
+            if (!model_running) model_running = 1'b1;
+            else if (model_count < SWEEP) model_count++;
+        end
         #1 check("after edge");
         #(HALF_PERIOD - 1) clk = 1'b0;
     endtask
@@ -76,13 +87,13 @@ module sequencer_tb;
 
     task automatic set_test_en(input logic value);
         test_en = value;
-        if (value !== 1'b1) model_count = 0;
+        if (value !== 1'b1) model_clear();
         #1 check("test_en change");
     endtask
 
     task automatic set_rst_n(input logic value);
         rst_n = value;
-        if (value !== 1'b1) model_count = 0;
+        if (value !== 1'b1) model_clear();
         #1 check("rst_n change");
     endtask
 
@@ -112,7 +123,8 @@ module sequencer_tb;
             if (gain != last_gain) begin
                 expect_true(!last_strobe || window_length == DWELL - SETTLE, "window lasts to the end of the dwell");
                 expect_true(gain == last_gain + 4'd1, "gain steps by one");
-                expect_true(since_change == DWELL - 1, "each code is held for DWELL clocks");
+                expect_true(since_change == (last_gain == 4'd0 ? DWELL : DWELL - 1),
+                            "each code is held for DWELL clocks, code 0 from the first edge after test_en");
                 since_change = 0;
             end else begin
                 since_change++;
@@ -120,7 +132,8 @@ module sequencer_tb;
             if (strobe && !last_strobe) begin
                 windows++;
                 window_length = 0;
-                expect_true(since_change == SETTLE, "strobe rises SETTLE clocks after the code change");
+                expect_true(since_change == (gain == 4'd0 ? SETTLE + 1 : SETTLE),
+                            "strobe rises SETTLE clocks after the code change, code 0 from the first edge after test_en");
                 expect_true(gain == 4'(expected_code), "one window for each code in order");
                 expected_code++;
             end
@@ -131,6 +144,43 @@ module sequencer_tb;
             last_strobe = strobe;
         end
         expect_true(gain == 4'd15 && strobe == 1'b0, "gain holds 15 with strobe low after the sweep");
+    endtask
+
+    // strobe against the time of test_en and of each code change, on the outputs alone
+    realtime enable_time = 0.0;
+    realtime change_time = 0.0;
+    realtime strobe_time = 0.0;
+
+    always @(posedge test_en) enable_time = $realtime;
+
+    always @(gain) if (test_en === 1'b1) change_time = $realtime;
+
+    always @(posedge strobe) begin
+        strobe_time = $realtime;
+        expect_true(strobe_time - enable_time >= SETTLE * PERIOD,
+                    "strobe rises at least SETTLE clock periods after test_en");
+        expect_true(strobe_time - change_time >= SETTLE * PERIOD,
+                    "strobe rises at least SETTLE clock periods after the code change");
+    end
+
+    // test_en rising lead ns before a clock edge, with the clock at its own period throughout
+    task automatic enable_before_edge(input int lead, output realtime delay);
+        realtime rise;
+        set_test_en(1'b0);
+        cycles(2);
+        fork
+            cycles(2);
+            begin
+                #(3 * HALF_PERIOD - lead);
+                rise = $realtime;
+                set_test_en(1'b1);
+            end
+        join
+        repeat (SETTLE + 2) if (strobe !== 1'b1) cycle();
+        expect_true(strobe === 1'b1 && gain == 4'd0, "a window for code 0");
+        delay = (strobe_time > rise) ? strobe_time - rise : 0.0;
+        expect_true(delay >= SETTLE * PERIOD && delay < (SETTLE + 1) * PERIOD,
+                    "first strobe between SETTLE and SETTLE + 1 clock periods after test_en");
     endtask
 
     // random traffic
@@ -165,6 +215,10 @@ module sequencer_tb;
     int windows_first;
     int windows_restart;
     int windows_async;
+    int leads[7] = '{2, 5, 9, 10, 11, 15, 18};
+    realtime enable_delay;
+    realtime shortest_delay;
+    realtime longest_delay;
     int random_windows;
     int random_sweeps;
     logic random_last_strobe;
@@ -200,7 +254,7 @@ module sequencer_tb;
         expect_true(strobe == 1'b1 && gain == 4'd6, "inside the window of code 6");
         code_in = 4'd3;
         test_en = 1'b0;
-        model_count = 0;
+        model_clear();
         #0.1;
         checks++;
         if (strobe !== 1'b0 || gain !== 4'd3) begin
@@ -247,6 +301,15 @@ module sequencer_tb;
         set_rst_n(1'b1);
         cycles(SWEEP + DWELL);
 
+        // test_en at several phases of the clock
+        shortest_delay = 0.0;
+        longest_delay = 0.0;
+        foreach (leads[index]) begin
+            enable_before_edge(leads[index], enable_delay);
+            if (index == 0 || enable_delay < shortest_delay) shortest_delay = enable_delay;
+            if (index == 0 || enable_delay > longest_delay) longest_delay = enable_delay;
+        end
+
         // random traffic, fixed seed
         random_windows = 0;
         random_sweeps = 0;
@@ -263,6 +326,8 @@ module sequencer_tb;
         $display("failures = %0d", failures);
         $display("sequencer bench: %0d checks; windows %0d, %0d and %0d in the directed sweeps, %0d in random traffic with %0d whole sweeps",
                  checks, windows_first, windows_restart, windows_async, random_windows, random_sweeps);
+        $display("first strobe %.2f to %.2f clock periods after test_en over %0d phases",
+                 shortest_delay / PERIOD, longest_delay / PERIOD, $size(leads));
         if (failures != 0) $fatal(1, "sequencer bench failed");
         $finish;
     end
