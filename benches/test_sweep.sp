@@ -53,7 +53,7 @@ cwire0 gain0 0 20f
 
 .control
 * one analysis only, because an icarus run cannot be restarted after an op
-* 16 codes of 128 clocks from 1 us, and the end of code 15's dwell
+* 16 codes of 128 clocks from the first clock edge after 1 us, and the end of code 15's dwell
 save v(xdut.vgate) v(strobe) v(gain3) v(gain2) v(gain1) v(gain0)
 tran 1n 42.3u 0 5n
 set wr_vecnames

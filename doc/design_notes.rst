@@ -608,31 +608,41 @@ shunt as schematics). The sequencer RTL (DWELL 128, SETTLE 64) runs in Icarus th
 the LO idle. The gate (vgate) at each strobe rise is compared with its value at the end of the same
 code's dwell. The difference is taken to dB with the gain of each code from ``gain_steps`` at ss_hot,
 linear in gate voltage between the final gates of adjacent codes, and must stay within 0.1 dB. The
-last run took 159 s for the sweep and 20 s for gain_steps.
+clocks to each strobe are counted from the code change at the gain pins to the strobe rise. The last
+run took 115 s for the sweep and 15 s for gain_steps.
 
-====  ===================  ===============  ====================  ===============
-Code  Gate at strobe (mV)  Difference (mV)  gain_steps gain (dB)  Gain error (dB)
-====  ===================  ===============  ====================  ===============
-0     1412.20              -0.017           -12.62                -0.0005
-1     1376.87              -0.006           -11.49                -0.0002
-2     1346.34              -0.008           -10.35                -0.0003
-3     1319.55              -0.002           -9.22                 -0.0001
-4     1295.61              -0.007           -8.09                 -0.0004
-5     1273.85              -0.003           -6.96                 -0.0002
-6     1253.69              -0.007           -5.83                 -0.0004
-7     1234.70              -0.003           -4.69                 -0.0002
-8     1216.37              -0.015           -3.54                 -0.0009
-9     1198.30              -0.003           -2.37                 -0.0002
-10    1179.93              -0.003           -1.17                 -0.0002
-11    1160.56              -0.001           0.06                  -0.0001
-12    1139.00              -0.002           1.34                  -0.0001
-13    1112.79              -0.001           2.68                  -0.0000
-14    1074.52              0.001            4.12                  0.0000
-15    0.00                 0.001            6.11                  0.0000
-====  ===================  ===============  ====================  ===============
+====  ================  ===================  ===============  ====================  ===============
+Code  Clocks to strobe  Gate at strobe (mV)  Difference (mV)  gain_steps gain (dB)  Gain error (dB)
+====  ================  ===================  ===============  ====================  ===============
+0     64.44             1412.20              -0.016           -12.62                -0.0005
+1     64.00             1376.87              -0.006           -11.49                -0.0002
+2     64.00             1346.34              -0.008           -10.35                -0.0003
+3     63.99             1319.55              -0.002           -9.22                 -0.0001
+4     64.00             1295.61              -0.007           -8.09                 -0.0004
+5     64.00             1273.85              -0.003           -6.96                 -0.0002
+6     63.99             1253.69              -0.007           -5.83                 -0.0004
+7     63.99             1234.70              -0.003           -4.69                 -0.0002
+8     63.99             1216.37              -0.015           -3.54                 -0.0009
+9     64.00             1198.30              -0.003           -2.37                 -0.0002
+10    64.00             1179.93              -0.003           -1.17                 -0.0002
+11    63.99             1160.56              -0.001           0.06                  -0.0001
+12    64.00             1139.00              -0.002           1.34                  -0.0001
+13    64.00             1112.79              -0.001           2.68                  -0.0000
+14    64.00             1074.52              0.001            4.12                  0.0000
+15    64.00             0.00                 0.001            6.11                  0.0000
+====  ================  ===================  ===============  ====================  ===============
 
 Every code settles within 0.1 dB at its strobe. The worst is code 8 at -0.0009 dB, where all four
 bits change. The filter time constant, from the 10 to 90 % time of the largest step (code 0, 1412 mV
-from vss), is 94.4 ns against the 180 ns that SETTLE allows. Code 0 has 63.5 clocks rather than 64
-before its strobe, because test_en starts it between clock edges while every later code starts on
-an edge.
+from vss), is 94.4 ns against the 180 ns that SETTLE allows.
+
+The strobe of code 0 first rose at the 64th clock edge after test_en, which gave 63.44 clocks in an
+earlier run of ``make test-sweep`` at ss_hot, because test_en rises between edges. The first edge
+after the sequencer's clear now only starts the sweep, so code 0's strobe rises at the 65th edge,
+between SETTLE and SETTLE + 1 periods after test_en, and code 0 is held for DWELL clocks plus that
+part of a period. Every later code changes on an edge and has exactly SETTLE clocks at the logic. At
+the gain pins these codes read 63.99 to 64.00 clocks, because the inverter pair delays the gain bits
+slightly more than the strobe, which the bench takes straight from its bridge. The sequencer bench
+(``signoff sim signoff/squall_rx.toml sequencer``) checks that no strobe rises fewer than SETTLE
+periods after test_en or after a code change, with test_en rising at seven phases of the clock, and
+reads 64.10 to 64.90 periods from test_en to the first strobe.

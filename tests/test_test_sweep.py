@@ -114,6 +114,27 @@ def test_settled_sweep_passes(tmp_path, capsys):
     assert capsys.readouterr().out.rstrip().endswith("PASS")
 
 
+def test_clocks_to_each_strobe(tmp_path, capsys):
+    windows = test_sweep.settling(sweep(100e-9))
+    assert [test_sweep.clocks(window) for window in windows] == pytest.approx([64.0] * 16, abs=0.01)
+
+    write_waveform(tmp_path / "test_sweep.txt", sweep(100e-9))
+    write_gains(tmp_path / "gain_steps.log", [1.4 * code for code in range(16)])
+    test_sweep.main([str(tmp_path / "test_sweep.txt"), str(tmp_path / "gain_steps.log")])
+    assert "fewest clocks from a code change to its strobe 64.00" in capsys.readouterr().out
+
+
+def test_code_change_waits_for_its_last_bit():
+    # code 1 to 2 through 0, gain0 crossing half of 1.6 V at 1.5 ns and gain1 at 2.5 ns
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * 1e-9
+    gain0 = np.array([1.6, 1.2, 0.4, 0.0, 0.0])
+    gain1 = np.array([0.0, 0.0, 0.4, 1.2, 1.6])
+    zero = np.zeros(time.shape)
+    code, changes = test_sweep.code_changes(time, [zero, zero, gain1, gain0], 1.6)
+    assert list(code) == [1, 1, 0, 2, 2]
+    assert changes == pytest.approx([1.5e-9, 2.5e-9])
+
+
 def test_post_prints_millivolts(tmp_path, capsys, monkeypatch):
     write_waveform(tmp_path / "test_sweep.txt", sweep(300e-9))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

@@ -16,6 +16,7 @@ import numpy as np
 CODES = range(16)
 LIMIT_DB = 0.1
 TAU_LIMIT_NS = 180.0
+CLOCK_NS = 20.0
 COLUMNS = ("time", "v(xdut.vgate)", "v(strobe)", "v(gain3)", "v(gain2)", "v(gain1)", "v(gain0)")
 
 
@@ -48,6 +49,21 @@ def crossings(time, signal, level, rising):
     return time[edges] + fraction * (time[edges + 1] - time[edges])
 
 
+def code_changes(time, bits, high):
+    """Times at which the code read from the bits changes, each at the last of its bits to cross half of high."""
+    levels = [bit > high / 2 for bit in bits]
+    code = sum(level.astype(int) << shift for level, shift in zip(levels, (3, 2, 1, 0)))
+    edges = np.nonzero(code[1:] != code[:-1])[0]
+    times = []
+    for edge in edges:
+        fraction = 0.0
+        for bit, level in zip(bits, levels):
+            if level[edge] != level[edge + 1]:
+                fraction = max(fraction, (high / 2 - bit[edge]) / (bit[edge + 1] - bit[edge]))
+        times.append(time[edge] + fraction * (time[edge + 1] - time[edge]))
+    return code, np.array(times)
+
+
 def value_at(time, signal, when):
     return float(np.interp(when, time, signal))
 
@@ -60,11 +76,10 @@ def settling(columns):
     high = max(float(np.max(bit)) for bit in bits + [columns["v(strobe)"]])
     if high <= 0:
         raise SweepError("the gain bits and the strobe never rise")
-    code = sum((bit > high / 2).astype(int) << shift for bit, shift in zip(bits, (3, 2, 1, 0)))
+    code, changes = code_changes(time, bits, high)
 
     rises = crossings(time, columns["v(strobe)"], high / 2, True)
     falls = crossings(time, columns["v(strobe)"], high / 2, False)
-    changes = time[1:][code[1:] != code[:-1]]
 
     windows = []
     for rise in rises:
@@ -155,6 +170,11 @@ def gain_at(voltage, voltages, gains):
     return float(y[segment] + slope * (voltage - x[segment]))
 
 
+def clocks(window):
+    """Tester clock periods from the code change, at the gain pins, to the strobe rise."""
+    return (window["rise"] - window["start"]) / (CLOCK_NS * 1e-9)
+
+
 def gain_errors(windows, gains):
     finals = [window["final"] for window in windows]
     return [gains[window["code"]] - gain_at(window["strobe"], finals, gains) for window in windows]
@@ -186,15 +206,18 @@ def report(waveform, log):
     biggest = largest_step(windows)
     tau_ns = time_constant(columns, biggest) * 1e9
 
-    print("| Code | Strobe (us) | Gate at strobe (mV) | Final gate (mV) | Difference (mV) "
+    print("| Code | Strobe (us) | Clocks to strobe | Gate at strobe (mV) | Final gate (mV) | Difference (mV) "
           "| Gain, gain_steps (dB) | Gain error (dB) |")
-    print("|---|---|---|---|---|---|---|")
+    print("|---|---|---|---|---|---|---|---|")
     for window, error in zip(windows, errors):
-        print(f"| {window['code']} | {window['rise'] * 1e6:.3f} | {window['strobe'] * 1e3:.2f}"
+        print(f"| {window['code']} | {window['rise'] * 1e6:.3f} | {clocks(window):.2f} | {window['strobe'] * 1e3:.2f}"
               f" | {window['final'] * 1e3:.2f} | {(window['strobe'] - window['final']) * 1e3:.3f}"
               f" | {gains[window['code']]:.2f} | {error:.4f} |")
     worst = max(range(len(errors)), key=lambda index: abs(errors[index]))
     print()
+    fewest = min(windows, key=clocks)
+    print(f"fewest clocks from a code change to its strobe {clocks(fewest):.2f} at code {fewest['code']},"
+          f" clock {CLOCK_NS:.0f} ns")
     print(f"worst gain error {errors[worst]:.4f} dB at code {windows[worst]['code']}, limit {LIMIT_DB} dB")
     print(f"filter time constant {tau_ns:.1f} ns from the 10 to 90 % time of the largest step"
           f" (code {biggest['code']}, {1e3 * (biggest['final'] - biggest['initial']):.1f} mV),"
