@@ -75,8 +75,10 @@ covers the fix, and says so where that part is not built yet.
      - Breaks the production-test function
      - Strobe rises SETTLE clocks after each code change and stays high to the end of the dwell. Code 15
        has exactly one window. Strobe falls at once when test_en falls. The DAC filter time constant
-       stays below 180 ns at ss with R and C high.
-     - Not built yet (sequencer and its bench)
+       stays below 180 ns at ss with R and C high. Built in the sequencer RTL. Code 0 starts on the
+       first clock edge after test_en rises, so it too gets at least SETTLE whole clocks before its
+       strobe (64.44 clocks in ``make test-sweep`` at ss_hot, 63.44 before that change).
+     - sequencer bench (self-checking, 0 failures); fault strobe_one_clock_late
    * - R8
      - The constant-gm core is a positive-feedback loop with no 0 dB crossing, so a phase margin for it
        has no value.
@@ -106,8 +108,8 @@ covers the fix, and says so where that part is not built yet.
        so a restarted sweep starts at 15 with no strobe.
      - Breaks normal gain control and test restart
      - With test_en low, gain follows code_in combinationally. test_en low clears the sequencer state
-       asynchronously. Both are tested with clk stopped.
-     - Not built yet (sequencer); the rule stands in the sequencer's pending row
+       asynchronously. Both are tested with clk stopped. Built as stated in the sequencer RTL.
+     - sequencer bench, directed cases with clk stopped; reset test (0 unknown outputs)
    * - 12
      - The gating IIP3 figure used tones 10 MHz apart, whose IM3 products fall on second-order products,
        while the specification names 4.125 MHz. The self-bias corner near 3 MHz makes the spacing matter.
@@ -147,9 +149,11 @@ covers the fix, and says so where that part is not built yet.
      - The gain DAC's RC filter and the sequencer's SETTLE count are set in separate places; a filter
        slower than the settle time gives strobes on a moving gain.
      - Breaks the production-test function
-     - Not built yet. The rule of R7 stands: the filter time constant stays below 180 ns at ss with R
-       and C high, and the sequencer's bench checks the gain is settled at each strobe.
-     - Not built yet (sequencer); the rule stands in the sequencer's pending row
+     - The rule of R7 stands: the filter time constant stays below 180 ns at ss with R and C high. A
+       mixed run drives the DAC and gain shunt on transistors at ss_hot from the sequencer RTL through
+       a whole sweep. The filter time constant reads 94.4 ns, and the worst code is within 0.0009 dB
+       of its final gain at its strobe.
+     - ``make test-sweep`` at ss_hot (recorded in the design notes, outside CI)
    * - 17
      - nf_dsb, iip3 and model_agreement have no bench, and model_agreement needs the transistor gain at
        code 0 as well as 15.
@@ -267,8 +271,9 @@ covers the fix, and says so where that part is not built yet.
    * - 30
      - The production-test logic is missing from the plan.
      - Breaks the sequencer and flow rows
-     - Not built yet. It stands in the pending list.
-     - Not built yet
+     - Built: the sequencer RTL with its self-checking bench and reset test in Icarus, and its flow on
+       sky130hd at the slow and fast corners.
+     - sequencer and flow benches
    * - 31
      - The model rows have no bench, and a whole-receiver IIP3 with tones 4.125 MHz apart at the
        rx_tran plan needs an 8 us window.
