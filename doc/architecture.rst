@@ -328,6 +328,18 @@ crossings with the extracted core. Every bench is a plain ngspice deck unless ma
      - startup
      - Bias block with its loads, supply ramps of 1 us and 100 us from zero. The final value is the
        live operating point, which must hold gm times RB within 20 % of one
+   * - model (command)
+     - nf_dsb, iip3, model_agreement
+     - The model's block runs inside the whole receiver with its bias block and the given rf_core, then
+       the whole receiver at codes 0 and 15 with the rx_tran plan (see Model)
+   * - sequencer (command)
+     - sequencer_bench, sequencer_reset
+     - Icarus: the self-checking bench against a reference model written apart from the RTL, and the
+       reset test, which counts outputs left X or Z
+   * - flow (command)
+     - flow_setup, flow_hold, flow_route
+     - The kit's OpenROAD flow on sky130hd at the slow and fast corners with a 5 % derate and a 50 MHz
+       clock, then both Icarus tests on the routed netlist
    * - core_s11 (rf_core configuration)
      - s11_core
      - rf_core and rf_passives through the balun, bench bias currents through 2 Mohm, gain shunt gate
@@ -336,3 +348,66 @@ crossings with the extracted core. Every bench is a plain ngspice deck unless ma
 The block benches of ``benches/blocks/`` are design aids and gate nothing: ``lnta_ac``, ``mix_static``,
 ``mix_tran``, ``ctl_dac``, ``ctl_bias``, ``two_tone`` (the whole receiver with the tone plan of the iip3
 row, with the level as the parameter ``tone_dbm``) and ``noise`` (the noise estimate above, which prints that it is one).
+
+Model
+-----
+
+``squall/model.py`` holds the equations and ``benches/model.py`` measures their parameters at the
+corner it runs at. Every block run is a deck on the whole receiver with its bias block, so the bias
+current of that corner is in every figure, and the drawn core is the extracted one in sign-off. The
+conversion gain at each code is
+
+.. math::
+
+   CG(code) = A_{rf} \, D \, G(code) \, \eta(code) \, c \, H
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Meaning
+     - Run
+   * - A_rf
+     - LNTA differential output over the port voltage at 2.41 GHz
+     - AC, quad hard-switched
+   * - D
+     - Cc1 divider, transconductor gate over LNTA output
+     - AC
+   * - G(code)
+     - Short-circuit output current of the transconductor and shunt over gate voltage
+     - AC, with a test current for the output impedance Z_o(code)
+   * - eta(code)
+     - abs(Z_o / (Z_o + Z_q)), with Z_q the quad's input impedance with the LO running
+     - the quad's two-tone transient
+   * - c
+     - Commutation factor, conversion transimpedance over static transimpedance
+     - the quad's two-tone transient and a 10 MHz AC test current
+   * - H
+     - Static transimpedance of the quad and its loads at 10 MHz
+     - AC test current, one switch of each pair on
+
+The DSB noise factor is one plus the excess of the RF chain and of the quad, both referred to the
+source's noise at the quad input in both sidebands, from ``.noise`` at 2.39 and 2.41 GHz and at the
+IF. The quad's switches and loads are weighted between the hard-switched and balanced LO states by the
+transition time that c gives, and the tails count in the hard-switched state. ngspice has no periodic
+noise analysis, so the figure is an estimate and the bench says so. The intercept is the coherent
+cascade of the RF chain (two tones at the port, LO held still) and the quad (two test currents into its
+sources at the RF chain's output level for -35 dBm a tone, LO running), both with tones at 2413.125
+and 2417.25 MHz against an LO at 2400.75 MHz in one 242.4 ns window, after 30 ns of settling for the
+RF chain and 100 ns for the quad. The RF chain's current is moved from the static division to eta at
+code 15 before the cascade. Supply coupling is printed as the common mode at the LNTA, transconductor
+and IF outputs per volt of supply at 1 and 10 MHz, codes 0 and 15. The same run simulates the whole
+receiver at codes 0 and 15 with the rx_tran plan, and cg_error_db is the larger of the two differences.
+
+Production test
+---------------
+
+``rtl/sequencer.sv`` steps the gain code for the tester. With test_en low, gain follows code_in
+combinationally and the sequencer is held clear, without a clock. When test_en rises, code 0 is
+applied at once and the count starts on the first clock edge after it. Each code is held DWELL = 128
+clocks, and strobe rises SETTLE = 64 clocks after each code change and stays high to the end of the
+dwell. Code 0 has 64 to 65 clock periods to its strobe, because test_en is not aligned to the clock.
+After code 15's one window, strobe stays low and gain stays at 15 until test_en falls, which drops
+strobe at once. At 50 MHz a sweep takes 41 us and each strobe comes 1.28 us after its code change,
+seven times the 180 ns that the DAC filter may reach at ss with R and C high.
+

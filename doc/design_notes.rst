@@ -559,6 +559,42 @@ code 0 the voltage fell 0.33 dB more than in gain_steps and the IF per volt rose
 terms partly cancel there and the difference is largest at the middle codes. The common-mode ripple
 at twice the LO on the quad sources read 53 mV at codes 0, 8 and 15 alike.
 
+Model
+-----
+
+Current division against the static quad
+   The model's first cut took the transconductor's gain into the quad from AC runs with the quad
+   hard-switched, and read 0.49 to 0.51 dB above the whole receiver at codes 0 and 15 alike (model
+   bench at tt, extracted core). The receiver's own waveforms, read stage by stage in the same run,
+   put the difference in the current that reaches the quad: 6.48 mS in conversion against 6.74 mS
+   from AC at code 15, and 0.59 against 0.64 mS at code 0. The switching quad presents 235 ohm
+   differential on average, against 197 - 76j ohm with one switch of each pair fully on, so more of
+   the current stays in the shunt and the transconductor. The model now takes the transconductor's
+   output impedance at each code from an AC test current, and divides its short-circuit current
+   against the quad's input impedance from the quad's own two-tone transient. The current into the
+   quad then agrees within 0.01 dB at code 15 and 0.13 dB at code 0, and the error fell to 0.32 dB at
+   tt (0.21 to 0.43 dB over the four corners). What remains is the quad's conversion
+   transimpedance, which reads 319 ohm at code 15 and 334 ohm at code 0 in the receiver against
+   325 ohm in the quad's own run. Its cause is not isolated.
+
+Quad two-tone window
+   With 30 ns of settling the quad's lower IM3 product read 2.4 times the upper one, and the quad's
+   intercept 3.2 dB low, because the IF was still settling after the LO started and its tail fell in
+   the 8.25 MHz bin. With 100 ns both products agree within 10 %. The RF chain, with a static LO,
+   reads the same with either (-12.105 and -12.108 dBm), so only the quad's run settles for 100 ns.
+   A step of 20 ps moves the quad's intercept by 0.13 dB and the chain's by 0.02 dB against 10 ps,
+   and cuts each run by about a third, so both run at 20 ps.
+
+Noise on the drawn core
+   The model reads a DSB noise figure of 9.61 dB at ss_hot and 9.38 dB at ss_cold with the extracted
+   core, over the 8 dB limit, against 8.07 dB at ss_hot on the schematic. At ss_hot extraction takes
+   1.42 dB out of the port-to-LNTA gain (21.47 against 22.89 dB), 0.4 dB out of the transconductor and
+   lowers the commutation factor from 0.589 to 0.542. With less gain ahead of it, the quad's share
+   grows: its switches, tails and loads give 3.9 of the noise factor's excess of 8.1 at ss_hot,
+   against 1.5 of 4.4 at tt. The heaviest wiring loads of the drawn core are the stage 1 outputs
+   (82 fF a side) and the LNTA inputs (46 fF). No change to the drawn core has been tried yet, so the
+   row stays in ``signoff/pending``.
+
 Two-tone and test-sweep records
 -------------------------------
 

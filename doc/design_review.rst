@@ -62,13 +62,18 @@ covers the fix, and says so where that part is not built yet.
        a large part of the cycle, and the commutation factor falls 7 to 10 % below 2/pi.
      - Thin margin on model_agreement
      - The model takes the commutation factor per corner from a transient of the quad with its LO
-       buffer. The LO swing is kept at least twice 2I/gm,sw at ss_hot.
-     - The block bench ``mix_tran`` (commutation factor at tt). The model is not built yet.
+       buffer. The LO swing is kept at least twice 2I/gm,sw at ss_hot. Built: the model bench reads
+       a commutation factor of 0.570, 0.574, 0.542 and 0.578 at tt, ss_cold, ss_hot and ff_cold with the
+       extracted core, and 0.589 at ss_hot on the schematic, so the drawn core costs 8 % there (design
+       notes, Noise on the drawn core).
+     - model bench at every corner (model_agreement)
    * - R6
      - IM3 estimated as 3 HD3 from one tone understates the quad's IM3 by 9.5 dB or more.
      - Thin margin on iip3
-     - IM3 comes from two-tone block transients. The tone plan is that of case 12.
-     - Not built yet (model)
+     - IM3 comes from two-tone block transients. The tone plan is that of case 12. Built: the RF chain
+       with a static LO and the quad with its LO running, each with two tones, cascaded coherently.
+       The model reads 0.7 to 1.0 dB below the whole receiver's two-tone record at each corner.
+     - model bench (iip3); ``make two-tone-record``
    * - R7
      - A one-clock strobe on the last cycle of a 128-clock dwell leaves 20 ns before the code changes,
        and code 15 has no last cycle while test_en stays high.
@@ -115,8 +120,9 @@ covers the fix, and says so where that part is not built yet.
        while the specification names 4.125 MHz. The self-bias corner near 3 MHz makes the spacing matter.
      - Can pass a receiver that misses iip3
      - Tones at 2413.125 and 2417.25 MHz with the LO at 2400.75 MHz, all multiples of 4.125 MHz, in a
-       242.4 ns window that holds every product on its own bin.
-     - Not built yet (model); the rule stands in the model's pending row
+       242.4 ns window that holds every product on its own bin. Built in the model bench and in the
+       two-tone record.
+     - model bench (iip3); ``make two-tone-record``
    * - 13
      - The transconductor's PMOS-NMOS inverter with its header needs about 1.67 V at ss, -20 C and
        1.62 V, so the header leaves saturation, the Gm current falls and its supply rejection with it.
@@ -138,12 +144,9 @@ covers the fix, and says so where that part is not built yet.
      - Port to quad, the RF current a side is about 0.09 A per volt at the 50 ohm port, so a 1 mA quad
        tail is fully steered near -29 dBm of input, well under the -15 dBm of iip3.
      - Can break iip3
-     - Held. The gating figure comes from the model, which is not built. The block bench ``two_tone``,
-       the whole receiver at tt with the tone plan of case 12, reads -18.53 dBm at -35 dBm a tone. The fix to weigh
-       first is to
-       take about 6 dB of gain out of the LNTA and transconductor and give it back in the quad loads,
-       or to raise the quad tails. The model must take the quad's IM3 near compression from two-tone
-       block runs. The case stands in ``signoff/pending`` as ``iip3_quad_current``.
+     - Fixed. The gain was moved toward the quad and the tails raised (design notes, Receiver). The
+       model bench reads an IIP3 of -12.93, -13.73, -11.45 and -12.72 dBm at tt, ss_cold, ss_hot and
+       ff_cold with the extracted core, and the quad alone -2.98 dBm at tt referred to the port.
      - Not built yet (model and its two-tone record); block bench ``two_tone`` at tt meanwhile
    * - 16
      - The gain DAC's RC filter and the sequencer's SETTLE count are set in separate places; a filter
@@ -158,9 +161,9 @@ covers the fix, and says so where that part is not built yet.
      - nf_dsb, iip3 and model_agreement have no bench, and model_agreement needs the transistor gain at
        code 0 as well as 15.
      - Leaves three rows unjudged
-     - Not built yet. The model's bench takes the transistor gain at codes 0 and 15 from rx_tran runs.
-       The three rows stand in ``signoff/pending``.
-     - Not built yet (model)
+     - Built. The model bench runs the whole receiver at codes 0 and 15 with the rx_tran plan in the
+       same run, and prints cg_error_db (0.32 dB at tt, 0.43 dB at worst at ss_cold).
+     - model bench (nf_dsb, iip3, model_agreement)
    * - 18
      - The four corners skew transistors, resistors and capacitors together. A fast corner at 85 C and
        1.62 V, or a slow resistor against fast transistors, is not run.
@@ -258,8 +261,9 @@ covers the fix, and says so where that part is not built yet.
      - Held in part. The block benches use ideal 20 uA references, and the bias block gives 14.9 uA at
        ss_cold, so the blocks overstate the gain there. The receiver itself stays under 22 dB
        (rx_tran, every corner and crossing). The model must take its block figures with the bias block
-       at the same corner; this stands in the pending row of model_agreement.
-     - rx_tran at the corners and crossings; model not built
+       at the same corner. Fixed in the model bench, which simulates its blocks inside the whole
+       receiver with the bias block, so the bias current at each corner is in every block figure.
+     - model bench (model_agreement at every corner)
    * - 29
      - The LNTA and Gm currents fall 27 % at ss_cold with ideal references, which a saturated header
        should not allow.
@@ -278,9 +282,10 @@ covers the fix, and says so where that part is not built yet.
      - The model rows have no bench, and a whole-receiver IIP3 with tones 4.125 MHz apart at the
        rx_tran plan needs an 8 us window.
      - Breaks nf_dsb, iip3, model_agreement
-     - The model is not built yet. The window finding is wrong for the plan used: the tone plan of
-       row 12 puts every tone on a 4.125 MHz grid with the LO at 2400.75 MHz, in one 242.4 ns window.
-     - Not built yet (model); two_tone meanwhile
+     - The window finding is wrong for the plan used: the tone plan of row 12 puts every tone on a
+       4.125 MHz grid with the LO at 2400.75 MHz, in one 242.4 ns window. The model bench is built on
+       that plan.
+     - model bench; ``make two-tone-record``
    * - 32
      - gain_steps measures a static quad, while the ripple of row 22 changes the range in conversion.
      - Unjudged gain_range in conversion
@@ -336,17 +341,18 @@ covers the fix, and says so where that part is not built yet.
        8.16 dB at ss_hot and 7.95 dB at ss_cold, against 7.94 and 6.53 dB with 20 uA. At the crossings
        with low passives it reads 7.91 and 7.74 dB rather than 9.45 and 8.16 dB.
      - Breaks nf_dsb at ss_hot
-     - Held open. The model must take its block figures with the bias block at the same corner (row
-       28), and the margin at ss_hot must come back through the header currents of row 40. Pending as
-       block_references.
-     - noise with scratch references (not committed); nf_dsb pending (model)
+     - Held open. The model takes its block figures with the bias block at the same corner (row 28).
+       It reads 8.07 dB at ss_hot on the schematic, in line with the scratch run, and 9.61 dB with the
+       extracted core, so nf_dsb misses at ss_hot and ss_cold and stays pending (design notes, Noise on
+       the drawn core). The header currents of row 40 are part of the fix.
+     - model bench at ss_hot, schematic and extracted; nf_dsb pending
    * - 39
      - The product of the budget's block rows gives 22.69 dB at ss_cold against 19.17 dB from rx_tran
        on the schematic, and 20.02 against 21.06 dB at ff_cold, while tt agrees within 0.02 dB.
      - Breaks model_agreement if the model takes these figures
-     - Held, as row 28. The spread is the bias block's current (15.1, 19.2 and 24.1 uA at ss_cold,
-       ss_hot and ff_cold), which the block benches leave out.
-     - model_agreement pending (model)
+     - Fixed, as row 28. The spread is the bias block's current (15.1, 19.2 and 24.1 uA at ss_cold,
+       ss_hot and ff_cold), which the block benches leave out and the model bench includes.
+     - model bench (model_agreement at every corner)
    * - 40
      - The PMOS headers carry 70 to 75 % of their mirror ratio at ss_cold and 68 % at ss_rc_low (stage 1
        2.10 mA in the receiver at ss_cold against 187 x 15.1 uA), while their vds exceeds vdsat. Each
