@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 B ?= rx_tran
 C ?= tt
 
-.PHONY: sim bench block crossings conversion-steps deps test layout layout-png signoff check taps clean
+.PHONY: sim bench block crossings conversion-steps plots deps test layout layout-png signoff check taps clean
 
 # main job: the whole receiver at the typical corner
 sim:
@@ -54,6 +54,23 @@ conversion-steps: layout
 	  || status=1; \
 	$(PYTHON) tools/conversion_steps.py build/conversion $(CONVERSION_CORNERS) || status=1; \
 	exit $$status
+
+# the runs behind the datasheet plots, then the plots themselves, outside CI;
+# the gain is plotted at tt and at the corners of lowest and highest code 15 gain
+PLOT_CORNERS := tt ss_cold ff_cold
+PLOT_LEVELS := -50 -45 -40 -35 -30 -25
+PLOT_JOBS ?= 2
+plots: layout-png
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy matplotlib
+	@rm -rf build/plots && mkdir -p build/plots
+	@{ for level in $(PLOT_LEVELS); do echo "two_tone.tt.$$level two_tone tt --at tone_dbm=$$level"; done; \
+	  for corner in $(PLOT_CORNERS); do echo "conversion_gain.$$corner conversion_gain $$corner"; done; \
+	  for corner in $(PLOT_CORNERS); do echo "small_signal_steps.$$corner small_signal_steps $$corner"; done; \
+	  echo "s11_sweep.tt s11_sweep tt"; \
+	} | xargs -P $(PLOT_JOBS) -L 1 sh -c 'name=$$1 bench=$$2 corner=$$3; shift 3; \
+	  $(SIGNOFF) sim benches/plots.toml $$bench --corner $$corner "$$@" -j 1 --out build/plots/$$name \
+	    > build/plots/$$name.log 2>&1 || { echo "$$name: failed, see build/plots/$$name.log"; exit 1; }' job
+	$(PYTHON) tools/plots.py build/plots
 
 # the drawn core, from its magic script
 layout:

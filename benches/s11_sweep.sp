@@ -1,0 +1,51 @@
+squall_rx input match from 2.30 to 2.60 GHz at codes 0 and 15, for the datasheet plot
+.include cells/squall_rx.sp
+.include benches/parts/balun.sp
+.include benches/parts/if_load.sp
+
+vsupply vdd 0 {vdd}
+xdut rf_p rf_n lo_p lo_n if_p if_n gain3 gain2 gain1 gain0 vdd 0 squall_rx
+
+vrf rf_emf 0 dc 0 ac 1
+rrf rf_emf port 50
+xbalun port rf_p rf_n 0 balun
+
+* static lo, moved to the common mode +-0.4 V once the operating point is known
+vlo_p lo_emf_p 0 dc 1.55
+vlo_n lo_emf_n 0 dc 0.75
+rlo_p lo_emf_p lo_p 50
+rlo_n lo_emf_n lo_n 50
+
+vgain gain_drive 0 0
+rgain3 gain_drive gain3 1k
+rgain2 gain_drive gain2 1k
+rgain1 gain_drive gain1 1k
+rgain0 gain_drive gain0 1k
+
+xif_load if_p if_n if_load
+
+.control
+let high = 0
+op
+let lo_high = v(xdut.lo_cm) + 0.4
+let lo_low = v(xdut.lo_cm) - 0.4
+let const.high = v(vdd)
+alter vlo_p dc = $&lo_high
+alter vlo_n dc = $&lo_low
+set wr_vecnames
+set wr_singlescale
+
+* 5 MHz steps, so 2.40 and 2.48 GHz are points of the sweep
+* with a 1 V source behind 50 ohm, s11 = 2 v(port) - 1
+ac lin 61 2.30g 2.60g
+let s11_code0 = db(2 * v(port) - 1)
+wrdata s11_code0.txt s11_code0
+meas ac s11_band_code0_db max s11_code0 from=2.40g to=2.48g
+
+alter vgain dc = $&high
+ac lin 61 2.30g 2.60g
+let s11_code15 = db(2 * v(port) - 1)
+wrdata s11_code15.txt s11_code15
+meas ac s11_band_code15_db max s11_code15 from=2.40g to=2.48g
+.endc
+.end
