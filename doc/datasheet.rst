@@ -1,0 +1,361 @@
+squall-rx datasheet
+===================
+
+squall-rx is a 2.4 GHz merged LNA-mixer with a 4-bit conversion gain code, built at transistor level
+in SKY130 at 1.8 V for the receiver of a wearable patch radio. A 50 ohm source drives it through an
+external lattice balun, and a differential IF near 10 MHz leaves it into 2 pF per pin and 10 kohm
+differential. The gain code sets the conversion gain over about 20 dB in steps of about 1.3 dB, and
+code 15 is the highest gain. A production-test sequencer beside the receiver steps the code from 0 to
+15 on the tester's clock and raises a strobe on each code.
+
+Block diagram
+-------------
+
+::
+
+                  external     |                      rf_core (drawn)
+   50 ohm --- lattice balun ---+- rf_p - LNTA 1 - LNTA 2 - Gm -+- quad - loads -+- if_p -- 2 pF, 10 kohm
+   source     1:4, Q 10        +- rf_n - LNTA 1 - LNTA 2 - Gm -+- quad - loads -+- if_n
+                                                               |    ^ gates
+                                            triode shunt ------+    |
+                                                 ^ gate             |
+   gain3..gain0 -- dac (string, replica, tree, RC filter)     lo_buffer (CML) -- lo_p, lo_n
+        ^
+   sequencer (clk, test_en, code_in)     bias (constant gm, start-up) -- references to every block
+
+The LNTA is two current-reuse inverter stages a side with resistive shunt feedback. The inverter
+transconductor (Gm) is AC-coupled into the common sources of a double-balanced quad with res_high_po
+loads. A triode NMOS across the two Gm outputs diverts signal current away from the quad, so the gain
+falls as its gate rises. The DAC drives that gate from a res_high_po string fed by the constant-gm bias
+current and hung from a replica of the triode, so the gain steps are set by ratios of poly resistors.
+The design is described in Architecture.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Description
+   * - rf_p, rf_n
+     - input
+     - Differential RF from the balun, 200 ohm differential, DC-blocked on chip
+   * - lo_p, lo_n
+     - input
+     - Differential LO sine, 0 dBm into 100 ohm differential, DC-coupled at lo_cm (1.15 V at tt). A
+       generator connects through external DC blocks
+   * - if_p, if_n
+     - output
+     - Differential IF, common mode about 0.36 V below vdd at tt
+   * - gain3..gain0
+     - input
+     - Gain code, CMOS levels of the shared supply, 15 is the highest gain
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V, shared with digital logic
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - RF input band
+     - 2.40
+     -
+     - 2.48
+     - GHz
+   * - RF source, through the external balun (1:4 in impedance, inductor Q of 10)
+     -
+     - 50
+     -
+     - ohm
+   * - LO frequency (RF minus the IF)
+     -
+     - 2.40
+     -
+     - GHz
+   * - LO level into 100 ohm differential
+     -
+     - 0
+     -
+     - dBm
+   * - IF
+     -
+     - 10
+     -
+     - MHz
+   * - IF load per pin, and across the pins
+     -
+     - 2, 10
+     -
+     - pF, kohm
+   * - Gain code
+     - 0
+     -
+     - 15
+     -
+
+Every figure below is taken at the four sign-off corners, in which process, supply, temperature and
+passives move together. The crossings of the specified ranges that the corners leave out are run as
+well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - vdd (V)
+     - Temperature (C)
+     - Poly resistors and MIM caps
+   * - tt
+     - tt
+     - 1.8
+     - 27
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62
+     - -20
+     - high
+   * - ss_hot
+     - ss
+     - 1.62
+     - 85
+     - high
+   * - ff_cold
+     - ff
+     - 1.98
+     - -20
+     - low
+   * - ff_hot_low (crossing)
+     - ff
+     - 1.62
+     - 85
+     - low
+   * - ss_rc_low (crossing)
+     - ss
+     - 1.62
+     - -20
+     - low
+   * - ff_rc_high (crossing)
+     - ff
+     - 1.98
+     - -20
+     - high
+
+Electrical characteristics
+--------------------------
+
+The table holds every row of the specification and of the sign-off limits, and each limit is the
+specification's. The source says whether a figure comes from the schematic, the extracted core or the
+model. The extracted core is rf_core extracted with capacitance only, while the DAC, the LO buffer and
+the bias stay schematics. A row with no figure says why in its run column. The rows marked as
+estimates gate nothing and stand in for the model rows until the model has a recorded run.
+
+.. csv-table::
+   :header: "Row", "Parameter", "Limit", "tt", "ss_cold", "ss_hot", "ff_cold", "Unit", "Source", "Run"
+   :widths: 10 20 7 6 6 6 6 5 12 22
+
+   "cg_code15_tt, cg_code15", "Conversion gain, code 15, 2.41 GHz to 10 MHz", "15 to 22", "18.97", "16.42", "16.73", "19.36", "dB", "extracted core", "rx_tran, signoff run of 2026-12-22"
+   "", "Conversion gain, code 15, schematic", "", "21.12", "19.17", "19.54", "21.06", "dB", "schematic", "rx_tran, signoff sim --schematic of 2026-12-22"
+   "power", "Supply power, code 15, 1.8 V", "at most 25", "21.06", "", "", "", "mW", "extracted core", "rx_tran, signoff run of 2026-12-22"
+   "gain_range", "Gain range, code 0 to 15, small-signal", "at least 15", "20.21", "18.50", "18.74", "21.26", "dB", "extracted core", "gain_steps, signoff run of 2026-12-22"
+   "gain_step_min", "Smallest step between adjacent codes, rising", "at least 0.2", "1.21", "1.10", "1.13", "0.82", "dB", "extracted core", "gain_steps, signoff run of 2026-12-22"
+   "", "Gain range in conversion, code 0 to 15", "", "20.20", "18.37", "18.67", "21.30", "dB", "extracted core", "make conversion-steps (Design review, row 32)"
+   "s11", "S11, 2.40 to 2.48 GHz, codes 0 and 15, worst", "at most -8", "-14.48", "-15.75", "-13.72", "-12.72", "dB", "extracted core", "s11, signoff run of 2026-12-22"
+   "s11_core", "S11 of the drawn core alone through the balun", "at most -8", "-16.17", "-18.22", "-14.82", "-14.74", "dB", "extracted core", "core_s11, signoff run of the rf_core configuration of 2026-12-22"
+   "psrr", "Supply rejection at 1 and 10 MHz to the differential IF, worst of 10 samples and both quad states", "at least 30", "58.31", "53.16", "56.31", "60.29", "dB", "extracted core, mismatch", "psrr, signoff run of 2026-12-22"
+   "if_offset", "IF DC offset before trim, sigma of 10 samples", "no limit", "2.22", "", "", "", "mV", "extracted core, mismatch", "offset, signoff run of 2026-12-22"
+   "nf_dsb", "DSB noise figure, code 15, 10 MHz IF", "at most 8", "", "", "", "", "dB", "model", "none, because the model bench has no recorded run yet"
+   "nf_dsb_stretch", "DSB noise figure, stretch", "at most 5", "", "", "", "", "dB", "model", "none, as nf_dsb"
+   "", "DSB noise figure, estimate from .noise", "", "6.80", "6.53", "7.94", "6.59", "dB", "schematic, estimate", "block bench noise (Design review, row 21)"
+   "iip3", "IIP3, code 15, tones 4.125 MHz apart", "at least -15", "", "", "", "", "dBm", "model", "none, because the model bench has no recorded run yet"
+   "iip3_stretch", "IIP3, stretch", "at least -10", "", "", "", "", "dBm", "model", "none, as iip3"
+   "", "IIP3 at -35 dBm a tone, estimate", "", "-12.83", "-13.92", "-11.79", "-12.49", "dBm", "schematic, estimate", "block bench two_tone (Design review, row 20)"
+   "", "IIP3 at -45 dBm a tone, estimate", "", "-12.90", "-14.14", "-11.64", "-12.59", "dBm", "schematic, estimate", "block bench two_tone (Design review, row 20)"
+   "", "IIP3 from the fitted 1:1 and 3:1 lines, estimate", "", "-12.14", "", "", "", "dBm", "extracted core, estimate", "two_tone, make plots of 2026-12-23"
+   "model_agreement", "Model against transistors, conversion gain at codes 0 and 15, worst", "at most 1", "", "", "", "", "dB", "model", "none, because the model bench has no recorded run yet"
+   "stability", "Phase margin, worst negative-feedback loop", "at least 45", "68.38", "57.28", "63.08", "74.23", "deg", "extracted core", "stability, signoff run of 2026-12-22"
+   "startup", "Bias start-up after a supply ramp, worst time to 5 %", "at most 10", "0", "0.13", "0.04", "0", "us", "schematic (bias)", "startup, signoff run of 2026-12-22"
+   "sequencer_bench", "Sequencer against its reference model, failed checks", "0", "", "", "", "", "", "RTL", "none, because the sequencer bench has no recorded sign-off run yet"
+   "sequencer_reset", "Sequencer outputs unknown after reset", "0", "", "", "", "", "", "RTL", "none, as sequencer_bench"
+   "flow_setup, flow_hold", "Worst setup and hold slack after routing, 5 % derate", "at least 0", "", "", "", "", "ns", "routed sequencer", "none, because the flow bench has no recorded sign-off run yet"
+   "flow_route", "Violations after detailed routing", "0", "", "", "", "", "", "routed sequencer", "none, as flow_setup"
+
+The sequencer and flow rows run at one corner, because the RTL has no process corner and the flow
+times its own slow and fast corners. The noise and IIP3 estimates would miss both stretch rows.
+
+At the crossings the receiver's gain, steps and match are signed off in a configuration of their own
+(signoff run of 2026-12-22, extracted core):
+
+.. csv-table::
+   :header: "Row", "Limit", "ff_hot_low", "ss_rc_low", "ff_rc_high", "Unit"
+
+   "cg_code15", "15 to 22", "15.84", "15.39", "21.16", "dB"
+   "gain_range", "at least 15", "19.77", "18.86", "21.07", "dB"
+   "gain_step_min", "at least 0.2", "1.11", "1.04", "0.71", "dB"
+   "s11", "at most -8", "-12.61", "-16.76", "-13.47", "dB"
+
+At the crossings the noise estimate reads 9.45 dB at ff_hot_low and 8.16 dB at ss_rc_low, over the
+8 dB of nf_dsb. Both stand open in the pending list (Design notes, Noise at the crossings).
+
+Typical characteristics
+-----------------------
+
+The plots below are made by ``make plots``, which runs the benches of ``benches/plots.toml`` in
+build/plots and draws them with ``tools/plots.py``. Every one is of the extracted core, with the DAC,
+the LO buffer and the bias as schematics, and the figures quoted with them come from the run of
+2026-12-23.
+
+.. image:: plot_gain_code.png
+   :width: 100%
+
+The conversion gain is plotted at tt and at the corners of the lowest and highest code 15 gain. Code 15
+is the rx_tran transient in conversion at each corner, and every other code is stepped down from it by
+the small-signal steps of gain_steps. The middle codes therefore read up to 0.6 dB low against a
+transient at each code, while the range agrees within about 0.1 dB (Design review, row 32).
+
+.. csv-table::
+   :header: "Figure", "tt", "ss_cold", "ff_cold", "Unit"
+
+   "Conversion gain, code 0", "-1.24", "-2.08", "-1.90", "dB"
+   "Conversion gain, code 15", "18.97", "16.42", "19.36", "dB"
+   "Range, code 0 to 15", "20.21", "18.49", "21.26", "dB"
+
+.. image:: plot_s11.png
+   :width: 100%
+
+S11 at tt is swept from 2.30 to 2.60 GHz in 5 MHz steps at codes 0 and 15, which differ by less than
+0.03 dB. It rises with frequency from -18.0 dB at 2.30 GHz to -12.4 dB at 2.60 GHz. The worst point from
+2.40 to 2.48 GHz lies at the band edge, 2.48 GHz, with -14.48 dB at code 0 and -14.49 dB at code 15.
+
+.. image:: plot_two_tone.png
+   :width: 100%
+
+The two-tone plot is the whole receiver at code 15 and tt, with two tones at 2413.125 and 2417.25 MHz
+against an LO at 2400.75 MHz, from -50 to -25 dBm a tone. The IF tone is the mean of the two tones, and
+IM3 is the larger of the two products. Lines of slope 1 and 3 are fitted at -35 dBm a tone and below,
+where the tone still rises within 0.1 dB of 1:1, and cross at the intercept.
+
+.. csv-table::
+   :header: "Figure", "Value", "Unit"
+
+   "IIP3 from the fitted lines", "-12.14", "dBm"
+   "OIP3 from the fitted lines, differential peak", "-3.86", "dBV"
+   "Free slope of the IF tone, -50 to -35 dBm", "0.99", ""
+   "Free slope of IM3, -50 to -35 dBm", "2.96", ""
+   "IIP3 of the two_tone bench at each level, -50 to -35 dBm", "-12.30 to -12.02", "dBm"
+   "IIP3 of the two_tone bench at -30 and -25 dBm", "-11.73, -11.00", "dBm"
+
+The fitted intercept with the extracted core reads 0.69 dB above the schematic figure of the two_tone
+bench at -35 dBm (-12.83 dBm). Neither is the gating iip3 figure, which comes from the model.
+
+Production test
+---------------
+
+The sequencer (``rtl/sequencer.sv``) is synthesised on sky130_fd_sc_hd and drives gain3..gain0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 8 65
+
+   * - Port
+     - Direction
+     - Width
+     - Description
+   * - clk
+     - input
+     - 1
+     - Tester clock, up to 50 MHz
+   * - rst_n
+     - input
+     - 1
+     - Asynchronous reset, active low
+   * - test_en
+     - input
+     - 1
+     - High runs the sweep. Low clears the sweep asynchronously, without a clock
+   * - code_in
+     - input
+     - 4
+     - Gain code in normal operation
+   * - gain
+     - output
+     - 4
+     - To gain3..gain0 of the receiver
+   * - strobe
+     - output
+     - 1
+     - High while the code on gain may be captured
+
+With test_en low, gain follows code_in combinationally and strobe is low, so the gain code works in the
+patch with the tester clock stopped. When test_en rises, gain starts at code 0 and steps up by one every
+DWELL clocks. Strobe rises SETTLE clocks after each code change and falls on the clock edge that brings
+the next code, so every code has exactly one capture window. After the window of code 15, gain holds 15
+and strobe stays low until test_en falls. Strobe falls at once when test_en falls, and a new sweep
+starts at code 0 when it rises again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Interval
+     - Clocks
+     - At 50 MHz
+   * - Dwell on each code (DWELL)
+     - 128
+     - 2.56 us
+   * - Code change to strobe rising (SETTLE)
+     - 64
+     - 1.28 us
+   * - Strobe window on each code
+     - 64, clocks 64 to 127 of the dwell
+     - 1.28 us, 12.8 periods of a 10 MHz IF
+   * - Whole sweep, codes 0 to 15
+     - 2048
+     - 40.96 us
+
+SETTLE must exceed seven time constants of the DAC filter at ss with R and C high, so that filter is
+kept below 180 ns. The block bench ctl_dac reads a time constant of 98.3 ns at ss_hot and 95.3 ns at
+ss_cold, and settling to 1 % of the full step in 393 ns and 365 ns, against the 1.28 us of SETTLE at
+50 MHz (schematic, runs of 2026-12-23). DWELL and SETTLE are parameters of the RTL.
+
+Layout
+------
+
+.. image:: rf_core_layout.png
+   :width: 100%
+
+The drawn core rf_core measures about 256 by 87 um (the bounding box of the layout that ``make layout``
+builds). It contains every transistor of the LNTA, the transconductor and the quad, with the tails,
+references and dummies. The quad is placed in common centroid, with each switch split into two halves
+about the differential axis (dummy, sw1, sw3, sw4, sw2, sw2, sw4, sw3, sw1, dummy), and the two halves
+of the LNTA and the transconductor are mirrored about the same axis. The picture shows the whole core
+above and the quad row enlarged below. It is made by ``make layout-png``.
+
+The MIM capacitors, the feedback resistors, the quad loads and the gain shunt are not drawn. They stay
+in the schematic cell rf_passives beside the core, with estimated wire loads on each net that crosses
+to it, because the kit's MIM generator stops at 30 um a side. The DAC, the LO buffer, the bias and the
+sequencer are not drawn either.
+
+The core has zero DRC errors in KLayout and in Magic, matches its schematic in LVS, and carries
+2245 fF of extracted wiring capacitance (signoff run of the rf_core configuration of 2026-12-22).

@@ -18,7 +18,9 @@ steps are set by ratios of poly resistors. A CML buffer takes the bench's differ
                                         bias (constant gm, start-up) - references to every block
 ```
 
-The design is described in [doc/architecture.rst](doc/architecture.rst). The review of its plan is
+The design is described in [doc/architecture.rst](doc/architecture.rst), and its pins, operating
+conditions, results and production-test timing are gathered in the datasheet
+[doc/datasheet.rst](doc/datasheet.rst). The review of its plan is
 [doc/design_review.rst](doc/design_review.rst), and the design failures met on the way are in
 [doc/design_notes.rst](doc/design_notes.rst). The drawn core is pictured in
 [doc/rf_core_layout.png](doc/rf_core_layout.png), the whole core above and the quad row enlarged below.
@@ -98,7 +100,8 @@ make check    # unit tests, then signoff run on every configuration, then the pe
 bench of `benches/blocks/`, `make taps` regenerates `cells/dac_string.sp`, `make layout` builds
 the drawn core under build/, `make layout-png` regenerates its picture `doc/rf_core_layout.png`, and
 `make crossings` runs the crossing benches and `make conversion-steps` the gain code by code in
-conversion, both outside CI. CI runs `.ci/run`, which
+conversion, both outside CI. `make plots` runs the benches of `benches/plots.toml` in build/plots and
+regenerates the datasheet's plots under doc/ with `tools/plots.py`, also outside CI. CI runs `.ci/run`, which
 installs the packages and runs `make check`.
 
 ## Layout of the repository
@@ -109,6 +112,6 @@ installs the packages and runs `make check`.
 | benches/ | Receiver benches, the balun (`parts/balun.sp`) and the block benches (`blocks/`) |
 | squall/ | Tone extraction for rx_tran and the two_tone block bench, the noise estimate, and loop-gain arithmetic for the stability bench |
 | layout/ | The Magic script that draws rf_core |
-| tools/ | The DAC tap generator and the layout picture's generator |
+| tools/ | The DAC tap generator, the layout picture's generator and the datasheet plots' generator |
 | signoff/ | The configuration, the locked limits and the pending list |
 | tests/ | Unit tests, their inputs (`cases/`) and planted faults (`faults/`) |
