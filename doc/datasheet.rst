@@ -186,21 +186,21 @@ estimates gate nothing and stand in for the model rows until the model has a rec
    "s11_core", "S11 of the drawn core alone through the balun", "at most -8", "-16.17", "-18.22", "-14.82", "-14.74", "dB", "extracted core", "core_s11, signoff run of the rf_core configuration of 2026-12-22"
    "psrr", "Supply rejection at 1 and 10 MHz to the differential IF, worst of 10 samples and both quad states", "at least 30", "58.31", "53.16", "56.31", "60.29", "dB", "extracted core, mismatch", "psrr, signoff run of 2026-12-22"
    "if_offset", "IF DC offset before trim, sigma of 10 samples", "no limit", "2.22", "", "", "", "mV", "extracted core, mismatch", "offset, signoff run of 2026-12-22"
-   "nf_dsb", "DSB noise figure, code 15, 10 MHz IF", "at most 8", "", "", "", "", "dB", "model", "none, because the model bench has no recorded run yet"
-   "nf_dsb_stretch", "DSB noise figure, stretch", "at most 5", "", "", "", "", "dB", "model", "none, as nf_dsb"
-   "", "DSB noise figure, estimate from .noise", "", "6.80", "6.53", "7.94", "6.59", "dB", "schematic, estimate", "block bench noise (Design review, row 21)"
-   "iip3", "IIP3, code 15, tones 4.125 MHz apart", "at least -15", "", "", "", "", "dBm", "model", "none, because the model bench has no recorded run yet"
-   "iip3_stretch", "IIP3, stretch", "at least -10", "", "", "", "", "dBm", "model", "none, as iip3"
-   "", "IIP3 at -35 dBm a tone, estimate", "", "-12.83", "-13.92", "-11.79", "-12.49", "dBm", "schematic, estimate", "block bench two_tone (Design review, row 20)"
-   "", "IIP3 at -45 dBm a tone, estimate", "", "-12.90", "-14.14", "-11.64", "-12.59", "dBm", "schematic, estimate", "block bench two_tone (Design review, row 20)"
-   "", "IIP3 from the fitted 1:1 and 3:1 lines, estimate", "", "-12.14", "", "", "", "dBm", "extracted core, estimate", "two_tone, make plots of 2026-12-23"
-   "model_agreement", "Model against transistors, conversion gain at codes 0 and 15, worst", "at most 1", "", "", "", "", "dB", "model", "none, because the model bench has no recorded run yet"
+   "nf_dsb", "DSB noise figure, code 15, 10 MHz IF, estimate from .noise", "at most 8", "7.29", "9.38", "9.61", "6.37", "dB", "model, extracted core", "model, signoff run of 2026-12-23; missed at ss_cold and ss_hot, pending"
+   "nf_dsb_stretch", "DSB noise figure, stretch", "at most 5", "7.29", "9.38", "9.61", "6.37", "dB", "model, extracted core", "model, signoff run of 2026-12-23; missed"
+   "", "DSB noise figure, estimate from .noise, schematic", "", "", "", "8.07", "", "dB", "model, schematic", "model, signoff sim --schematic of 2026-12-23"
+   "iip3", "IIP3, code 15, tones 4.125 MHz apart at -35 dBm", "at least -15", "-12.93", "-13.73", "-11.45", "-12.72", "dBm", "model, extracted core", "model, signoff run of 2026-12-23"
+   "iip3_stretch", "IIP3, stretch", "at least -10", "-12.93", "-13.73", "-11.45", "-12.72", "dBm", "model, extracted core", "model, signoff run of 2026-12-23; missed"
+   "", "IIP3 of the whole receiver at -35 dBm a tone", "", "-12.02", "-13.00", "-10.79", "-11.78", "dBm", "extracted core", "make two-tone-record of 2026-12-23"
+   "", "IIP3 of the whole receiver at -45 dBm a tone", "", "-12.12", "-13.29", "-10.90", "-11.87", "dBm", "extracted core", "make two-tone-record of 2026-12-23"
+   "", "IIP3 from the fitted 1:1 and 3:1 lines", "", "-12.14", "", "", "", "dBm", "extracted core", "two_tone, make plots of 2026-12-23"
+   "model_agreement", "Model against transistors, conversion gain at codes 0 and 15, worst", "at most 1", "0.32", "0.43", "0.21", "0.32", "dB", "model against the receiver, extracted core", "model, signoff run of 2026-12-23"
    "stability", "Phase margin, worst negative-feedback loop", "at least 45", "68.38", "57.28", "63.08", "74.23", "deg", "extracted core", "stability, signoff run of 2026-12-22"
    "startup", "Bias start-up after a supply ramp, worst time to 5 %", "at most 10", "0", "0.13", "0.04", "0", "us", "schematic (bias)", "startup, signoff run of 2026-12-22"
-   "sequencer_bench", "Sequencer against its reference model, failed checks", "0", "", "", "", "", "", "RTL", "none, because the sequencer bench has no recorded sign-off run yet"
-   "sequencer_reset", "Sequencer outputs unknown after reset", "0", "", "", "", "", "", "RTL", "none, as sequencer_bench"
-   "flow_setup, flow_hold", "Worst setup and hold slack after routing, 5 % derate", "at least 0", "", "", "", "", "ns", "routed sequencer", "none, because the flow bench has no recorded sign-off run yet"
-   "flow_route", "Violations after detailed routing", "0", "", "", "", "", "", "routed sequencer", "none, as flow_setup"
+   "sequencer_bench", "Sequencer against its reference model, failed checks", "0", "0", "", "", "", "", "RTL", "sequencer, signoff run of 2026-12-23"
+   "sequencer_reset", "Sequencer outputs unknown after reset", "0", "0", "", "", "", "", "RTL", "sequencer, signoff run of 2026-12-23"
+   "flow_setup, flow_hold", "Worst setup and hold slack after routing, 5 % derate", "at least 0", "7.83, 0.17", "", "", "", "ns", "routed sequencer", "flow, signoff run of 2026-12-23"
+   "flow_route", "Violations after detailed routing", "0", "0", "", "", "", "", "routed sequencer", "flow, signoff run of 2026-12-23"
 
 The sequencer and flow rows run at one corner, because the RTL has no process corner and the flow
 times its own slow and fast corners. The noise and IIP3 estimates would miss both stretch rows.

@@ -575,7 +575,16 @@ Current division against the static quad
    quad then agrees within 0.01 dB at code 15 and 0.13 dB at code 0, and the error fell to 0.32 dB at
    tt (0.21 to 0.43 dB over the four corners). What remains is the quad's conversion
    transimpedance, which reads 319 ohm at code 15 and 334 ohm at code 0 in the receiver against
-   325 ohm in the quad's own run. Its cause is not isolated.
+   325 ohm in the quad's own run. Its cause is not isolated. The ripple at twice the LO on the triode
+   at code 0 raises the code-0 gain by about this much in a toy quad (design review, row 49).
+
+Circuit fault for the model
+   The first circuit fault aimed at the model lengthened the LNTA's second-stage feedback resistors
+   from 3.13 to 31.3 um (about 5 kohm against 500 ohm). The model bench read an IIP3 of -14.68 dBm at
+   tt under it, inside the -15 dBm limit, and a noise figure of 6.22 dB, so iip3 would not have caught
+   it at tt (the other corners were not run with it). The planted fault is now a quad reference source
+   drawn at a quarter of its width in the bias block, which reads -16.69 dBm at tt (model bench on a
+   patched copy).
 
 Quad two-tone window
    With 30 ns of settling the quad's lower IM3 product read 2.4 times the upper one, and the quad's

@@ -9,7 +9,9 @@ ss_cold. Rows 27 to 36 come from a review of the reworked plan (the architecture
 gain rework and the drawn core), given only the specification and that plan, and worked by hand. Row 37
 comes from the crossing runs with the extracted core. Rows 38 to 45 come from a review of the plan after
 the divider revision of row 37, given only the specification and that plan, and worked with runs of the
-committed circuits. Every row below is a fault that was argued with a failing case; a row that a
+committed circuits. Rows 46 to 52 come from a review of the plan with its Model and Production test
+sections, given only the specification and that plan, and worked by hand or with scratch runs of a
+toy quad on the kit's models. Every row below is a fault that was argued with a failing case; a row that a
 run showed wrong says so and names the run. The last column names the run or test that
 covers the fix, and says so where that part is not built yet.
 
@@ -395,3 +397,64 @@ covers the fix, and says so where that part is not built yet.
      - Cosmetic
      - Fixed. The plan quotes the receiver's operating points beside the block figures.
      - Operating points of the receiver from a scratch copy of gain_steps (not committed)
+   * - 46
+     - With the bias block's currents the noise estimate reads 8.16 dB at ss_hot, and the headers at 68
+       to 90 % of their ratio and the extracted core's lower gain ahead of the quad push it further
+       over 8 dB.
+     - Breaks nf_dsb at ss_hot and ss_cold
+     - Held open. The model bench confirms it: 9.61 dB at ss_hot and 9.38 dB at ss_cold with the
+       extracted core, 8.07 dB at ss_hot on the schematic (design notes, Noise on the drawn core). The
+       fix is the header ratio of row 40 and less wiring load ahead of the quad. nf_dsb and
+       header_ratio stand in ``signoff/pending``.
+     - model bench at every corner
+   * - 47
+     - The transition time is read from c as a trapezoid, which gives about 50 % of the period at
+       c = 0.57, while a toy quad's switches both carry more than 10 % of the tail for 18 % of it. The
+       estimate also leaves out the noise folded from 3LO +- IF, which adds up to 0.23 of each white
+       term after the balun.
+     - Can judge nf_dsb wrongly in either direction
+     - Held open. The weight of the balanced state should come from the transient, as the time
+       average of the pair's conductances against the balanced state, and ``.noise`` points at 7.19
+       and 7.21 GHz should add the folded terms. Neither is built. It stands in ``signoff/pending``
+       as noise_weighting.
+     - Not built yet (model); noise_weighting pending
+   * - 48
+     - eta from an impedance found by ideal current drive misses the current that a running quad takes
+       by 0.2 to 0.5 dB in a toy, and by 0.6 to 0.9 dB if Cc2 sits in neither impedance.
+     - Thin margin on model_agreement
+     - Held. The bench splits the quad from the transconductor by ammeters on the quad's side of Cc2,
+       so Cc2 is inside Z_o, and Z_q comes from the quad's own transient with the LO running. The same
+       run reads the current into the quad from the whole receiver: 6.48 against 6.48 mS at code 15
+       and 0.59 against 0.58 mS at code 0 at tt.
+     - model bench (its stage-by-stage notes at codes 0 and 15)
+   * - 49
+     - The ripple at twice the LO modulates the triode at code 0 and raises the code-0 gain in
+       conversion by about 0.2 dB in a toy (0.3 dB at 70 mV), which neither the model's AC runs nor
+       gain_steps see.
+     - Thin margin on model_agreement at code 0
+     - Held. The model's remaining error is at code 0, where the receiver reads 334 ohm of conversion
+       against 325 ohm in the quad's own run (0.32 dB at tt, 0.43 dB at ss_cold), in line with this
+       case. The range in conversion is recorded beside gain_steps (row 32).
+     - model bench (model_agreement); ``make conversion-steps``
+   * - 50
+     - If the gain were referred to the emf on one side and to the port voltage on the other, or the
+       larger error were taken with its sign, a model 1.5 dB off at code 0 could pass.
+     - Can pass a model that misses model_agreement
+     - Held. The model and the receiver both refer the gain to the port voltage, and the error is the
+       larger absolute difference. A test holds opposite signs in both orders.
+     - tests/test_model.py (worst error cases)
+   * - 51
+     - A clear written on negedge test_en with the bench starting test_en low leaves strobe X until a
+       clock arrives, and a count that starts at 1 gives code 0 only 63 periods.
+     - Breaks sequencer_reset under that coding
+     - Held. strobe is test_en AND the window flop, gain follows code_in while test_en is low, and the
+       reset test drives its clear after time 0. Code 0 starts counting on the first edge after test_en,
+       and the bench checks that its first strobe comes 64 to 65 periods after test_en.
+     - sequencer bench (reset test and first-strobe check)
+   * - 52
+     - A window cut at 242.4 ns instead of 1 / 4.125 MHz leaks the IF's DC into the IM3 bins.
+     - Breaks iip3 if coded so
+     - Held. The window is 1 / 4.125 MHz exactly, the tone measure interpolates at both ends and
+       refuses a window that is not a whole number of periods, and every output is differential.
+     - tests of the tone measure; model bench
+

@@ -70,6 +70,8 @@ def test_noise_factor_adds_each_stage_excess():
     ({0: 1.0, 15: 18.0}, {0: 1.5, 15: 17.0}, (1.0, 15)),
     ({0: 2.0, 15: 18.2}, {0: 1.0, 15: 18.0}, (1.0, 0)),
     ({0: -1.0, 15: 18.0}, {0: 0.5, 15: 18.1}, (1.5, 0)),
+    ({0: -1.0, 15: 18.3}, {0: 0.5, 15: 18.0}, (1.5, 0)),
+    ({0: 0.8, 15: 16.5}, {0: 0.5, 15: 18.0}, (1.5, 15)),
 ])
 def test_worst_error_is_taken_in_either_order(model_db, transistor_db, expected):
     error, code = model.worst_error_db(model_db, transistor_db)

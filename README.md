@@ -27,11 +27,11 @@ conditions, results and production-test timing are gathered in the datasheet
 
 ## Results
 
-The rows below come from `signoff run signoff/squall_rx.toml` and `signoff run signoff/rf_core.toml` on
-2026-12-22, with the drawn rf_core extracted (capacitance only) and the DAC, LO buffer and bias as
-schematics. signoff labels these rows "schematic" because those three cells are, while rx_tran, s11,
-gain_steps, psrr, offset, stability and startup all run with the extracted rf_core. The schematic
-column is `signoff sim ... --schematic` on the same day. Mismatch rows use 10 fixed-seed samples.
+The rows below come from `signoff run signoff/squall_rx.toml` and `signoff run signoff/rf_core.toml` in
+the CI run of 2026-12-23, with the drawn rf_core extracted (capacitance only) and the DAC, LO buffer and
+bias as schematics. signoff labels these rows "schematic" because those three cells are, while every
+transistor bench and the model run with the extracted rf_core. The schematic row is
+`signoff sim ... --schematic` of 2026-12-22. Mismatch rows use 10 fixed-seed samples.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
@@ -46,11 +46,22 @@ column is `signoff sim ... --schematic` on the same day. Mismatch rows use 10 fi
 | if_offset, sigma of 10 samples (mV) | no limit | 2.22 | | | | extracted core with mismatch, offset |
 | stability, worst phase margin (deg) | at least 45 | 68.38 | 57.28 | 63.08 | 74.23 | extracted core, stability |
 | startup (us) | at most 10 | 0 | 0.13 | 0.04 | 0 | schematic (bias), startup |
-| nf_dsb, iip3, model_agreement | 8 dB, -15 dBm, 1 dB | not built | | | | model (not built) |
-| sequencer and flow rows | | not built | | | | |
+| nf_dsb (dB) | at most 8 | 7.29 | 9.38 | 9.61 | 6.37 | extracted core, model (estimate from `.noise`) |
+| iip3 (dBm) | at least -15 | -12.93 | -13.73 | -11.45 | -12.72 | extracted core, model |
+| model_agreement (dB) | at most 1 | 0.32 | 0.43 | 0.21 | 0.32 | extracted core, model against the receiver at codes 0 and 15 |
+| sequencer_bench, failures | 0 | 0 | | | | sequencer RTL in Icarus, sequencer |
+| sequencer_reset, unknown outputs | 0 | 0 | | | | sequencer RTL in Icarus, sequencer |
+| flow_setup, flow_hold (ns) | at least 0 | 7.83, 0.17 | | | | routed sequencer, worst of slow and fast, flow |
+| flow_route, violations | 0 | 0 | | | | routed sequencer, flow |
+
+nf_dsb misses at ss_cold and ss_hot and stands in `signoff/pending`, so the receiver's configuration
+ends SIGNOFF OPEN. On the schematic the model reads 8.07 dB at ss_hot, and the drawn core costs the
+rest (Design notes, Noise on the drawn core). The sequencer and flow rows run once, because the RTL has
+no process corner and the flow times its own slow and fast corners. The stretch rows nf_dsb_stretch
+(5 dB) and iip3_stretch (-10 dBm) are printed and missed at every corner.
 
 `signoff run signoff/squall_rx_crossings.toml` holds the same rows at the crossings of the specified
-ranges that the four corners leave out, with the extracted core (SIGNOFF PASS on 2026-12-22):
+ranges that the four corners leave out, with the extracted core (SIGNOFF PASS in the same CI run):
 
 | Row | Limit | ff, 85 C, 1.62 V, passives low | ss, -20 C, 1.62 V, passives low | ff, -20 C, 1.98 V, passives high |
 |---|---|---|---|---|
@@ -60,24 +71,26 @@ ranges that the four corners leave out, with the extracted core (SIGNOFF PASS on
 | s11 (dB) | at most -8 | -12.61 | -16.76 | -13.47 |
 
 The rf_core layout has zero DRC errors in KLayout and Magic, matches its schematic in LVS, and carries
-2245 fF of extracted wiring capacitance. Both planted faults of the receiver (startup_injector_off,
-dac_taps_exchanged) and the layout fault (body_leg_contacts) are caught.
+2245 fF of extracted wiring capacitance. Every planted fault is caught: startup_injector_off
+(startup), dac_taps_exchanged (gain_step_min), quad_reference_width (iip3, model), strobe_one_clock_late
+(sequencer_bench) and the layout fault body_leg_contacts (LVS).
 
-Until the model exists, two block benches stand in for its rows. They gate nothing. Their figures are
-from the schematic.
+Records outside CI, each with the extracted core:
 
-| Block bench | tt | ss_cold | ss_hot | ff_cold |
+| Record | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| noise, DSB noise figure estimate from `.noise` (dB) | 6.80 | 6.53 | 7.94 | 6.59 |
-| two_tone, IIP3 at -35 dBm a tone (dBm) | -12.83 | -13.92 | -11.79 | -12.49 |
-| two_tone, IIP3 at -45 dBm a tone (dBm) | -12.90 | -14.14 | -11.64 | -12.59 |
-| conversion gain range, codes 0 to 15, extracted core (dB) | 20.20 | 18.37 | 18.67 | 21.30 |
+| whole-receiver two-tone IIP3 at -35 dBm a tone (dBm), `make two-tone-record` | -12.02 | -13.00 | -10.79 | -11.78 |
+| same at -45 dBm a tone (dBm) | -12.12 | -13.29 | -10.90 | -11.87 |
+| model IIP3 at the same corner (dBm), model bench | -12.93 | -13.73 | -11.45 | -12.72 |
+| conversion gain range, codes 0 to 15 (dB), `make conversion-steps` | 20.20 | 18.37 | 18.67 | 21.30 |
 
-The last row is rx_tran at every code with the extracted core (`make conversion-steps`), which also
-compares each code with gain_steps. `make crossings` runs each block's shortest bench at three crossings
-of the specified ranges, and `signoff/squall_rx_crossings.toml` holds the receiver's gain, gain steps
-and S11 at the same crossings in CI. The crossing results, with the noise estimate that misses there,
-are in the design notes and in `signoff/pending`.
+The model's IIP3 reads 0.7 to 1.0 dB below the whole receiver's, because it adds the RF chain's and the
+quad's products in phase. The IM3 products rise 2.92 to 3.06 dB per dB between the two levels.
+`make test-sweep` runs the sequencer RTL against the DAC and gain shunt on transistors at ss_hot, where
+every code lies within 0.001 dB of its final gain at its strobe (94.4 ns filter time constant).
+`make crossings` runs each block's shortest bench at three crossings of the specified ranges, and the
+crossing results, with the noise estimate that misses there, are in the design notes and in
+`signoff/pending`.
 
 ## Sign-off
 
@@ -89,7 +102,8 @@ specification not met or not built yet, with its reason.
 
 ## Use
 
-The kit (`$PDK_ROOT/sky130A`), ngspice and `signoff` come with the machine. On a fresh machine:
+The kit (`$PDK_ROOT/sky130A`), ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts (`$FLOW_HOME`) and `signoff` come with the machine. On a fresh machine:
 
 ```
 make sim      # the whole receiver at tt: conversion gain and power
@@ -101,8 +115,10 @@ bench of `benches/blocks/`, `make taps` regenerates `cells/dac_string.sp`, `make
 the drawn core under build/, `make layout-png` regenerates its picture `doc/rf_core_layout.png`, and
 `make crossings` runs the crossing benches and `make conversion-steps` the gain code by code in
 conversion, both outside CI. `make plots` runs the benches of `benches/plots.toml` in build/plots and
-regenerates the datasheet's plots under doc/ with `tools/plots.py`, also outside CI. CI runs `.ci/run`, which
-installs the packages and runs `make check`.
+regenerates the datasheet's plots under doc/ with `tools/plots.py`, also outside CI. `make two-tone-record`
+runs the whole receiver's two-tone at every corner and two levels, and `make test-sweep` the sequencer
+against the DAC on transistors at ss_hot, both outside CI. CI runs `.ci/run`, which installs the
+packages and runs `make check`.
 
 ## Layout of the repository
 
@@ -110,8 +126,10 @@ installs the packages and runs `make check`.
 |---|---|
 | cells/ | One SPICE subcircuit a block, and the top level `squall_rx.sp` |
 | benches/ | Receiver benches, the balun (`parts/balun.sp`) and the block benches (`blocks/`) |
-| squall/ | Tone extraction for rx_tran and the two_tone block bench, the noise estimate, and loop-gain arithmetic for the stability bench |
+| squall/ | The receiver model, tone extraction, the noise estimate, netlist reading and loop-gain arithmetic for the benches |
 | layout/ | The Magic script that draws rf_core |
-| tools/ | The DAC tap generator, the layout picture's generator and the datasheet plots' generator |
+| rtl/ | The production-test sequencer |
+| flow/ | The sequencer's OpenROAD flow script, constraints and report |
+| tools/ | The DAC tap generator, the layout picture's and datasheet plots' generators, and the scripts of the records |
 | signoff/ | The configuration, the locked limits and the pending list |
 | tests/ | Unit tests, their inputs (`cases/`) and planted faults (`faults/`) |
