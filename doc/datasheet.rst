@@ -203,7 +203,9 @@ estimates gate nothing and stand in for the model rows until the model has a rec
    "flow_route", "Violations after detailed routing", "0", "0", "", "", "", "", "routed sequencer", "flow, signoff run of 2026-12-23"
 
 The sequencer and flow rows run at one corner, because the RTL has no process corner and the flow
-times its own slow and fast corners. The noise and IIP3 estimates would miss both stretch rows.
+times its own slow and fast corners. Both stretch rows are missed at every corner, and nf_dsb is
+missed at ss_cold and ss_hot, where the drawn core costs about 1.5 dB of noise figure against the
+schematic (Design notes, Noise on the drawn core).
 
 At the crossings the receiver's gain, steps and match are signed off in a configuration of their own
 (signoff run of 2026-12-22, extracted core):
@@ -313,7 +315,9 @@ patch with the tester clock stopped. When test_en rises, gain starts at code 0 a
 DWELL clocks. Strobe rises SETTLE clocks after each code change and falls on the clock edge that brings
 the next code, so every code has exactly one capture window. After the window of code 15, gain holds 15
 and strobe stays low until test_en falls. Strobe falls at once when test_en falls, and a new sweep
-starts at code 0 when it rises again.
+starts at code 0 when it rises again. test_en is not aligned to the clock, so the count starts on the
+first clock edge after it rises, and code 0 has 64 to 65 clock periods to its strobe and one clock more
+of dwell than the other codes.
 
 .. list-table::
    :header-rows: 1
@@ -337,7 +341,10 @@ starts at code 0 when it rises again.
 SETTLE must exceed seven time constants of the DAC filter at ss with R and C high, so that filter is
 kept below 180 ns. The block bench ctl_dac reads a time constant of 98.3 ns at ss_hot and 95.3 ns at
 ss_cold, and settling to 1 % of the full step in 393 ns and 365 ns, against the 1.28 us of SETTLE at
-50 MHz (schematic, runs of 2026-12-23). DWELL and SETTLE are parameters of the RTL.
+50 MHz (schematic, runs of 2026-12-23). ``make test-sweep`` drives the DAC and gain shunt on
+transistors at ss_hot from the sequencer RTL through a whole sweep, and reads a time constant of
+94.4 ns and every code within 0.001 dB of its final gain at its strobe (run of 2026-12-23). DWELL and
+SETTLE are parameters of the RTL.
 
 Layout
 ------
