@@ -12,16 +12,16 @@ cwire_lo_n lo_n vss 25f
 
 .subckt quad_devices src_p src_n lo_p lo_n if_p if_n ibn vss
 
-* switches, dummies at both ends of the row
-* the dummies share the outer diffusion with their neighbours, so both ends sit on that pair's source
-xmdum_1 src_p vss src_p vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* switches, and one dummy drawn as a finger at each end of the row
+* the dummy is tied to vss, because extraction books a net's whole diffusion again on a device whose
+* drain and source are both that net, which doubled the junction on each quad source
+xmdum vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 * 20 um keeps the on-switch gm near 8 mS, which the gain shunt range depends on, and 2I/gm near 0.19 V,
 * a third of the lo amplitude
 xmsw_1 if_p lo_p src_p vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmsw_2 if_n lo_n src_p vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmsw_3 if_n lo_p src_n vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmsw_4 if_p lo_n src_n vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmdum_2 src_n vss src_n vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * tails, 56 times the reference each, 1.2 mA at tt
 * l=2 and high overdrive for a low gm, because tail noise near the lo converts like the rf signal

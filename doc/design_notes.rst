@@ -604,6 +604,89 @@ Noise on the drawn core
    (82 fF a side) and the LNTA inputs (46 fF). No change to the drawn core has been tried yet, so the
    row stays in ``signoff/pending``.
 
+Drawn core ahead of the quad, first attempt
+   An AC run at 2.41 GHz at ss_hot and code 15, with the LO held at its static levels, on the receiver
+   netlist of the s11 bench, compared the schematic core with the extracted core node by node. From the
+   port to the quad sources the extracted core lost 2.75 dB: 0.90 dB across stage 1, 0.72 dB across
+   stage 2, 0.29 dB in the divider, 0.84 dB across the transconductor and 0.20 dB into the quad, while
+   the LNTA input rose 0.20 dB. The LO at the quad gates was 0.40 dB lower. With every extracted
+   capacitor removed, the chain came within 0.45 dB of the schematic and the LO within 0.01 dB, and
+   most of the rest was found in the junctions of the quad's dummies. The same run with single groups
+   of capacitors removed gave the costs below.
+
+   .. list-table:: Cost of extracted capacitance, AC at 2.41 GHz, ss_hot, code 15
+      :header-rows: 1
+
+      * - Load (a side)
+        - Cost
+      * - Stage 1 input to output, 14.3 fF
+        - 0.61 dB of port-to-LNTA gain
+      * - Stage 1 output to stage 2 output, 7.7 fF
+        - 0.20 dB of port-to-LNTA gain
+      * - Stage 1 output to vss, hdr1, hdr2 and vdd, 60 fF
+        - 0.08 dB of port-to-LNTA gain
+      * - Dummy junction booked on each quad source, 36.18 um2 and 260.56 um
+        - 0.34 dB at the quad sources
+      * - LO at the quad gates, 13 fF (changed core)
+        - 0.38 dB of LO amplitude
+
+   About 12 fF of the stage 1 input-to-output coupling lies inside the devices, between the gate
+   fingers and the drain contacts, and a lone generated device of the same size extracts the same. The
+   transconductor's gate and output couple to its header node (18.5 and 17.7 fF) and to each other (9.9
+   fF) in the same way. Junction areas and perimeters agree with the schematic's within 7 % on every
+   signal net but the quad sources. There each dummy, whose drain and source were both the source net,
+   carried the whole diffusion of that net a second time, because Magic books a net's total area on a
+   terminal whose own area it cannot assign.
+
+   Three changes were made. The dummies are tied to vss, and the schematic now holds them as one 10 um
+   device of two fingers, drawn as one finger at each end of the quad row. The LNTA inputs run in the
+   lower channel of their row, away from the stage 1 output track. Every strap is 0.5 um high instead
+   of 1 um. The wiring capacitance fell from 2245 to 2177 fF, and the AC run read 14.23 dB from the
+   port to the quad sources against 13.62 dB before (16.37 dB on the schematic). Wider track spacing
+   (0.8 um) gained a further 0.04 dB and was not kept. Straps set back from the gate rows lost their
+   contacts, because the generator puts metal 1 only at the strap. One-sided gate contacts and lower
+   contact coverage would cut the coupling inside the devices, but they add gate and diffusion
+   resistance that a capacitance-only extraction does not see, so they were not used.
+
+   .. list-table:: Model bench at ss_hot, extracted core, runs of 2026-12-23 before (main) and after
+      :header-rows: 1
+
+      * - Figure
+        - Before
+        - After
+      * - nf_dsb (dB)
+        - 9.61
+        - 9.25
+      * - RF-chain noise figure (dB)
+        - 7.22
+        - 7.17
+      * - a_rf (dB)
+        - 21.47
+        - 21.63
+      * - divider (dB)
+        - -9.91
+        - -9.91
+      * - Current into the quad, code 15 (mS)
+        - 5.18
+        - 5.19
+      * - Commutation factor
+        - 0.542
+        - 0.572
+      * - Conversion transimpedance (ohm)
+        - 356
+        - 376
+      * - iip3 (dBm)
+        - -11.45
+        - -11.63
+
+   At ss_cold the model bench read nf_dsb 9.08 dB against 9.38 dB before, with a commutation factor of
+   0.597 and iip3 -13.85 dBm. The receiver's rx_tran bench read a code 15 gain of 17.35 dB at ss_hot
+   (16.73 dB before) and the s11 bench -12.84 dB at ff_cold (-12.72 dB before). The rf_core
+   configuration passes with the changes, with s11_core at -16.28, -18.23, -14.78 and -14.87 dB at tt,
+   ss_cold, ss_hot and ff_cold. The noise figure is still over the 8 dB limit at ss_hot and ss_cold, so
+   the row stays in ``signoff/pending``. What remains is mostly the coupling inside the generated
+   devices, which no routing change reaches, and the schematic core itself reads 8.07 dB at ss_hot.
+
 Two-tone and test-sweep records
 -------------------------------
 

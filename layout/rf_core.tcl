@@ -12,14 +12,15 @@ set w_mhead 1002; set l_mhead 0.5;  set nf_mhead 167
 set w_mn 38;      set l_mn 0.15;    set nf_mn 8
 set w_mp 264;     set l_mp 0.35;    set nf_mp 44
 set w_minj 5;     set l_minj 0.5;   set nf_minj 1
-set w_mdum 5;     set l_mdum 0.15;  set nf_mdum 1
+set w_mdum 10;    set l_mdum 0.15;  set nf_mdum 2
 set w_msw 20;     set l_msw 0.15;   set nf_msw 4
 set w_mqref 2.5;  set l_mqref 2;    set nf_mqref 1
 set w_mtail 140;  set l_mtail 2;    set nf_mtail 35
 
 # wiring rules
 set ring_gap 2.2
-set strap_max 1.0
+# short straps, because each strap runs beside a gate row over the whole device
+set strap_max 0.5
 set stub_width 0.4
 set stub_pitch 15.0
 set track_width 0.5
@@ -61,6 +62,7 @@ lappend rows [dict create devices [list \
 } lower {
     {hdr2} {head} {ibp_lnta2} {ibp_gm}
 }]
+# the lnta inputs take the lower channel, so their track does not run beside the stage 1 outputs
 lappend rows [dict create devices [list \
     xlnta_xmp1_p   $pvt mp1   s1_p      in1_p     hdr1  hdr1 0 \
     xlnta_xmn1_p   $nvt mn1   s1_p      in1_p     vss   vss  0 \
@@ -77,13 +79,13 @@ lappend rows [dict create devices [list \
     xlnta_xmn1_n   $nvt mn1   s1_n      in1_n     vss   vss  1 \
     xlnta_xmp1_n   $pvt mp1   s1_n      in1_n     hdr1  hdr1 1 \
 ] upper {
-    {in1_p ln_p gm_p gm_n ln_n in1_n} {s1_p s1_n} {vdd}
+    {ln_p gm_p gm_n ln_n} {s1_p s1_n} {vdd}
 } lower {
-    {gate_p gate_n} {ibp_gm} {hdr1} {hdr2} {head} {vss}
+    {in1_p gate_p gate_n in1_n} {ibp_gm} {hdr1} {hdr2} {head} {vss}
 }]
 lappend rows [dict create devices [list \
     xquad_xmtail_p $nrv mtail src_p     ibn_quad  vss   vss  0 \
-    xquad_xmdum_1  $nvt mdum  src_p     vss       src_p vss  0 \
+    xquad_xmdum_1  $nvt mdum  vss       vss       vss   vss  0 \
     xquad_xmsw_1_1 $nvt msw   if_p      lob_p     src_p vss  0 \
     xquad_xmsw_3_1 $nvt msw   if_n      lob_p     src_n vss  0 \
     xquad_xmsw_4_1 $nvt msw   if_p      lob_n     src_n vss  0 \
@@ -92,7 +94,7 @@ lappend rows [dict create devices [list \
     xquad_xmsw_4_2 $nvt msw   if_p      lob_n     src_n vss  1 \
     xquad_xmsw_3_2 $nvt msw   if_n      lob_p     src_n vss  1 \
     xquad_xmsw_1_2 $nvt msw   if_p      lob_p     src_p vss  1 \
-    xquad_xmdum_2  $nvt mdum  src_n     vss       src_n vss  1 \
+    xquad_xmdum_2  $nvt mdum  vss       vss       vss   vss  1 \
     xquad_xmtail_n $nrv mtail src_n     ibn_quad  vss   vss  1 \
     xquad_xmref    $nrv mqref ibn_quad  ibn_quad  vss   vss  1 \
 ] upper {
