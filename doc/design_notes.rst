@@ -601,8 +601,8 @@ Noise on the drawn core
    lowers the commutation factor from 0.589 to 0.542. With less gain ahead of it, the quad's share
    grows: its switches, tails and loads give 3.9 of the noise factor's excess of 8.1 at ss_hot,
    against 1.5 of 4.4 at tt. The heaviest wiring loads of the drawn core are the stage 1 outputs
-   (82 fF a side) and the LNTA inputs (46 fF). No change to the drawn core has been tried yet, so the
-   row stays in ``signoff/pending``.
+   (82 fF a side) and the LNTA inputs (46 fF). The attempts below moved the figure, and the row stays
+   in ``signoff/pending``.
 
 Drawn core ahead of the quad, first attempt
    An AC run at 2.41 GHz at ss_hot and code 15, with the LO held at its static levels, on the receiver
