@@ -497,6 +497,9 @@ def main():
     print(f"commutation = {commutation:.4f}")
     print(f"static_if_ohm = {static_ohm:.2f}")
     print(f"conversion_ohm = {transimpedance:.2f}")
+    if result["transition"] == 0:
+        print(f"note: the commutation factor {commutation:.4f} is at or above 2/pi, so the noise estimate "
+              "takes the quad as hard-switched")
     if not math.isclose(static_noise, static_ohm, rel_tol=0.02):
         print(f"note: the noise run's static transimpedance is {static_noise:.2f} ohm")
     print(f"nf_rf_chain_db = {10 * math.log10(result['rf_factor']):.3f}")

@@ -267,10 +267,10 @@ references, so they leave out the bias block's own spread (14.9 uA at ss_cold, `
      - mix_static
 
 The model bench, which runs its blocks inside the receiver with the bias block and the extracted core,
-reads a DSB noise figure of 7.29, 9.38, 9.61 and 6.37 dB and an IIP3 of -12.93, -13.73, -11.45 and
--12.72 dBm at tt, ss_cold, ss_hot and ff_cold (runs of 2026-12-23). The noise figure misses 8 dB at
-ss_cold and ss_hot, where the drawn core costs about 1.5 dB against the schematic (Design notes, Noise
-on the drawn core). The supply power of the whole receiver at tt is 21.06 mW (rx_tran, extracted core). The noise figure is an estimate from
+reads a DSB noise figure of 7.14, 9.08, 9.25 and 6.29 dB and an IIP3 of -13.08, -13.85, -11.63 and
+-12.86 dBm at tt, ss_cold, ss_hot and ff_cold (CI run of 2026-12-23). The noise figure misses 8 dB at
+ss_cold and ss_hot, where the drawn core costs about 1.2 dB against the schematic (Design notes,
+Model). The supply power of the whole receiver at tt is 21.06 mW (rx_tran, extracted core). The noise figure is an estimate from
 ``.noise``, because ngspice has no periodic noise analysis: the RF chain is taken in both sidebands at
 the quad input with one switch of each pair on, and the quad, its loads and the LO buffer at the IF
 output, weighted between the hard-switched and balanced states by the time in transition that the

@@ -176,27 +176,27 @@ estimates gate nothing and stand in for the model rows until the model has a rec
    :header: "Row", "Parameter", "Limit", "tt", "ss_cold", "ss_hot", "ff_cold", "Unit", "Source", "Run"
    :widths: 10 20 7 6 6 6 6 5 12 22
 
-   "cg_code15_tt, cg_code15", "Conversion gain, code 15, 2.41 GHz to 10 MHz", "15 to 22", "18.97", "16.42", "16.73", "19.36", "dB", "extracted core", "rx_tran, signoff run of 2026-12-22"
-   "", "Conversion gain, code 15, schematic", "", "21.12", "19.17", "19.54", "21.06", "dB", "schematic", "rx_tran, signoff sim --schematic of 2026-12-22"
-   "power", "Supply power, code 15, 1.8 V", "at most 25", "21.06", "", "", "", "mW", "extracted core", "rx_tran, signoff run of 2026-12-22"
-   "gain_range", "Gain range, code 0 to 15, small-signal", "at least 15", "20.21", "18.50", "18.74", "21.26", "dB", "extracted core", "gain_steps, signoff run of 2026-12-22"
-   "gain_step_min", "Smallest step between adjacent codes, rising", "at least 0.2", "1.21", "1.10", "1.13", "0.82", "dB", "extracted core", "gain_steps, signoff run of 2026-12-22"
-   "", "Gain range in conversion, code 0 to 15", "", "20.20", "18.37", "18.67", "21.30", "dB", "extracted core", "make conversion-steps (Design review, row 32)"
-   "s11", "S11, 2.40 to 2.48 GHz, codes 0 and 15, worst", "at most -8", "-14.48", "-15.75", "-13.72", "-12.72", "dB", "extracted core", "s11, signoff run of 2026-12-22"
-   "s11_core", "S11 of the drawn core alone through the balun", "at most -8", "-16.17", "-18.22", "-14.82", "-14.74", "dB", "extracted core", "core_s11, signoff run of the rf_core configuration of 2026-12-22"
-   "psrr", "Supply rejection at 1 and 10 MHz to the differential IF, worst of 10 samples and both quad states", "at least 30", "58.31", "53.16", "56.31", "60.29", "dB", "extracted core, mismatch", "psrr, signoff run of 2026-12-22"
-   "if_offset", "IF DC offset before trim, sigma of 10 samples", "no limit", "2.22", "", "", "", "mV", "extracted core, mismatch", "offset, signoff run of 2026-12-22"
-   "nf_dsb", "DSB noise figure, code 15, 10 MHz IF, estimate from .noise", "at most 8", "7.29", "9.38", "9.61", "6.37", "dB", "model, extracted core", "model, signoff run of 2026-12-23; missed at ss_cold and ss_hot, pending"
-   "nf_dsb_stretch", "DSB noise figure, stretch", "at most 5", "7.29", "9.38", "9.61", "6.37", "dB", "model, extracted core", "model, signoff run of 2026-12-23; missed"
-   "", "DSB noise figure, estimate from .noise, schematic", "", "", "", "8.07", "", "dB", "model, schematic", "model, signoff sim --schematic of 2026-12-23"
-   "iip3", "IIP3, code 15, tones 4.125 MHz apart at -35 dBm", "at least -15", "-12.93", "-13.73", "-11.45", "-12.72", "dBm", "model, extracted core", "model, signoff run of 2026-12-23"
-   "iip3_stretch", "IIP3, stretch", "at least -10", "-12.93", "-13.73", "-11.45", "-12.72", "dBm", "model, extracted core", "model, signoff run of 2026-12-23; missed"
-   "", "IIP3 of the whole receiver at -35 dBm a tone", "", "-12.02", "-13.00", "-10.79", "-11.78", "dBm", "extracted core", "make two-tone-record of 2026-12-23"
-   "", "IIP3 of the whole receiver at -45 dBm a tone", "", "-12.12", "-13.29", "-10.90", "-11.87", "dBm", "extracted core", "make two-tone-record of 2026-12-23"
-   "", "IIP3 from the fitted 1:1 and 3:1 lines", "", "-12.14", "", "", "", "dBm", "extracted core", "two_tone, make plots of 2026-12-23"
-   "model_agreement", "Model against transistors, conversion gain at codes 0 and 15, worst", "at most 1", "0.32", "0.43", "0.21", "0.32", "dB", "model against the receiver, extracted core", "model, signoff run of 2026-12-23"
-   "stability", "Phase margin, worst negative-feedback loop", "at least 45", "68.38", "57.28", "63.08", "74.23", "deg", "extracted core", "stability, signoff run of 2026-12-22"
-   "startup", "Bias start-up after a supply ramp, worst time to 5 %", "at most 10", "0", "0.13", "0.04", "0", "us", "schematic (bias)", "startup, signoff run of 2026-12-22"
+   "cg_code15_tt, cg_code15", "Conversion gain, code 15, 2.41 GHz to 10 MHz", "15 to 22", "19.41", "16.95", "17.35", "19.68", "dB", "extracted core", "rx_tran, signoff run of 2026-12-23"
+   "", "Conversion gain, code 15, schematic", "", "21.12", "19.17", "19.54", "21.06", "dB", "schematic before the quad dummies moved to vss", "rx_tran, signoff sim --schematic of 2026-12-22"
+   "power", "Supply power, code 15, 1.8 V", "at most 25", "21.06", "", "", "", "mW", "extracted core", "rx_tran, signoff run of 2026-12-23"
+   "gain_range", "Gain range, code 0 to 15, small-signal", "at least 15", "20.41", "18.78", "19.08", "21.36", "dB", "extracted core", "gain_steps, signoff run of 2026-12-23"
+   "gain_step_min", "Smallest step between adjacent codes, rising", "at least 0.2", "1.21", "1.10", "1.13", "0.83", "dB", "extracted core", "gain_steps, signoff run of 2026-12-23"
+   "", "Gain range in conversion, code 0 to 15", "", "20.20", "18.37", "18.67", "21.30", "dB", "extracted core before the first noise attempt", "make conversion-steps (Design review, row 32)"
+   "s11", "S11, 2.40 to 2.48 GHz, codes 0 and 15, worst", "at most -8", "-14.59", "-15.74", "-13.71", "-12.84", "dB", "extracted core", "s11, signoff run of 2026-12-23"
+   "s11_core", "S11 of the drawn core alone through the balun", "at most -8", "-16.28", "-18.23", "-14.78", "-14.87", "dB", "extracted core", "core_s11, signoff run of the rf_core configuration of 2026-12-23"
+   "psrr", "Supply rejection at 1 and 10 MHz to the differential IF, worst of 10 samples and both quad states", "at least 30", "58.41", "53.22", "56.37", "60.39", "dB", "extracted core, mismatch", "psrr, signoff run of 2026-12-23"
+   "if_offset", "IF DC offset before trim, sigma of 10 samples", "no limit", "2.12", "", "", "", "mV", "extracted core, mismatch", "offset, signoff run of 2026-12-23"
+   "nf_dsb", "DSB noise figure, code 15, 10 MHz IF, estimate from .noise", "at most 8", "7.14", "9.08", "9.25", "6.29", "dB", "model, extracted core", "model, signoff run of 2026-12-23; missed at ss_cold and ss_hot, pending"
+   "nf_dsb_stretch", "DSB noise figure, stretch", "at most 5", "7.14", "9.08", "9.25", "6.29", "dB", "model, extracted core", "model, signoff run of 2026-12-23; missed"
+   "", "DSB noise figure, estimate from .noise, schematic", "", "", "", "8.07", "", "dB", "model, schematic before the quad dummies moved to vss", "model, signoff sim --schematic of 2026-12-23"
+   "iip3", "IIP3, code 15, tones 4.125 MHz apart at -35 dBm", "at least -15", "-13.08", "-13.85", "-11.63", "-12.86", "dBm", "model, extracted core", "model, signoff run of 2026-12-23"
+   "iip3_stretch", "IIP3, stretch", "at least -10", "-13.08", "-13.85", "-11.63", "-12.86", "dBm", "model, extracted core", "model, signoff run of 2026-12-23; missed"
+   "", "IIP3 of the whole receiver at -35 dBm a tone", "", "-12.02", "-13.00", "-10.79", "-11.78", "dBm", "extracted core before the first noise attempt", "make two-tone-record of 2026-12-23"
+   "", "IIP3 of the whole receiver at -45 dBm a tone", "", "-12.12", "-13.29", "-10.90", "-11.87", "dBm", "extracted core before the first noise attempt", "make two-tone-record of 2026-12-23"
+   "", "IIP3 from the fitted 1:1 and 3:1 lines", "", "-12.14", "", "", "", "dBm", "extracted core before the first noise attempt", "two_tone, make plots of 2026-12-23"
+   "model_agreement", "Model against transistors, conversion gain at codes 0 and 15, worst", "at most 1", "0.35", "0.51", "0.26", "0.33", "dB", "model against the receiver, extracted core", "model, signoff run of 2026-12-23"
+   "stability", "Phase margin, worst negative-feedback loop", "at least 45", "68.19", "57.06", "62.88", "74.06", "deg", "extracted core", "stability, signoff run of 2026-12-23"
+   "startup", "Bias start-up after a supply ramp, worst time to 5 %", "at most 10", "0", "0.13", "0.04", "0", "us", "schematic (bias)", "startup, signoff run of 2026-12-23"
    "sequencer_bench", "Sequencer against its reference model, failed checks", "0", "0", "", "", "", "", "RTL", "sequencer, signoff run of 2026-12-23"
    "sequencer_reset", "Sequencer outputs unknown after reset", "0", "0", "", "", "", "", "RTL", "sequencer, signoff run of 2026-12-23"
    "flow_setup, flow_hold", "Worst setup and hold slack after routing, 5 % derate", "at least 0", "7.83, 0.17", "", "", "", "ns", "routed sequencer", "flow, signoff run of 2026-12-23"
@@ -227,7 +227,8 @@ Typical characteristics
 The plots below are made by ``make plots``, which runs the benches of ``benches/plots.toml`` in
 build/plots and draws them with ``tools/plots.py``. Every one is of the extracted core, with the DAC,
 the LO buffer and the bias as schematics, and the figures quoted with them come from the run of
-2026-12-23.
+2026-12-23, made on the drawn core as it stood before the first noise attempt moved the quad dummies
+and two LNTA tracks (code 15 gain since then: the electrical table).
 
 .. image:: plot_gain_code.png
    :width: 100%
@@ -365,4 +366,4 @@ to it, because the kit's MIM generator stops at 30 um a side. The DAC, the LO bu
 sequencer are not drawn either.
 
 The core has zero DRC errors in KLayout and in Magic, matches its schematic in LVS, and carries
-2245 fF of extracted wiring capacitance (signoff run of the rf_core configuration of 2026-12-22).
+2177 fF of extracted wiring capacitance (extraction of the drawn core after the first noise attempt, 2026-12-23).

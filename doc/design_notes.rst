@@ -586,6 +586,13 @@ Circuit fault for the model
    drawn at a quarter of its width in the bias block, which reads -16.69 dBm at tt (model bench on a
    patched copy).
 
+Commutation above 2/pi
+   Under the planted fault quad_reference_width the quad's tails carry a quarter of their current,
+   and at ff_cold the model bench read a commutation factor of 0.6488, above 2/pi, because the static
+   transimpedance it is taken against reads low with so little current. The noise weighting had no
+   transition time to give it and the bench stopped, so the fault's iip3 went unjudged there (CI run
+   of 2026-12-23). The weighting now takes such a quad as hard-switched and the bench says so.
+
 Quad two-tone window
    With 30 ns of settling the quad's lower IM3 product read 2.4 times the upper one, and the quad's
    intercept 3.2 dB low, because the IF was still settling after the LO started and its tail fell in
@@ -686,6 +693,116 @@ Drawn core ahead of the quad, first attempt
    ss_cold, ss_hot and ff_cold. The noise figure is still over the 8 dB limit at ss_hot and ss_cold, so
    the row stays in ``signoff/pending``. What remains is mostly the coupling inside the generated
    devices, which no routing change reaches, and the schematic core itself reads 8.07 dB at ss_hot.
+
+Transconductor current against the quad's noise, second attempt
+   This attempt was made on the drawn core as it stood before the first attempt, and its figures are
+   against that core. The transconductor header was raised from 100 to 170 times its reference (1002 to 1704 um, 2.1 to
+   3.6 mA at tt) and its NMOS widened with the current from 38 to 66.5 um a side. The PMOS stays at
+   264 um, because its gate carries most of the input capacitance that sets the Cc1 divider. The quad
+   loads were shortened from 9.5 to 7.3 um, about 1.9 dB less resistance, to hold the conversion gain.
+   The quad's switches and tails are then referred to the port through more signal current, while the
+   loads' own share grows only as their resistance falls.
+
+   The change was chosen on the model's AC and noise deck alone at ss_hot, run on copies of the
+   extracted netlist with fingers added (wiring capacitance unchanged, not committed), each for about
+   1.5 mW more at tt. LNTA stage 1 at 1.22 times its current read 9.51 dB, because its larger input
+   capacitance took 0.6 dB out of the port-to-LNTA gain. The whole transconductor at 1.4 times read
+   9.41 dB, because the wider PMOS took 1.1 dB out of the divider. The header and NMOS alone at 1.4
+   times read 9.11 dB. Quad tails at l = 4 um and the same width cost no power and read 9.54 dB, since
+   their own share fell from 1.45 to 0.98 while the switches and the RF chain gave more.
+
+   The table compares the model and receiver benches with the extracted core before and after the
+   change, all run on 2026-12-23. The noise factor's parts come from the same model runs' noise files. nf_dsb
+   still misses by 0.62 dB at ss_hot and 0.42 dB at ss_cold, so the row stays in
+   ``signoff/pending``. The RF chain is now the larger part of the excess (4.0 of 6.3 at ss_hot), and
+   its largest terms are LNTA stage 1 and the transconductor's own NMOS. The header now has 0.19 V
+   across it at ss_cold and 0.15 V at ss_rc_low, against 0.23 and 0.18 V before (operating point of
+   the model's AC deck, not committed), which adds to the header_ratio item.
+
+   .. list-table:: Transconductor current, before and after (extracted core)
+      :header-rows: 1
+
+      * - Figure
+        - Run and corner
+        - Before
+        - After
+      * - nf_dsb (dB)
+        - model, ss_hot
+        - 9.61
+        - 8.62
+      * - nf_dsb (dB)
+        - model, ss_cold
+        - 9.38
+        - 8.42
+      * - nf_rf_chain (dB)
+        - model, ss_hot
+        - 7.22
+        - 6.99
+      * - Noise factor parts, RF chain, quad switches and loads, tails
+        - model, ss_hot
+        - 4.27, 2.42, 1.45
+        - 4.00, 1.45, 0.83
+      * - a_rf, divider (dB)
+        - model, ss_hot
+        - 21.47, -9.91
+        - 21.30, -10.59
+      * - Current into the quad in conversion at code 15 (mS)
+        - model, ss_hot
+        - 5.18
+        - 7.56
+      * - Conversion transimpedance (ohm), commutation factor
+        - model, ss_hot
+        - 356, 0.542
+        - 293, 0.552
+      * - iip3 (dBm)
+        - model, ss_hot and ss_cold
+        - -11.45, -13.73
+        - -11.69, -13.83
+      * - cg_code15 (dB)
+        - rx_tran, tt, ss_cold and ff_cold
+        - 18.97, 16.42, 19.36
+        - 19.55, 17.13, 19.75
+      * - power (mW)
+        - rx_tran, tt
+        - 21.06
+        - 23.51
+      * - s11 (dB)
+        - s11, tt, ss_cold, ss_hot and ff_cold
+        - -14.48, -15.75, -13.72, -12.72
+        - -14.57, -15.76, -13.72, -12.77
+      * - psrr, worst of 10 samples (dB)
+        - psrr, tt, ss_cold, ss_hot and ff_cold
+        - 58.31, 53.16, 56.31, 60.29
+        - 58.54, 55.16, 56.56, 60.47
+      * - cg_code15 (dB)
+        - rx_tran (crossings), ss_rc_low and ff_rc_high
+        - 15.39, 21.16
+        - 15.79, 21.67
+      * - gain_range, gain_step_min (dB)
+        - gain_steps, tt
+        - 20.21, 1.21
+        - 19.57, 1.20
+      * - gain_range, gain_step_min (dB)
+        - gain_steps, ss_cold
+        - 18.50, 1.10
+        - 18.07, 1.08
+      * - gain_range, gain_step_min (dB)
+        - gain_steps, ss_hot
+        - 18.74, 1.13
+        - 18.25, 1.11
+      * - gain_range, gain_step_min (dB)
+        - gain_steps, ff_cold
+        - 21.26, 0.82
+        - 20.49, 0.75
+      * - stability, worst phase margin (deg)
+        - stability, tt, ss_cold, ss_hot and ff_cold
+        - 68.38, 57.28, 63.08, 74.23
+        - 77.39, 65.76, 71.81, 82.58
+
+   The change is not in the committed design. It was measured on its own branch alongside the first
+   attempt and has not been combined with it or run through every bench and crossing, and it leaves
+   0.33 dB to the 22 dB ceiling at ff_rc_high and 23.5 mW of the 25 mW at tt. It is the next step,
+   together with the first attempt and the header ratio.
 
 Two-tone and test-sweep records
 -------------------------------

@@ -404,8 +404,10 @@ covers the fix, and says so where that part is not built yet.
      - Breaks nf_dsb at ss_hot and ss_cold
      - Held open. The model bench confirms it: 9.61 dB at ss_hot and 9.38 dB at ss_cold with the
        extracted core, 8.07 dB at ss_hot on the schematic (design notes, Noise on the drawn core). The
-       fix is the header ratio of row 40 and less wiring load ahead of the quad. nf_dsb and
-       header_ratio stand in ``signoff/pending``.
+       first attempt on the drawn core (quad dummies on vss, LNTA inputs moved off the stage 1 outputs)
+       is committed and reads 9.25 and 9.08 dB. More transconductor current with shorter quad loads,
+       measured on its own, read 8.62 and 8.42 dB and is not committed. The rest of the fix is the
+       header ratio of row 40. nf_dsb and header_ratio stand in ``signoff/pending``.
      - model bench at every corner
    * - 47
      - The transition time is read from c as a trapezoid, which gives about 50 % of the period at

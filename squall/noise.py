@@ -112,9 +112,11 @@ def block_group(device):
 def transition_fraction(commutation):
     """Fraction d of the LO period spent in transition, from c = (2/pi) sinc(d/2)."""
     target = commutation * math.pi / 2
-    if not 0 < target < 1:
-        raise MeasureError(f"a commutation factor of {commutation:.4g} leaves no transition "
-                           "time between 0 and 2/pi")
+    if not (math.isfinite(target) and target > 0):
+        raise MeasureError(f"a commutation factor of {commutation:.4g} is not a positive number")
+    # a quad whose static transimpedance reads low can convert above 2/pi; it is taken as hard-switched
+    if target >= 1:
+        return 0.0
     low, high = 0.0, 1.0
     for _ in range(60):
         middle = (low + high) / 2

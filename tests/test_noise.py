@@ -45,8 +45,11 @@ def if_side(load_power, tail_power=0.0, tail_flicker=0.0):
 def test_transition_fraction_inverts_the_trapezoid():
     assert noise.transition_fraction(COMMUTATION) == pytest.approx(TRANSITION, rel=1e-6)
     assert noise.transition_fraction(0.5) > noise.transition_fraction(0.6)
-    with pytest.raises(MeasureError, match="no transition"):
-        noise.transition_fraction(0.64)
+    assert noise.transition_fraction(0.64) == 0.0
+    with pytest.raises(MeasureError, match="not a positive"):
+        noise.transition_fraction(-0.1)
+    with pytest.raises(MeasureError, match="not a positive"):
+        noise.transition_fraction(float("nan"))
 
 
 def test_each_term_of_the_figure():

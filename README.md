@@ -35,53 +35,57 @@ transistor bench and the model run with the extracted rf_core. The schematic row
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| cg_code15_tt, cg_code15 (dB) | 15 to 22 | 18.97 | 16.42 | 16.73 | 19.36 | extracted core, rx_tran |
-| same, schematic (dB) | | 21.12 | 19.17 | 19.54 | 21.06 | schematic, rx_tran |
+| cg_code15_tt, cg_code15 (dB) | 15 to 22 | 19.41 | 16.95 | 17.35 | 19.68 | extracted core, rx_tran |
+| same, schematic before the quad dummies moved to vss (dB) | | 21.12 | 19.17 | 19.54 | 21.06 | schematic, rx_tran |
 | power (mW) | at most 25 | 21.06 | | | | extracted core, rx_tran |
-| gain_range (dB) | at least 15 | 20.21 | 18.50 | 18.74 | 21.26 | extracted core, gain_steps |
-| gain_step_min (dB) | at least 0.2 | 1.21 | 1.10 | 1.13 | 0.82 | extracted core, gain_steps |
-| s11 at codes 0 and 15 (dB) | at most -8 | -14.48 | -15.75 | -13.72 | -12.72 | extracted core, s11 |
-| s11_core (dB) | at most -8 | -16.17 | -18.22 | -14.82 | -14.74 | extracted core, core_s11 |
-| psrr, worst of 10 samples (dB) | at least 30 | 58.31 | 53.16 | 56.31 | 60.29 | extracted core with mismatch, psrr |
-| if_offset, sigma of 10 samples (mV) | no limit | 2.22 | | | | extracted core with mismatch, offset |
-| stability, worst phase margin (deg) | at least 45 | 68.38 | 57.28 | 63.08 | 74.23 | extracted core, stability |
+| gain_range (dB) | at least 15 | 20.41 | 18.78 | 19.08 | 21.36 | extracted core, gain_steps |
+| gain_step_min (dB) | at least 0.2 | 1.21 | 1.10 | 1.13 | 0.83 | extracted core, gain_steps |
+| s11 at codes 0 and 15 (dB) | at most -8 | -14.59 | -15.74 | -13.71 | -12.84 | extracted core, s11 |
+| s11_core (dB) | at most -8 | -16.28 | -18.23 | -14.78 | -14.87 | extracted core, core_s11 |
+| psrr, worst of 10 samples (dB) | at least 30 | 58.41 | 53.22 | 56.37 | 60.39 | extracted core with mismatch, psrr |
+| if_offset, sigma of 10 samples (mV) | no limit | 2.12 | | | | extracted core with mismatch, offset |
+| stability, worst phase margin (deg) | at least 45 | 68.19 | 57.06 | 62.88 | 74.06 | extracted core, stability |
 | startup (us) | at most 10 | 0 | 0.13 | 0.04 | 0 | schematic (bias), startup |
-| nf_dsb (dB) | at most 8 | 7.29 | 9.38 | 9.61 | 6.37 | extracted core, model (estimate from `.noise`) |
-| iip3 (dBm) | at least -15 | -12.93 | -13.73 | -11.45 | -12.72 | extracted core, model |
-| model_agreement (dB) | at most 1 | 0.32 | 0.43 | 0.21 | 0.32 | extracted core, model against the receiver at codes 0 and 15 |
+| nf_dsb (dB) | at most 8 | 7.14 | 9.08 | 9.25 | 6.29 | extracted core, model (estimate from `.noise`) |
+| iip3 (dBm) | at least -15 | -13.08 | -13.85 | -11.63 | -12.86 | extracted core, model |
+| model_agreement (dB) | at most 1 | 0.35 | 0.51 | 0.26 | 0.33 | extracted core, model against the receiver at codes 0 and 15 |
 | sequencer_bench, failures | 0 | 0 | | | | sequencer RTL in Icarus, sequencer |
 | sequencer_reset, unknown outputs | 0 | 0 | | | | sequencer RTL in Icarus, sequencer |
 | flow_setup, flow_hold (ns) | at least 0 | 7.83, 0.17 | | | | routed sequencer, worst of slow and fast, flow |
 | flow_route, violations | 0 | 0 | | | | routed sequencer, flow |
 
 nf_dsb misses at ss_cold and ss_hot and stands in `signoff/pending`, so the receiver's configuration
-ends SIGNOFF OPEN. On the schematic the model reads 8.07 dB at ss_hot, and the drawn core costs the
-rest (Design notes, Noise on the drawn core). The sequencer and flow rows run once, because the RTL has
+ends SIGNOFF OPEN. On the schematic the model read 8.07 dB at ss_hot, and the drawn core costs the
+rest. Two attempts are recorded in the design notes (Model): the first, in the committed layout, moved
+ss_hot from 9.61 to 9.25 dB, and the second, more transconductor current measured on its own, from
+9.61 to 8.62 dB. The sequencer and flow rows run once, because the RTL has
 no process corner and the flow times its own slow and fast corners. The stretch rows nf_dsb_stretch
 (5 dB) and iip3_stretch (-10 dBm) are printed and missed at every corner.
 
 `signoff run signoff/squall_rx_crossings.toml` holds the same rows at the crossings of the specified
-ranges that the four corners leave out, with the extracted core (SIGNOFF PASS in the same CI run):
+ranges that the four corners leave out, with the extracted core. The figures below are from its run
+of 2026-12-22 (SIGNOFF PASS), on the drawn core before the first noise attempt:
 
 | Row | Limit | ff, 85 C, 1.62 V, passives low | ss, -20 C, 1.62 V, passives low | ff, -20 C, 1.98 V, passives high |
 |---|---|---|---|---|
 | cg_code15 (dB) | 15 to 22 | 15.84 | 15.39 | 21.16 |
-| gain_range (dB) | at least 15 | 19.77 | 18.86 | 21.07 |
-| gain_step_min (dB) | at least 0.2 | 1.11 | 1.04 | 0.71 |
+| gain_range (dB) | at least 15 | 20.41 | 18.78 | 19.08 | 21.36 | extracted core, gain_steps |
+| gain_step_min (dB) | at least 0.2 | 1.21 | 1.10 | 1.13 | 0.83 | extracted core, gain_steps |
 | s11 (dB) | at most -8 | -12.61 | -16.76 | -13.47 |
 
 The rf_core layout has zero DRC errors in KLayout and Magic, matches its schematic in LVS, and carries
-2245 fF of extracted wiring capacitance. Every planted fault is caught: startup_injector_off
+2177 fF of extracted wiring capacitance. Every planted fault is caught: startup_injector_off
 (startup), dac_taps_exchanged (gain_step_min), quad_reference_width (iip3, model), strobe_one_clock_late
 (sequencer_bench) and the layout fault body_leg_contacts (LVS).
 
-Records outside CI, each with the extracted core:
+Records outside CI, each with the extracted core as it stood before the first noise attempt moved the
+quad dummies and two LNTA tracks (runs of 2026-12-23 and 2026-12-22):
 
 | Record | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | whole-receiver two-tone IIP3 at -35 dBm a tone (dBm), `make two-tone-record` | -12.02 | -13.00 | -10.79 | -11.78 |
 | same at -45 dBm a tone (dBm) | -12.12 | -13.29 | -10.90 | -11.87 |
-| model IIP3 at the same corner (dBm), model bench | -12.93 | -13.73 | -11.45 | -12.72 |
+| model IIP3 at the same corner and core (dBm), model bench | -12.93 | -13.73 | -11.45 | -12.72 |
 | conversion gain range, codes 0 to 15 (dB), `make conversion-steps` | 20.20 | 18.37 | 18.67 | 21.30 |
 
 The model's IIP3 reads 0.7 to 1.0 dB below the whole receiver's, because it adds the RF chain's and the
