@@ -4,22 +4,22 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 B ?= rx_tran
 C ?= tt
 
-.PHONY: sim bench block crossings conversion-steps two-tone-record test-sweep plots deps test layout layout-png signoff check taps clean
+.PHONY: sim bench block crossings extraction-check conversion-steps two-tone-record test-sweep plots deps test layout layout-png signoff check taps clean
 
 # main job: the whole receiver at the typical corner
-sim:
+sim: build/pex/rf_core.spice
 	$(SIGNOFF) sim signoff/squall_rx.toml rx_tran --corner tt
 
-bench:
+bench: build/pex/rf_core.spice
 	$(SIGNOFF) sim signoff/squall_rx.toml $(B) --corner $(C)
 
 .PHONY: sequencer flow
 
-sequencer:
+sequencer: build/pex/rf_core.spice
 	$(SIGNOFF) sim signoff/squall_rx.toml sequencer --corner tt
 
 # the sequencer through OpenROAD-flow-scripts, in build/flow
-flow:
+flow: build/pex/rf_core.spice
 	$(SIGNOFF) sim signoff/squall_rx.toml flow --corner tt
 
 # a block bench of benches/blocks, outside sign-off
@@ -43,7 +43,7 @@ crossings:
 CONVERSION_CORNERS := tt ss_cold ss_hot ff_cold
 CONVERSION_CODES := 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 CONVERSION_JOBS ?= 3
-conversion-steps: layout
+conversion-steps: build/pex/rf_core.spice
 	@rm -rf build/conversion && mkdir -p build/conversion
 	@status=0; for corner in $(CONVERSION_CORNERS); do \
 	  for code in $(CONVERSION_CODES); do echo "$$corner.rx_tran.$$code rx_tran $$corner --at code=$$code"; done; \
@@ -55,13 +55,28 @@ conversion-steps: layout
 	$(PYTHON) tools/conversion_steps.py build/conversion $(CONVERSION_CORNERS) || status=1; \
 	exit $$status
 
+# rx_tran, s11 and the model on the merged view and on Magic's finger-by-finger netlist, outside CI
+EXTRACTION_CORNERS := tt,ss_hot
+extraction-check: build/pex/rf_core.spice
+	@rm -rf build/extraction_check && mkdir -p build/extraction_check
+	@status=0; for view in merged fingers; do \
+	  config=$$( [ $$view = merged ] && echo signoff/squall_rx.toml || echo benches/fingers.toml ); \
+	  start=$$(date +%s); \
+	  $(SIGNOFF) sim $$config rx_tran s11 model --corner $(EXTRACTION_CORNERS) -j 4 \
+	    --out build/extraction_check/$$view > build/extraction_check/$$view.log 2>&1 \
+	    || { echo "$$view: failed, see build/extraction_check/$$view.log"; status=1; }; \
+	  echo "$$view: $$(( $$(date +%s) - start )) s of wall time"; \
+	done; \
+	$(PYTHON) tools/extraction_check.py build/extraction_check $$(echo $(EXTRACTION_CORNERS) | tr , ' ') || status=1; \
+	exit $$status
+
 # the whole receiver's two-tone at two levels a tone and every corner, extracted core, outside CI;
 # TWO_TONE_SCHEMATIC=1 runs the schematic core instead
 TWO_TONE_CORNERS := tt ss_cold ss_hot ff_cold
 TWO_TONE_LEVELS := -35 -45
 TWO_TONE_JOBS ?= 2
 TWO_TONE_OUT = build/two_tone$(if $(TWO_TONE_SCHEMATIC),_schematic)
-two-tone-record: layout
+two-tone-record: build/pex/rf_core.spice
 	@rm -rf $(TWO_TONE_OUT) && mkdir -p $(TWO_TONE_OUT)
 	@status=0; for corner in $(TWO_TONE_CORNERS); do for level in $(TWO_TONE_LEVELS); do \
 	  echo "$$corner $$level"; \
@@ -78,7 +93,7 @@ two-tone-record: layout
 # the production-test sequencer stepping the gain code on transistors at ss_hot, outside CI;
 # the gate's settling at each strobe is taken to dB with gain_steps at the same corner
 SEQUENCER_RTL ?= rtl/sequencer.sv
-test-sweep: layout
+test-sweep: build/pex/rf_core.spice
 	@rm -rf build/test_sweep && mkdir -p build/test_sweep
 	iverilog -g2012 -o build/test_sweep/test_sweep_driver.vvp benches/test_sweep_driver.sv $(SEQUENCER_RTL)
 	@status=0; for bench in gain_steps test_sweep; do \
@@ -108,13 +123,21 @@ plots: layout-png
 	    > build/plots/$$name.log 2>&1 || { echo "$$name: failed, see build/plots/$$name.log"; exit 1; }' job
 	$(PYTHON) tools/plots.py build/plots
 
-# the drawn core, from its magic script
+# the drawn core from its magic script, then its capacitance-only extraction with the parallel
+# fingers merged, which every configuration signs off on
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
-	mkdir -p build
-	rm -f build/gds/rf_core.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/rf_core.tcl \
-	  < /dev/null > build/rf_core_layout.log 2>&1
+	mkdir -p build/pex
+	rm -f build/gds/rf_core.gds build/pex/rf_core_fingers.spice build/pex/rf_core.spice
+	$(MAGIC) layout/rf_core.tcl < /dev/null > build/rf_core_layout.log 2>&1
 	@test -s build/gds/rf_core.gds || { tail -20 build/rf_core_layout.log; exit 1; }
+	cd build/pex && $(MAGIC) ../../layout/extract.tcl < /dev/null > extract.log 2>&1
+	@test -s build/pex/rf_core_fingers.spice || { tail -20 build/pex/extract.log; exit 1; }
+	$(PYTHON) -m squall.extraction build/pex/rf_core_fingers.spice cells/rf_core.sp build/pex/rf_core.spice
+
+# the same, for the targets that simulate the receiver, when a source of the view has changed
+build/pex/rf_core.spice: layout/rf_core.tcl layout/extract.tcl squall/extraction.py cells/rf_core.sp
+	$(MAKE) layout
 
 # doc/rf_core_layout.png, generated from the built layout
 layout-png: layout
