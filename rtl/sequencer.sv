@@ -14,11 +14,6 @@ module sequencer #(
 
     localparam int COUNT_WIDTH = $clog2(DWELL);
 
-    // test_en low clears the sweep without a clock, because the tester clock
-    // is absent in the patch and a restart must begin at code 0
-    logic clear_n;
-    assign clear_n = rst_n & test_en;
-
     // the first edge after a clear only sets running, because test_en rises between edges and
     // code 0 would otherwise get less than SETTLE whole clocks before its strobe. running is then
     // the only flop whose input differs from its clear value when the clear is released.
@@ -36,13 +31,15 @@ module sequencer #(
     assign done_next = done | (last_count & (code == 4'd15));
     assign count_next = (!running || done || last_count) ? '0 : count + 1'b1;
 
-    always_ff @(posedge clk or negedge clear_n) begin
-        if (!clear_n) begin
-            running <= 1'b0;
-            code <= 4'd0;
-            count <= '0;
-            done <= 1'b0;
-            window <= 1'b0;
+    // test_en low clears the sweep without a clock, because the tester clock is absent in the
+    // patch and a restart must begin at code 0. Each clear has its own edge, so an rst_n pulse
+    // while test_en is low still clears the state in simulation. Yosys's own reader maps the two
+    // onto one flop clear through an and2, while read_slang rejects a second asynchronous load.
+    always_ff @(posedge clk or negedge rst_n or negedge test_en) begin
+        if (!rst_n) begin
+            {running, code, count, done, window} <= '0;
+        end else if (!test_en) begin
+            {running, code, count, done, window} <= '0;
         end else begin
             running <= 1'b1;
             if (last_count && !done && code != 4'd15)

@@ -5,11 +5,13 @@ module reset_tb;
     localparam int TRIALS = 400;
     localparam int SEED = 1802;
     localparam int HALF_PERIOD = 10;
+    localparam int DWELL = 128;
 
-    logic clk;
-    logic rst_n;
-    logic test_en;
-    logic [3:0] code_in;
+    // power-up state, with test_en low before any process starts
+    logic clk = 1'b0;
+    logic rst_n = 1'b1;
+    logic test_en = 1'b0;
+    logic [3:0] code_in = 4'd9;
     logic [3:0] gain;
     logic strobe;
 
@@ -24,6 +26,7 @@ module reset_tb;
 
     int seed = SEED;
     int unknown_outputs = 0;
+    int powerup_unknown = 0;
     int samples = 0;
 
     function automatic int pick(input int range);
@@ -51,8 +54,22 @@ module reset_tb;
     endtask
 
     initial begin
-        // every input unknown until the first reset
-        #1;
+        // rst_n pulses while test_en already holds the clear
+        #25 rst_n = 1'b0;
+        #25 rst_n = 1'b1;
+        #25 test_en = 1'b1;
+
+        // code 0 from its first edge to the edge that moves on to code 1
+        #1 sample();
+        repeat (DWELL + 1) begin
+            clocks(1);
+            #1 sample();
+        end
+        powerup_unknown = unknown_outputs;
+        test_en = 1'b0;
+        #25;
+
+        // random resets from any state
         clk = 1'(pick(2));
         scramble();
         rst_n = 1'b0;
@@ -86,6 +103,7 @@ module reset_tb;
         end
 
         $display("unknown_outputs = %0d", unknown_outputs);
+        $display("reset test: %0d unknown output bits over code 0 after power-up", powerup_unknown);
         $display("reset test: %0d trials, %0d samples of 5 output bits", TRIALS, samples);
         if (unknown_outputs != 0) $fatal(1, "outputs unknown after reset");
         $finish;
