@@ -1,9 +1,12 @@
 """Table of the gain steps in conversion against gain_steps, from the logs of make conversion-steps."""
 
-import math
 import os
-import re
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from squall.result_line import ResultLineError, read_figures  # noqa: E402
 
 CODES = range(16)
 FLAG_DB = 0.5
@@ -14,46 +17,20 @@ class RunError(Exception):
     pass
 
 
-def figures(folder, corner, bench, code=None):
+def figures(folder, corner, bench, code=None, needed=()):
     name = f"{corner}.{bench}" if code is None else f"{corner}.{bench}.{code}"
-    log = os.path.join(folder, name + ".log")
-    if not os.path.exists(log):
-        raise RunError(f"{name}: no log {log}")
-
-    # signoff sums up a run in one line, such as "rx_tran tt code=7.0: cg_db=7.3954, ..."
-    where = re.escape(bench) + " " + re.escape(corner)
-    if code is not None:
-        where += rf" code={code}(\.0)?"
-    with open(log) as file:
-        lines = [line for line in file if re.match(where + ":", line)]
-    if len(lines) != 1:
-        raise RunError(f"{name}: {len(lines)} result lines in {log}")
-
-    values = {}
-    for pair in lines[0].split(":", 1)[1].split(","):
-        key, _, value = pair.strip().partition("=")
-        try:
-            values[key] = float(value)
-        except ValueError:
-            raise RunError(f"{name}: {key} is not a number in {log}") from None
-        if not math.isfinite(values[key]):
-            raise RunError(f"{name}: {key} is {value} in {log}")
-    return values
-
-
-def figure(values, key, name):
-    if key not in values:
-        raise RunError(f"{name}: no {key}")
-    return values[key]
+    settings = {} if code is None else {"code": code}
+    try:
+        return read_figures(os.path.join(folder, name + ".log"), bench, corner, settings, needed)
+    except ResultLineError as error:
+        raise RunError(f"{name}: {error}") from None
 
 
 def corner_table(folder, corner):
-    small = figures(folder, corner, "gain_steps")
-    small_db = [figure(small, f"gain_code{code}", f"{corner} gain_steps") for code in CODES]
-    conversion_db = [
-        figure(figures(folder, corner, "rx_tran", code), "cg_db", f"{corner} rx_tran {code}")
-        for code in CODES
-    ]
+    keys = [f"gain_code{code}" for code in CODES]
+    small = figures(folder, corner, "gain_steps", needed=keys)
+    small_db = [small[key] for key in keys]
+    conversion_db = [figures(folder, corner, "rx_tran", code, ["cg_db"])["cg_db"] for code in CODES]
 
     differences = [
         (conversion_db[code] - conversion_db[15]) - (small_db[code] - small_db[15]) for code in CODES

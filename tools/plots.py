@@ -4,7 +4,6 @@ doc/rf_core_layout.png comes from make layout-png and is only checked for here.
 """
 
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -14,11 +13,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from squall.measure import MeasureError, read_wrdata  # noqa: E402
+from squall.result_line import ResultLineError, read_figures  # noqa: E402
 
 DOC = ROOT / "doc"
 GAIN_CORNERS = ("tt", "ss_cold", "ff_cold")
 CODES = range(16)
 LEVELS_DBM = (-50, -45, -40, -35, -30, -25)
+TWO_TONE_FIGURES = ("pin_dbm", "tone_low_mv", "tone_high_mv", "im3_low_mv", "im3_high_mv", "iip3_dbm")
 BAND_HZ = (2.40e9, 2.48e9)
 S11_LIMIT_DB = -8.0
 WIDTH_IN, HEIGHT_IN, DPI = 8.0, 5.0, 100
@@ -31,38 +32,12 @@ class RunError(Exception):
     pass
 
 
-def summary(folder, name, bench, corner):
+def summary(folder, name, bench, corner, needed=()):
     """Figures of the one result line that signoff sim prints for a run, as a dict of floats."""
-    log = Path(folder) / f"{name}.log"
     try:
-        text = log.read_text()
-    except OSError as error:
-        raise RunError(f"{name}: cannot read {log}: {error}") from None
-
-    # signoff sums up a run in one line, such as "two_tone tt tone_dbm=-35.0: pin_dbm=-35, ..."
-    pattern = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}( [^:]*)?: (.*)$")
-    lines = [match.group(2) for match in map(pattern.match, text.splitlines()) if match]
-    if len(lines) != 1:
-        raise RunError(f"{name}: {len(lines)} result lines in {log}")
-
-    values = {}
-    for pair in lines[0].split(","):
-        key, equals, value = pair.strip().partition("=")
-        if not equals or not key:
-            raise RunError(f"{name}: cannot read '{pair.strip()}' in {log}")
-        try:
-            values[key] = float(value)
-        except ValueError:
-            raise RunError(f"{name}: {key} is not a number in {log}") from None
-        if not math.isfinite(values[key]):
-            raise RunError(f"{name}: {key} is {value} in {log}")
-    return values
-
-
-def figure(values, key, name):
-    if key not in values:
-        raise RunError(f"{name}: no {key}")
-    return values[key]
+        return read_figures(Path(folder) / f"{name}.log", bench, corner, needed=needed)
+    except ResultLineError as error:
+        raise RunError(f"{name}: {error}") from None
 
 
 def conversion_gain(code15_db, small_signal_db):
@@ -120,11 +95,10 @@ def db_volt(millivolt):
 def gain_data(folder):
     curves = {}
     for corner in GAIN_CORNERS:
-        conversion = summary(folder, f"conversion_gain.{corner}", "conversion_gain", corner)
-        code15 = figure(conversion, "cg_db", f"conversion_gain {corner}")
-        small = summary(folder, f"small_signal_steps.{corner}", "small_signal_steps", corner)
-        small_db = [figure(small, f"gain_code{code}", f"small_signal_steps {corner}") for code in CODES]
-        curves[corner] = conversion_gain(code15, small_db)
+        conversion = summary(folder, f"conversion_gain.{corner}", "conversion_gain", corner, ["cg_db"])
+        keys = [f"gain_code{code}" for code in CODES]
+        small = summary(folder, f"small_signal_steps.{corner}", "small_signal_steps", corner, keys)
+        curves[corner] = conversion_gain(conversion["cg_db"], [small[key] for key in keys])
     return curves
 
 
@@ -144,15 +118,15 @@ def two_tone_data(folder):
     rows = []
     for level in LEVELS_DBM:
         name = f"two_tone.tt.{level}"
-        values = summary(folder, name, "two_tone", "tt")
-        tones = [figure(values, key, name) for key in ("tone_low_mv", "tone_high_mv")]
-        products = [figure(values, key, name) for key in ("im3_low_mv", "im3_high_mv")]
+        values = summary(folder, name, "two_tone", "tt", TWO_TONE_FIGURES)
+        tones = [values["tone_low_mv"], values["tone_high_mv"]]
+        products = [values["im3_low_mv"], values["im3_high_mv"]]
         # the mean tone in dB against the larger product, as the iip3 figure takes the worse side
         rows.append((
-            figure(values, "pin_dbm", name),
+            values["pin_dbm"],
             sum(db_volt(tone) for tone in tones) / 2.0,
             db_volt(max(products)),
-            figure(values, "iip3_dbm", name),
+            values["iip3_dbm"],
         ))
     return rows
 

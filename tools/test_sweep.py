@@ -8,10 +8,14 @@ for the table in dB.
 
 import math
 import os
-import re
 import sys
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from squall.result_line import ResultLineError, read_figures  # noqa: E402
 
 CODES = range(16)
 LIMIT_DB = 0.1
@@ -136,26 +140,15 @@ def largest_step(windows):
 
 def gain_table(log):
     """Gain of each code from one gain_steps result line."""
-    if not os.path.exists(log):
-        raise SweepError(f"no log {log}")
-    with open(log) as file:
-        lines = [line for line in file if re.match(r"gain_steps \S+:", line)]
-    if len(lines) != 1:
-        raise SweepError(f"{len(lines)} result lines in {log}")
-    values = {}
-    for pair in lines[0].split(":", 1)[1].split(","):
-        key, _, value = pair.strip().partition("=")
-        try:
-            values[key] = float(value)
-        except ValueError:
-            raise SweepError(f"{key} is not a number in {log}") from None
-    gains = []
-    for code in CODES:
-        key = f"gain_code{code}"
-        if key not in values or not math.isfinite(values[key]):
-            raise SweepError(f"no finite {key} in {log}")
-        gains.append(values[key])
-    return gains
+    try:
+        values = read_figures(log, "gain_steps")
+    except ResultLineError as error:
+        raise SweepError(str(error)) from None
+    keys = [f"gain_code{code}" for code in CODES]
+    missing = [key for key in keys if key not in values]
+    if missing:
+        raise SweepError(f"no finite {missing[0]} in {log}")
+    return [values[key] for key in keys]
 
 
 def gain_at(voltage, voltages, gains):

@@ -4,8 +4,12 @@ make two-tone-record."""
 import argparse
 import math
 import os
-import re
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from squall.result_line import ResultLineError, read_figures  # noqa: E402
 
 FIGURES = ("pin_dbm", "iip3_dbm", "tone_low_mv", "tone_high_mv", "im3_low_mv", "im3_high_mv")
 
@@ -19,30 +23,11 @@ def level_name(level):
 
 
 def figures(folder, corner, level):
-    name = f"{corner}.{level_name(level)}"
-    log = os.path.join(folder, name + ".log")
-    if not os.path.exists(log):
-        raise RunError(f"no log {log}")
-
-    # signoff sums up a run in one line, such as "two_tone tt tone_dbm=-45.0: pin_dbm=-45, ..."
-    where = rf"two_tone {re.escape(corner)} tone_dbm={re.escape(level_name(level))}(\.0)?:"
-    with open(log) as file:
-        lines = [line for line in file if re.match(where, line)]
-    if len(lines) != 1:
-        raise RunError(f"{len(lines)} result lines in {log}")
-
-    values = {}
-    for pair in lines[0].split(":", 1)[1].split(","):
-        key, _, value = pair.strip().partition("=")
-        try:
-            values[key] = float(value)
-        except ValueError:
-            raise RunError(f"{key} is not a number in {log}") from None
-    for key in FIGURES:
-        if key not in values:
-            raise RunError(f"no {key} in {log}")
-        if not math.isfinite(values[key]):
-            raise RunError(f"{key} is {values[key]} in {log}")
+    log = os.path.join(folder, f"{corner}.{level_name(level)}.log")
+    try:
+        values = read_figures(log, "two_tone", corner, {"tone_dbm": level}, FIGURES)
+    except ResultLineError as error:
+        raise RunError(str(error)) from None
     for key in FIGURES[2:]:
         if values[key] <= 0:
             raise RunError(f"{key} is {values[key]} in {log}")
