@@ -8,7 +8,7 @@ cbal_b gnd out_p 0.65227p
 lbal_b gnd bal_b 6.5227n
 rbal_b bal_b out_n 10
 
-* shunt inductor of 25 nH (q of 10) tunes out most of the lnta input capacitance
+* shunt inductor of 18 nH (q of 10) tunes out most of the lnta input capacitance
 lbal_shunt out_p bal_shunt 18n
 rbal_shunt bal_shunt out_n 27.6
 .ends balun
