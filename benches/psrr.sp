@@ -34,9 +34,16 @@ let lo_high = 0
 let lo_low = 0
 let case = 0
 
+* lo common mode with the lo sources lifted off, because through 50 ohm they would pull it to their own
+alter rlo_p r = 1e12
+alter rlo_n r = 1e12
 op
-let const.lo_high = v(xdut.lo_cm) + 0.4
-let const.lo_low = v(xdut.lo_cm) - 0.4
+let common = v(xdut.lo_cm)
+let const.lo_high = common + 0.4
+let const.lo_low = common - 0.4
+echo "lo common mode: $&common V"
+alter rlo_p r = 50
+alter rlo_n r = 50
 
 * cases: code 15 then code 0, each in both quad states
 while case < 4
