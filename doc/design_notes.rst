@@ -202,6 +202,24 @@ Tap script without the kit's compatibility mode
    conductance moved from 44.3 to 43.2 mS. ``tools/dac_taps.py`` now writes the kit's ``.spiceinit``
    beside its decks.
 
+Sequencer
+---------
+
+Clear at power-up
+   The sweep state was cleared asynchronously by rst_n & test_en. With test_en low from power-up, a
+   pulse of rst_n makes no edge on that clear, and in Icarus the state stayed unknown until test_en
+   first fell, so the whole first sweep ran with gain and strobe unknown. The reset test now powers
+   up with test_en low, pulses rst_n, raises test_en and counts the unknown output bits from then to
+   the edge that moves on to code 1. On the previous RTL it counted 650, every bit of all 130
+   samples. Each flop is now cleared on an edge of either rst_n or test_en, and the count is 0
+   (sequencer bench, RTL, 2026-12-23). Yosys's own reader, which the flow uses, maps the two clears
+   onto one reset net through an and2, the same logic as before. read_slang rejects a second
+   asynchronous load in one process, so the RTL is not read through it. The routed design reads
+   7.85 ns of setup slack, 0.167 ns of hold slack and no route violation, and its netlist passes
+   both sequencer tests (flow, routed sequencer, 2026-12-23). The fault strobe_one_clock_late was
+   regenerated for the moved lines and still gives 1814 failures on the sequencer bench (run on a
+   patched copy, 2026-12-23).
+
 Benches
 -------
 
@@ -244,6 +262,31 @@ Start-up check over the crossings
    1.02 over the corners and crossings (``ctl_bias``), so the higher current is the constant-gm law
    making up for the lower mobility, not a fault. The bench now holds gm times RB within 20 % of one,
    which still fails a dead core (the fault startup_injector_off reads 130 us).
+
+LO common mode in three benches
+   gain_steps, s11 and psrr took lo_cm from an operating point with their own static LO sources
+   (1.55 and 0.75 V behind 50 ohm) already on the LO pins. Through the termination the sources hold
+   lo_cm near their mean against the bias block's 5 kohm, so the static states were set around
+   1.150 V at both corners, while the bias block alone gives 1.153 V at tt and 1.118 V at ss_cold, as
+   with the LO AC-coupled in rx_tran. Each deck now lifts the LO sources to 1e12 ohm for its first
+   operating point, takes lo_cm there, puts the 50 ohm back and sets the static states 0.4 V either
+   side of it. The benches print the common mode they use, and each psrr sample takes its own (1.174 V
+   in the first tt sample). The runs below were made with the extracted core and the other blocks as
+   schematics, on 2026-12-23 (``signoff sim`` of gain_steps, s11 and psrr at tt and ss_cold). The
+   common mode used before comes from a scratch deck (not committed) with the same netlists.
+
+   ========================================  ===========  ===========  ==============  =============
+   Bench, figure                             tt before    tt after     ss_cold before  ss_cold after
+   ========================================  ===========  ===========  ==============  =============
+   lo_cm used (V)                            1.150        1.153        1.150           1.118
+   gain_steps, quad gate drive (mV)          676.65       676.91       571.53          568.92
+   gain_steps, range and smallest step (dB)  20.41, 1.21  20.41, 1.21  18.78, 1.10     18.78, 1.10
+   s11 (dB)                                  -14.59       -14.59       -15.74          -15.74
+   psrr, worst of 10 samples (dB)            58.41        58.41        53.22           53.22
+   ========================================  ===========  ===========  ==============  =============
+
+   No figure moved by more than 0.005 dB (0.0043 dB in one psrr sample at ss_cold). The quad gate
+   drive moved by only 2.6 mV at ss_cold, so the static states were already fully switched.
 
 Receiver
 --------
