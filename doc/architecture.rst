@@ -76,7 +76,13 @@ MIM capacitors, the feedback resistors, the quad loads and the gain shunt stay i
 cell ``rf_passives`` beside it, because the kit's MIM generator stops at 30 um a side. Each block file
 holds a ``*_devices`` subcircuit (drawn) and a ``*_passives`` subcircuit (schematic), and keeps its old
 name as a wrapper with estimated wire loads for the block benches. The drawn cell's schematic carries
-no wire loads: in the receiver it is simulated as extracted (capacitance only). The routes between
+no wire loads: in the receiver it is simulated as extracted (capacitance only). ``make layout`` writes
+that view with Magic and merges the parallel fingers that share all four nets, model, size and junction
+geometry into one kit instance with ``m`` and ``mult`` set to the count (1025 fingers in 52 instances).
+``mult`` is set because the kit's mismatch scales with 1/sqrt(l w mult), and a summed width with ``nf``
+is not used because it changes the model's evaluation. Every configuration that carries rf_core signs off
+on this view through its ``extracted`` key, and ``make extraction-check`` holds it against the
+finger-by-finger netlist. The routes between
 the drawn core and the passives are not drawn, so ``rf_passives`` carries estimated wire loads on
 each net that crosses between them.
 
