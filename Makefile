@@ -55,7 +55,8 @@ conversion-steps: build/pex/rf_core.spice
 	$(PYTHON) tools/conversion_steps.py build/conversion $(CONVERSION_CORNERS) || status=1; \
 	exit $$status
 
-# rx_tran, s11 and the model on the merged view and on Magic's finger-by-finger netlist, outside CI
+# rx_tran, s11 and the model on the merged view and on Magic's finger-by-finger netlist, outside CI;
+# signoff sim ends non-zero on a missed row too, so the table judges the runs by their figures
 EXTRACTION_CORNERS := tt,ss_hot
 extraction-check: build/pex/rf_core.spice
 	@rm -rf build/extraction_check && mkdir -p build/extraction_check
@@ -63,9 +64,8 @@ extraction-check: build/pex/rf_core.spice
 	  config=$$( [ $$view = merged ] && echo signoff/squall_rx.toml || echo benches/fingers.toml ); \
 	  start=$$(date +%s); \
 	  $(SIGNOFF) sim $$config rx_tran s11 model --corner $(EXTRACTION_CORNERS) -j 4 \
-	    --out build/extraction_check/$$view > build/extraction_check/$$view.log 2>&1 \
-	    || { echo "$$view: failed, see build/extraction_check/$$view.log"; status=1; }; \
-	  echo "$$view: $$(( $$(date +%s) - start )) s of wall time"; \
+	    --out build/extraction_check/$$view > build/extraction_check/$$view.log 2>&1; \
+	  echo "$$view: exit $$?, $$(( $$(date +%s) - start )) s of wall time, see build/extraction_check/$$view.log"; \
 	done; \
 	$(PYTHON) tools/extraction_check.py build/extraction_check $$(echo $(EXTRACTION_CORNERS) | tr , ' ') || status=1; \
 	exit $$status

@@ -6,6 +6,8 @@ export DESIGN_NICKNAME = sequencer
 export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(SEQUENCER_FLOW)/../rtl/sequencer.sv
+# Yosys's own reader (SYNTH_HDL_FRONTEND left empty), because read_slang refuses the sequencer's
+# second asynchronous clear; the two clears map onto one flop reset through an and2
 export SDC_FILE = $(SEQUENCER_FLOW)/sequencer.sdc
 
 # slow and fast repaired together
