@@ -177,11 +177,11 @@ estimates gate nothing and stand in for the model rows until the model has a rec
    :widths: 10 20 7 6 6 6 6 5 12 22
 
    "cg_code15_tt, cg_code15", "Conversion gain, code 15, 2.41 GHz to 10 MHz", "15 to 22", "19.41", "16.95", "17.35", "19.68", "dB", "extracted core", "rx_tran, signoff run of 2026-12-23"
-   "", "Conversion gain, code 15, schematic", "", "21.12", "19.17", "19.54", "21.06", "dB", "schematic before the quad dummies moved to vss", "rx_tran, signoff sim --schematic of 2026-12-22"
+   "", "Conversion gain, code 15, schematic", "", "21.16", "19.21", "19.59", "21.08", "dB", "schematic", "rx_tran, signoff sim --schematic of 2026-12-23"
    "power", "Supply power, code 15, 1.8 V", "at most 25", "21.06", "", "", "", "mW", "extracted core", "rx_tran, signoff run of 2026-12-23"
    "gain_range", "Gain range, code 0 to 15, small-signal", "at least 15", "20.41", "18.78", "19.08", "21.36", "dB", "extracted core", "gain_steps, signoff run of 2026-12-23"
    "gain_step_min", "Smallest step between adjacent codes, rising", "at least 0.2", "1.21", "1.10", "1.13", "0.83", "dB", "extracted core", "gain_steps, signoff run of 2026-12-23"
-   "", "Gain range in conversion, code 0 to 15", "", "20.20", "18.37", "18.67", "21.30", "dB", "extracted core before the first noise attempt", "make conversion-steps (Design review, row 32)"
+   "", "Gain range in conversion, code 0 to 15", "", "20.38", "18.60", "18.99", "21.39", "dB", "extracted core", "rx_tran at each code, make conversion-steps of 2026-12-23"
    "s11", "S11, 2.40 to 2.48 GHz, codes 0 and 15, worst", "at most -8", "-14.59", "-15.74", "-13.71", "-12.84", "dB", "extracted core", "s11, signoff run of 2026-12-23"
    "s11_core", "S11 of the drawn core alone through the balun", "at most -8", "-16.28", "-18.23", "-14.78", "-14.87", "dB", "extracted core", "core_s11, signoff run of the rf_core configuration of 2026-12-23"
    "psrr", "Supply rejection at 1 and 10 MHz to the differential IF, worst of 10 samples and both quad states", "at least 30", "58.41", "53.22", "56.37", "60.39", "dB", "extracted core, mismatch", "psrr, signoff run of 2026-12-23"
@@ -191,9 +191,9 @@ estimates gate nothing and stand in for the model rows until the model has a rec
    "", "DSB noise figure, estimate from .noise, schematic", "", "", "", "8.07", "", "dB", "model, schematic before the quad dummies moved to vss", "model, signoff sim --schematic of 2026-12-23"
    "iip3", "IIP3, code 15, tones 4.125 MHz apart at -35 dBm", "at least -15", "-13.08", "-13.85", "-11.63", "-12.86", "dBm", "model, extracted core", "model, signoff run of 2026-12-23"
    "iip3_stretch", "IIP3, stretch", "at least -10", "-13.08", "-13.85", "-11.63", "-12.86", "dBm", "model, extracted core", "model, signoff run of 2026-12-23; missed"
-   "", "IIP3 of the whole receiver at -35 dBm a tone", "", "-12.02", "-13.00", "-10.79", "-11.78", "dBm", "extracted core before the first noise attempt", "make two-tone-record of 2026-12-23"
-   "", "IIP3 of the whole receiver at -45 dBm a tone", "", "-12.12", "-13.29", "-10.90", "-11.87", "dBm", "extracted core before the first noise attempt", "make two-tone-record of 2026-12-23"
-   "", "IIP3 from the fitted 1:1 and 3:1 lines", "", "-12.14", "", "", "", "dBm", "extracted core before the first noise attempt", "two_tone, make plots of 2026-12-23"
+   "", "IIP3 of the whole receiver at -35 dBm a tone", "", "-12.11", "-13.05", "-10.88", "-11.91", "dBm", "extracted core", "two_tone, make two-tone-record of 2026-12-23"
+   "", "IIP3 of the whole receiver at -45 dBm a tone", "", "-12.20", "-13.34", "-10.96", "-12.00", "dBm", "extracted core", "two_tone, make two-tone-record of 2026-12-23"
+   "", "IIP3 from the fitted 1:1 and 3:1 lines", "", "-12.22", "", "", "", "dBm", "extracted core", "two_tone, make plots of 2026-12-23"
    "model_agreement", "Model against transistors, conversion gain at codes 0 and 15, worst", "at most 1", "0.35", "0.51", "0.26", "0.33", "dB", "model against the receiver, extracted core", "model, signoff run of 2026-12-23"
    "stability", "Phase margin, worst negative-feedback loop", "at least 45", "68.19", "57.06", "62.88", "74.06", "deg", "extracted core", "stability, signoff run of 2026-12-23"
    "startup", "Bias start-up after a supply ramp, worst time to 5 %", "at most 10", "0", "0.13", "0.04", "0", "us", "schematic (bias)", "startup, signoff run of 2026-12-23"
@@ -207,50 +207,57 @@ times its own slow and fast corners. Both stretch rows are missed at every corne
 missed at ss_cold and ss_hot, where the drawn core costs about 1.5 dB of noise figure against the
 schematic (Design notes, Noise on the drawn core).
 
-At the crossings the receiver's gain, steps and match are signed off in a configuration of their own
-(signoff run of 2026-12-22, extracted core):
+At every corner the model's IIP3 reads 0.75 to 0.97 dB below the whole receiver's at -35 dBm a tone,
+because the model adds the products of the RF chain and of the quad in phase. A run of the model bench
+beside ``make two-tone-record`` (``signoff sim`` at the four corners, committed core, 2026-12-23) reads
+the same iip3 as the signoff run.
+
+At the crossings the receiver's gain, steps and match are signed off in a configuration of their own.
+The figures below come from its signoff run of 2026-12-23 on the committed core, extracted, which
+passed:
 
 .. csv-table::
-   :header: "Row", "Limit", "ff_hot_low", "ss_rc_low", "ff_rc_high", "Unit"
+   :header: "Row", "Limit", "ff_hot_low", "ss_rc_low", "ff_rc_high", "Unit", "Bench"
 
-   "cg_code15", "15 to 22", "15.84", "15.39", "21.16", "dB"
-   "gain_range", "at least 15", "19.77", "18.86", "21.07", "dB"
-   "gain_step_min", "at least 0.2", "1.11", "1.04", "0.71", "dB"
-   "s11", "at most -8", "-12.61", "-16.76", "-13.47", "dB"
+   "cg_code15", "15 to 22", "16.23", "15.84", "21.54", "dB", "rx_tran"
+   "gain_range", "at least 15", "19.92", "19.07", "21.22", "dB", "gain_steps"
+   "gain_step_min", "at least 0.2", "1.14", "1.04", "0.72", "dB", "gain_steps"
+   "s11", "at most -8", "-12.69", "-16.89", "-13.57", "dB", "s11"
 
-At the crossings the noise estimate reads 9.45 dB at ff_hot_low and 8.16 dB at ss_rc_low, over the
-8 dB of nf_dsb. Both stand open in the pending list (Design notes, Noise at the crossings).
+The noise estimate misses the 8 dB of nf_dsb at two crossings. It reads 9.44 dB at ff_hot_low and
+8.15 dB at ss_rc_low, against 5.35 dB at ff_rc_high (block bench noise on the schematic, ``make crossings``
+of 2026-12-23). Both misses stand open in the pending list (Design notes, Noise at the crossings).
 
 Typical characteristics
 -----------------------
 
 The plots below are made by ``make plots``, which runs the benches of ``benches/plots.toml`` in
-build/plots and draws them with ``tools/plots.py``. Every one is of the extracted core, with the DAC,
-the LO buffer and the bias as schematics, and the figures quoted with them come from the run of
-2026-12-23, made on the drawn core as it stood before the first noise attempt moved the quad dummies
-and two LNTA tracks (code 15 gain since then: the electrical table).
+build/plots and draws them with ``tools/plots.py``. Every one is of the committed core, extracted, with
+the DAC, the LO buffer and the bias as schematics, and the figures quoted with them come from the run
+of 2026-12-23.
 
 .. image:: plot_gain_code.png
    :width: 100%
 
 The conversion gain is plotted at tt and at the corners of the lowest and highest code 15 gain. Code 15
 is the rx_tran transient in conversion at each corner, and every other code is stepped down from it by
-the small-signal steps of gain_steps. The middle codes therefore read up to 0.6 dB low against a
-transient at each code, while the range agrees within about 0.1 dB (Design review, row 32).
+the small-signal steps of gain_steps. The middle codes therefore read up to 0.7 dB low against a
+transient at each code (0.48 dB at tt, 0.44 dB at ss_cold and 0.70 dB at ff_cold), while the range
+agrees within 0.18 dB (``make conversion-steps`` of 2026-12-23, Design notes, Gain steps in conversion).
 
 .. csv-table::
    :header: "Figure", "tt", "ss_cold", "ff_cold", "Unit"
 
-   "Conversion gain, code 0", "-1.24", "-2.08", "-1.90", "dB"
-   "Conversion gain, code 15", "18.97", "16.42", "19.36", "dB"
-   "Range, code 0 to 15", "20.21", "18.49", "21.26", "dB"
+   "Conversion gain, code 0", "-1.00", "-1.83", "-1.68", "dB"
+   "Conversion gain, code 15", "19.41", "16.95", "19.68", "dB"
+   "Range, code 0 to 15", "20.41", "18.78", "21.36", "dB"
 
 .. image:: plot_s11.png
    :width: 100%
 
 S11 at tt is swept from 2.30 to 2.60 GHz in 5 MHz steps at codes 0 and 15, which differ by less than
-0.03 dB. It rises with frequency from -18.0 dB at 2.30 GHz to -12.4 dB at 2.60 GHz. The worst point from
-2.40 to 2.48 GHz lies at the band edge, 2.48 GHz, with -14.48 dB at code 0 and -14.49 dB at code 15.
+0.03 dB. It rises with frequency from -18.1 dB at 2.30 GHz to -12.5 dB at 2.60 GHz. The worst point from
+2.40 to 2.48 GHz lies at the band edge, 2.48 GHz, with -14.59 dB at code 0 and -14.61 dB at code 15.
 
 .. image:: plot_two_tone.png
    :width: 100%
@@ -263,15 +270,16 @@ where the tone still rises within 0.1 dB of 1:1, and cross at the intercept.
 .. csv-table::
    :header: "Figure", "Value", "Unit"
 
-   "IIP3 from the fitted lines", "-12.14", "dBm"
-   "OIP3 from the fitted lines, differential peak", "-3.86", "dBV"
+   "IIP3 from the fitted lines", "-12.22", "dBm"
+   "OIP3 from the fitted lines, differential peak", "-3.53", "dBV"
    "Free slope of the IF tone, -50 to -35 dBm", "0.99", ""
    "Free slope of IM3, -50 to -35 dBm", "2.96", ""
-   "IIP3 of the two_tone bench at each level, -50 to -35 dBm", "-12.30 to -12.02", "dBm"
-   "IIP3 of the two_tone bench at -30 and -25 dBm", "-11.73, -11.00", "dBm"
+   "IIP3 of the two_tone bench at each level, -50 to -35 dBm", "-12.36 to -12.11", "dBm"
+   "IIP3 of the two_tone bench at -30 and -25 dBm", "-11.82, -11.08", "dBm"
 
-The fitted intercept with the extracted core reads 0.69 dB above the schematic figure of the two_tone
-bench at -35 dBm (-12.83 dBm). Neither is the gating iip3 figure, which comes from the model.
+The fitted intercept with the extracted core reads 0.62 dB above the schematic figure of the two_tone
+bench at -35 dBm, -12.84 dBm (``signoff sim`` of benches/records.toml with ``--schematic`` at tt,
+2026-12-23). Neither is the gating iip3 figure, which comes from the model.
 
 Production test
 ---------------
@@ -344,8 +352,8 @@ kept below 180 ns. The block bench ctl_dac reads a time constant of 98.3 ns at s
 ss_cold, and settling to 1 % of the full step in 393 ns and 365 ns, against the 1.28 us of SETTLE at
 50 MHz (schematic, runs of 2026-12-23). ``make test-sweep`` drives the DAC and gain shunt on
 transistors at ss_hot from the sequencer RTL through a whole sweep, and reads a time constant of
-94.4 ns and every code within 0.001 dB of its final gain at its strobe (run of 2026-12-23). DWELL and
-SETTLE are parameters of the RTL.
+94.4 ns and every code within 0.002 dB of its final gain at its strobe (committed core, extracted, run
+of 2026-12-23). DWELL and SETTLE are parameters of the RTL.
 
 Layout
 ------

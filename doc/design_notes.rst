@@ -325,10 +325,9 @@ Crossings
 
 ``make crossings`` runs each block's shortest bench on the schematic at ff, 85 C and 1.62 V with low
 passives (ff_hot_low), ss at -20 C and 1.62 V with low passives (ss_rc_low), and ff at -20 C and 1.98 V
-with high passives (ff_rc_high). The receiver benches (gain_steps, s11, rx_tran) in the table were run
-at the same crossings with the extracted core, by ``make crossings`` before they moved into
-``signoff/squall_rx_crossings.toml``, which CI signs off and which gives the same gain, steps and S11.
-The last runs, on the committed design:
+with high passives (ff_rc_high). The receiver benches (gain_steps, s11, rx_tran) in the table come from
+``signoff run signoff/squall_rx_crossings.toml`` with the extracted core, which CI signs off. Both runs
+were made on the committed design on 2026-12-23, and the signoff run ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -350,35 +349,37 @@ The last runs, on the committed design:
      - 0.56, 0.11
      - 0.35, 0.11
    * - gain_steps, range and smallest step (dB), extracted core
-     - 19.77, 1.11
-     - 18.86, 1.04
-     - 21.07, 0.71
+     - 19.92, 1.14
+     - 19.07, 1.04
+     - 21.22, 0.72
    * - s11 (dB), extracted core
-     - -12.61
-     - -16.76
-     - -13.47
+     - -12.69
+     - -16.89
+     - -13.57
    * - rx_tran, conversion gain (dB) and power (mW), extracted core
-     - 15.84, 25.67
-     - 15.39, 16.11
-     - 21.16, 20.31
+     - 16.23, 25.67
+     - 15.84, 16.11
+     - 21.54, 20.31
    * - noise, DSB estimate (dB)
-     - 9.45
-     - 8.16
+     - 9.44
+     - 8.15
      - 5.35
    * - two_tone at -35 dBm a tone, IIP3 (dBm)
-     - -9.62
-     - -11.86
-     - -13.39
+     - -10.30
+     - -12.62
+     - -14.17
 
 The bias at ff_hot_low reads 27.07 uA against its designed 20 uA. The core keeps gm times RB between
 0.91 and 1.02 at every corner and crossing (``ctl_bias``), so the higher current is the constant-gm law
 making up for the lower mobility at 85 C with low resistors, not a fault.
 
 The conversion gain, gain steps and S11 at the three crossings are rows of
-``signoff/squall_rx_crossings.toml``. Every row of the receiver holds at the crossings
-except the noise estimate, which reads 9.45 dB at
-ff_hot_low and 8.16 dB at ss_rc_low against 8 dB. It stands in ``signoff/pending`` as crossing_noise,
-after the three attempts below.
+``signoff/squall_rx_crossings.toml``, and all of them hold. The conversion gain keeps 0.84 dB above
+15 dB at ss_rc_low and 0.46 dB under 22 dB at ff_rc_high. The noise estimate misses the 8 dB of nf_dsb,
+with 9.44 dB at ff_hot_low and 8.15 dB at ss_rc_low. It stands in ``signoff/pending`` as
+crossing_noise, after the three attempts below. The 25.67 mW at ff_hot_low is over 25 mW, but the
+power row is specified at tt and 1.8 V only. The whole receiver's IIP3 at ff_rc_high, -14.17 dBm on the
+schematic, keeps 0.83 dB above the -15 dBm of iip3, which is judged on the model at the four corners.
 
 Gain across the passives
    The first run of the crossings with the extracted core gave 13.95 dB at ff_hot_low, 14.09 dB at
@@ -406,25 +407,25 @@ Noise and intercept after the divider change
 Noise at the crossings
    At ff_hot_low the quad's share of the output noise is 38 %, of which the two tails, the largest
    single terms there, take 16 %. The switches spend 54 % of the LO period in transition, and the
-   LNTA's share is 31 % and the Gm's 16 %. Three attempts were run
-   with the block bench noise at ff_hot_low. The divider change with 15 um Cc1 and 8.6 um loads moved
-   it from 10.02 to 9.45 dB. The larger LO buffer tail moved it from 10.04 to 9.93 dB (with 13 um Cc1 and
-   9.9 um loads). The stronger LNTA stage 1 gave 9.05 dB with 15 um Cc1. The committed design reads
-   9.45 dB at ff_hot_low and 8.16 dB at ss_rc_low. None of the three reaches 8 dB at ff_hot_low
-   without more current in the LNTA and the quad. The bench feeds every block from an ideal 20 uA,
-   while the bias block gives 27.07 and 21.85 uA at these crossings. With those references the
-   estimate reads 7.91 and 7.74 dB (design review row 38), so part of the miss is the bench itself.
+   LNTA's share is 31 % and the Gm's 16 % (block bench noise on the committed design, ``make crossings``
+   of 2026-12-23). Three attempts were run with the block bench noise at ff_hot_low. The divider change
+   with 15 um Cc1 and 8.6 um loads moved it from 10.02 to 9.45 dB. The larger LO buffer tail moved it
+   from 10.04 to 9.93 dB (with 13 um Cc1 and 9.9 um loads). The stronger LNTA stage 1 gave 9.05 dB with
+   15 um Cc1. The committed design reads 9.44 dB at ff_hot_low and 8.15 dB at ss_rc_low in the same
+   run. None of the three reaches 8 dB at ff_hot_low without more current in the LNTA and the quad. The
+   bench feeds every block from an ideal 20 uA, while the bias block gives 27.07 and 21.85 uA at these
+   crossings. With those references the estimate read 7.91 and 7.74 dB (design review row 38), so part
+   of the miss is the bench itself.
 
 Gain steps in conversion
 ------------------------
 
-``make conversion-steps`` runs ``rx_tran`` at codes 0 to 15 (its parameter ``code``) and ``gain_steps`` once at
-each of the four corners, with the extracted core and the DAC, LO buffer and bias as schematics. It
-compares the conversion gain code by code with the small-signal gain at the quad sources. Because the
+``make conversion-steps`` runs ``rx_tran`` at codes 0 to 15 (its parameter ``code``) and ``gain_steps``
+once at each of the four corners, with the extracted core and the DAC, LO buffer and bias as schematics.
+It compares the conversion gain code by code with the small-signal gain at the quad sources. Because the
 two gains have different references, the difference is taken relative to code 15, where the triode is
 off (conversion minus small-signal, each less its own code 15 value). The last run, on the committed
-design, was made in two parts, tt and ss_cold with three simulations at a time (43 minutes, beside
-other runs) and ss_hot and ff_cold with six (20 minutes).
+core on 2026-12-23, took 21 minutes with two simulations at a time.
 
 .. list-table:: Conversion gain at each code and its difference from gain_steps, extracted core (dB)
    :header-rows: 1
@@ -439,168 +440,175 @@ other runs) and ss_hot and ff_cold with six (20 minutes).
      - ff_cold
      - ff_cold difference
    * - 0
-     - -1.24
-     - 0.01
-     - -1.95
-     - 0.13
-     - -1.94
-     - 0.07
-     - -1.94
+     - -0.97
+     - 0.03
+     - -1.64
+     - 0.19
+     - -1.63
+     - 0.09
+     - -1.71
      - -0.03
    * - 1
-     - 0.03
-     - 0.05
-     - -0.72
-     - 0.16
-     - -0.78
+     - 0.30
      - 0.09
-     - -0.55
-     - 0.03
-   * - 2
-     - 1.31
-     - 0.11
-     - 0.50
-     - 0.20
-     - 0.39
+     - -0.39
+     - 0.24
+     - -0.46
      - 0.12
-     - 0.90
-     - 0.13
-   * - 3
-     - 2.61
-     - 0.16
-     - 1.69
-     - 0.23
-     - 1.54
-     - 0.15
-     - 2.37
-     - 0.21
-   * - 4
-     - 3.93
-     - 0.22
-     - 2.85
-     - 0.26
-     - 2.70
-     - 0.18
-     - 3.91
-     - 0.32
-   * - 5
-     - 5.26
-     - 0.27
-     - 3.99
-     - 0.28
-     - 3.85
-     - 0.20
-     - 5.46
-     - 0.39
-   * - 6
-     - 6.62
-     - 0.32
-     - 5.11
-     - 0.30
-     - 5.00
-     - 0.21
-     - 7.09
-     - 0.49
-   * - 7
-     - 8.00
-     - 0.35
-     - 6.21
-     - 0.30
-     - 6.15
-     - 0.22
-     - 8.72
-     - 0.55
-   * - 8
-     - 9.38
-     - 0.36
-     - 7.29
-     - 0.29
-     - 7.29
-     - 0.21
-     - 10.38
-     - 0.61
-   * - 9
-     - 10.77
-     - 0.35
-     - 8.37
-     - 0.26
-     - 8.45
-     - 0.19
-     - 11.99
-     - 0.59
-   * - 10
-     - 12.17
-     - 0.32
-     - 9.44
-     - 0.22
-     - 9.61
-     - 0.17
-     - 13.59
-     - 0.56
-   * - 11
-     - 13.55
-     - 0.25
-     - 10.53
-     - 0.16
-     - 10.79
-     - 0.12
-     - 15.07
-     - 0.46
-   * - 12
-     - 14.92
-     - 0.16
-     - 11.65
-     - 0.08
-     - 12.01
-     - 0.06
-     - 16.45
-     - 0.33
-   * - 13
-     - 16.25
-     - 0.06
-     - 12.83
-     - -0.00
-     - 13.29
-     - -0.01
-     - 17.63
-     - 0.17
-   * - 14
-     - 17.55
-     - -0.02
-     - 14.17
-     - -0.08
-     - 14.67
-     - -0.07
-     - 18.59
+     - -0.32
      - 0.05
+   * - 2
+     - 1.60
+     - 0.16
+     - 0.83
+     - 0.29
+     - 0.71
+     - 0.16
+     - 1.14
+     - 0.15
+   * - 3
+     - 2.91
+     - 0.22
+     - 2.04
+     - 0.33
+     - 1.88
+     - 0.20
+     - 2.62
+     - 0.25
+   * - 4
+     - 4.24
+     - 0.29
+     - 3.21
+     - 0.38
+     - 3.04
+     - 0.24
+     - 4.17
+     - 0.36
+   * - 5
+     - 5.59
+     - 0.35
+     - 4.37
+     - 0.41
+     - 4.21
+     - 0.27
+     - 5.73
+     - 0.45
+   * - 6
+     - 6.96
+     - 0.41
+     - 5.50
+     - 0.43
+     - 5.37
+     - 0.29
+     - 7.38
+     - 0.56
+   * - 7
+     - 8.35
+     - 0.46
+     - 6.61
+     - 0.44
+     - 6.53
+     - 0.31
+     - 9.01
+     - 0.63
+   * - 8
+     - 9.75
+     - 0.48
+     - 7.71
+     - 0.44
+     - 7.69
+     - 0.31
+     - 10.68
+     - 0.70
+   * - 9
+     - 11.14
+     - 0.47
+     - 8.79
+     - 0.41
+     - 8.86
+     - 0.30
+     - 12.30
+     - 0.68
+   * - 10
+     - 12.55
+     - 0.44
+     - 9.88
+     - 0.37
+     - 10.04
+     - 0.27
+     - 13.91
+     - 0.66
+   * - 11
+     - 13.95
+     - 0.37
+     - 10.98
+     - 0.30
+     - 11.24
+     - 0.22
+     - 15.40
+     - 0.55
+   * - 12
+     - 15.33
+     - 0.27
+     - 12.11
+     - 0.22
+     - 12.48
+     - 0.15
+     - 16.78
+     - 0.42
+   * - 13
+     - 16.68
+     - 0.14
+     - 13.30
+     - 0.11
+     - 13.79
+     - 0.07
+     - 17.96
+     - 0.23
+   * - 14
+     - 17.99
+     - 0.03
+     - 14.66
+     - -0.00
+     - 15.21
+     - -0.02
+     - 18.93
+     - 0.08
    * - 15
-     - 18.97
+     - 19.41
      - 0.00
-     - 16.42
+     - 16.95
      - 0.00
-     - 16.73
+     - 17.35
      - 0.00
-     - 19.36
+     - 19.68
      - 0.00
 
-The range in conversion is 20.20, 18.37, 18.67 and 21.30 dB at tt, ss_cold, ss_hot and ff_cold,
-against 20.21, 18.49, 18.74 and 21.26 dB from gain_steps. Every step in conversion rises. The smallest
-is 1.26 dB (code 0 to 1) at tt, 1.07 dB (code 8 to 9) at ss_cold, 1.15 dB (code 6 to 7) at ss_hot and
-0.77 dB (code 14 to 15) at ff_cold. The middle codes lose less gain in conversion than gain_steps
-predicts, by at most 0.36 dB at tt, 0.30 dB at ss_cold, 0.22 dB at ss_hot and 0.61 dB at ff_cold,
-where codes 7 to 10 differ by more than 0.5 dB.
+The range in conversion is 20.38, 18.60, 18.99 and 21.39 dB at tt, ss_cold, ss_hot and ff_cold,
+against 20.41, 18.78, 19.08 and 21.36 dB from gain_steps. Every step in conversion rises. The smallest
+is 1.27 dB (code 0 to 1) at tt, 1.08 dB (code 8 to 9) at ss_cold, 1.16 dB (code 6 to 7) at ss_hot and
+0.75 dB (code 14 to 15) at ff_cold. The middle codes lose less gain in conversion than gain_steps
+predicts, by at most 0.48 dB at tt, 0.44 dB at ss_cold, 0.31 dB at ss_hot and 0.70 dB at ff_cold,
+where codes 6 to 11 differ by more than 0.5 dB.
+
+Every run printed its figures, but the target still ends with status 1 and reports 57 of the 64
+rx_tran runs as failed. ``benches/conversion.toml`` runs the receiver under the bench name rx_tran, so
+signoff sim judges the rows of rx_tran on each run. cg_code15 misses at every code whose gain is under
+15 dB, and power misses at every ff_cold code (27.95 mW at code 15), where the specification does not
+set it.
 
 The difference comes from the quad rather than the triode. gain_steps holds one switch of each pair
-fully on, while in conversion each pair passes through its balanced state twice a period, where the
-two switches share the tail, the quad's input conductance is higher and the triode takes a smaller
-share of the Gm current. On the design before the divider revision, a copy of gain_steps with the
-quad balanced (LO offset zero, not committed) read a range of 17.94 dB at tt against 20.09 dB
-hard-switched, and a copy of the conversion bench that also records the quad sources (not committed) showed the
-split at tt. The RF voltage across the quad sources fell from code 15 to code 8 by 9.95 dB in
-conversion against 9.87 dB in gain_steps, while the IF per volt at the quad sources rose 0.58 dB. At
-code 0 the voltage fell 0.33 dB more than in gain_steps and the IF per volt rose 0.51 dB, so the two
-terms partly cancel there and the difference is largest at the middle codes. The common-mode ripple
-at twice the LO on the quad sources read 53 mV at codes 0, 8 and 15 alike.
+fully on, while in conversion each pair passes through its balanced state twice a period, where the two
+switches share the tail, the quad's input conductance is higher and the triode takes a smaller share of
+the Gm current. The two scratch runs below were made at tt on the design before the divider revision,
+and their figures are of that design. A copy of gain_steps with the quad balanced (LO offset zero, not
+committed) read a range of 17.94 dB against 20.09 dB hard-switched, and a copy of the conversion bench
+that also records the quad sources (not committed) showed the split. The RF voltage across the quad
+sources fell from code 15 to code 8 by 9.95 dB in conversion against 9.87 dB in gain_steps, while the IF
+per volt at the quad sources rose 0.58 dB. At code 0 the voltage fell 0.33 dB more than in gain_steps
+and the IF per volt rose 0.51 dB, so the two terms partly cancel there and the difference is largest at
+the middle codes. The common-mode ripple at twice the LO on the quad sources read 53 mV at codes 0, 8
+and 15 alike.
 
 Model
 -----
@@ -645,14 +653,14 @@ Quad two-tone window
    and cuts each run by about a third, so both run at 20 ps.
 
 Noise on the drawn core
-   The model reads a DSB noise figure of 9.61 dB at ss_hot and 9.38 dB at ss_cold with the extracted
-   core, over the 8 dB limit, against 8.07 dB at ss_hot on the schematic. At ss_hot extraction takes
-   1.42 dB out of the port-to-LNTA gain (21.47 against 22.89 dB), 0.4 dB out of the transconductor and
-   lowers the commutation factor from 0.589 to 0.542. With less gain ahead of it, the quad's share
-   grows: its switches, tails and loads give 3.9 of the noise factor's excess of 8.1 at ss_hot,
-   against 1.5 of 4.4 at tt. The heaviest wiring loads of the drawn core are the stage 1 outputs
-   (82 fF a side) and the LNTA inputs (46 fF). The attempts below moved the figure, and the row stays
-   in ``signoff/pending``.
+   With the extracted core as first drawn, before the attempts below, the model read a DSB noise figure
+   of 9.61 dB at ss_hot and 9.38 dB at ss_cold, over the 8 dB limit, against 8.07 dB at ss_hot on the
+   schematic. At ss_hot extraction took 1.42 dB out of the port-to-LNTA gain (21.47 against 22.89 dB),
+   0.4 dB out of the transconductor and lowered the commutation factor from 0.589 to 0.542. With less
+   gain ahead of it, the quad's share grows: its switches, tails and loads give 3.9 of the noise
+   factor's excess of 8.1 at ss_hot, against 1.5 of 4.4 at tt. The heaviest wiring loads of the drawn
+   core are the stage 1 outputs (82 fF a side) and the LNTA inputs (46 fF). The attempts below moved the
+   figure, and the row stays in ``signoff/pending``.
 
 Drawn core ahead of the quad, first attempt
    An AC run at 2.41 GHz at ss_hot and code 15, with the LO held at its static levels, on the receiver
@@ -698,7 +706,7 @@ Drawn core ahead of the quad, first attempt
    contact coverage would cut the coupling inside the devices, but they add gate and diffusion
    resistance that a capacitance-only extraction does not see, so they were not used.
 
-   .. list-table:: Model bench at ss_hot, extracted core, runs of 2026-12-23 before (main) and after
+   .. list-table:: Model bench at ss_hot, extracted core as first drawn (before) and as committed (after), runs of 2026-12-23
       :header-rows: 1
 
       * - Figure
@@ -855,9 +863,11 @@ core (the DAC, LO buffer and bias as schematics) at code 15 and each of the four
 are at 2413.125 and 2417.25 MHz against an LO at 2400.75 MHz, at -35 and -45 dBm a tone, and are read
 in one 242.42 ns window after 100 ns of settling. IIP3 is the worse of the two products, each taken
 against the tone beside it. The slope is the rise of each product, and of each tone, in dB for every
-dB of input between the two levels. The last run took 38 minutes with two simulations at a time.
+dB of input between the two levels. The last run, on the committed core on 2026-12-23, took 5 minutes
+with two simulations at a time. The model's iip3 beside it comes from the model bench at the same
+corners and on the same day (``signoff sim`` of the receiver's configuration).
 
-.. list-table:: Two-tone record at code 15, extracted core (make two-tone-record)
+.. list-table:: Two-tone record at code 15, extracted core (make two-tone-record and the model bench, 2026-12-23)
    :header-rows: 1
 
    * - Corner
@@ -865,30 +875,37 @@ dB of input between the two levels. The last run took 38 minutes with two simula
      - IIP3 at -45 dBm (dBm)
      - IM3 slope, lower and upper (dB/dB)
      - Tone slope (dB/dB)
+     - Model iip3 (dBm)
    * - tt
-     - -12.02
-     - -12.12
+     - -12.11
+     - -12.20
      - 2.97, 2.95
      - 0.99
+     - -13.08
    * - ss_cold
-     - -13.00
-     - -13.29
+     - -13.05
+     - -13.34
      - 2.95, 2.92
      - 0.99
+     - -13.85
    * - ss_hot
-     - -10.79
-     - -10.90
-     - 3.06, 2.95
+     - -10.88
+     - -10.96
+     - 3.06, 2.96
      - 0.99
+     - -11.63
    * - ff_cold
-     - -11.78
-     - -11.87
+     - -11.91
+     - -12.00
      - 2.97, 2.96
      - 0.99
+     - -12.86
 
-Every product rises between 2.92 and 3.06 dB per dB and every tone 0.99 dB per dB, so both levels sit
-in the third-order region and the two intercepts agree within 0.29 dB. The lowest is -13.29 dBm at
-ss_cold. These figures gate nothing, because the iip3 row is judged on the model.
+Every run gave its figures. Every product rises between 2.92 and 3.06 dB per dB and every tone
+0.99 dB per dB, so both levels sit in the third-order region and the two intercepts agree within
+0.29 dB. The lowest is -13.34 dBm at ss_cold. The model reads 0.75 to 0.97 dB below the receiver at
+-35 dBm, because it adds the products of the RF chain and of the quad in phase. These figures gate
+nothing, because the iip3 row is judged on the model.
 
 ``make test-sweep`` runs the bench ``test_sweep`` at ss_hot with the extracted core (the DAC and gain
 shunt as schematics). The sequencer RTL (DWELL 128, SETTLE 64) runs in Icarus through ``d_cosim`` on a
@@ -897,30 +914,30 @@ the LO idle. The gate (vgate) at each strobe rise is compared with its value at 
 code's dwell. The difference is taken to dB with the gain of each code from ``gain_steps`` at ss_hot,
 linear in gate voltage between the final gates of adjacent codes, and must stay within 0.1 dB. The
 clocks to each strobe are counted from the code change at the gain pins to the strobe rise. The last
-run took 115 s for the sweep and 15 s for gain_steps.
+run, on the committed core on 2026-12-23, took 21 s for the sweep and 8 s for gain_steps.
 
 ====  ================  ===================  ===============  ====================  ===============
 Code  Clocks to strobe  Gate at strobe (mV)  Difference (mV)  gain_steps gain (dB)  Gain error (dB)
 ====  ================  ===================  ===============  ====================  ===============
-0     64.44             1412.20              -0.016           -12.62                -0.0005
-1     64.00             1376.87              -0.006           -11.49                -0.0002
-2     64.00             1346.34              -0.008           -10.35                -0.0003
-3     63.99             1319.55              -0.002           -9.22                 -0.0001
-4     64.00             1295.61              -0.007           -8.09                 -0.0004
-5     64.00             1273.85              -0.003           -6.96                 -0.0002
-6     63.99             1253.69              -0.007           -5.83                 -0.0004
-7     63.99             1234.70              -0.003           -4.69                 -0.0002
-8     63.99             1216.37              -0.015           -3.54                 -0.0009
-9     64.00             1198.30              -0.003           -2.37                 -0.0002
-10    64.00             1179.93              -0.003           -1.17                 -0.0002
-11    63.99             1160.56              -0.001           0.06                  -0.0001
-12    64.00             1139.00              -0.002           1.34                  -0.0001
-13    64.00             1112.79              -0.001           2.68                  -0.0000
-14    64.00             1074.52              0.001            4.12                  0.0000
-15    64.00             0.00                 0.001            6.11                  0.0000
+0     64.44             1412.20              -0.016           -12.39                -0.0005
+1     64.00             1376.87              -0.006           -11.25                -0.0002
+2     64.00             1346.34              -0.008           -10.12                -0.0003
+3     63.99             1319.55              -0.002           -8.99                 -0.0001
+4     64.00             1295.61              -0.007           -7.86                 -0.0004
+5     64.00             1273.85              -0.003           -6.72                 -0.0002
+6     64.00             1253.70              -0.005           -5.59                 -0.0003
+7     63.99             1234.70              -0.003           -4.44                 -0.0002
+8     63.99             1216.36              -0.018           -3.28                 -0.0012
+9     63.99             1198.29              -0.005           -2.10                 -0.0003
+10    64.00             1179.93              -0.004           -0.89                 -0.0003
+11    63.99             1160.56              -0.001           0.36                  -0.0001
+12    64.00             1139.00              -0.002           1.67                  -0.0001
+13    64.00             1112.79              -0.001           3.06                  -0.0000
+14    64.00             1074.52              0.001            4.57                  0.0000
+15    64.00             0.00                 0.001            6.69                  0.0000
 ====  ================  ===================  ===============  ====================  ===============
 
-Every code settles within 0.1 dB at its strobe. The worst is code 8 at -0.0009 dB, where all four
+Every code settles within 0.1 dB at its strobe. The worst is code 8 at -0.0012 dB, where all four
 bits change. The filter time constant, from the 10 to 90 % time of the largest step (code 0, 1412 mV
 from vss), is 94.4 ns against the 180 ns that SETTLE allows.
 

@@ -63,38 +63,44 @@ no process corner and the flow times its own slow and fast corners. The stretch 
 (5 dB) and iip3_stretch (-10 dBm) are printed and missed at every corner.
 
 `signoff run signoff/squall_rx_crossings.toml` holds the same rows at the crossings of the specified
-ranges that the four corners leave out, with the extracted core. The figures below are from its run
-of 2026-12-22 (SIGNOFF PASS), on the drawn core before the first noise attempt:
+ranges that the four corners leave out, with the extracted core. Its run of 2026-12-23 on the committed
+core ended SIGNOFF PASS:
 
 | Row | Limit | ff, 85 C, 1.62 V, passives low | ss, -20 C, 1.62 V, passives low | ff, -20 C, 1.98 V, passives high |
 |---|---|---|---|---|
-| cg_code15 (dB) | 15 to 22 | 15.84 | 15.39 | 21.16 |
-| gain_range (dB) | at least 15 | 20.41 | 18.78 | 19.08 | 21.36 | extracted core, gain_steps |
-| gain_step_min (dB) | at least 0.2 | 1.21 | 1.10 | 1.13 | 0.83 | extracted core, gain_steps |
-| s11 (dB) | at most -8 | -12.61 | -16.76 | -13.47 |
+| cg_code15 (dB) | 15 to 22 | 16.23 | 15.84 | 21.54 |
+| gain_range (dB) | at least 15 | 19.92 | 19.07 | 21.22 |
+| gain_step_min (dB) | at least 0.2 | 1.14 | 1.04 | 0.72 |
+| s11 (dB) | at most -8 | -12.69 | -16.89 | -13.57 |
+
+The noise estimate misses the 8 dB of nf_dsb at two crossings, with 9.44 dB at ff, 85 C and 1.62 V and
+8.15 dB at ss, -20 C and 1.62 V, both with passives low (block bench noise on the schematic,
+`make crossings` of 2026-12-23). It stands in `signoff/pending` as crossing_noise.
 
 The rf_core layout has zero DRC errors in KLayout and Magic, matches its schematic in LVS, and carries
 2177 fF of extracted wiring capacitance. Every planted fault is caught: startup_injector_off
 (startup), dac_taps_exchanged (gain_step_min), quad_reference_width (iip3, model), strobe_one_clock_late
 (sequencer_bench) and the layout fault body_leg_contacts (LVS).
 
-Records outside CI, each with the extracted core as it stood before the first noise attempt moved the
-quad dummies and two LNTA tracks (runs of 2026-12-23 and 2026-12-22):
+Records outside CI, each with the committed core extracted and the DAC, LO buffer and bias as
+schematics (runs of 2026-12-23):
 
 | Record | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| whole-receiver two-tone IIP3 at -35 dBm a tone (dBm), `make two-tone-record` | -12.02 | -13.00 | -10.79 | -11.78 |
-| same at -45 dBm a tone (dBm) | -12.12 | -13.29 | -10.90 | -11.87 |
-| model IIP3 at the same corner and core (dBm), model bench | -12.93 | -13.73 | -11.45 | -12.72 |
-| conversion gain range, codes 0 to 15 (dB), `make conversion-steps` | 20.20 | 18.37 | 18.67 | 21.30 |
+| whole-receiver two-tone IIP3 at -35 dBm a tone (dBm), `make two-tone-record` | -12.11 | -13.05 | -10.88 | -11.91 |
+| same at -45 dBm a tone (dBm) | -12.20 | -13.34 | -10.96 | -12.00 |
+| model IIP3 at the same corner (dBm), model bench | -13.08 | -13.85 | -11.63 | -12.86 |
+| conversion gain range, codes 0 to 15 (dB), `make conversion-steps` | 20.38 | 18.60 | 18.99 | 21.39 |
 
-The model's IIP3 reads 0.7 to 1.0 dB below the whole receiver's, because it adds the RF chain's and the
-quad's products in phase. The IM3 products rise 2.92 to 3.06 dB per dB between the two levels.
-`make test-sweep` runs the sequencer RTL against the DAC and gain shunt on transistors at ss_hot, where
-every code lies within 0.001 dB of its final gain at its strobe (94.4 ns filter time constant).
-`make crossings` runs each block's shortest bench at three crossings of the specified ranges, and the
-crossing results, with the noise estimate that misses there, are in the design notes and in
-`signoff/pending`.
+The model's IIP3 reads 0.75 to 0.97 dB below the whole receiver's at -35 dBm a tone, because it adds the
+RF chain's and the quad's products in phase. The IM3 products rise 2.92 to 3.06 dB per dB between the
+two levels. Every run of both records printed its figures. `make conversion-steps` still ends with
+status 1, because signoff sim judges the rows of rx_tran on each of its runs, and cg_code15 misses at
+the lower codes and power at ff_cold, where it is not specified (Design notes, Gain steps in
+conversion). `make test-sweep` runs the sequencer RTL against the DAC and gain shunt on transistors at
+ss_hot, where every code lies within 0.002 dB of its final gain at its strobe (94.4 ns filter time
+constant, run of 2026-12-23). `make crossings` runs each block's shortest bench at the three crossings,
+and its results are in the design notes (Crossings).
 
 ## Sign-off
 
