@@ -11,7 +11,8 @@ comes from the crossing runs with the extracted core. Rows 38 to 45 come from a 
 the divider revision of row 37, given only the specification and that plan, and worked with runs of the
 committed circuits. Rows 46 to 52 come from a review of the plan with its Model and Production test
 sections, given only the specification and that plan, and worked by hand or with scratch runs of a
-toy quad on the kit's models. Every row below is a fault that was argued with a failing case; a row that a
+toy quad on the kit's models. Rows 53 to 56 come from a review of the as-built project with its CI run,
+worked with runs of the committed benches and a sequencer bench written apart from the project. Every row below is a fault that was argued with a failing case; a row that a
 run showed wrong says so and names the run. The last column names the run or test that
 covers the fix, and says so where that part is not built yet.
 
@@ -459,4 +460,39 @@ covers the fix, and says so where that part is not built yet.
      - Held. The window is 1 / 4.125 MHz exactly, the tone measure interpolates at both ends and
        refuses a window that is not a whole number of periods, and every output is differential.
      - tests of the tone measure; model bench
-
+   * - 53
+     - Magic's netlist of rf_core holds 1025 separate fingers, so rx_tran takes 163 s a corner against
+       17 s on the schematic and the model bench about 590 s. A clean-clone ``.ci/run`` took 28 min 23 s
+       of wall time and 171 CPU minutes on 8 cores, near 90 minutes on 2 cores against the 120 minutes
+       that a landing may take.
+     - Threatens every landing on a small machine
+     - Fixed. ``make layout`` extracts the core with Magic (capacitance only) and merges the fingers that
+       share all four nets, model, size and junction geometry into 52 kit instances with ``m`` and
+       ``mult``, and every configuration signs off on that view through its ``extracted`` key.
+     - ``make extraction-check`` (design notes, Merged extraction view), tests/test_extraction.py, and
+       the CI wall and CPU time in the README
+   * - 54
+     - The two-tone record, the conversion steps, the datasheet plots and the crossing runs in the README,
+       datasheet and design notes were made on the core before its first noise attempt, and the README's
+       crossing table repeated the four-corner figures of gain_range and gain_step_min.
+     - Cosmetic
+     - Fixed. Each record was run again on the committed core and its figures replaced, and the
+       crossing table gives each crossing's own figure.
+     - ``make two-tone-record``, ``make conversion-steps``, ``make plots``, ``make crossings`` and
+       ``signoff run`` of the crossings configuration, runs of 2026-12-23
+   * - 55
+     - The sequencer cleared on ``rst_n & test_en``, so an rst_n pulse while test_en is low made no edge
+       on the clear. After power-up with test_en low, an rst_n pulse and test_en raised, the whole first
+       sweep ran in Icarus with gain and strobe unknown.
+     - Breaks sequencer_reset for that sequence
+     - Fixed. Each of rst_n and test_en clears the state on its own edge. The reset test holds the
+       power-up sequence and counts the unknown outputs through code 0's window: 650 on the old RTL,
+       0 now.
+     - sequencer bench (sequencer_reset), flow bench on the routed netlist
+   * - 56
+     - gain_steps, s11 and psrr read lo_cm at an operating point with their own 1.55 V and 0.75 V LO
+       sources on it through 50 ohm, so the static LO states sat around 1.150 V and not the bias
+       block's common mode (1.118 V at ss_cold).
+     - Cosmetic (no figure moved by more than 0.005 dB)
+     - Fixed. Each deck lifts its LO sources for the operating point that gives lo_cm.
+     - gain_steps, s11 and psrr (design notes, LO common mode in three benches)
