@@ -9,11 +9,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from squall import model  # noqa: E402
+from squall import model, noise  # noqa: E402
 from squall.measure import MeasureError, read_wrdata, tone  # noqa: E402
 from squall.netlist import TOP, NetlistError, children, receiver, write_netlist  # noqa: E402
-from squall.noise import noise_figure, read_noise  # noqa: E402
-from squall.rx_tran import figures as rx_figures  # noqa: E402
+from squall.rx_tran import IF_HZ, RF_HZ, WINDOW_S as RX_WINDOW_S, figures as rx_figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 BALUN = ROOT / "benches" / "parts" / "balun.sp"
@@ -21,20 +20,25 @@ IF_LOAD = ROOT / "benches" / "parts" / "if_load.sp"
 PROBED = "squall_rx_probed"
 CORE = "rf_core"
 
-RF_HZ = 2.41e9
 LO_HZ = 2400.75e6
 TONES_HZ = (2413.125e6, 2417.25e6)
 # one 242.4 ns window holds every tone and product on its own bin; the quad's IF takes 100 ns
 # to settle after the LO starts, and a window that opens earlier reads its tail as IM3
 RF_WINDOW_S = (30e-9, 30e-9 + 1 / 4.125e6)
 QUAD_WINDOW_S = (100e-9, 100e-9 + 1 / 4.125e6)
-RX_WINDOW_S = (50e-9, 150e-9)
 TONE_DBM = -35.0
 # the quad alone is driven 10 dB harder than the row's level, where its own IM3 stands
 # well clear of the simulator's error and still rises 3 dB for 1 dB
 QUAD_TONE_DBM = -35.0
 CODES = (0, 15)
 JOBS = 4
+# 16 phases put the quad's mean noise 3 % either side of 64, as the crossings fall; 32 come within 0.3 %
+PHASES = 32
+# lo emf offset a side for the lo buffer's static transfer, well past the 0.447 V of the running lo,
+# because the gates' swing at 2.4 GHz comes within 1 % of the static one
+SWEEP_V = 0.9
+SWEEP_STEPS = 72
+GATE_TOLERANCE_V = 5e-3
 
 QUAD_NETS = {"src_p", "src_n", "lob_p", "lob_n", "if_p", "if_n", "ibn_quad"}
 SUPPLY_NODES = ("ln", "gm", "if")
@@ -176,8 +180,16 @@ def diff(node):
     return f"(v(xdut.{node}_p) - v(xdut.{node}_n))"
 
 
+def point(frequency):
+    return f"lin 1 {megahertz(frequency)} {megahertz(frequency)}"
+
+
 def blocks_deck():
-    """Per-code gains, static transimpedance, supply coupling and noise, quad hard-switched."""
+    """Per-code gains, static transimpedance, supply coupling and noise, quad hard-switched.
+
+    The LO buffer's static transfer, swept last with the LO emf offset equally on both
+    sides of its common mode, gives the drive that freezes the quad in phases_deck.
+    """
     lines = ["model blocks: ac and noise with the quad hard-switched",
              "* klu breaks .noise, so the solver is pinned", ".options sparse",
              ".param code=15",
@@ -185,14 +197,15 @@ def blocks_deck():
              "itest srcq_n srcq_p dc 0 ac 0", "isource src_n src_p dc 0 ac 0"]
     lines += lo_lines(False)
     control = [".control", "set wr_vecnames", "set wr_singlescale", "let vdd_level = 0",
-               "let quad_re = 0", "let quad_im = 0"]
+               "let quad_re = 0", "let quad_im = 0", "let sweep_index = 0", "let sweep_p = 0",
+               "let sweep_n = 0"]
     control += STATIC_LO
     control += ["op", "let const.vdd_level = v(vdd)",
                 "let drive = 1e3 * (v(xdut.lob_p) - v(xdut.lob_n))",
                 'echo "model quad_gate_drive_mv $&drive"']
     for code in range(16):
         control += set_code(code)
-        control += ["ac lin 1 2.41g 2.41g",
+        control += [f"ac {point(RF_HZ)}",
                     f"let a_rf = mag({diff('ln')} / v(port))",
                     f"let divider = mag({diff('gate')} / {diff('ln')})",
                     f"let transconductance = mag(v(iq) / {diff('gate')})",
@@ -202,7 +215,7 @@ def blocks_deck():
                     "let const.quad_re = real((v(src_p) - v(src_n)) / v(iq))",
                     "let const.quad_im = imag((v(src_p) - v(src_n)) / v(iq))",
                     "alter @vsrc[acmag] = 0", "alter @isource[acmag] = 1",
-                    "ac lin 1 2.41g 2.41g",
+                    f"ac {point(RF_HZ)}",
                     "let division_re = real(v(iq))", "let division_im = imag(v(iq))",
                     f'echo "model division {code} $&division_re $&division_im $&quad_re $&quad_im"',
                     "alter @isource[acmag] = 0", "alter @vsrc[acmag] = 1"]
@@ -218,16 +231,47 @@ def blocks_deck():
             control += ["alter @vsupply[acmag] = 0", "alter @vsrc[acmag] = 1"]
     # code 15 is set last: static transimpedance and noise there
     control += ["alter @vsrc[acmag] = 0", "alter @itest[acmag] = 1",
-                "ac lin 1 10meg 10meg",
+                f"ac {point(IF_HZ)}",
                 "let static_ohm = mag(v(if_p) - v(if_n))",
                 'echo "model static_ohm $&static_ohm"',
                 "alter @itest[acmag] = 0", "alter @vsrc[acmag] = 1",
-                "noise v(iq) vsrc lin 1 2.39g 2.39g 1", "wrdata noise_rf_low.txt all",
-                "noise v(iq) vsrc lin 1 2.41g 2.41g 1", "wrdata noise_rf_high.txt all",
-                "noise v(if_p, if_n) itest lin 1 10meg 10meg 1", "wrdata noise_if_hard.txt all",
-                "alter vlo_p dc = $&lo_mid", "alter vlo_n dc = $&lo_mid",
-                "noise v(if_p, if_n) itest lin 1 10meg 10meg 1", "wrdata noise_if_balanced.txt all",
-                ".endc"]
+                f"noise v(iq) vsrc {point(RF_HZ - 2 * IF_HZ)} 1", "wrdata noise_rf_low.txt all",
+                f"noise v(iq) vsrc {point(RF_HZ)} 1", "wrdata noise_rf_high.txt all",
+                f"noise v(if_p, if_n) itest {point(IF_HZ)} 1", "wrdata noise_if_hard.txt all"]
+
+    # lo buffer's static transfer
+    control += [f"while sweep_index <= {SWEEP_STEPS}",
+                f"let const.sweep_p = lo_mid + {SWEEP_V} * (2 * sweep_index / {SWEEP_STEPS} - 1)",
+                "let const.sweep_n = 2 * lo_mid - sweep_p",
+                "alter vlo_p dc = $&sweep_p", "alter vlo_n dc = $&sweep_n",
+                "op",
+                "let gate_p = v(xdut.lob_p)", "let gate_n = v(xdut.lob_n)",
+                'echo "model transfer $&sweep_p $&sweep_n $&gate_p $&gate_n"',
+                "let const.sweep_index = sweep_index + 1",
+                "end", ".endc"]
+    return lines, control
+
+
+def phases_deck(drive):
+    """Noise and transimpedance at the IF with the quad frozen at each phase of the LO period."""
+    lines = ["model phases: the quad frozen along its gate waveform, noise at the if",
+             "* klu breaks .noise, so the solver is pinned", ".options sparse",
+             ".param code=15",
+             "vsrc emf 0 dc 0 ac 0", "rsrc emf port 50", "xbalun port rf_p rf_n 0 balun",
+             "itest srcq_n srcq_p dc 0 ac 1"]
+    lines += lo_lines(False)
+    control = [".control", "set wr_vecnames", "set wr_singlescale"]
+    for index, (emf_p, emf_n) in enumerate(drive):
+        control += [f"alter vlo_p dc = {emf_p:.6f}", f"alter vlo_n dc = {emf_n:.6f}",
+                    "op",
+                    "let gate_p = v(xdut.lob_p)", "let gate_n = v(xdut.lob_n)",
+                    f'echo "model phase {index} gates $&gate_p $&gate_n"',
+                    f"ac {point(IF_HZ)}",
+                    "let ohm_re = real(v(if_p) - v(if_n))", "let ohm_im = imag(v(if_p) - v(if_n))",
+                    f'echo "model phase {index} ohm $&ohm_re $&ohm_im"',
+                    f"noise v(if_p, if_n) itest {point(IF_HZ)} 1",
+                    f"wrdata noise_phase{index}.txt all"]
+    control.append(".endc")
     return lines, control
 
 
@@ -253,7 +297,7 @@ def quad_deck(tone_ampere):
              f"itone1 src_n src_p sin(0 {tone_ampere:.6g} {megahertz(TONES_HZ[0])})",
              f"itone2 src_n src_p sin(0 {tone_ampere:.6g} {megahertz(TONES_HZ[1])})"]
     lines += lo_lines(True)
-    saved = "v(if_p) v(if_n) v(src_p) v(src_n) i(vam_q_p) i(vam_q_n)"
+    saved = "v(if_p) v(if_n) v(src_p) v(src_n) i(vam_q_p) i(vam_q_n) v(xdut.lob_p) v(xdut.lob_n)"
     control = [".control", "set wr_vecnames", "set wr_singlescale",
                f"save {saved}", tran_line(QUAD_WINDOW_S), f"wrdata quad_tones.txt {saved}", ".endc"]
     return lines, control
@@ -262,13 +306,15 @@ def quad_deck(tone_ampere):
 def receiver_deck(code):
     """The whole receiver in conversion at one code, as the rx_tran bench runs it."""
     lines = [f"model transistors: the receiver at code {code}",
-             f".param code={code}", f".param lo_hz={megahertz(2.4e9)}",
-             "vrf rf_emf 0 sin(0 6.325m 2.41g)", "rrf rf_emf port 50", "xbalun port rf_p rf_n 0 balun"]
+             f".param code={code}", f".param lo_hz={megahertz(RF_HZ - IF_HZ)}",
+             f"vrf rf_emf 0 sin(0 6.325m {megahertz(RF_HZ)})", "rrf rf_emf port 50",
+             "xbalun port rf_p rf_n 0 balun"]
     lines += lo_lines(True)
     saved = ("v(port) v(if_p) v(if_n) i(vsupply) v(xdut.ln_p) v(xdut.ln_n) v(xdut.gate_p) v(xdut.gate_n) "
              "i(vam_q_p) i(vam_q_n)")
     control = [".control", "set wr_vecnames", "set wr_singlescale",
-               f"save {saved}", "tran 10p 150n 0 10p", f"wrdata rx_code{code}.txt {saved}", ".endc"]
+               f"save {saved}", f"tran 10p {RX_WINDOW_S[1] * 1e9:g}n 0 10p", f"wrdata rx_code{code}.txt {saved}",
+               ".endc"]
     return lines, control
 
 
@@ -310,6 +356,7 @@ def parse_blocks(log):
     gains = {}
     division = {}
     supply = {}
+    transfer = []
     static = None
     drive = None
     for line in log.splitlines():
@@ -329,6 +376,8 @@ def parse_blocks(log):
                 static = float(tokens[2])
             elif tokens[1] == "quad_gate_drive_mv" and len(tokens) == 3:
                 drive = float(tokens[2])
+            elif tokens[1] == "transfer" and len(tokens) == 6:
+                transfer.append(tuple(float(value) for value in tokens[2:]))
             else:
                 raise BenchError(f"unread model line: {line.strip()}")
         except ValueError:
@@ -342,7 +391,34 @@ def parse_blocks(log):
         raise BenchError(f"{len(supply)} supply coupling figures, expected {len(CODES) * 2 * len(SUPPLY_NODES)}")
     if static is None or drive is None:
         raise BenchError("the ac deck printed no static transimpedance or quad gate drive")
-    return gains, division, supply, static, drive
+    if len(transfer) != SWEEP_STEPS + 1:
+        raise BenchError(f"the lo buffer's static sweep gave {len(transfer)} points, not {SWEEP_STEPS + 1}")
+    return gains, division, supply, static, drive, transfer
+
+
+def parse_phases(log, count):
+    """Frozen gate voltages and signed static transimpedance of each phase."""
+    gates = {}
+    ohms = {}
+    for line in log.splitlines():
+        tokens = line.split()
+        if not tokens or tokens[0] != "model":
+            continue
+        if len(tokens) != 6 or tokens[1] != "phase" or tokens[3] not in ("gates", "ohm"):
+            raise BenchError(f"unread model line: {line.strip()}")
+        try:
+            index = int(tokens[2])
+            values = (float(tokens[4]), float(tokens[5]))
+        except ValueError:
+            raise BenchError(f"unread model line: {line.strip()}") from None
+        found = gates if tokens[3] == "gates" else ohms
+        if index in found:
+            raise BenchError(f"phase {index} is printed twice")
+        found[index] = values
+    if sorted(gates) != list(range(count)) or sorted(ohms) != list(range(count)):
+        raise BenchError(f"the phase deck gave gates at {sorted(gates)} and transimpedances at {sorted(ohms)}, "
+                         f"not phases 0 to {count - 1}")
+    return [gates[index] for index in range(count)], [complex(*ohms[index]) for index in range(count)]
 
 
 def rf_intercepts(columns, emf_per_tone):
@@ -393,7 +469,7 @@ def conversion_stages(columns):
     ln = tone(time, columns["v(xdut.ln_p)"] - columns["v(xdut.ln_n)"], RF_HZ, start, stop)[0]
     gate = tone(time, columns["v(xdut.gate_p)"] - columns["v(xdut.gate_n)"], RF_HZ, start, stop)[0]
     current = tone(time, (columns["i(vam_q_p)"] - columns["i(vam_q_n)"]) / 2, RF_HZ, start, stop)[0]
-    output = tone(time, columns["v(if_p)"] - columns["v(if_n)"], RF_HZ - 2.4e9, start, stop)[0]
+    output = tone(time, columns["v(if_p)"] - columns["v(if_n)"], IF_HZ, start, stop)[0]
     return {"a_rf": ln / port, "divider": gate / ln, "transconductance": current / gate,
             "conversion_ohm": output / current}
 
@@ -419,19 +495,33 @@ def main():
             return write_deck(workdir, name, header, netlist_text, ports, content)
 
         # block gains first, because the quad's test currents are scaled from them
-        gains, division, supply, static_ohm, drive = parse_blocks(run(workdir, deck("model_blocks", blocks_deck())))
+        gains, division, supply, static_ohm, drive, transfer = parse_blocks(
+            run(workdir, deck("model_blocks", blocks_deck())))
         emf_per_tone = emf_amplitude(TONE_DBM)
         code15 = gains[15]
         chain_15 = code15["a_rf"] * code15["divider"] * code15["transconductance"] * code15["port_to_emf"]
         tone_ampere = chain_15 * emf_amplitude(QUAD_TONE_DBM)
 
-        decks = [deck("model_rf_tones", rf_tones_deck()), deck("model_quad", quad_deck(tone_ampere))]
+        # the quad's transient gives the gate waveform that the phase deck freezes
+        def quad_and_phases():
+            run(workdir, deck("model_quad", quad_deck(tone_ampere)))
+            columns = read_wrdata(workdir / "quad_tones.txt")
+            if not {"v(xdut.lob_p)", "v(xdut.lob_n)"} <= set(columns):
+                raise BenchError("the quad's waveform file has no quad gate voltages")
+            phases, recorded = noise.gate_phases(columns["time"], columns["v(xdut.lob_p)"],
+                                                 columns["v(xdut.lob_n)"], LO_HZ, QUAD_WINDOW_S, PHASES)
+            log = run(workdir, deck("model_phases", phases_deck(noise.static_drive(transfer, recorded))))
+            return columns, phases, recorded, parse_phases(log, PHASES)
+
+        decks = [deck("model_rf_tones", rf_tones_deck())]
         decks += [deck(f"model_rx_code{code}", receiver_deck(code)) for code in CODES]
         with ThreadPoolExecutor(max_workers=JOBS) as pool:
+            quad_job = pool.submit(quad_and_phases)
             list(pool.map(lambda path: run(workdir, path), decks))
+            quad_columns, phases, recorded, (frozen, phase_ohms) = quad_job.result()
 
         # quad: conversion and intercept
-        transimpedance, quad_intercept, quad_current, quad_ohm = quad_figures(read_wrdata(workdir / "quad_tones.txt"))
+        transimpedance, quad_intercept, quad_current, quad_ohm = quad_figures(quad_columns)
         commutation = transimpedance / static_ohm
 
         # conversion gain per code, against the transistors
@@ -452,11 +542,22 @@ def main():
         error, worst_code = model.worst_error_db({code: model_db[code] for code in CODES},
                                                  {code: transistor[code]["cg_db"] for code in CODES})
 
-        # noise
-        noise = [read_noise(workdir / name) for name in
-                 ("noise_rf_low.txt", "noise_rf_high.txt", "noise_if_hard.txt", "noise_if_balanced.txt")]
-        result = noise_figure(*noise, transimpedance, group=group)
+        # noise, the quad's own as the mean of its frozen phases
+        rf_low, rf_high, if_hard = (noise.read_noise(workdir / name)
+                                    for name in ("noise_rf_low.txt", "noise_rf_high.txt", "noise_if_hard.txt"))
+        quad_noise = noise.phase_mean(phases, noise.read_phases(workdir, PHASES))
+        result = noise.noise_figure(rf_low, rf_high, if_hard, quad_noise, transimpedance, group=group)
         static_noise = result["static_ohm"]
+        phase_ohm = noise.phase_conversion(phases, phase_ohms)
+        hard_quad = sum(total for device, (total, _) in noise.devices(if_hard).items() if group(device) == "quad")
+        mean_quad = sum(total for device, (total, _) in quad_noise.items() if group(device) == "quad")
+        gate_error = max(abs((frozen_p - frozen_n) - (gate_p - gate_n))
+                         for (frozen_p, frozen_n), (gate_p, gate_n) in zip(frozen, recorded))
+        if gate_error > GATE_TOLERANCE_V:
+            raise BenchError(f"the frozen phases miss the transient's gate difference by up to "
+                             f"{gate_error * 1e3:.2f} mV")
+        common_error = max(abs(frozen_p + frozen_n - gate_p - gate_n) / 2
+                           for (frozen_p, frozen_n), (gate_p, gate_n) in zip(frozen, recorded))
         rf_excess = result["rf_factor"] - 1
         factor = model.noise_factor(rf_excess, result["factor"] - result["rf_factor"])
 
@@ -471,8 +572,10 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    print("note: nf_dsb_db is an estimate from .noise of each block in static lo states, weighted by "
-          "the commutation factor of a transient; ngspice has no periodic noise analysis")
+    print("note: nf_dsb_db is an estimate from .noise of each block in static lo states, because ngspice has "
+          f"no periodic noise analysis; the quad's switches, loads and lo buffer count as the mean of {PHASES} "
+          "equally spaced phases of the lo period, each with the quad gates held at the voltages of the quad's "
+          "transient, referred through its conversion transimpedance")
     print(f"quad_gate_drive_mv = {drive:.1f}")
     for code in range(16):
         print(f"cg_model_code{code}_db = {model_db[code]:.3f}")
@@ -497,9 +600,11 @@ def main():
     print(f"commutation = {commutation:.4f}")
     print(f"static_if_ohm = {static_ohm:.2f}")
     print(f"conversion_ohm = {transimpedance:.2f}")
-    if result["transition"] == 0:
-        print(f"note: the commutation factor {commutation:.4f} is at or above 2/pi, so the noise estimate "
-              "takes the quad as hard-switched")
+    print(f"conversion_phases_ohm = {phase_ohm:.2f}")
+    print(f"phase_gate_error_mv = {gate_error * 1e3:.2f}")
+    print(f"note: the frozen phases hold the quad gates' common mode within {common_error * 1e3:.1f} mV "
+          f"of the transient's, and the quad's own noise at {mean_quad / hard_quad:.3f} times its "
+          "hard-switched value on average")
     if not math.isclose(static_noise, static_ohm, rel_tol=0.02):
         print(f"note: the noise run's static transimpedance is {static_noise:.2f} ohm")
     print(f"nf_rf_chain_db = {10 * math.log10(result['rf_factor']):.3f}")

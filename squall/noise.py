@@ -1,9 +1,11 @@
-"""DSB noise figure estimate of the noise block bench, from its .noise and transient files.
+"""DSB noise figure estimate at code 15, from .noise in static LO states.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the
 quad's share is an estimate from .noise in static LO states. The figure is
 
-    F = 1 + N_rf / N_src + 2 S_tail / (|H|^2 N_src) + ((1 - d) S_hard + d S_bal) / (|Z|^2 N_src)
+    F = 1 + N_rf / N_src + 2 S_tail / (|H|^2 N_src) + <S_quad> / (|Z|^2 N_src)
+
+    <S_quad> = (1/K) sum over k of S_quad(k/K)
 
 N_src, N_rf    noise of the 50 ohm source, and of the balun, LNTA, Gm and shunt, in the
                differential current into the quad (A^2/Hz), summed over both sidebands
@@ -11,27 +13,37 @@ N_src, N_rf    noise of the 50 ohm source, and of the balun, LNTA, Gm and shunt,
 S_tail         white part of the quad tails' noise at the IF output (V^2/Hz), one switch of
                each pair on; a tail's current is converted like the signal, from both sidebands,
                and its flicker at the IF is commutated away from the IF
-S_hard, S_bal  switches, loads and LO buffer at the IF output (V^2/Hz, flicker included), one
-               switch of each pair on, and with both pairs balanced
-H              static transimpedance from the quad input current to the IF output, at the IF
+S_quad(p)      switches, loads and LO buffer at the IF output (V^2/Hz, flicker included), with
+               the quad frozen at phase p of the LO period: its gates are held at the voltages
+               that a transient with the LO running gives at that phase
+K              number of equally spaced phases, at least 16
+H              static transimpedance from the quad input current to the IF output, at the IF,
+               one switch of each pair on
 Z              conversion transimpedance from the quad input current at f_RF to the IF output,
                taken from the transient with the LO running
-d              fraction of the LO period in transition, from c = |Z| / |H| = (2/pi) sinc(d/2)
 
 The source and every device are referred to the same quad input current, so F is the DSB
 figure at the 50 ohm port. The bench's LO generator, IF load and ideal bias references are
-left out.
+left out. The frozen states convert by Z_K = |(1/K) sum over k of H_k exp(-2 pi j k/K)|, with
+H_k the signed static transimpedance at phase k, which checks them against Z.
+
+The noise block bench records no gate waveform. It takes <S_quad> = (1 - d) S_hard + d S_bal,
+from one switch of each pair on and both pairs balanced, with d the fraction of the LO period
+in transition from c = |Z| / |H| = (2/pi) sinc(d/2). That trapezoid gives the balanced state
+more weight than the gate waveform does (Design review, row 47).
 """
 
+import cmath
 import math
 import os
 import sys
 
-from squall.measure import MeasureError, read_wrdata, tone
+import numpy as np
 
-RF_HZ = 2.41e9
-IF_HZ = 10e6
-WINDOW_S = (50e-9, 150e-9)
+from squall.measure import MeasureError, read_wrdata, tone
+from squall.rx_tran import IF_HZ, RF_HZ, WINDOW_S
+
+MIN_PHASES = 16
 SOURCE = "rsrc"
 RF_BLOCKS = ("xbalun", "xlnta", "xgm", "xshunt")
 QUAD_BLOCKS = ("xquad", "xlo")
@@ -109,6 +121,89 @@ def block_group(device):
     return None
 
 
+def check_phases(phases):
+    """Number of phases, at least MIN_PHASES and evenly spaced over one period, in periods."""
+    count = len(phases)
+    if count < MIN_PHASES:
+        raise MeasureError(f"{count} phases of the lo period, at least {MIN_PHASES} are needed")
+    for index, phase in enumerate(phases):
+        if not math.isclose(phase, phases[0] + index / count, abs_tol=1e-9):
+            raise MeasureError(f"phase {index} is at {phase:.6g} of the lo period, where {count} "
+                               f"evenly spaced phases from {phases[0]:.6g} put it at "
+                               f"{phases[0] + index / count:.6g}")
+    return count
+
+
+def gate_phases(time, gate_p, gate_n, lo_hz, window, count=MIN_PHASES):
+    """Phases and quad gate voltages at each, averaged over every whole LO period of the window."""
+    start, stop = window
+    periods = (stop - start) * lo_hz
+    if abs(periods - round(periods)) > 1e-6 * max(1.0, periods) or round(periods) < 1:
+        raise MeasureError(f"the window holds {periods:.6g} lo periods, not a whole number")
+    time = np.asarray(time, dtype=float)
+    if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
+        raise MeasureError(f"the gate waveform ({time[0]:.4g} to {time[-1]:.4g} s) does not cover "
+                           f"the window {start:.4g} to {stop:.4g} s")
+    phases = [index / count for index in range(count)]
+    check_phases(phases)
+    cycles = np.arange(round(periods))
+    voltages = []
+    for phase in phases:
+        instants = start + (cycles + phase) / lo_hz
+        voltages.append((float(np.mean(np.interp(instants, time, gate_p))),
+                         float(np.mean(np.interp(instants, time, gate_n)))))
+    return phases, voltages
+
+
+def static_drive(sweep, voltages):
+    """LO emf of each side that holds the quad gates at each differential voltage.
+
+    sweep lists (emf_p, emf_n, gate_p, gate_n) of the LO buffer's static transfer, with the
+    gate difference rising from one point to the next.
+    """
+    if len(sweep) < 2:
+        raise MeasureError(f"the lo buffer's static sweep has {len(sweep)} points")
+    emf_p, emf_n, gate_p, gate_n = (np.array(column, dtype=float) for column in zip(*sweep))
+    difference = gate_p - gate_n
+    if not np.all(np.diff(difference) > 0):
+        raise MeasureError("the gate difference of the lo buffer's static sweep does not rise "
+                           "at every step")
+    drive = []
+    for phase_p, phase_n in voltages:
+        target = phase_p - phase_n
+        if not difference[0] <= target <= difference[-1]:
+            raise MeasureError(f"a gate difference of {target * 1e3:.1f} mV lies outside the static "
+                               f"sweep ({difference[0] * 1e3:.1f} to {difference[-1] * 1e3:.1f} mV)")
+        drive.append((float(np.interp(target, difference, emf_p)),
+                      float(np.interp(target, difference, emf_n))))
+    return drive
+
+
+def phase_mean(phases, states):
+    """Mean over the phases of each device's noise power and of its flicker part."""
+    count = check_phases(phases)
+    if len(states) != count:
+        raise MeasureError(f"{len(states)} noise states for {count} phases")
+    powers = [devices(state) for state in states]
+    names = set().union(*powers)
+    return {name: tuple(sum(power.get(name, (0, 0))[part] for power in powers) / count
+                        for part in (0, 1))
+            for name in names}
+
+
+def phase_conversion(phases, transimpedances):
+    """Conversion transimpedance Z_K of the frozen states, from their signed static transimpedance."""
+    count = check_phases(phases)
+    if len(transimpedances) != count:
+        raise MeasureError(f"{len(transimpedances)} transimpedances for {count} phases")
+    return abs(sum(value * cmath.exp(-2j * math.pi * phase)
+                   for phase, value in zip(phases, transimpedances)) / count)
+
+
+def read_phases(folder, count):
+    return [read_noise(os.path.join(folder, f"noise_phase{index}.txt")) for index in range(count)]
+
+
 def transition_fraction(commutation):
     """Fraction d of the LO period spent in transition, from c = (2/pi) sinc(d/2)."""
     target = commutation * math.pi / 2
@@ -125,6 +220,22 @@ def transition_fraction(commutation):
     return 2 * (low + high) / 2
 
 
+def transition_mix(hard, balanced, fraction):
+    """(1 - d) S_hard + d S_bal for each device, from the two states' noise columns."""
+    hard, balanced = devices(hard), devices(balanced)
+    return {name: tuple((1 - fraction) * hard.get(name, (0, 0))[part]
+                        + fraction * balanced.get(name, (0, 0))[part] for part in (0, 1))
+            for name in set(hard) | set(balanced)}
+
+
+def static_transimpedance(if_hard):
+    static = if_hard["onoise_spectrum"] / if_hard["inoise_spectrum"] \
+        if if_hard["inoise_spectrum"] > 0 else 0.0
+    if not static > 0:
+        raise MeasureError("the static transimpedance at the if is zero")
+    return static
+
+
 def conversion_transimpedance(columns):
     for name in ("time", "v(if_p)", "v(if_n)", "i(vam_q_p)", "i(vam_q_n)"):
         if name not in columns:
@@ -139,21 +250,15 @@ def conversion_transimpedance(columns):
     return if_amplitude / rf_current
 
 
-def noise_figure(rf_low, rf_high, if_hard, if_balanced, transimpedance, group=block_group):
+def noise_figure(rf_low, rf_high, if_hard, quad, transimpedance, group=block_group):
     """DSB noise factor and each device's part of it, by the formula of this module.
 
-    group names the part of the figure that each device belongs to (rf, quad or tail), or
-    None for the bench's own sources and loads.
+    quad holds <S_quad> of each device, as power and flicker power, from phase_mean or
+    transition_mix. group names the part of the figure that each device belongs to (rf,
+    quad or tail), or None for the bench's own sources and loads.
     """
-    static = if_hard["onoise_spectrum"] / if_hard["inoise_spectrum"] \
-        if if_hard["inoise_spectrum"] > 0 else 0.0
-    if not static > 0:
-        raise MeasureError("the static transimpedance at the if is zero")
-    commutation = transimpedance / static
-    fraction = transition_fraction(commutation)
-
-    low, high = devices(rf_low), devices(rf_high)
-    hard, balanced = devices(if_hard), devices(if_balanced)
+    static = static_transimpedance(if_hard)
+    low, high, hard = devices(rf_low), devices(rf_high), devices(if_hard)
     source = low[SOURCE][0] + high[SOURCE][0]
     if not source > 0:
         raise MeasureError("the source makes no noise at the quad input")
@@ -162,17 +267,15 @@ def noise_figure(rf_low, rf_high, if_hard, if_balanced, transimpedance, group=bl
     for device in set(low) | set(high):
         if group(device) == "rf":
             parts[device] = (low.get(device, (0, 0))[0] + high.get(device, (0, 0))[0]) / source
-    for device in set(hard) | set(balanced):
+    for device, (total, flicker) in hard.items():
         if group(device) == "tail":
-            total, flicker = hard.get(device, (0, 0))
             parts[device] = 2 * (total - flicker) / static ** 2 / source
-        elif group(device) == "quad":
-            mixed = ((1 - fraction) * hard.get(device, (0, 0))[0]
-                     + fraction * balanced.get(device, (0, 0))[0])
-            parts[device] = mixed / transimpedance ** 2 / source
+    for device, (total, _) in quad.items():
+        if group(device) == "quad":
+            parts[device] = total / transimpedance ** 2 / source
     if not any(group(device) == "rf" for device in parts):
         raise MeasureError("no device of the rf chain is in the rf noise files")
-    if not any(group(device) in ("quad", "tail") for device in parts):
+    if not any(group(device) == "quad" for device in parts):
         raise MeasureError("no device of the quad is in the if noise files")
 
     factor = 1 + sum(parts.values())
@@ -180,20 +283,19 @@ def noise_figure(rf_low, rf_high, if_hard, if_balanced, transimpedance, group=bl
     return {
         "factor": factor,
         "rf_factor": rf_factor,
-        "commutation": commutation,
-        "transition": fraction,
+        "commutation": transimpedance / static,
         "static_ohm": static,
         "parts": parts,
     }
 
 
-def report(result, transimpedance):
+def report(result, transimpedance, fraction):
     factor = result["factor"]
     figures = {
         "nf_dsb_db": 10 * math.log10(factor),
         "nf_rf_chain_db": 10 * math.log10(result["rf_factor"]),
         "commutation": result["commutation"],
-        "transition_fraction": result["transition"],
+        "transition_fraction": fraction,
         "conversion_ohm": transimpedance,
         "static_if_ohm": result["static_ohm"],
         "share_source_pct": 100 / factor,
@@ -213,15 +315,19 @@ def main():
         noise = [read_noise(os.path.join(folder, name)) for name in
                  ("noise_rf_low.txt", "noise_rf_high.txt",
                   "noise_if_hard.txt", "noise_if_balanced.txt")]
+        rf_low, rf_high, hard, balanced = noise
         transimpedance = conversion_transimpedance(
             read_wrdata(os.path.join(folder, "noise_tran.txt")))
-        result = noise_figure(*noise, transimpedance)
+        fraction = transition_fraction(transimpedance / static_transimpedance(hard))
+        quad = transition_mix(hard, balanced, fraction)
+        result = noise_figure(rf_low, rf_high, hard, quad, transimpedance)
     except MeasureError as error:
         print(f"noise post: {error}", file=sys.stderr)
         return 1
-    figures, ranked = report(result, transimpedance)
-    print("note: estimate from .noise of each block in static lo states, weighted by the "
-          "commutation of a transient; not a periodic noise analysis")
+    figures, ranked = report(result, transimpedance, fraction)
+    print("note: estimate from .noise of each block in static lo states, with the quad weighted "
+          "between its hard-switched and balanced states by the commutation of a transient; "
+          "not a periodic noise analysis")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for device, share in ranked:

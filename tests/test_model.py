@@ -108,14 +108,19 @@ def blocks_log(codes=range(16), extra=()):
             for node in ("ln", "gm", "if"):
                 lines.append(f"model supply {code} {frequency} {node} -20.5")
     lines.append("model static_ohm 570.5")
+    for step in range(bench.SWEEP_STEPS + 1):
+        lines.append(f"model transfer {1.6 + 0.01 * step} {1.6 - 0.01 * step} {1.4 + 0.005 * step} "
+                     f"{1.4 - 0.005 * step}")
     return "\n".join(list(lines) + list(extra))
 
 
 def test_the_block_log_is_read_whole():
-    gains, division, supply, static, drive = bench.parse_blocks(blocks_log())
+    gains, division, supply, static, drive, transfer = bench.parse_blocks(blocks_log())
     assert gains[15]["transconductance"] == pytest.approx(16e-3)
     assert division[7] == (0.95 - 0.05j, 42.0 + 18.5j)
     assert len(supply) == 12 and static == pytest.approx(570.5) and drive == pytest.approx(676.6)
+    assert len(transfer) == bench.SWEEP_STEPS + 1
+    assert transfer[2] == pytest.approx((1.62, 1.58, 1.41, 1.39))
 
 
 @pytest.mark.parametrize("log, message", [
@@ -127,10 +132,40 @@ def test_the_block_log_is_read_whole():
     ("\n".join(line for line in blocks_log().splitlines() if "division 9 " not in line), "divisions"),
     ("\n".join(line for line in blocks_log().splitlines() if "static_ohm" not in line), "static"),
     ("\n".join(line for line in blocks_log().splitlines() if " if " not in line), "supply"),
+    ("\n".join(line for line in blocks_log().splitlines() if "transfer 1.65" not in line), "static sweep"),
+    (blocks_log(extra=["model transfer 1.6 1.6 1.4"]), "unread"),
 ])
 def test_a_garbled_or_short_block_log_fails(log, message):
     with pytest.raises(bench.BenchError, match=message):
         bench.parse_blocks(log)
+
+
+def phases_log(count, extra=(), skip=None):
+    lines = []
+    for index in range(count):
+        if index != skip:
+            lines.append(f"model phase {index} gates {1.4 + 0.01 * index} 1.4")
+        lines.append(f"model phase {index} ohm {500 - 10 * index} -40.5")
+    return "\n".join(["Circuit: model phases"] + lines + list(extra))
+
+
+def test_the_phase_log_is_read_in_phase_order():
+    gates, ohms = bench.parse_phases(phases_log(32), 32)
+    assert gates[3] == pytest.approx((1.43, 1.4))
+    assert ohms[31] == pytest.approx(190 - 40.5j)
+
+
+@pytest.mark.parametrize("log, message", [
+    (phases_log(32, skip=5), "not phases 0 to 31"),
+    (phases_log(31), "not phases 0 to 31"),
+    (phases_log(32, extra=["model phase 4 ohm 500 -40.5"]), "twice"),
+    (phases_log(32, extra=["model phase 4 ohm 500"]), "unread"),
+    (phases_log(32, extra=["model phase x ohm 500 1"]), "unread"),
+    (phases_log(32, extra=["model phase 4 gain 500 1"]), "unread"),
+])
+def test_a_garbled_or_short_phase_log_fails(log, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.parse_phases(log, 32)
 
 
 def grouping():

@@ -1,4 +1,5 @@
 import math
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -13,8 +14,11 @@ NMOS = "msky130_fd_pr__nfet_01v8_lvt"
 STATIC_OHM = 160.0
 TRANSITION = 0.25
 COMMUTATION = 2 / math.pi * math.sin(math.pi * TRANSITION / 2) / (math.pi * TRANSITION / 2)
-CONVERSION_OHM = COMMUTATION * STATIC_OHM
+CONVERSISTATIC_OHM = COMMUTATION * STATIC_OHM
 SOURCE_A = 1e-11
+LO_HZ = 2.4e9
+WINDOW_S = (100e-9, 100e-9 + 48 / LO_HZ)
+PHASES = 32
 
 
 def spectrum(columns, output):
@@ -55,14 +59,15 @@ def test_transition_fraction_inverts_the_trapezoid():
 def test_each_term_of_the_figure():
     source = 2 * SOURCE_A ** 2
     # each term below is exactly one, so F = 4 (6.02 dB)
-    quad = CONVERSION_OHM ** 2 * source
+    quad = CONVERSISTATIC_OHM ** 2 * source
     hard = if_side(0.6 * quad, tail_power=STATIC_OHM ** 2 * source / 2 + 2e-18,
                    tail_flicker=2e-18)
     balanced = if_side(2.2 * quad)
-    result = noise.noise_figure(rf_side(SOURCE_A), rf_side(SOURCE_A), hard, balanced,
-                                CONVERSION_OHM)
+    fraction = noise.transition_fraction(CONVERSISTATIC_OHM / noise.static_transimpedance(hard))
+    assert fraction == pytest.approx(TRANSITION, rel=1e-6)
+    quad = noise.transition_mix(hard, balanced, fraction)
+    result = noise.noise_figure(rf_side(SOURCE_A), rf_side(SOURCE_A), hard, quad, CONVERSISTATIC_OHM)
     assert result["commutation"] == pytest.approx(COMMUTATION, rel=1e-9)
-    assert result["transition"] == pytest.approx(TRANSITION, rel=1e-6)
     assert result["rf_factor"] == pytest.approx(2.0, rel=1e-9)
     assert result["factor"] == pytest.approx(4.0, rel=1e-6)
     parts = result["parts"]
@@ -73,18 +78,156 @@ def test_each_term_of_the_figure():
 
 def test_sidebands_are_summed_not_averaged_twice():
     quiet = if_side(1e-30)
-    one = noise.noise_figure(rf_side(SOURCE_A), rf_side(0.0), quiet, quiet, CONVERSION_OHM)
+    one = noise.noise_figure(rf_side(SOURCE_A), rf_side(0.0), quiet, noise.devices(quiet), CONVERSISTATIC_OHM)
     assert one["rf_factor"] == pytest.approx(1.5, rel=1e-9)
 
 
 def test_report_shares_add_up():
     quiet = if_side(1e-30)
-    result = noise.noise_figure(rf_side(SOURCE_A), rf_side(SOURCE_A), quiet, quiet,
-                                CONVERSION_OHM)
-    figures, ranked = noise.report(result, CONVERSION_OHM)
+    result = noise.noise_figure(rf_side(SOURCE_A), rf_side(SOURCE_A), quiet, noise.devices(quiet),
+                                CONVERSISTATIC_OHM)
+    figures, ranked = noise.report(result, CONVERSISTATIC_OHM, 0.0)
     assert figures["nf_dsb_db"] == pytest.approx(10 * math.log10(2), abs=1e-6)
     assert figures["share_source_pct"] + figures["share_lnta_pct"] == pytest.approx(100, abs=1e-6)
     assert ranked[0][0] == f"xlnta.xmn1_p.{NMOS}"
+
+
+# frozen quad states: one switch of each pair on in either polarity, or both pairs balanced
+HARD_LOAD = 0.6
+BALANCED_LOAD = 2.2
+
+
+def frozen_state(difference):
+    """Noise columns and signed static transimpedance of the quad at one gate difference."""
+    quad = CONVERSISTATIC_OHM ** 2 * 2 * SOURCE_A ** 2
+    if abs(difference) < 0.05:
+        return if_side(BALANCED_LOAD * quad), 0.0
+    return if_side(HARD_LOAD * quad, tail_power=1e-16), math.copysign(STATIC_OHM, difference)
+
+
+def gates(shape):
+    time = np.linspace(0, WINDOW_S[1] + 1e-9, 400001)
+    # edges a half phase step away from the sampled phases
+    angle = 2 * math.pi * LO_HZ * (time - WINDOW_S[0]) - math.pi / PHASES
+    difference = shape(angle)
+    return time, 1.45 + difference / 2, 1.45 - difference / 2
+
+
+def frozen_along(shape):
+    phases, voltages = noise.gate_phases(*gates(shape), LO_HZ, WINDOW_S, PHASES)
+    states, ohms = zip(*(frozen_state(gate_p - gate_n) for gate_p, gate_n in voltages))
+    return phases, voltages, list(states), list(ohms)
+
+
+def test_gate_phases_sample_a_sine_at_its_phases():
+    phases, voltages = noise.gate_phases(*gates(lambda angle: 0.6 * np.cos(angle)), LO_HZ, WINDOW_S, PHASES)
+    assert phases == pytest.approx([index / PHASES for index in range(PHASES)])
+    for phase, (gate_p, gate_n) in zip(phases, voltages):
+        expected = 0.6 * math.cos(2 * math.pi * phase - math.pi / PHASES)
+        assert gate_p - gate_n == pytest.approx(expected, abs=1e-4)
+        assert gate_p + gate_n == pytest.approx(2.9, abs=1e-9)
+
+
+def test_a_square_wave_gate_gives_the_hard_state_at_every_phase():
+    phases, voltages, states, ohms = frozen_along(lambda angle: 0.65 * np.sign(np.cos(angle)))
+    assert all(abs(gate_p - gate_n) == pytest.approx(0.65) for gate_p, gate_n in voltages)
+    hard = states[0]
+    mean = noise.phase_mean(phases, states)
+    assert mean["xquad.xrl_p1.rbody"][0] == pytest.approx(noise.devices(hard)["xquad.xrl_p1.rbody"][0])
+
+    # the quad's part equals the hard-switched state's, referred through the conversion
+    result = noise.noise_figure(rf_side(SOURCE_A), rf_side(SOURCE_A), hard, mean, CONVERSISTATIC_OHM)
+    assert result["parts"]["xquad.xrl_p1.rbody"] == pytest.approx(HARD_LOAD, rel=1e-9)
+
+    # the square wave converts by 2/pi; 32 samples read it 0.16 % high
+    assert noise.phase_conversion(phases, ohms) == pytest.approx(2 / math.pi * STATIC_OHM, rel=2e-3)
+
+
+def test_a_gate_held_at_the_crossing_gives_the_balanced_state_alone():
+    phases, _, states, ohms = frozen_along(lambda angle: 0.0 * angle)
+    mean = noise.phase_mean(phases, states)
+    result = noise.noise_figure(rf_side(SOURCE_A), rf_side(SOURCE_A), frozen_state(0.65)[0], mean,
+                                CONVERSISTATIC_OHM)
+    assert result["parts"]["xquad.xrl_p1.rbody"] == pytest.approx(BALANCED_LOAD, rel=1e-9)
+    assert noise.phase_conversion(phases, ohms) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_the_mean_weights_each_phase_equally():
+    # a quarter of the phases balanced: (3 * 0.6 + 2.2) / 4 = 1.0
+    phases = [index / PHASES for index in range(PHASES)]
+    states = [frozen_state(0.0 if index % 4 == 0 else 0.65)[0] for index in range(PHASES)]
+    mean = noise.phase_mean(phases, states)
+    result = noise.noise_figure(rf_side(SOURCE_A), rf_side(SOURCE_A), states[1], mean, CONVERSISTATIC_OHM)
+    assert result["parts"]["xquad.xrl_p1.rbody"] == pytest.approx(1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("phases, message", [
+    ([], "0 phases"),
+    ([index / 8 for index in range(8)], "8 phases"),
+    ([index / 32 for index in range(31)] + [0.99], "phase 31 is at 0.99"),
+    ([index / 32 for index in range(16)] + [index / 32 for index in range(16)], "phase 16"),
+    ([(index * 3 % 32) / 32 for index in range(32)], "phase 1"),
+])
+def test_empty_or_uneven_phases_fail(phases, message):
+    state = frozen_state(0.65)[0]
+    with pytest.raises(MeasureError, match=message):
+        noise.phase_mean(phases, [state] * len(phases))
+    with pytest.raises(MeasureError, match=message):
+        noise.phase_conversion(phases, [1.0] * len(phases))
+
+
+def test_a_phase_count_that_does_not_match_the_states_fails():
+    phases = [index / 32 for index in range(32)]
+    with pytest.raises(MeasureError, match="31 noise states for 32 phases"):
+        noise.phase_mean(phases, [frozen_state(0.65)[0]] * 31)
+
+
+def test_gate_phases_need_whole_periods_inside_the_waveform():
+    time, gate_p, gate_n = gates(lambda angle: np.cos(angle))
+    with pytest.raises(MeasureError, match="not a whole number"):
+        noise.gate_phases(time, gate_p, gate_n, LO_HZ, (WINDOW_S[0], WINDOW_S[1] + 0.3 / LO_HZ), PHASES)
+    with pytest.raises(MeasureError, match="does not cover"):
+        noise.gate_phases(time, gate_p, gate_n, LO_HZ, (WINDOW_S[0] + 2e-9, WINDOW_S[1] + 2e-9), PHASES)
+
+
+def test_static_drive_inverts_the_buffer_transfer():
+    # gates swing 0.7 times the emf offset a side, about a 1.15 V common mode
+    sweep = [(1.15 + offset, 1.15 - offset, 1.45 + 0.7 * offset, 1.45 - 0.7 * offset)
+             for offset in np.linspace(-0.9, 0.9, 73)]
+    drive = noise.static_drive(sweep, [(1.59, 1.31), (1.31, 1.59), (1.45, 1.45)])
+    assert [value for pair in drive for value in pair] == pytest.approx([1.35, 0.95, 0.95, 1.35, 1.15, 1.15],
+                                                                        abs=1e-9)
+    with pytest.raises(MeasureError, match="outside the static sweep"):
+        noise.static_drive(sweep, [(1.45 + 0.64, 1.45 - 0.64)])
+    with pytest.raises(MeasureError, match="does not rise"):
+        noise.static_drive(sweep[::-1], [(1.45, 1.45)])
+    with pytest.raises(MeasureError, match="does not rise"):
+        noise.static_drive(sweep[:40] + sweep[39:], [(1.45, 1.45)])
+
+
+def write_phases(folder, count, replace=None):
+    for index in range(count):
+        name = replace if index == 3 and replace else "noise_phase.txt"
+        shutil.copy(CASES / name, folder / f"noise_phase{index}.txt")
+
+
+def test_phase_noise_files_are_read_in_order(tmp_path):
+    write_phases(tmp_path, 32)
+    states = noise.read_phases(tmp_path, 32)
+    assert len(states) == 32 and states[31]["onoise_r.xquad.xrl_p1.rbody"] == pytest.approx(4.4e-9)
+
+
+def test_a_missing_phase_noise_file_fails(tmp_path):
+    write_phases(tmp_path, 32)
+    (tmp_path / "noise_phase17.txt").unlink()
+    with pytest.raises(MeasureError, match="cannot read noise file .*noise_phase17.txt"):
+        noise.read_phases(tmp_path, 32)
+
+
+def test_a_garbled_phase_noise_file_fails(tmp_path):
+    write_phases(tmp_path, 32, replace="noise_garbled.txt")
+    with pytest.raises(MeasureError, match="noise_phase3.txt: a value is not numeric"):
+        noise.read_phases(tmp_path, 32)
 
 
 def test_conversion_transimpedance_from_waveforms():
