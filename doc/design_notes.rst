@@ -847,6 +847,66 @@ Transconductor current against the quad's noise, second attempt
    0.33 dB to the 22 dB ceiling at ff_rc_high and 23.5 mW of the 25 mW at tt. It is the next step,
    together with the first attempt and the header ratio.
 
+Quad noise weighted by its gate waveform
+   The model bench took the noise of the quad's switches, loads and LO buffer as a mix of the
+   hard-switched and balanced states, weighted by a transition fraction that the commutation factor
+   gives as a trapezoid. That fraction reads 39 to 50 % of the LO period, far more than the switches
+   spend near balance (Design review, row 47). The bench now freezes the quad along its own gate
+   waveform. The quad's two-tone transient records lob_p and lob_n, and their values at 32 equally
+   spaced phases of the LO period are averaged over the 582 periods of its window. The AC deck sweeps
+   the LO buffer's static transfer with the LO emf moved equally either side of its common mode
+   (up to 0.9 V in 25 mV steps), and the emf that gives each phase's gate difference is interpolated
+   from the sweep. One more ngspice run sets each phase in turn with ``alter`` and takes the signed
+   static transimpedance and ``.noise`` at 10 MHz. The quad's part of the noise factor is the mean of
+   the 32 output noises, referred through the transient's conversion transimpedance as before. The
+   tails' white noise is still converted like the signal from the hard-switched state, and their
+   flicker is commutated away from the IF.
+
+   In the runs of the table below the frozen gates reach the transient's differential voltage within
+   1.4 mV at every corner. Their common mode stays at the static value, while the transient's carries
+   a ripple at twice the LO, so the two differ by 27 to 48 mV. The frozen states convert by 352 ohm
+   at tt against 335 ohm in the transient, and the bench prints both. Scratch copies of the phase
+   deck (tt, schematic, 2026-12-23, not committed) gave two more checks. Both gates shifted 33 mV either
+   way by a current into each moved the quad's mean noise by 0.25 %. Sixteen phases read it 3 % below
+   or 4 % above 64 phases, depending on where the crossings fall between them, and 32 phases came
+   within 0.3 %.
+
+   .. list-table:: nf_dsb with each weighting, model bench, merged extraction view, runs of 2026-12-23
+      :header-rows: 1
+
+      * - Corner
+        - Transition fraction of the trapezoid
+        - Switches' noise over the gate waveform, against the balanced state
+        - nf_dsb, trapezoid (dB)
+        - nf_dsb, gate waveform (dB)
+      * - tt
+        - 0.44
+        - 0.16
+        - 7.14
+        - 6.93
+      * - ss_cold
+        - 0.39
+        - 0.14
+        - 9.08
+        - 8.78
+      * - ss_hot
+        - 0.50
+        - 0.17
+        - 9.25
+        - 8.79
+      * - ff_cold
+        - 0.44
+        - 0.16
+        - 6.29
+        - 6.14
+
+   The trapezoid column is the bench as it stood before the change, run on the same view. The
+   switches' ratio is taken from the noise files of both runs. nf_dsb falls by 0.15 to 0.46 dB and
+   still misses 8 dB at ss_cold and ss_hot, so it stays in ``signoff/pending``. On the schematic it
+   reads 7.78 dB at ss_hot (model bench, ss_hot, schematic, 2026-12-23). A quad that converts above
+   2/pi needs no special case in the model bench any more. The noise block bench records no gate
+   waveform and keeps the trapezoid. Noise folded from 3LO +- IF is still left out.
+
 Two-tone and test-sweep records
 -------------------------------
 

@@ -415,11 +415,15 @@ covers the fix, and says so where that part is not built yet.
        estimate also leaves out the noise folded from 3LO +- IF, which adds up to 0.23 of each white
        term after the balun.
      - Can judge nf_dsb wrongly in either direction
-     - Held open. The weight of the balanced state should come from the transient, as the time
-       average of the pair's conductances against the balanced state, and ``.noise`` points at 7.19
-       and 7.21 GHz should add the folded terms. Neither is built. It stands in ``signoff/pending``
-       as noise_weighting.
-     - Not built yet (model); noise_weighting pending
+     - Built for the weighting, held open for the folded terms. The model bench freezes the quad at 32
+       equally spaced phases of its transient's gate waveform and takes the mean of their ``.noise``
+       (design notes, Quad noise weighted by its gate waveform). The switches' noise averages 14 to
+       17 % of its balanced value there, against the trapezoid's 39 to 50 %, and nf_dsb fell by 0.15
+       to 0.46 dB. The ``.noise`` points at 7.19 and 7.21 GHz for the folded terms are not built,
+       and the nf_dsb row in ``signoff/pending`` says so. The noise block bench keeps the trapezoid.
+     - tests/test_noise.py (square-wave gate, gate held at the crossing, uneven phases, missing and
+       garbled phase files); model bench at every corner (merged extraction view, 2026-12-23).
+       Folded terms not built yet
    * - 48
      - eta from an impedance found by ideal current drive misses the current that a running quad takes
        by 0.2 to 0.5 dB in a toy, and by 0.6 to 0.9 dB if Cc2 sits in neither impedance.
