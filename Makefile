@@ -46,8 +46,8 @@ CONVERSION_JOBS ?= 3
 conversion-steps: build/pex/rf_core.spice
 	@rm -rf build/conversion && mkdir -p build/conversion
 	@status=0; for corner in $(CONVERSION_CORNERS); do \
-	  for code in $(CONVERSION_CODES); do echo "$$corner.rx_tran.$$code rx_tran $$corner --at code=$$code"; done; \
-	  echo "$$corner.gain_steps gain_steps $$corner"; \
+	  for code in $(CONVERSION_CODES); do echo "$$corner.conversion_gain.$$code conversion_gain $$corner --at code=$$code"; done; \
+	  echo "$$corner.small_signal_steps small_signal_steps $$corner"; \
 	done | xargs -P $(CONVERSION_JOBS) -L 1 sh -c 'name=$$1 bench=$$2 corner=$$3; shift 3; \
 	  $(SIGNOFF) sim benches/conversion.toml $$bench --corner $$corner "$$@" --out build/conversion/$$name \
 	    > build/conversion/$$name.log 2>&1 || { echo "$$name: failed, see build/conversion/$$name.log"; exit 1; }' job \

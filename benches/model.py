@@ -164,10 +164,13 @@ def lo_lines(running):
             "rlo_p lo_emf_p lo_p 50", "rlo_n lo_emf_n lo_n 50"]
 
 
-STATIC_LO = ["let lo_high = 0", "let lo_low = 0", "let lo_mid = 0", "op",
+# lo_cm is read with the static LO sources lifted off, because through 50 ohm they would pull it to their own
+STATIC_LO = ["let lo_high = 0", "let lo_low = 0", "let lo_mid = 0",
+             "alter rlo_p r = 1e12", "alter rlo_n r = 1e12", "op",
              "let const.lo_mid = v(xdut.lo_cm)",
              "let const.lo_high = v(xdut.lo_cm) + 0.4",
              "let const.lo_low = v(xdut.lo_cm) - 0.4",
+             "alter rlo_p r = 50", "alter rlo_n r = 50",
              "alter vlo_p dc = $&lo_high",
              "alter vlo_n dc = $&lo_low"]
 

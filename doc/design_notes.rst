@@ -287,6 +287,10 @@ LO common mode in three benches
 
    No figure moved by more than 0.005 dB (0.0043 dB in one psrr sample at ss_cold). The quad gate
    drive moved by only 2.6 mV at ss_cold, so the static states were already fully switched.
+   The model bench's static LO had the same fault and takes lo_cm the same way. Its nf_dsb, iip3 and
+   cg_error_db did not move at their printed resolution at any of the four corners (model bench,
+   merged extraction view, 2026-12-23: 6.925, 8.781, 8.792 and 6.140 dB of nf_dsb at tt, ss_cold,
+   ss_hot and ff_cold).
 
 Receiver
 --------

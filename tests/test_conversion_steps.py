@@ -11,11 +11,11 @@ spec.loader.exec_module(conversion_steps)
 
 def write_runs(folder, conversion_db, small_db, corner="tt"):
     for code, gain in enumerate(conversion_db):
-        (folder / f"{corner}.rx_tran.{code}.log").write_text(
-            f"signoff 1.6c\nrx_tran {corner} code={code}.0: rf_port_mv=2.7, cg_db={gain}\n")
+        (folder / f"{corner}.conversion_gain.{code}.log").write_text(
+            f"signoff 1.6c\nconversion_gain {corner} code={code}.0: rf_port_mv=2.7, cg_db={gain}\n")
     small = ", ".join(f"gain_code{code}={gain}" for code, gain in enumerate(small_db))
-    (folder / f"{corner}.gain_steps.log").write_text(
-        f"gain_steps {corner}: quad_gate_drive_mv=700, {small}, range_db=20, min_step_db=1\n")
+    (folder / f"{corner}.small_signal_steps.log").write_text(
+        f"small_signal_steps {corner}: quad_gate_drive_mv=700, {small}, range_db=20, min_step_db=1\n")
 
 
 def test_steps_and_differences(tmp_path, capsys):
@@ -45,7 +45,7 @@ def test_falling_step_is_listed(tmp_path, capsys):
 
 def test_missing_log_fails(tmp_path):
     write_runs(tmp_path, [float(code) for code in range(16)], [float(code) for code in range(16)])
-    (tmp_path / "tt.rx_tran.9.log").unlink()
+    (tmp_path / "tt.conversion_gain.9.log").unlink()
     with pytest.raises(conversion_steps.RunError, match="no log"):
         conversion_steps.corner_table(str(tmp_path), "tt")
     assert conversion_steps.main([str(tmp_path), "tt"]) == 1
@@ -53,7 +53,7 @@ def test_missing_log_fails(tmp_path):
 
 def test_nan_fails(tmp_path):
     write_runs(tmp_path, [float(code) for code in range(16)], [float(code) for code in range(16)])
-    (tmp_path / "tt.rx_tran.3.log").write_text("rx_tran tt code=3.0: cg_db=nan\n")
+    (tmp_path / "tt.conversion_gain.3.log").write_text("conversion_gain tt code=3.0: cg_db=nan\n")
     with pytest.raises(conversion_steps.RunError, match="nan"):
         conversion_steps.corner_table(str(tmp_path), "tt")
 
@@ -64,7 +64,7 @@ def test_missing_figure_and_repeated_line_fail(tmp_path):
         conversion_steps.corner_table(str(tmp_path), "tt")
 
     write_runs(tmp_path, [float(code) for code in range(16)], [float(code) for code in range(16)])
-    log = tmp_path / "tt.rx_tran.4.log"
+    log = tmp_path / "tt.conversion_gain.4.log"
     log.write_text(log.read_text() * 2)
     with pytest.raises(conversion_steps.RunError, match="2 result lines"):
         conversion_steps.corner_table(str(tmp_path), "tt")

@@ -28,9 +28,9 @@ def figures(folder, corner, bench, code=None, needed=()):
 
 def corner_table(folder, corner):
     keys = [f"gain_code{code}" for code in CODES]
-    small = figures(folder, corner, "gain_steps", needed=keys)
+    small = figures(folder, corner, "small_signal_steps", needed=keys)
     small_db = [small[key] for key in keys]
-    conversion_db = [figures(folder, corner, "rx_tran", code, ["cg_db"])["cg_db"] for code in CODES]
+    conversion_db = [figures(folder, corner, "conversion_gain", code, ["cg_db"])["cg_db"] for code in CODES]
 
     differences = [
         (conversion_db[code] - conversion_db[15]) - (small_db[code] - small_db[15]) for code in CODES
