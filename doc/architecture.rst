@@ -273,14 +273,13 @@ references, so they leave out the bias block's own spread (14.9 uA at ss_cold, `
      - mix_static
 
 The model bench, which runs its blocks inside the receiver with the bias block and the extracted core,
-reads a DSB noise figure of 7.14, 9.08, 9.25 and 6.29 dB and an IIP3 of -13.08, -13.85, -11.63 and
--12.86 dBm at tt, ss_cold, ss_hot and ff_cold (CI run of 2026-12-23). The noise figure misses 8 dB at
-ss_cold and ss_hot, where the drawn core costs about 1.2 dB against the schematic (Design notes,
-Model). The supply power of the whole receiver at tt is 21.06 mW (rx_tran, extracted core). The noise figure is an estimate from
+reads a DSB noise figure of 6.93, 8.78, 8.79 and 6.14 dB and an IIP3 of -13.08, -13.85, -11.63 and
+-12.86 dBm at tt, ss_cold, ss_hot and ff_cold (model bench, merged extraction view, 2026-12-23). The
+noise figure misses 8 dB at ss_cold and ss_hot, where the drawn core costs about 1.0 dB against the
+schematic (7.78 dB at ss_hot, Design notes, Model). The supply power of the whole receiver at tt is 21.06 mW (rx_tran, extracted core). The noise figure is an estimate from
 ``.noise``, because ngspice has no periodic noise analysis: the RF chain is taken in both sidebands at
 the quad input with one switch of each pair on, and the quad, its loads and the LO buffer at the IF
-output, weighted between the hard-switched and balanced states by the time in transition that the
-commutation factor gives. The LNTA stage 1 NMOS is the largest single term at every corner. With
+output, as the mean of 32 static states along the quad's recorded gate waveform. The LNTA stage 1 NMOS is the largest single term at every corner. With
 every reference of the noise bench set to the bias block's current at that corner instead of 20 uA,
 the estimate reads 8.16 dB at ss_hot and 7.95 dB at ss_cold (review row 38), so the ideal references
 flatter the slow corners.
@@ -398,8 +397,11 @@ conversion gain at each code is
 
 The DSB noise factor is one plus the excess of the RF chain and of the quad, both referred to the
 source's noise at the quad input in both sidebands, from ``.noise`` at 2.39 and 2.41 GHz and at the
-IF. The quad's switches and loads are weighted between the hard-switched and balanced LO states by the
-transition time that c gives, and the tails count in the hard-switched state. ngspice has no periodic
+IF. The quad's switches, loads and LO buffer count as the mean of ``.noise`` at 32 equally spaced
+phases of the LO period, each with the quad gates held through the LO buffer's static transfer at the
+voltages that the quad's two-tone transient gives at that phase, and referred through c H. The tails'
+white noise counts in the hard-switched state, converted like the signal. Noise folded from 3LO +- IF
+is left out. ngspice has no periodic
 noise analysis, so the figure is an estimate and the bench says so. The intercept is the coherent
 cascade of the RF chain (two tones at the port, LO held still) and the quad (two test currents into its
 sources at the RF chain's output level for -35 dBm a tone, LO running), both with tones at 2413.125
