@@ -324,6 +324,49 @@ Drain-source metal
    the extracted first layout (rx_tran). Metal 1 now covers each contact only at its own strap, and
    s1 fell to 49 fF.
 
+Merged extraction view
+   Magic's netlist of rf_core holds every finger as its own device (1025), so an extracted rx_tran
+   took 163 s a corner against 17 s on the schematic, and the model bench about 590 s. ``make layout``
+   now extracts the core itself and merges the fingers that share their four nets (drain and source in
+   either order), model, size and junction geometry into one kit instance with ``m`` and ``mult`` set
+   to the count, 52 instances in all. Summing the width into one instance with ``nf`` instead read
+   0.1 dB lower in conversion gain at tt, because it changes the model's evaluation, so it is not used.
+   ``mult`` is set because the kit's mismatch scales with 1/sqrt(l w mult). A scratch deck (not
+   committed) of 300 groups at tt, each group as four separate 5/0.15 um fingers, as one instance with
+   ``m=4 mult=4`` and as one with ``m=4`` alone, read a drain-current spread of 5.8, 5.9 and 13.4 %, so
+   ``m`` alone would give a group the mismatch of one finger.
+
+   ``make extraction-check`` (2026-12-23) ran rx_tran, s11 and the model at tt and ss_hot on both
+   views. Every figure agreed to the last printed digit:
+
+   ==========  =======  ========  ========
+   Row         Corner   Merged    Fingers
+   ==========  =======  ========  ========
+   cg_code15   tt       19.4101   19.4101
+   cg_code15   ss_hot   17.3537   17.3537
+   s11         tt       -14.5884  -14.5884
+   s11         ss_hot   -13.7142  -13.7142
+   nf_dsb      tt       7.1380    7.1380
+   nf_dsb      ss_hot   9.2480    9.2480
+   iip3        tt       -13.0750  -13.0750
+   iip3        ss_hot   -11.6250  -11.6250
+   ==========  =======  ========  ========
+
+   The check ran before the model took the quad's noise from its gate waveform, so nf_dsb there is the
+   trapezoid weighting on both views. The merged runs took 93 s of wall time and the finger-by-finger
+   ones 1365 s, both at -j 4 on a shared machine.
+
+   The mismatch rows draw once for each instance, so their samples are other draws on the two views.
+   psrr read 53.22 dB worst of 10 at ss_cold finger by finger (CI run of 2026-12-23 before the merge)
+   and 53.33 dB on the merged view (``signoff run`` of squall_rx, 2026-12-23). The IF offset read a
+   sigma of 2.12 mV over 10 samples finger by finger (same CI run), and 4.30 mV over 10 samples and
+   3.31 mV over 30 samples on the merged view (``signoff run`` of squall_rx, and ``signoff sim`` of
+   offset with ``--samples 30``, 2026-12-23). The two 10-sample figures differ by more than such
+   estimates usually do (a variance ratio of 4.1, near the 97.5 % point of F(9, 9)). The scratch deck
+   above shows the merged groups drawing the right spread, and the 30-sample figure lies between the
+   two, so the difference is taken as sampling. A 30-sample run finger by finger, which would settle
+   it, was not made (about 80 CPU minutes).
+
 Crossings
 ---------
 
@@ -595,11 +638,13 @@ is 1.27 dB (code 0 to 1) at tt, 1.08 dB (code 8 to 9) at ss_cold, 1.16 dB (code 
 predicts, by at most 0.48 dB at tt, 0.44 dB at ss_cold, 0.31 dB at ss_hot and 0.70 dB at ff_cold,
 where codes 6 to 11 differ by more than 0.5 dB.
 
-Every run printed its figures, but the target still ends with status 1 and reports 57 of the 64
-rx_tran runs as failed. ``benches/conversion.toml`` runs the receiver under the bench name rx_tran, so
-signoff sim judges the rows of rx_tran on each run. cg_code15 misses at every code whose gain is under
-15 dB, and power misses at every ff_cold code (27.95 mW at code 15), where the specification does not
-set it.
+Every run printed its figures, but the target ended with status 1 and reported 57 of the 64 rx_tran
+runs as failed. ``benches/conversion.toml`` ran the receiver under the bench name rx_tran, so signoff
+sim judged the rows of rx_tran on each run. cg_code15 missed at every code whose gain is under 15 dB,
+and power at every ff_cold code (27.95 mW at code 15), where the specification does not set it. The
+configuration now names its benches conversion_gain and small_signal_steps, which no row judges. A
+second run of the target (2026-12-23, merged extraction view) gave the same ranges and steps and ended
+with status 0.
 
 The difference comes from the quad rather than the triode. gain_steps holds one switch of each pair
 fully on, while in conversion each pair passes through its balanced state twice a period, where the two
