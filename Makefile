@@ -152,13 +152,21 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# signoff exits 1 on SIGNOFF FAIL and 2 on a configuration it cannot read
+# the configurations run side by side, each with its own log, because most of a run's wall time is
+# its longest bench; signoff exits 1 on SIGNOFF FAIL and 2 on a configuration it cannot read
 signoff:
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@rm -rf build/runs && mkdir -p build/runs
 	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { $(SIGNOFF) run $$config > build/runs/$$name.out 2>&1; echo $$? > build/runs/$$name.status; } & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  cat build/runs/$$name.out; \
+	  test "$$(cat build/runs/$$name.status 2>/dev/null)" = 0 || { echo "== $$config ended with status $$(cat build/runs/$$name.status 2>/dev/null || echo unknown)"; status=1; }; \
+	done; exit $$status
 
 check: test layout signoff
 	@echo "== signoff/pending"
