@@ -12,7 +12,10 @@ the divider revision of row 37, given only the specification and that plan, and 
 committed circuits. Rows 46 to 52 come from a review of the plan with its Model and Production test
 sections, given only the specification and that plan, and worked by hand or with scratch runs of a
 toy quad on the kit's models. Rows 53 to 56 come from a review of the as-built project with its CI run,
-worked with runs of the committed benches and a sequencer bench written apart from the project. Every row below is a fault that was argued with a failing case; a row that a
+worked with runs of the committed benches and a sequencer bench written apart from the project. Rows
+57 to 59 come from a review of the plan after the merged extraction view, the gate-waveform noise
+weighting and the sequencer's two clears, given only the specification and that plan, and worked with
+runs of the committed benches. Every row below is a fault that was argued with a failing case; a row that a
 run showed wrong says so and names the run. The last column names the run or test that
 covers the fix, and says so where that part is not built yet.
 
@@ -500,3 +503,27 @@ covers the fix, and says so where that part is not built yet.
      - Cosmetic (no figure moved by more than 0.005 dB)
      - Fixed. Each deck lifts its LO sources for the operating point that gives lo_cm.
      - gain_steps, s11 and psrr (design notes, LO common mode in three benches)
+   * - 57
+     - The tails' white noise is referred through the IF transimpedance, so all of it counts, while at
+       f_LO +- IF only the static division d of it enters the switches and the rest returns through Cc2.
+       The quad and tail parts are also held against the source noise that reaches the quad in the
+       static state, where in conversion only eta of it does. Worked from the bench's own ``.noise``
+       files, nf_dsb reads 8.43 dB at ss_hot and 8.40 dB at ss_cold instead of 8.79 and 8.78 dB.
+     - nf_dsb reads about 0.37 dB high at the slow corners (still over 8 dB either way)
+     - Held open. The tail term should be scaled by abs(d) squared and both quad terms by
+       (abs(d) / eta) squared, with a test of known divisions in both orders. Not built yet. It stands
+       in ``signoff/pending`` as noise_tail_division.
+     - Not built yet; noise_tail_division pending
+   * - 58
+     - The model bench runs four ngspice processes whatever ``-j`` says (206 % CPU at ``-j 1``), and
+       ``make extraction-check`` and ``make conversion-steps`` add their own jobs on top.
+     - Makes the wall time of CI and of shared runs hard to predict
+     - Held open. The bench's job count should follow the cores that signoff gives it. It stands in
+       ``signoff/pending`` as model_jobs.
+     - Not built yet; model_jobs pending
+   * - 59
+     - The architecture's budget table quotes 18.97, 16.42 and 16.73 dB of extracted conversion gain,
+       where the committed core reads 19.41, 16.95 and 17.35 dB (rx_tran and the model's receiver runs).
+     - Cosmetic
+     - Held open with model_jobs, for the next change to the architecture document.
+     - rx_tran at the four corners (CI run of 2026-12-23)

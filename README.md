@@ -43,10 +43,10 @@ transistor bench and the model run with the extracted rf_core. The schematic row
 | s11 at codes 0 and 15 (dB) | at most -8 | -14.59 | -15.74 | -13.71 | -12.84 | extracted core, s11 |
 | s11_core (dB) | at most -8 | -16.28 | -18.23 | -14.78 | -14.87 | extracted core, core_s11 |
 | psrr, worst of 10 samples (dB) | at least 30 | 58.41 | 53.22 | 56.37 | 60.39 | extracted core with mismatch, psrr |
-| if_offset, sigma of 10 samples (mV) | no limit | 2.12 | | | | extracted core with mismatch, offset |
+| if_offset, sigma of 10 samples (mV) | no limit | 4.30 | | | | extracted core with mismatch, offset (2.12 finger by finger, Design notes, Merged extraction view) |
 | stability, worst phase margin (deg) | at least 45 | 68.19 | 57.06 | 62.88 | 74.06 | extracted core, stability |
 | startup (us) | at most 10 | 0 | 0.13 | 0.04 | 0 | schematic (bias), startup |
-| nf_dsb (dB) | at most 8 | 7.14 | 9.08 | 9.25 | 6.29 | extracted core, model (estimate from `.noise`) |
+| nf_dsb (dB) | at most 8 | 6.93 | 8.78 | 8.79 | 6.14 | extracted core, model (estimate from `.noise`, quad weighted by its gate waveform) |
 | iip3 (dBm) | at least -15 | -13.08 | -13.85 | -11.63 | -12.86 | extracted core, model |
 | model_agreement (dB) | at most 1 | 0.35 | 0.51 | 0.26 | 0.33 | extracted core, model against the receiver at codes 0 and 15 |
 | sequencer_bench, failures | 0 | 0 | | | | sequencer RTL in Icarus, sequencer |
@@ -55,8 +55,10 @@ transistor bench and the model run with the extracted rf_core. The schematic row
 | flow_route, violations | 0 | 0 | | | | routed sequencer, flow |
 
 nf_dsb misses at ss_cold and ss_hot and stands in `signoff/pending`, so the receiver's configuration
-ends SIGNOFF OPEN. On the schematic the model read 8.07 dB at ss_hot, and the drawn core costs the
-rest. Two attempts are recorded in the design notes (Model): the first, in the committed layout, moved
+ends SIGNOFF OPEN. On the schematic the model reads 7.78 dB at ss_hot, and the drawn core costs the
+rest. These noise figures come from the model bench on the merged view (2026-12-23); the other rows'
+figures above are those of the CI run of 2026-12-23 before the merge, which the merged view repeats
+(Design notes, Merged extraction view). Two attempts are recorded in the design notes (Model): the first, in the committed layout, moved
 ss_hot from 9.61 to 9.25 dB, and the second, more transconductor current measured on its own, from
 9.61 to 8.62 dB. The sequencer and flow rows run once, because the RTL has
 no process corner and the flow times its own slow and fast corners. The stretch rows nf_dsb_stretch
@@ -127,7 +129,11 @@ conversion, both outside CI. `make plots` runs the benches of `benches/plots.tom
 regenerates the datasheet's plots under doc/ with `tools/plots.py`, also outside CI. `make two-tone-record`
 runs the whole receiver's two-tone at every corner and two levels, and `make test-sweep` the sequencer
 against the DAC on transistors at ss_hot, both outside CI. CI runs `.ci/run`, which installs the
-packages and runs `make check`.
+packages and runs `make check`. Its last run on a fresh clone with an empty HOME (commit of 2026-12-23 that
+runs the configurations side by side) took 7 min 38 s of wall time and 41.6 CPU minutes on 8 cores, so about
+21 minutes of wall time can be expected on 2 cores. Every configuration signs off on the merged
+extraction view that `make layout` writes, and `make extraction-check` holds it against Magic's
+finger-by-finger netlist, outside CI.
 
 ## Layout of the repository
 
