@@ -58,10 +58,11 @@ conversion-steps: build/pex/rf_core.spice
 # rx_tran, s11 and the model on the merged view and on Magic's finger-by-finger netlist, outside CI;
 # signoff sim ends non-zero on a missed row too, so the table judges the runs by their figures
 EXTRACTION_CORNERS := tt,ss_hot
+EXTRACTION_VIEWS := merged:signoff/squall_rx.toml fingers:benches/fingers.toml
 extraction-check: build/pex/rf_core.spice
 	@rm -rf build/extraction_check && mkdir -p build/extraction_check
-	@status=0; for view in merged fingers; do \
-	  config=$$( [ $$view = merged ] && echo signoff/squall_rx.toml || echo benches/fingers.toml ); \
+	@status=0; for entry in $(EXTRACTION_VIEWS); do \
+	  view=$${entry%%:*}; config=$${entry#*:}; \
 	  start=$$(date +%s); \
 	  $(SIGNOFF) sim $$config rx_tran s11 model --corner $(EXTRACTION_CORNERS) -j 4 \
 	    --out build/extraction_check/$$view > build/extraction_check/$$view.log 2>&1; \
