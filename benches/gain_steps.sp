@@ -32,19 +32,8 @@ let gain_db = vector(16)
 let high = 0
 let code = 0
 
-* lo common mode with the lo sources lifted off, because through 50 ohm they would pull it to their own
-alter rlo_p r = 1e12
-alter rlo_n r = 1e12
-op
-let common = v(xdut.lo_cm)
-let lo_high = common + 0.4
-let lo_low = common - 0.4
+.include benches/parts/static_lo.sp
 let const.high = v(vdd)
-echo "lo common mode: $&common V"
-alter rlo_p r = 50
-alter rlo_n r = 50
-alter vlo_p dc = $&lo_high
-alter vlo_n dc = $&lo_low
 
 op
 * the quad state shows as the dc drive at its gates, because device probes do not survive extraction

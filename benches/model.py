@@ -17,6 +17,7 @@ from squall.rx_tran import IF_HZ, RF_HZ, WINDOW_S as RX_WINDOW_S, figures as rx_
 ROOT = Path(__file__).resolve().parents[1]
 BALUN = ROOT / "benches" / "parts" / "balun.sp"
 IF_LOAD = ROOT / "benches" / "parts" / "if_load.sp"
+STATIC_LO = ROOT / "benches" / "parts" / "static_lo.sp"
 PROBED = "squall_rx_probed"
 CORE = "rf_core"
 
@@ -164,17 +165,6 @@ def lo_lines(running):
             "rlo_p lo_emf_p lo_p 50", "rlo_n lo_emf_n lo_n 50"]
 
 
-# lo_cm is read with the static LO sources lifted off, because through 50 ohm they would pull it to their own
-STATIC_LO = ["let lo_high = 0", "let lo_low = 0", "let lo_mid = 0",
-             "alter rlo_p r = 1e12", "alter rlo_n r = 1e12", "op",
-             "let const.lo_mid = v(xdut.lo_cm)",
-             "let const.lo_high = v(xdut.lo_cm) + 0.4",
-             "let const.lo_low = v(xdut.lo_cm) - 0.4",
-             "alter rlo_p r = 50", "alter rlo_n r = 50",
-             "alter vlo_p dc = $&lo_high",
-             "alter vlo_n dc = $&lo_low"]
-
-
 def set_code(code):
     return [f"alter vgain{bit} dc = " + ("$&vdd_level" if (code >> bit) & 1 else "0") for bit in range(4)]
 
@@ -202,8 +192,8 @@ def blocks_deck():
     control = [".control", "set wr_vecnames", "set wr_singlescale", "let vdd_level = 0",
                "let quad_re = 0", "let quad_im = 0", "let sweep_index = 0", "let sweep_p = 0",
                "let sweep_n = 0"]
-    control += STATIC_LO
-    control += ["op", "let const.vdd_level = v(vdd)",
+    control += [f".include {STATIC_LO}",
+                "op", "let const.vdd_level = v(vdd)",
                 "let drive = 1e3 * (v(xdut.lob_p) - v(xdut.lob_n))",
                 'echo "model quad_gate_drive_mv $&drive"']
     for code in range(16):
@@ -287,7 +277,7 @@ def rf_tones_deck():
              "rsrc rf_emf port 50", "xbalun port rf_p rf_n 0 balun"]
     lines += lo_lines(False)
     saved = "v(rf_emf) v(xdut.ln_p) v(xdut.ln_n) i(vam_q_p) i(vam_q_n)"
-    control = [".control", "set wr_vecnames", "set wr_singlescale"] + STATIC_LO
+    control = [".control", "set wr_vecnames", "set wr_singlescale", f".include {STATIC_LO}"]
     control += [f"save {saved}", tran_line(RF_WINDOW_S), f"wrdata rf_tones.txt {saved}", ".endc"]
     return lines, control
 

@@ -30,20 +30,9 @@ xif_load if_p if_n if_load
 
 .control
 let rejection = vector(8)
-let lo_high = 0
-let lo_low = 0
 let case = 0
 
-* lo common mode with the lo sources lifted off, because through 50 ohm they would pull it to their own
-alter rlo_p r = 1e12
-alter rlo_n r = 1e12
-op
-let common = v(xdut.lo_cm)
-let const.lo_high = common + 0.4
-let const.lo_low = common - 0.4
-echo "lo common mode: $&common V"
-alter rlo_p r = 50
-alter rlo_n r = 50
+.include benches/parts/static_lo.sp
 
 * cases: code 15 then code 0, each in both quad states
 while case < 4

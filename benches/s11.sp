@@ -28,19 +28,8 @@ xif_load if_p if_n if_load
 let worst = vector(2)
 let high = 0
 
-* lo common mode with the lo sources lifted off, because through 50 ohm they would pull it to their own
-alter rlo_p r = 1e12
-alter rlo_n r = 1e12
-op
-let common = v(xdut.lo_cm)
-let lo_high = common + 0.4
-let lo_low = common - 0.4
+.include benches/parts/static_lo.sp
 let const.high = v(vdd)
-echo "lo common mode: $&common V"
-alter rlo_p r = 50
-alter rlo_n r = 50
-alter vlo_p dc = $&lo_high
-alter vlo_n dc = $&lo_low
 
 * with a 1 V source behind 50 ohm, s11 = 2 v(port) - 1
 ac lin 17 2.40g 2.48g
