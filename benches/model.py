@@ -32,7 +32,6 @@ TONE_DBM = -35.0
 # well clear of the simulator's error and still rises 3 dB for 1 dB
 QUAD_TONE_DBM = -35.0
 CODES = (0, 15)
-JOBS = 4
 # 16 phases put the quad's mean noise 3 % either side of 64, as the crossings fall; 32 come within 0.3 %
 PHASES = 32
 # lo emf offset a side for the lo buffer's static transfer, well past the 0.447 V of the running lo,
@@ -134,6 +133,23 @@ def noise_grouping(subckts):
         raise MeasureError(f"noise column for {device} is in no known block")
 
     return group
+
+
+def job_count(environ):
+    """ngspice processes the bench may run at once, from MODEL_JOBS, one when it is not set.
+
+    signoff counts a corner's run as one job, so a run takes more processes only when asked to.
+    """
+    text = environ.get("MODEL_JOBS")
+    if text is None:
+        return 1
+    try:
+        count = int(text.strip())
+    except ValueError:
+        raise BenchError(f"MODEL_JOBS is {text!r}, not a whole number of ngspice processes") from None
+    if count < 1:
+        raise BenchError(f"MODEL_JOBS is {count}, and the bench needs at least one ngspice process")
+    return count
 
 
 def bench_lines(ports):
@@ -476,6 +492,11 @@ def main():
     except (KeyError, ValueError) as missing:
         print(f"model: {missing} is not set or not a number", file=sys.stderr)
         return 2
+    try:
+        jobs = job_count(os.environ)
+    except BenchError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 2
 
     try:
         subckts, outside = receiver(netlist)
@@ -508,7 +529,7 @@ def main():
 
         decks = [deck("model_rf_tones", rf_tones_deck())]
         decks += [deck(f"model_rx_code{code}", receiver_deck(code)) for code in CODES]
-        with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
             quad_job = pool.submit(quad_and_phases)
             list(pool.map(lambda path: run(workdir, path), decks))
             quad_columns, phases, recorded, (frozen, phase_ohms) = quad_job.result()
@@ -539,7 +560,9 @@ def main():
         rf_low, rf_high, if_hard = (noise.read_noise(workdir / name)
                                     for name in ("noise_rf_low.txt", "noise_rf_high.txt", "noise_if_hard.txt"))
         quad_noise = noise.phase_mean(phases, noise.read_phases(workdir, PHASES))
-        result = noise.noise_figure(rf_low, rf_high, if_hard, quad_noise, transimpedance, group=group)
+        result = noise.noise_figure(rf_low, rf_high, if_hard, quad_noise, transimpedance,
+                                    static_division=division[15][0], conversion_division=eta[15],
+                                    group=group)
         static_noise = result["static_ohm"]
         phase_ohm = noise.phase_conversion(phases, phase_ohms)
         hard_quad = sum(total for device, (total, _) in noise.devices(if_hard).items() if group(device) == "quad")
@@ -568,7 +591,8 @@ def main():
     print("note: nf_dsb_db is an estimate from .noise of each block in static lo states, because ngspice has "
           f"no periodic noise analysis; the quad's switches, loads and lo buffer count as the mean of {PHASES} "
           "equally spaced phases of the lo period, each with the quad gates held at the voltages of the quad's "
-          "transient, referred through its conversion transimpedance")
+          "transient, referred through its conversion transimpedance; the quad's and the tails' terms are "
+          "held against the source current in conversion, through division_code15 and static_division_code15")
     print(f"quad_gate_drive_mv = {drive:.1f}")
     for code in range(16):
         print(f"cg_model_code{code}_db = {model_db[code]:.3f}")
@@ -589,6 +613,7 @@ def main():
     for code in CODES:
         print(f"transconductance_code{code}_ms = {short_circuit[code] * 1e3:.3f}")
         print(f"division_code{code} = {eta[code]:.4f}")
+        print(f"static_division_code{code} = {abs(division[code][0]):.4f}")
     print(f"quad_input_ohm = {abs(quad_ohm):.2f}")
     print(f"commutation = {commutation:.4f}")
     print(f"static_if_ohm = {static_ohm:.2f}")

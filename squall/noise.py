@@ -3,7 +3,7 @@
 ngspice has no periodic noise analysis and its devices are silent in transient, so the
 quad's share is an estimate from .noise in static LO states. The figure is
 
-    F = 1 + N_rf / N_src + 2 S_tail / (|H|^2 N_src) + <S_quad> / (|Z|^2 N_src)
+    F = 1 + N_rf / N_src + 2 |d|^2 S_tail / (|H|^2 N_src) + (|d| / eta)^2 <S_quad> / (|Z|^2 N_src)
 
     <S_quad> = (1/K) sum over k of S_quad(k/K)
 
@@ -21,20 +21,34 @@ H              static transimpedance from the quad input current to the IF outpu
                one switch of each pair on
 Z              conversion transimpedance from the quad input current at f_RF to the IF output,
                taken from the transient with the LO running
+d              static current division Z_o / (Z_o + Z_q) at f_RF, one switch of each pair on,
+               with Z_o the transconductor, gain shunt and Cc2 seen from the quad sources and
+               Z_q the quad's input; N_src and N_rf reach the quad through it
+eta            the same division in conversion, |Z_o / (Z_o + Z_q)| with Z_q from the quad's
+               transient
 
 The source and every device are referred to the same quad input current, so F is the DSB
-figure at the 50 ohm port. The bench's LO generator, IF load and ideal bias references are
-left out. The frozen states convert by Z_K = |(1/K) sum over k of H_k exp(-2 pi j k/K)|, with
-H_k the signed static transimpedance at phase k, which checks them against Z.
+figure at the 50 ohm port. N_src is measured where |d| of the source's short-circuit current
+enters the quad, and in conversion eta of it does, hence (|d| / eta)^2 on the quad's term. A
+tail is a current at the quad sources beside the transconductor's, so in conversion it divides
+by the same eta as the source. S_tail / |H|^2 is the tail's whole current, because H is taken
+with a test current at the same nodes, hence |d|^2 on the tails' term. The bench's LO
+generator, IF load and ideal bias references are left out. The frozen states convert by
+Z_K = |(1/K) sum over k of H_k exp(-2 pi j k/K)|, with H_k the signed static transimpedance at
+phase k, which checks them against Z.
 
-The noise block bench records no gate waveform. It takes <S_quad> = (1 - d) S_hard + d S_bal,
-from one switch of each pair on and both pairs balanced, with d the fraction of the LO period
-in transition from c = |Z| / |H| = (2/pi) sinc(d/2). That trapezoid gives the balanced state
-more weight than the gate waveform does (Design review, row 47).
+The noise block bench records no gate waveform. It takes <S_quad> = (1 - t) S_hard + t S_bal,
+from one switch of each pair on and both pairs balanced, with t the fraction of the LO period
+in transition from c = |Z| / |H| = (2/pi) sinc(t/2). That trapezoid gives the balanced state
+more weight than the gate waveform does (Design review, row 47). Its deck has no test current on
+the transconductor's side of the ammeters, and its transient records no voltage at the quad
+sources, so it measures neither d nor eta. It takes both as 1, which counts the tails' current
+whole and holds the quad's terms against the source noise of the static state.
 """
 
 import cmath
 import math
+import numbers
 import os
 import sys
 
@@ -205,7 +219,7 @@ def read_phases(folder, count):
 
 
 def transition_fraction(commutation):
-    """Fraction d of the LO period spent in transition, from c = (2/pi) sinc(d/2)."""
+    """Fraction t of the LO period spent in transition, from c = (2/pi) sinc(t/2)."""
     target = commutation * math.pi / 2
     if not (math.isfinite(target) and target > 0):
         raise MeasureError(f"a commutation factor of {commutation:.4g} is not a positive number")
@@ -221,7 +235,7 @@ def transition_fraction(commutation):
 
 
 def transition_mix(hard, balanced, fraction):
-    """(1 - d) S_hard + d S_bal for each device, from the two states' noise columns."""
+    """(1 - t) S_hard + t S_bal for each device, from the two states' noise columns."""
     hard, balanced = devices(hard), devices(balanced)
     return {name: tuple((1 - fraction) * hard.get(name, (0, 0))[part]
                         + fraction * balanced.get(name, (0, 0))[part] for part in (0, 1))
@@ -250,13 +264,44 @@ def conversion_transimpedance(columns):
     return if_amplitude / rf_current
 
 
-def noise_figure(rf_low, rf_high, if_hard, quad, transimpedance, group=block_group):
+def static_division_magnitude(division):
+    """|d| of the static current division, given as a magnitude or a complex number."""
+    if division is None:
+        raise MeasureError("the static current division d is missing")
+    if isinstance(division, bool) or not isinstance(division, numbers.Complex):
+        raise MeasureError(f"the static current division d is {division!r}, not a number")
+    if isinstance(division, numbers.Real) and division < 0:
+        raise MeasureError(f"the static current division d is {division:.4g}; give its magnitude "
+                           "or the complex ratio")
+    magnitude = abs(complex(division))
+    if not (math.isfinite(magnitude) and magnitude > 0):
+        raise MeasureError(f"the static current division d is {division!r}, not a finite non-zero ratio")
+    return magnitude
+
+
+def conversion_division_magnitude(division):
+    """eta, the current division in conversion, a positive magnitude."""
+    if division is None:
+        raise MeasureError("the current division in conversion eta is missing")
+    if isinstance(division, bool) or not isinstance(division, numbers.Real):
+        raise MeasureError(f"the current division in conversion eta is {division!r}, not a magnitude")
+    if not (math.isfinite(division) and division > 0):
+        raise MeasureError(f"the current division in conversion eta is {division!r}, not a positive "
+                           "finite magnitude")
+    return float(division)
+
+
+def noise_figure(rf_low, rf_high, if_hard, quad, transimpedance, static_division=None,
+                 conversion_division=None, group=block_group):
     """DSB noise factor and each device's part of it, by the formula of this module.
 
     quad holds <S_quad> of each device, as power and flicker power, from phase_mean or
-    transition_mix. group names the part of the figure that each device belongs to (rf,
-    quad or tail), or None for the bench's own sources and loads.
+    transition_mix. static_division is d at f_RF (magnitude or complex) and
+    conversion_division is eta. group names the part of the figure that each device belongs
+    to (rf, quad or tail), or None for the bench's own sources and loads.
     """
+    static_division = static_division_magnitude(static_division)
+    conversion_division = conversion_division_magnitude(conversion_division)
     static = static_transimpedance(if_hard)
     low, high, hard = devices(rf_low), devices(rf_high), devices(if_hard)
     source = low[SOURCE][0] + high[SOURCE][0]
@@ -269,10 +314,11 @@ def noise_figure(rf_low, rf_high, if_hard, quad, transimpedance, group=block_gro
             parts[device] = (low.get(device, (0, 0))[0] + high.get(device, (0, 0))[0]) / source
     for device, (total, flicker) in hard.items():
         if group(device) == "tail":
-            parts[device] = 2 * (total - flicker) / static ** 2 / source
+            parts[device] = 2 * static_division ** 2 * (total - flicker) / static ** 2 / source
+    in_conversion = (static_division / conversion_division) ** 2
     for device, (total, _) in quad.items():
         if group(device) == "quad":
-            parts[device] = total / transimpedance ** 2 / source
+            parts[device] = in_conversion * total / transimpedance ** 2 / source
     if not any(group(device) == "rf" for device in parts):
         raise MeasureError("no device of the rf chain is in the rf noise files")
     if not any(group(device) == "quad" for device in parts):
@@ -285,6 +331,8 @@ def noise_figure(rf_low, rf_high, if_hard, quad, transimpedance, group=block_gro
         "rf_factor": rf_factor,
         "commutation": transimpedance / static,
         "static_ohm": static,
+        "static_division": static_division,
+        "conversion_division": conversion_division,
         "parts": parts,
     }
 
@@ -320,7 +368,9 @@ def main():
             read_wrdata(os.path.join(folder, "noise_tran.txt")))
         fraction = transition_fraction(transimpedance / static_transimpedance(hard))
         quad = transition_mix(hard, balanced, fraction)
-        result = noise_figure(rf_low, rf_high, hard, quad, transimpedance)
+        # the deck measures neither division, so the figure stands undivided
+        result = noise_figure(rf_low, rf_high, hard, quad, transimpedance,
+                              static_division=1.0, conversion_division=1.0)
     except MeasureError as error:
         print(f"noise post: {error}", file=sys.stderr)
         return 1
@@ -328,6 +378,9 @@ def main():
     print("note: estimate from .noise of each block in static lo states, with the quad weighted "
           "between its hard-switched and balanced states by the commutation of a transient; "
           "not a periodic noise analysis")
+    print("note: no current division is applied, because the deck measures neither the static "
+          "division d into the quad nor eta in conversion, so the tails count with all of their "
+          "current and the quad against the source noise of the static state")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for device, share in ranked:

@@ -195,3 +195,38 @@ def test_devices_are_grouped_by_their_nets(device, expected):
 def test_a_device_outside_the_known_blocks_fails(device):
     with pytest.raises(MeasureError):
         grouping()(device)
+
+
+@pytest.mark.parametrize("environ, expected", [
+    ({}, 1),
+    ({"MODEL_JOBS": "2"}, 2),
+    ({"MODEL_JOBS": " 3 "}, 3),
+])
+def test_the_job_count_comes_from_the_environment(environ, expected):
+    assert bench.job_count(environ) == expected
+
+
+@pytest.mark.parametrize("text, message", [
+    ("0", "at least one"),
+    ("-2", "at least one"),
+    ("two", "not a whole number"),
+    ("1.5", "not a whole number"),
+    ("", "not a whole number"),
+])
+def test_a_garbled_or_non_positive_job_count_fails(text, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.job_count({"MODEL_JOBS": text})
+
+
+def test_the_static_lo_lift_off_is_written_once():
+    fragment = ROOT / "benches" / "parts" / "static_lo.sp"
+    assert bench.STATIC_LO == fragment
+    lines = [line for line in fragment.read_text().splitlines() if not line.startswith("*")]
+    assert "alter rlo_p r = 1e12" in lines and "alter vlo_n dc = $&lo_low" in lines
+    for deck in ("gain_steps", "s11", "psrr"):
+        text = (ROOT / "benches" / f"{deck}.sp").read_text()
+        assert ".include benches/parts/static_lo.sp" in text
+        assert "alter rlo_p" not in text and "lo_cm" not in text
+    for control in (bench.blocks_deck()[1], bench.rf_tones_deck()[1]):
+        assert f".include {fragment}" in control
+        assert not any("lo_cm" in line for line in control)

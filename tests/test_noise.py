@@ -19,6 +19,7 @@ SOURCE_A = 1e-11
 LO_HZ = 2.4e9
 WINDOW_S = (100e-9, 100e-9 + 48 / LO_HZ)
 PHASES = 32
+UNDIVIDED = {"static_division": 1.0, "conversion_division": 1.0}
 
 
 def spectrum(columns, output):
@@ -56,17 +57,23 @@ def test_transition_fraction_inverts_the_trapezoid():
         noise.transition_fraction(float("nan"))
 
 
-def test_each_term_of_the_figure():
+def unit_terms():
+    """Static and mixed quad states in which the rf, tail and quad terms are each one undivided."""
     source = 2 * SOURCE_A ** 2
-    # each term below is exactly one, so F = 4 (6.02 dB)
     quad = CONVERSISTATIC_OHM ** 2 * source
     hard = if_side(0.6 * quad, tail_power=STATIC_OHM ** 2 * source / 2 + 2e-18,
                    tail_flicker=2e-18)
     balanced = if_side(2.2 * quad)
     fraction = noise.transition_fraction(CONVERSISTATIC_OHM / noise.static_transimpedance(hard))
     assert fraction == pytest.approx(TRANSITION, rel=1e-6)
-    quad = noise.transition_mix(hard, balanced, fraction)
-    result = noise.noise_figure(rf_side(SOURCE_A), rf_side(SOURCE_A), hard, quad, CONVERSISTATIC_OHM)
+    return hard, noise.transition_mix(hard, balanced, fraction)
+
+
+def test_each_term_of_the_figure():
+    # each term is exactly one, so F = 4 (6.02 dB)
+    hard, quad = unit_terms()
+    result = noise.noise_figure(rf_side(SOURCE_A), rf_side(SOURCE_A), hard, quad, CONVERSISTATIC_OHM,
+                                **UNDIVIDED)
     assert result["commutation"] == pytest.approx(COMMUTATION, rel=1e-9)
     assert result["rf_factor"] == pytest.approx(2.0, rel=1e-9)
     assert result["factor"] == pytest.approx(4.0, rel=1e-6)
@@ -76,16 +83,70 @@ def test_each_term_of_the_figure():
     assert "xif_load.rif" not in parts and "rlo_p" not in parts
 
 
+# |d| = 0.8 given as 0.8 at 40 degrees, eta = 0.5: tail 0.8^2 = 0.64, quad (0.8 / 0.5)^2 = 2.56,
+# F = 1 + 1 + 0.64 + 2.56 = 5.2; swapped, tail 0.25 and quad 0.390625, F = 2.640625
+@pytest.mark.parametrize("static_division, conversion_division, tail, quad, factor", [
+    (0.8 * complex(math.cos(math.radians(40)), math.sin(math.radians(40))), 0.5, 0.64, 2.56, 5.2),
+    (0.5, 0.8, 0.25, 0.390625, 2.640625),
+])
+def test_divisions_scale_the_tail_and_quad_terms(static_division, conversion_division, tail, quad,
+                                                  factor):
+    hard, mixed = unit_terms()
+    result = noise.noise_figure(rf_side(SOURCE_A), rf_side(SOURCE_A), hard, mixed, CONVERSISTATIC_OHM,
+                                static_division=static_division, conversion_division=conversion_division)
+    parts = result["parts"]
+    assert parts[f"xquad.xmtail_p.{NMOS}"] == pytest.approx(tail, rel=1e-6)
+    assert parts["xquad.xrl_p1.rbody"] == pytest.approx(quad, rel=1e-6)
+    assert result["rf_factor"] == pytest.approx(2.0, rel=1e-9)
+    assert result["factor"] == pytest.approx(factor, rel=1e-6)
+
+
+def test_equal_divisions_of_one_give_the_undivided_figure():
+    hard, mixed = unit_terms()
+    undivided = noise.noise_figure(rf_side(SOURCE_A), rf_side(SOURCE_A), hard, mixed, CONVERSISTATIC_OHM,
+                                   static_division=1, conversion_division=1.0)
+    assert undivided["factor"] == pytest.approx(4.0, rel=1e-6)
+    # the tail still carries |d|^2 when d and eta agree
+    equal = noise.noise_figure(rf_side(SOURCE_A), rf_side(SOURCE_A), hard, mixed, CONVERSISTATIC_OHM,
+                               static_division=0.7, conversion_division=0.7)
+    assert equal["parts"]["xquad.xrl_p1.rbody"] == pytest.approx(1.0, rel=1e-6)
+    assert equal["parts"][f"xquad.xmtail_p.{NMOS}"] == pytest.approx(0.49, rel=1e-6)
+
+
+@pytest.mark.parametrize("divisions, message", [
+    ({"conversion_division": 0.5}, "static current division d is missing"),
+    ({"static_division": 0.8}, "eta is missing"),
+    ({"static_division": 0.0, "conversion_division": 0.5}, "not a finite non-zero"),
+    ({"static_division": 0j, "conversion_division": 0.5}, "not a finite non-zero"),
+    ({"static_division": -0.8, "conversion_division": 0.5}, "give its magnitude"),
+    ({"static_division": float("nan"), "conversion_division": 0.5}, "not a finite non-zero"),
+    ({"static_division": complex(float("inf"), 0.1), "conversion_division": 0.5}, "not a finite non-zero"),
+    ({"static_division": "0.8", "conversion_division": 0.5}, "not a number"),
+    ({"static_division": True, "conversion_division": 0.5}, "not a number"),
+    ({"static_division": 0.8, "conversion_division": 0.0}, "not a positive"),
+    ({"static_division": 0.8, "conversion_division": -0.5}, "not a positive"),
+    ({"static_division": 0.8, "conversion_division": float("inf")}, "not a positive"),
+    ({"static_division": 0.8, "conversion_division": 0.5 + 0.1j}, "not a magnitude"),
+    ({"static_division": 0.8, "conversion_division": None}, "eta is missing"),
+])
+def test_missing_or_garbled_divisions_fail(divisions, message):
+    hard, mixed = unit_terms()
+    with pytest.raises(MeasureError, match=message):
+        noise.noise_figure(rf_side(SOURCE_A), rf_side(SOURCE_A), hard, mixed, CONVERSISTATIC_OHM,
+                           **divisions)
+
+
 def test_sidebands_are_summed_not_averaged_twice():
     quiet = if_side(1e-30)
-    one = noise.noise_figure(rf_side(SOURCE_A), rf_side(0.0), quiet, noise.devices(quiet), CONVERSISTATIC_OHM)
+    one = noise.noise_figure(rf_side(SOURCE_A), rf_side(0.0), quiet, noise.devices(quiet), CONVERSISTATIC_OHM,
+                             **UNDIVIDED)
     assert one["rf_factor"] == pytest.approx(1.5, rel=1e-9)
 
 
 def test_report_shares_add_up():
     quiet = if_side(1e-30)
     result = noise.noise_figure(rf_side(SOURCE_A), rf_side(SOURCE_A), quiet, noise.devices(quiet),
-                                CONVERSISTATIC_OHM)
+                                CONVERSISTATIC_OHM, **UNDIVIDED)
     figures, ranked = noise.report(result, CONVERSISTATIC_OHM, 0.0)
     assert figures["nf_dsb_db"] == pytest.approx(10 * math.log10(2), abs=1e-6)
     assert figures["share_source_pct"] + figures["share_lnta_pct"] == pytest.approx(100, abs=1e-6)
@@ -136,7 +197,8 @@ def test_a_square_wave_gate_gives_the_hard_state_at_every_phase():
     assert mean["xquad.xrl_p1.rbody"][0] == pytest.approx(noise.devices(hard)["xquad.xrl_p1.rbody"][0])
 
     # the quad's part equals the hard-switched state's, referred through the conversion
-    result = noise.noise_figure(rf_side(SOURCE_A), rf_side(SOURCE_A), hard, mean, CONVERSISTATIC_OHM)
+    result = noise.noise_figure(rf_side(SOURCE_A), rf_side(SOURCE_A), hard, mean, CONVERSISTATIC_OHM,
+                                **UNDIVIDED)
     assert result["parts"]["xquad.xrl_p1.rbody"] == pytest.approx(HARD_LOAD, rel=1e-9)
 
     # the square wave converts by 2/pi; 32 samples read it 0.16 % high
@@ -147,7 +209,7 @@ def test_a_gate_held_at_the_crossing_gives_the_balanced_state_alone():
     phases, _, states, ohms = frozen_along(lambda angle: 0.0 * angle)
     mean = noise.phase_mean(phases, states)
     result = noise.noise_figure(rf_side(SOURCE_A), rf_side(SOURCE_A), frozen_state(0.65)[0], mean,
-                                CONVERSISTATIC_OHM)
+                                CONVERSISTATIC_OHM, **UNDIVIDED)
     assert result["parts"]["xquad.xrl_p1.rbody"] == pytest.approx(BALANCED_LOAD, rel=1e-9)
     assert noise.phase_conversion(phases, ohms) == pytest.approx(0.0, abs=1e-9)
 
@@ -157,7 +219,8 @@ def test_the_mean_weights_each_phase_equally():
     phases = [index / PHASES for index in range(PHASES)]
     states = [frozen_state(0.0 if index % 4 == 0 else 0.65)[0] for index in range(PHASES)]
     mean = noise.phase_mean(phases, states)
-    result = noise.noise_figure(rf_side(SOURCE_A), rf_side(SOURCE_A), states[1], mean, CONVERSISTATIC_OHM)
+    result = noise.noise_figure(rf_side(SOURCE_A), rf_side(SOURCE_A), states[1], mean, CONVERSISTATIC_OHM,
+                                **UNDIVIDED)
     assert result["parts"]["xquad.xrl_p1.rbody"] == pytest.approx(1.0, rel=1e-9)
 
 
