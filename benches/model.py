@@ -17,6 +17,7 @@ from squall.rx_tran import IF_HZ, RF_HZ, WINDOW_S as RX_WINDOW_S, figures as rx_
 ROOT = Path(__file__).resolve().parents[1]
 BALUN = ROOT / "benches" / "parts" / "balun.sp"
 IF_LOAD = ROOT / "benches" / "parts" / "if_load.sp"
+STATIC_LO = ROOT / "benches" / "parts" / "static_lo.sp"
 PROBED = "squall_rx_probed"
 CORE = "rf_core"
 
@@ -31,7 +32,6 @@ TONE_DBM = -35.0
 # well clear of the simulator's error and still rises 3 dB for 1 dB
 QUAD_TONE_DBM = -35.0
 CODES = (0, 15)
-JOBS = 4
 # 16 phases put the quad's mean noise 3 % either side of 64, as the crossings fall; 32 come within 0.3 %
 PHASES = 32
 # lo emf offset a side for the lo buffer's static transfer, well past the 0.447 V of the running lo,
@@ -135,6 +135,23 @@ def noise_grouping(subckts):
     return group
 
 
+def job_count(environ):
+    """ngspice processes the bench may run at once, from MODEL_JOBS, one when it is not set.
+
+    signoff counts a corner's run as one job, so a run takes more processes only when asked to.
+    """
+    text = environ.get("MODEL_JOBS")
+    if text is None:
+        return 1
+    try:
+        count = int(text.strip())
+    except ValueError:
+        raise BenchError(f"MODEL_JOBS is {text!r}, not a whole number of ngspice processes") from None
+    if count < 1:
+        raise BenchError(f"MODEL_JOBS is {count}, and the bench needs at least one ngspice process")
+    return count
+
+
 def bench_lines(ports):
     if ports[:12] != ["rf_p", "rf_n", "lo_p", "lo_n", "if_p", "if_n",
                       "gain3", "gain2", "gain1", "gain0", "vdd", "vss"]:
@@ -164,17 +181,6 @@ def lo_lines(running):
             "rlo_p lo_emf_p lo_p 50", "rlo_n lo_emf_n lo_n 50"]
 
 
-# lo_cm is read with the static LO sources lifted off, because through 50 ohm they would pull it to their own
-STATIC_LO = ["let lo_high = 0", "let lo_low = 0", "let lo_mid = 0",
-             "alter rlo_p r = 1e12", "alter rlo_n r = 1e12", "op",
-             "let const.lo_mid = v(xdut.lo_cm)",
-             "let const.lo_high = v(xdut.lo_cm) + 0.4",
-             "let const.lo_low = v(xdut.lo_cm) - 0.4",
-             "alter rlo_p r = 50", "alter rlo_n r = 50",
-             "alter vlo_p dc = $&lo_high",
-             "alter vlo_n dc = $&lo_low"]
-
-
 def set_code(code):
     return [f"alter vgain{bit} dc = " + ("$&vdd_level" if (code >> bit) & 1 else "0") for bit in range(4)]
 
@@ -202,8 +208,8 @@ def blocks_deck():
     control = [".control", "set wr_vecnames", "set wr_singlescale", "let vdd_level = 0",
                "let quad_re = 0", "let quad_im = 0", "let sweep_index = 0", "let sweep_p = 0",
                "let sweep_n = 0"]
-    control += STATIC_LO
-    control += ["op", "let const.vdd_level = v(vdd)",
+    control += [f".include {STATIC_LO}",
+                "op", "let const.vdd_level = v(vdd)",
                 "let drive = 1e3 * (v(xdut.lob_p) - v(xdut.lob_n))",
                 'echo "model quad_gate_drive_mv $&drive"']
     for code in range(16):
@@ -287,7 +293,7 @@ def rf_tones_deck():
              "rsrc rf_emf port 50", "xbalun port rf_p rf_n 0 balun"]
     lines += lo_lines(False)
     saved = "v(rf_emf) v(xdut.ln_p) v(xdut.ln_n) i(vam_q_p) i(vam_q_n)"
-    control = [".control", "set wr_vecnames", "set wr_singlescale"] + STATIC_LO
+    control = [".control", "set wr_vecnames", "set wr_singlescale", f".include {STATIC_LO}"]
     control += [f"save {saved}", tran_line(RF_WINDOW_S), f"wrdata rf_tones.txt {saved}", ".endc"]
     return lines, control
 
@@ -486,6 +492,11 @@ def main():
     except (KeyError, ValueError) as missing:
         print(f"model: {missing} is not set or not a number", file=sys.stderr)
         return 2
+    try:
+        jobs = job_count(os.environ)
+    except BenchError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 2
 
     try:
         subckts, outside = receiver(netlist)
@@ -518,7 +529,7 @@ def main():
 
         decks = [deck("model_rf_tones", rf_tones_deck())]
         decks += [deck(f"model_rx_code{code}", receiver_deck(code)) for code in CODES]
-        with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
             quad_job = pool.submit(quad_and_phases)
             list(pool.map(lambda path: run(workdir, path), decks))
             quad_columns, phases, recorded, (frozen, phase_ohms) = quad_job.result()
@@ -549,7 +560,9 @@ def main():
         rf_low, rf_high, if_hard = (noise.read_noise(workdir / name)
                                     for name in ("noise_rf_low.txt", "noise_rf_high.txt", "noise_if_hard.txt"))
         quad_noise = noise.phase_mean(phases, noise.read_phases(workdir, PHASES))
-        result = noise.noise_figure(rf_low, rf_high, if_hard, quad_noise, transimpedance, group=group)
+        result = noise.noise_figure(rf_low, rf_high, if_hard, quad_noise, transimpedance,
+                                    static_division=division[15][0], conversion_division=eta[15],
+                                    group=group)
         static_noise = result["static_ohm"]
         phase_ohm = noise.phase_conversion(phases, phase_ohms)
         hard_quad = sum(total for device, (total, _) in noise.devices(if_hard).items() if group(device) == "quad")
@@ -578,7 +591,8 @@ def main():
     print("note: nf_dsb_db is an estimate from .noise of each block in static lo states, because ngspice has "
           f"no periodic noise analysis; the quad's switches, loads and lo buffer count as the mean of {PHASES} "
           "equally spaced phases of the lo period, each with the quad gates held at the voltages of the quad's "
-          "transient, referred through its conversion transimpedance")
+          "transient, referred through its conversion transimpedance; the quad's and the tails' terms are "
+          "held against the source current in conversion, through division_code15 and static_division_code15")
     print(f"quad_gate_drive_mv = {drive:.1f}")
     for code in range(16):
         print(f"cg_model_code{code}_db = {model_db[code]:.3f}")
@@ -599,6 +613,7 @@ def main():
     for code in CODES:
         print(f"transconductance_code{code}_ms = {short_circuit[code] * 1e3:.3f}")
         print(f"division_code{code} = {eta[code]:.4f}")
+        print(f"static_division_code{code} = {abs(division[code][0]):.4f}")
     print(f"quad_input_ohm = {abs(quad_ohm):.2f}")
     print(f"commutation = {commutation:.4f}")
     print(f"static_if_ohm = {static_ohm:.2f}")
