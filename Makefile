@@ -4,6 +4,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 B ?= rx_tran
 C ?= tt
 
+# ngspice processes of one model bench run; signoff counts each corner's run as one of its jobs
+MODEL_JOBS ?= 2
+export MODEL_JOBS
+
 .PHONY: sim bench block crossings extraction-check conversion-steps two-tone-record test-sweep plots deps test layout layout-png signoff check taps clean
 
 # main job: the whole receiver at the typical corner
