@@ -400,8 +400,10 @@ source's noise at the quad input in both sidebands, from ``.noise`` at 2.39 and 
 IF. The quad's switches, loads and LO buffer count as the mean of ``.noise`` at 32 equally spaced
 phases of the LO period, each with the quad gates held through the LO buffer's static transfer at the
 voltages that the quad's two-tone transient gives at that phase, and referred through c H. The tails'
-white noise counts in the hard-switched state, converted like the signal. Noise folded from 3LO +- IF
-is left out. ngspice has no periodic
+white noise counts in the hard-switched state, converted like the signal. The source's noise is
+measured at the quad input through the static division d, so the quad's term is scaled by
+(abs(d) / eta) squared and the tails' by abs(d) squared, the part of a tail's current that reaches the
+switches against the source's in conversion. Noise folded from 3LO +- IF is left out. ngspice has no periodic
 noise analysis, so the figure is an estimate and the bench says so. The intercept is the coherent
 cascade of the RF chain (two tones at the port, LO held still) and the quad (two test currents into its
 sources at the RF chain's output level for -35 dBm a tone, LO running), both with tones at 2413.125

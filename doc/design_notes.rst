@@ -964,6 +964,26 @@ Quad noise weighted by its gate waveform
    2/pi needs no special case in the model bench any more. The noise block bench records no gate
    waveform and keeps the trapezoid. Noise folded from 3LO +- IF is still left out.
 
+Current division in the noise estimate
+   The model bench measures the source's noise at the quad input with one switch of each pair on,
+   where the static division d of the transconductor's short-circuit current enters the quad. In
+   conversion only eta of it does, and the quad's switches, loads and LO buffer were held against the
+   larger static figure. Their term now carries (abs(d) / eta) squared. A tail's white noise is a
+   current at the quad sources beside the transconductor's own, so in conversion it divides by eta
+   like the source, and eta cancels. Its static IF noise over H is its whole current, so its term now
+   carries abs(d) squared (Design review, row 57). At code 15 abs(d) reads 0.729, 0.749, 0.713 and
+   0.736 at tt, ss_cold, ss_hot and ff_cold, and eta 0.702, 0.718, 0.685 and 0.712.
+
+   On the core as it stood before the third attempt below, nf_dsb read 6.68, 8.40, 8.43 and 5.91 dB
+   against 6.93, 8.78, 8.79 and 6.14 dB before (model bench, extracted core, merged view, runs of
+   2026-12-23). The tails' part at ss_hot fell from 1.39 to 0.71 and the quad's rose from 0.97 to
+   1.05, while iip3 and cg_error did not move. The noise block bench measures neither division, so it
+   applies none and its note says so.
+
+   The bench runs ``MODEL_JOBS`` ngspice processes at once (one when unset, two from the Makefile),
+   because signoff counts each corner's run as a single job. One corner took 104 to 111 s at two
+   processes and 163 s at one (tt).
+
 Two-tone and test-sweep records
 -------------------------------
 

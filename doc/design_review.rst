@@ -510,17 +510,19 @@ covers the fix, and says so where that part is not built yet.
        static state, where in conversion only eta of it does. Worked from the bench's own ``.noise``
        files, nf_dsb reads 8.43 dB at ss_hot and 8.40 dB at ss_cold instead of 8.79 and 8.78 dB.
      - nf_dsb reads about 0.37 dB high at the slow corners (still over 8 dB either way)
-     - Held open. The tail term should be scaled by abs(d) squared and both quad terms by
-       (abs(d) / eta) squared, with a test of known divisions in both orders. Not built yet. It stands
-       in ``signoff/pending`` as noise_tail_division.
-     - Not built yet; noise_tail_division pending
+     - Fixed. The tail term is scaled by abs(d) squared and the switches, loads and LO buffer term by
+       (abs(d) / eta) squared, with d and eta at code 15 passed into the noise figure. On the core as it
+       then stood nf_dsb read 8.43 dB at ss_hot and 8.40 dB at ss_cold. The noise block bench measures
+       neither division, applies none and says so.
+     - Model bench at the four corners (2026-12-23); tests of known divisions in both orders and of
+       missing or garbled divisions (tests of the noise estimate)
    * - 58
      - The model bench runs four ngspice processes whatever ``-j`` says (206 % CPU at ``-j 1``), and
        ``make extraction-check`` and ``make conversion-steps`` add their own jobs on top.
      - Makes the wall time of CI and of shared runs hard to predict
-     - Held open. The bench's job count should follow the cores that signoff gives it. It stands in
-       ``signoff/pending`` as model_jobs.
-     - Not built yet; model_jobs pending
+     - Fixed. The bench runs ``MODEL_JOBS`` ngspice processes (one when unset), the Makefile passes
+       two, and an unparsable or non-positive value fails.
+     - Tests of the job count; model bench at one and two processes (tt, 2026-12-23)
    * - 59
      - The architecture's budget table quotes 18.97, 16.42 and 16.73 dB of extracted conversion gain,
        where the committed core reads 19.41, 16.95 and 17.35 dB (rx_tran and the model's receiver runs).

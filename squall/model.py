@@ -19,7 +19,8 @@ the bias block's own currents:
     Friis with every term referred to the quad's input current, both sidebands: the source's
     noise N_src, the RF chain's N_rf, and the quad's N_quad (tails, switches, loads, LO buffer)
     from .noise in static LO states, the switches, loads and LO buffer as the mean over phases of
-    the quad's gate waveform.
+    the quad's gate waveform. N_src is measured through the static division d, so the switches'
+    part is scaled by (|d| / eta)^2 and the tails' by |d|^2 (squall.noise).
 
     1 / X^2 = sum over stages of (a_1 ... a_(k-1))^2 / X_k^2
 
