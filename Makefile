@@ -32,9 +32,9 @@ block:
 
 # each block's shortest bench at the crossings of benches/crossings.toml, outside CI;
 # the receiver's own rows there are signed off by signoff/squall_rx_crossings.toml
-CROSSING_BENCHES := startup ctl_bias ctl_dac lnta_ac mix_static noise two_tone
+CROSSING_BENCHES := startup ctl_bias ctl_dac lnta_ac mix_static noise two_tone model
 CROSSING_CORNERS := ff_hot_low ss_rc_low ff_rc_high
-crossings:
+crossings: build/pex/rf_core.spice
 	@mkdir -p build/crossings
 	@status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner \
