@@ -16,14 +16,15 @@ cwire_src_n src_n vss 20f
 
 * reference and header
 xmref ibp ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 100 times the reference, 2.1 mA at tt
+* 170 times the reference, 3.6 mA at tt, so the quad's noise is referred through more signal current
 * wide with l=0.5, so it stays in saturation at ss, -20 C and low resistors
-xmhead head ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1002 l=0.5 nf=167 ad=146.2 as=146.2 pd=1057 ps=1057
+xmhead head ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1704 l=0.5 nf=284 ad=247.1 as=248.8 pd=1786 ps=1799
 
 * inverters
 * lvt nmos so the input, and with it the output, stays low at ss and cold
-xmn_p out_p gate_p vss vss sky130_fd_pr__nfet_01v8_lvt w=38 l=0.15 nf=8 ad=5.51 as=6.887 pd=40.32 ps=50.4
-xmn_n out_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=38 l=0.15 nf=8 ad=5.51 as=6.887 pd=40.32 ps=50.4
+* nmos widened with the header current, pmos held because its gate sets the cc1 divider
+xmn_p out_p gate_p vss vss sky130_fd_pr__nfet_01v8_lvt w=66.5 l=0.15 nf=14 ad=9.643 as=11.02 pd=70.56 ps=80.64
+xmn_n out_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=66.5 l=0.15 nf=14 ad=9.643 as=11.02 pd=70.56 ps=80.64
 * wells tied to the header node, because body effect would take the little headroom left at ss_cold
 xmp_p out_p gate_p head head sky130_fd_pr__pfet_01v8_lvt w=264 l=0.35 nf=44 ad=38.28 as=40.02 pd=276.8 ps=289.3
 xmp_n out_n gate_n head head sky130_fd_pr__pfet_01v8_lvt w=264 l=0.35 nf=44 ad=38.28 as=40.02 pd=276.8 ps=289.3

@@ -8,8 +8,8 @@ set w_mh2 660;    set l_mh2 0.5;    set nf_mh2 110
 set w_mp2 144;    set l_mp2 0.35;   set nf_mp2 24
 set w_mn2 80;     set l_mn2 0.15;   set nf_mn2 20
 set w_mref 10;    set l_mref 0.5;   set nf_mref 1
-set w_mhead 1002; set l_mhead 0.5;  set nf_mhead 167
-set w_mn 38;      set l_mn 0.15;    set nf_mn 8
+set w_mhead 1704; set l_mhead 0.5;  set nf_mhead 284
+set w_mn 66.5;    set l_mn 0.15;    set nf_mn 14
 set w_mp 264;     set l_mp 0.35;    set nf_mp 44
 set w_minj 5;     set l_minj 0.5;   set nf_minj 1
 set w_mdum 10;    set l_mdum 0.15;  set nf_mdum 2
