@@ -112,9 +112,9 @@ Currents are block-bench figures at tt with ideal 20 uA references (``lnta_ac``,
      - 5.08 mA
    * - transconductor
      - cells/transconductor.sp
-     - Cc1 13.5 x 13.5 um, 9 x 9 um MIM across the gates, nfet_lvt 38/0.15 and pfet_lvt 264/0.35 a side, header 1002/0.5 (100 x),
+     - Cc1 13.5 x 13.5 um, 9 x 9 um MIM across the gates, nfet_lvt 66.5/0.15 and pfet_lvt 264/0.35 a side, header 1704/0.5 (170 x),
        RFB 25 kohm, 10 uA level shift a side, Cc2 4 pF
-     - 2.04 mA
+     - 3.35 mA
    * - gain_shunt
      - cells/gain_shunt.sp
      - nfet_lvt 140/0.15 in 28 fingers, two 2 kohm sense resistors
@@ -122,7 +122,7 @@ Currents are block-bench figures at tt with ideal 20 uA references (``lnta_ac``,
    * - quad
      - cells/quad.sp
      - Four nfet_lvt 20/0.15 switches, a 5 um dummy at each end, two 1.2 mA tails 140/2 (56 x a 2.5/2
-       reference), loads of two res_high_po legs a side (about 300 ohm at tt)
+       reference), loads of two res_high_po legs a side (about 230 ohm at tt)
      - 2.36 mA
    * - rf_core, rf_passives
      - cells/rf_core.sp, cells/rf_passives.sp
@@ -165,7 +165,7 @@ Ports
      - Differential LO sine at 2.40 GHz, 0 dBm into 100 ohm differential, DC-coupled at lo_cm
    * - if_p, if_n
      - output
-     - Differential IF, common mode about 0.36 V below vdd at tt (1.19 mA a side in about 300 ohm,
+     - Differential IF, common mode about 0.27 V below vdd at tt (1.18 mA a side in about 230 ohm,
        mix_static and mix_tran)
    * - gain3..gain0
      - input
@@ -181,7 +181,8 @@ diode-connected PMOS in the receiving block from which the bias block sinks the 
 Gain, current and noise budget
 ------------------------------
 
-Every figure below is from the schematic. The block figures come from block benches with ideal 20 uA
+Every figure below is from the schematic but the extracted core's conversion gain, and comes from the
+runs of 2026-12-23 on the committed design. The block figures come from block benches with ideal 20 uA
 references, so they leave out the bias block's own spread (14.9 uA at ss_cold, ``ctl_bias``).
 
 .. list-table::
@@ -194,64 +195,64 @@ references, so they leave out the bias block's own spread (14.9 uA at ss_cold, `
      - ff_cold
      - Bench
    * - Port to LNTA output, voltage gain (dB)
-     - 23.9
-     - 23.8
-     - 23.2
-     - 23.4
+     - 23.7
+     - 23.6
+     - 23.0
+     - 23.3
      - lnta_ac
    * - Gm from the LNTA output through Cc1 (mS a side)
-     - 4.79
-     - 5.14
-     - 4.29
-     - 5.19
+     - 6.33
+     - 6.80
+     - 5.72
+     - 6.70
      - mix_static
    * - Current division to the quad
-     - 0.905
+     - 0.906
+     - 0.912
+     - 0.895
      - 0.911
-     - 0.894
-     - 0.910
      - mix_static
    * - Commutation factor
-     - 0.584
-     - 0.590
-     - 0.563
-     - 0.587
+     - 0.597
+     - 0.602
+     - 0.578
+     - 0.599
      - mix_tran
    * - Quad load (ohm a side)
-     - 305
-     - 340
-     - 357
-     - 257
+     - 232
+     - 258
+     - 271
+     - 195
      - mix_tran
    * - Conversion gain, schematic (dB)
-     - 21.12
-     - 19.17
-     - 19.54
-     - 21.06
+     - 21.32
+     - 19.51
+     - 19.87
+     - 21.05
      - rx_tran
    * - Conversion gain, extracted core (dB)
-     - 18.97
-     - 16.42
-     - 16.73
-     - 19.36
+     - 19.60
+     - 17.28
+     - 17.67
+     - 19.69
      - rx_tran
    * - IIP3 at -35 dBm a tone (dBm)
-     - -12.83
-     - -13.92
-     - -11.79
-     - -12.49
+     - -13.10
+     - -13.87
+     - -11.98
+     - -12.85
      - two_tone
    * - IIP3 at -45 dBm a tone (dBm)
-     - -12.90
-     - -14.14
-     - -11.64
-     - -12.59
+     - -13.18
+     - -14.11
+     - -11.78
+     - -12.95
      - two_tone
    * - DSB noise figure estimate (dB)
-     - 6.80
-     - 6.53
-     - 7.94
-     - 6.59
+     - 6.31
+     - 6.08
+     - 7.27
+     - 6.14
      - noise
    * - LNTA current (mA)
      - 5.08
@@ -260,10 +261,10 @@ references, so they leave out the bias block's own spread (14.9 uA at ss_cold, `
      - 5.59
      - lnta_ac
    * - Gm current (mA)
-     - 2.04
-     - 1.47
-     - 1.86
-     - 2.24
+     - 3.35
+     - 2.29
+     - 2.99
+     - 3.68
      - mix_static
    * - Quad and LO buffer current (mA)
      - 2.36, 1.69
@@ -273,19 +274,17 @@ references, so they leave out the bias block's own spread (14.9 uA at ss_cold, `
      - mix_static
 
 The model bench, which runs its blocks inside the receiver with the bias block and the extracted core,
-reads a DSB noise figure of 6.93, 8.78, 8.79 and 6.14 dB and an IIP3 of -13.08, -13.85, -11.63 and
--12.86 dBm at tt, ss_cold, ss_hot and ff_cold (model bench, merged extraction view, 2026-12-23). The
-noise figure misses 8 dB at ss_cold and ss_hot, where the drawn core costs about 1.0 dB against the
-schematic (7.78 dB at ss_hot, Design notes, Model). The supply power of the whole receiver at tt is 21.06 mW (rx_tran, extracted core). The noise figure is an estimate from
-``.noise``, because ngspice has no periodic noise analysis: the RF chain is taken in both sidebands at
-the quad input with one switch of each pair on, and the quad, its loads and the LO buffer at the IF
-output, as the mean of 32 static states along the quad's recorded gate waveform. The LNTA stage 1 NMOS is the largest single term at every corner. With
-every reference of the noise bench set to the bias block's current at that corner instead of 20 uA,
-the estimate reads 8.16 dB at ss_hot and 7.95 dB at ss_cold (review row 38), so the ideal references
-flatter the slow corners.
+reads a DSB noise figure of 6.27, 7.72, 7.79 and 5.58 dB and an IIP3 of -13.46, -13.97, -11.90 and
+-13.36 dBm at tt, ss_cold, ss_hot and ff_cold (model bench, merged extraction view, 2026-12-23). The
+supply power of the whole receiver at tt is 23.51 mW (rx_tran, extracted core). The noise figure is an
+estimate from ``.noise``, because ngspice has no periodic noise analysis. The RF chain is taken in both
+sidebands at the quad input with one switch of each pair on, and the quad, its loads and the LO buffer
+at the IF output, as the mean of 32 static states along the quad's recorded gate waveform. The LNTA
+stage 1 NMOS is the largest single term at every corner. The noise block bench uses ideal references,
+which flatter the slow corners (review row 38), and the trapezoid weighting of the quad.
 
 The headroom figures above come from block benches with ideal 20 uA references. In the receiver with
-its own bias block (a scratch copy of the gain_steps deck with operating-point prints, code 15, static
+its own bias block, on the core before its third noise attempt (a scratch copy of the gain_steps deck with operating-point prints, code 15, static
 LO, not committed) the stage 1 header keeps 0.215 V against 0.128 V of saturation voltage at ss_cold
 and 0.169 V against 0.150 V at ss_rc_low, and the quad tails 0.672 V against 0.356 V at ss_hot. The
 PMOS headers carry only 68 to 75 % of their mirror ratio at ss_cold and ss_rc_low (90 % at ss_hot,

@@ -708,8 +708,8 @@ Noise on the drawn core
    0.4 dB out of the transconductor and lowered the commutation factor from 0.589 to 0.542. With less
    gain ahead of it, the quad's share grows: its switches, tails and loads give 3.9 of the noise
    factor's excess of 8.1 at ss_hot, against 1.5 of 4.4 at tt. The heaviest wiring loads of the drawn
-   core are the stage 1 outputs (82 fF a side) and the LNTA inputs (46 fF). The attempts below moved the
-   figure, and the row stays in ``signoff/pending``.
+   core are the stage 1 outputs (82 fF a side) and the LNTA inputs (46 fF). The first two attempts below
+   moved the figure, and the third, with the current division of the noise estimate, meets the row.
 
 Drawn core ahead of the quad, first attempt
    An AC run at 2.41 GHz at ss_hot and code 15, with the LO held at its static levels, on the receiver
@@ -901,8 +901,8 @@ Transconductor current against the quad's noise, second attempt
 
    The change is not in the committed design. It was measured on its own branch alongside the first
    attempt and has not been combined with it or run through every bench and crossing, and it leaves
-   0.33 dB to the 22 dB ceiling at ff_rc_high and 23.5 mW of the 25 mW at tt. It is the next step,
-   together with the first attempt and the header ratio.
+   0.33 dB to the 22 dB ceiling at ff_rc_high and 23.5 mW of the 25 mW at tt. The third attempt
+   below combines it with the first.
 
 Quad noise weighted by its gate waveform
    The model bench took the noise of the quad's switches, loads and LO buffer as a mix of the
@@ -983,6 +983,116 @@ Current division in the noise estimate
    The bench runs ``MODEL_JOBS`` ngspice processes at once (one when unset, two from the Makefile),
    because signoff counts each corner's run as a single job. One corner took 104 to 111 s at two
    processes and 163 s at one (tt).
+
+Transconductor current on the committed core, third attempt
+   The second attempt was repeated on the core as drawn after the first. The transconductor header is
+   1704/0.5 in 284 fingers, 170 times its reference (3.35 mA at tt in ``mix_static``), and its NMOS is
+   66.5 um a side in 14 fingers. The PMOS stays at 264 um, because its gate sets the Cc1 divider. The
+   quad loads were first shortened to 7.3 um as before, which put the code 15 gain at ff_rc_high at
+   22.02 dB, over the 22 dB ceiling. At 7.0 um it read 21.76 dB and at 6.9 um 21.67 dB (rx_tran,
+   ff_rc_high, extracted core, 2026-12-23), so the loads are 6.9 um, about 460 ohm a leg at tt. The
+   longer header row raises the wiring capacitance from 2177 to 2430 fF and the core area from 22231
+   to 28805 um2, and rf_core still passes DRC, LVS and its layout fault.
+
+   The switches, loads and tails are now referred to the port through about 1.5 times the signal
+   current. With the current division of the note above, nf_dsb reads 6.27, 7.72, 7.79 and 5.58 dB at
+   tt, ss_cold, ss_hot and ff_cold, so the row is met at every corner, with 0.21 dB to spare at
+   ss_hot. Without that division the same core reads 6.46, 8.01, 8.07 and 5.76 dB. The RF chain is
+   now the larger part of the excess, and its largest terms are LNTA stage 1 and the transconductor's
+   NMOS. Power at tt is 23.51 mW of the 25 mW. Under the fault quad_reference_width the model's iip3
+   reads -16.31 to -19.84 dBm at the four corners, so the fault is still caught.
+
+   .. list-table:: Third attempt, before (core as committed) and after, extracted core (merged view), runs of 2026-12-23
+      :header-rows: 1
+
+      * - Figure
+        - Bench, corners
+        - Before
+        - After
+      * - nf_dsb, current division applied (dB)
+        - model, tt, ss_cold, ss_hot, ff_cold
+        - 6.68, 8.40, 8.43, 5.91
+        - 6.27, 7.72, 7.79, 5.58
+      * - nf_dsb, no current division (dB)
+        - model, tt, ss_cold, ss_hot, ff_cold
+        - 6.93, 8.78, 8.79, 6.14
+        - 6.46, 8.01, 8.07, 5.76
+      * - nf_rf_chain (dB)
+        - model, tt, ss_cold, ss_hot, ff_cold
+        - 5.88, 7.04, 7.17, 5.24
+        - 5.75, 6.81, 6.94, 5.13
+      * - iip3 (dBm)
+        - model, tt, ss_cold, ss_hot, ff_cold
+        - -13.08, -13.85, -11.63, -12.86
+        - -13.46, -13.97, -11.90, -13.36
+      * - cg_error (dB)
+        - model, tt, ss_cold, ss_hot, ff_cold
+        - 0.35, 0.51, 0.26, 0.33
+        - 0.40, 0.53, 0.31, 0.39
+      * - Current division at code 15, static and in conversion
+        - model, ss_hot
+        - 0.713, 0.685
+        - 0.667, 0.644
+      * - a_rf, divider (dB)
+        - model, ss_hot
+        - 21.63, -9.91
+        - 21.46, -10.60
+      * - Conversion transimpedance (ohm), commutation factor
+        - model, ss_hot
+        - 376, 0.572
+        - 296, 0.583
+      * - cg_code15 (dB)
+        - rx_tran, tt, ss_cold, ss_hot, ff_cold
+        - 19.41, 16.95, 17.35, 19.68
+        - 19.60, 17.28, 17.67, 19.69
+      * - cg_code15 (dB)
+        - rx_tran, ff_hot_low, ss_rc_low, ff_rc_high
+        - 16.23, 15.84, 21.54
+        - 16.43, 15.85, 21.67
+      * - power (mW)
+        - rx_tran, tt
+        - 21.06
+        - 23.51
+      * - gain_range, gain_step_min (dB)
+        - gain_steps, tt, ss_cold, ss_hot, ff_cold
+        - 20.41, 1.21; 18.78, 1.10; 19.08, 1.13; 21.36, 0.83
+        - 19.74, 1.20; 18.33, 1.08; 18.55, 1.11; 20.57, 0.76
+      * - gain_range, gain_step_min (dB)
+        - gain_steps, ff_hot_low, ss_rc_low, ff_rc_high
+        - 19.92, 1.14; 19.07, 1.04; 21.22, 0.72
+        - 19.11, 1.05; 18.67, 1.03; 20.47, 0.66
+      * - s11 (dB)
+        - s11, tt, ss_cold, ss_hot, ff_cold
+        - -14.59, -15.74, -13.71, -12.84
+        - -14.69, -15.75, -13.72, -12.89
+      * - s11 (dB)
+        - s11, ff_hot_low, ss_rc_low, ff_rc_high
+        - -12.69, -16.90, -13.57
+        - -12.73, -17.04, -13.66
+      * - s11_core (dB)
+        - core_s11, tt, ss_cold, ss_hot, ff_cold
+        - -16.28, -18.23, -14.78, -14.87
+        - -16.39, -18.30, -14.78, -14.96
+      * - psrr, worst of 10 samples (dB)
+        - psrr, tt, ss_cold, ss_hot, ff_cold
+        - 57.56, 53.33, 55.46, 58.71
+        - 61.29, 58.02, 59.80, 62.62
+      * - if_offset, sigma of 10 samples (mV)
+        - offset, tt
+        - 4.30
+        - 2.55
+      * - stability, worst phase margin (deg)
+        - stability, tt, ss_cold, ss_hot, ff_cold
+        - 68.19, 57.06, 62.88, 74.06
+        - 77.22, 65.51, 71.61, 82.45
+      * - startup (us)
+        - startup, tt, ss_cold, ss_hot, ff_cold
+        - 0, 0.13, 0.04, 0
+        - 0, 0.13, 0.04, 0
+
+   The before column of the current-division rows is the core as committed before this attempt, and
+   the other before figures come from the same benches run on a copy of that core. Power rises to
+   31.35 mW at ff_cold and 28.66 mW at ff_hot_low, where the specification does not hold it.
 
 Two-tone and test-sweep records
 -------------------------------
