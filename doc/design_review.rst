@@ -527,5 +527,6 @@ covers the fix, and says so where that part is not built yet.
      - The architecture's budget table quotes 18.97, 16.42 and 16.73 dB of extracted conversion gain,
        where the committed core reads 19.41, 16.95 and 17.35 dB (rx_tran and the model's receiver runs).
      - Cosmetic
-     - Held open with model_jobs, for the next change to the architecture document.
+     - Fixed. The budget table was rerun on the design after the third noise attempt (block benches,
+       rx_tran and two_tone of 2026-12-23) and reads 19.60, 17.28, 17.67 and 19.69 dB extracted.
      - rx_tran at the four corners (CI run of 2026-12-23)
