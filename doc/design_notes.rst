@@ -372,9 +372,10 @@ Crossings
 
 ``make crossings`` runs each block's shortest bench on the schematic at ff, 85 C and 1.62 V with low
 passives (ff_hot_low), ss at -20 C and 1.62 V with low passives (ss_rc_low), and ff at -20 C and 1.98 V
-with high passives (ff_rc_high). The receiver benches (gain_steps, s11, rx_tran) in the table come from
-``signoff run signoff/squall_rx_crossings.toml`` with the extracted core, which CI signs off. Both runs
-were made on the committed design on 2026-12-23, and the signoff run ended SIGNOFF PASS.
+with high passives (ff_rc_high). Its whole-receiver benches, two_tone and the model bench, run with the
+extracted core. The receiver benches gain_steps, s11 and rx_tran in the table come from
+``signoff/squall_rx_crossings.toml``, which CI signs off, run with ``signoff sim`` and the extracted
+core. All of these runs were made on the committed design on 2026-12-23.
 
 .. list-table::
    :header-rows: 1
@@ -388,45 +389,54 @@ were made on the committed design on 2026-12-23, and the signoff run ended SIGNO
      - 21.66, 0.91, 0.12
      - 15.90, 1.02, 0
    * - lnta_ac, S11 (dB), supply (mA)
-     - -13.54, 5.51
-     - -17.34, 3.65
-     - -13.79, 5.59
+     - -13.62, 5.51
+     - -17.56, 3.65
+     - -13.91, 5.59
    * - mix_static, Gm NMOS vds and vdsat (V)
-     - 0.42, 0.16
-     - 0.56, 0.11
+     - 0.41, 0.16
+     - 0.55, 0.11
      - 0.35, 0.11
    * - gain_steps, range and smallest step (dB), extracted core
-     - 19.92, 1.14
-     - 19.07, 1.04
-     - 21.22, 0.72
+     - 19.11, 1.05
+     - 18.67, 1.03
+     - 20.47, 0.66
    * - s11 (dB), extracted core
-     - -12.69
-     - -16.89
-     - -13.57
+     - -12.73
+     - -17.04
+     - -13.66
    * - rx_tran, conversion gain (dB) and power (mW), extracted core
-     - 16.23, 25.67
-     - 15.84, 16.11
-     - 21.54, 20.31
-   * - noise, DSB estimate (dB)
-     - 9.44
-     - 8.15
-     - 5.35
-   * - two_tone at -35 dBm a tone, IIP3 (dBm)
-     - -10.30
-     - -12.62
-     - -14.17
+     - 16.43, 28.66
+     - 15.85, 17.46
+     - 21.67, 22.84
+   * - model, nf_dsb estimate (dB) and iip3 (dBm), extracted core
+     - 7.06, -10.72
+     - 7.39, -12.73
+     - 5.57, -15.38
+   * - noise block bench, DSB estimate (dB)
+     - 8.57
+     - 7.53
+     - 5.05
+   * - two_tone at -35 dBm a tone, IIP3 (dBm), extracted core
+     - -10.12
+     - -11.93
+     - -13.78
 
 The bias at ff_hot_low reads 27.07 uA against its designed 20 uA. The core keeps gm times RB between
 0.91 and 1.02 at every corner and crossing (``ctl_bias``), so the higher current is the constant-gm law
 making up for the lower mobility at 85 C with low resistors, not a fault.
 
 The conversion gain, gain steps and S11 at the three crossings are rows of
-``signoff/squall_rx_crossings.toml``, and all of them hold. The conversion gain keeps 0.84 dB above
-15 dB at ss_rc_low and 0.46 dB under 22 dB at ff_rc_high. The noise estimate misses the 8 dB of nf_dsb,
-with 9.44 dB at ff_hot_low and 8.15 dB at ss_rc_low. It stands in ``signoff/pending`` as
-crossing_noise, after the three attempts below. The 25.67 mW at ff_hot_low is over 25 mW, but the
-power row is specified at tt and 1.8 V only. The whole receiver's IIP3 at ff_rc_high, -14.17 dBm on the
-schematic, keeps 0.83 dB above the -15 dBm of iip3, which is judged on the model at the four corners.
+``signoff/squall_rx_crossings.toml``, and all of them hold. The conversion gain keeps 0.85 dB above
+15 dB at ss_rc_low and 0.33 dB under 22 dB at ff_rc_high. The model bench, which judges nf_dsb and
+iip3 at the four corners, meets the 8 dB of nf_dsb at every crossing. The noise block bench reads 8.57
+dB at ff_hot_low, because it feeds every block from an ideal 20 uA where the bias block gives 27.07 uA,
+weights the quad by the trapezoid, and applies no current division (Noise at the crossings, below).
+The model's iip3 at ff_rc_high reads -15.38 dBm, under the -15 dBm of iip3, while the whole receiver's
+two-tone there reads -13.78 dBm. The RF chain alone gives -14.06 dBm there and the quad -7.87 dBm,
+and the model adds them in phase. Before the third noise attempt (Design notes, Model) the model read
+-14.77 dBm there (model bench, ff_rc_high, extracted core, 2026-12-23), so the transconductor's extra
+gain costs 0.6 dB of intercept at this crossing. It stands in ``signoff/pending`` as crossing_iip3.
+The 28.66 mW at ff_hot_low is over 25 mW, but the power row is specified at tt and 1.8 V only.
 
 Gain across the passives
    The first run of the crossings with the extracted core gave 13.95 dB at ff_hot_low, 14.09 dB at
@@ -463,6 +473,12 @@ Noise at the crossings
    bench feeds every block from an ideal 20 uA, while the bias block gives 27.07 and 21.85 uA at these
    crossings. With those references the estimate read 7.91 and 7.74 dB (design review row 38), so part
    of the miss is the bench itself.
+
+   Since the model bench joined ``make crossings``, the estimate at the crossings comes from it, with
+   the bias block's own currents, the quad weighted by its gate waveform and the current division. With
+   the third noise attempt it reads 7.06 dB at ff_hot_low and 7.39 dB at ss_rc_low, and before that
+   attempt 7.64 and 7.91 dB (model bench, extracted core, 2026-12-23). The block bench now reads 8.57
+   and 7.53 dB.
 
 Gain steps in conversion
 ------------------------

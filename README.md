@@ -27,42 +27,39 @@ conditions, results and production-test timing are gathered in the datasheet
 
 ## Results
 
-The rows below come from `signoff run signoff/squall_rx.toml` and `signoff run signoff/rf_core.toml` in
-the CI run of 2026-12-23, with the drawn rf_core extracted (capacitance only) and the DAC, LO buffer and
-bias as schematics. signoff labels these rows "schematic" because those three cells are, while every
-transistor bench and the model run with the extracted rf_core. The schematic row is
-`signoff sim ... --schematic` of 2026-12-22. Mismatch rows use 10 fixed-seed samples.
+The rows below come from the benches of `signoff/squall_rx.toml` and `signoff/rf_core.toml`, each run
+with `signoff sim` at the four corners on 2026-12-23 on the committed design, with the drawn rf_core
+extracted (capacitance only, merged view) and the DAC, LO buffer and bias as schematics. signoff labels
+these rows "schematic" because those three cells are, while every transistor bench and the model run
+with the extracted rf_core. The schematic row is `signoff sim ... --schematic` of the same day.
+Mismatch rows use 10 fixed-seed samples.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| cg_code15_tt, cg_code15 (dB) | 15 to 22 | 19.41 | 16.95 | 17.35 | 19.68 | extracted core, rx_tran |
-| same, schematic before the quad dummies moved to vss (dB) | | 21.12 | 19.17 | 19.54 | 21.06 | schematic, rx_tran |
-| power (mW) | at most 25 | 21.06 | | | | extracted core, rx_tran |
-| gain_range (dB) | at least 15 | 20.41 | 18.78 | 19.08 | 21.36 | extracted core, gain_steps |
-| gain_step_min (dB) | at least 0.2 | 1.21 | 1.10 | 1.13 | 0.83 | extracted core, gain_steps |
-| s11 at codes 0 and 15 (dB) | at most -8 | -14.59 | -15.74 | -13.71 | -12.84 | extracted core, s11 |
-| s11_core (dB) | at most -8 | -16.28 | -18.23 | -14.78 | -14.87 | extracted core, core_s11 |
-| psrr, worst of 10 samples (dB) | at least 30 | 58.41 | 53.22 | 56.37 | 60.39 | extracted core with mismatch, psrr |
-| if_offset, sigma of 10 samples (mV) | no limit | 4.30 | | | | extracted core with mismatch, offset (2.12 finger by finger, Design notes, Merged extraction view) |
-| stability, worst phase margin (deg) | at least 45 | 68.19 | 57.06 | 62.88 | 74.06 | extracted core, stability |
+| cg_code15_tt, cg_code15 (dB) | 15 to 22 | 19.60 | 17.28 | 17.67 | 19.69 | extracted core, rx_tran |
+| same, schematic core (dB) | | 21.32 | 19.51 | 19.87 | 21.05 | schematic, rx_tran |
+| power (mW) | at most 25 | 23.51 | | | | extracted core, rx_tran |
+| gain_range (dB) | at least 15 | 19.74 | 18.33 | 18.55 | 20.57 | extracted core, gain_steps |
+| gain_step_min (dB) | at least 0.2 | 1.20 | 1.08 | 1.11 | 0.76 | extracted core, gain_steps |
+| s11 at codes 0 and 15 (dB) | at most -8 | -14.69 | -15.75 | -13.72 | -12.89 | extracted core, s11 |
+| s11_core (dB) | at most -8 | -16.39 | -18.30 | -14.78 | -14.96 | extracted core, core_s11 |
+| psrr, worst of 10 samples (dB) | at least 30 | 61.29 | 58.02 | 59.80 | 62.62 | extracted core with mismatch, psrr |
+| if_offset, sigma of 10 samples (mV) | no limit | 2.55 | 2.60 | 2.74 | 2.44 | extracted core with mismatch, offset |
+| stability, worst phase margin (deg) | at least 45 | 77.22 | 65.51 | 71.61 | 82.45 | extracted core, stability |
 | startup (us) | at most 10 | 0 | 0.13 | 0.04 | 0 | schematic (bias), startup |
-| nf_dsb (dB) | at most 8 | 6.93 | 8.78 | 8.79 | 6.14 | extracted core, model (estimate from `.noise`, quad weighted by its gate waveform) |
-| iip3 (dBm) | at least -15 | -13.08 | -13.85 | -11.63 | -12.86 | extracted core, model |
-| model_agreement (dB) | at most 1 | 0.35 | 0.51 | 0.26 | 0.33 | extracted core, model against the receiver at codes 0 and 15 |
+| nf_dsb (dB) | at most 8 | 6.27 | 7.72 | 7.79 | 5.58 | extracted core, model (estimate from `.noise`, quad weighted by its gate waveform) |
+| iip3 (dBm) | at least -15 | -13.46 | -13.97 | -11.90 | -13.36 | extracted core, model |
+| model_agreement (dB) | at most 1 | 0.40 | 0.53 | 0.31 | 0.39 | extracted core, model against the receiver at codes 0 and 15 |
 | sequencer_bench, failures | 0 | 0 | | | | sequencer RTL in Icarus, sequencer |
 | sequencer_reset, unknown outputs | 0 | 0 | | | | sequencer RTL in Icarus, sequencer |
 | flow_setup, flow_hold (ns) | at least 0 | 7.83, 0.17 | | | | routed sequencer, worst of slow and fast, flow |
 | flow_route, violations | 0 | 0 | | | | routed sequencer, flow |
 
-nf_dsb misses at ss_cold and ss_hot and stands in `signoff/pending`, so the receiver's configuration
-ends SIGNOFF OPEN. On the schematic the model reads 7.78 dB at ss_hot, and the drawn core costs the
-rest. These noise figures come from the model bench on the merged view (2026-12-23); the other rows'
-figures above are those of the CI run of 2026-12-23 before the merge, which the merged view repeats
-(Design notes, Merged extraction view). Two attempts are recorded in the design notes (Model): the first, in the committed layout, moved
-ss_hot from 9.61 to 9.25 dB, and the second, more transconductor current measured on its own, from
-9.61 to 8.62 dB. The sequencer and flow rows run once, because the RTL has
-no process corner and the flow times its own slow and fast corners. The stretch rows nf_dsb_stretch
-(5 dB) and iip3_stretch (-10 dBm) are printed and missed at every corner.
+Every row is met at every corner. nf_dsb has 0.21 dB to spare at ss_hot. It was met on the third
+recorded attempt, which raised the transconductor's current, together with a correction of the noise
+estimate's current division (Design notes, Model). The sequencer and flow rows run once, because the
+RTL has no process corner and the flow times its own slow and fast corners. The stretch rows
+nf_dsb_stretch (5 dB) and iip3_stretch (-10 dBm) are printed and missed at every corner.
 
 `signoff run signoff/squall_rx_crossings.toml` holds the same rows at the crossings of the specified
 ranges that the four corners leave out, with the extracted core. Its run of 2026-12-23 on the committed
