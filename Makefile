@@ -144,8 +144,9 @@ layout:
 build/pex/rf_core.spice: layout/rf_core.tcl layout/extract.tcl squall/extraction.py cells/rf_core.sp
 	$(MAKE) layout
 
-# doc/rf_core_layout.png, generated from the built layout
-layout-png: layout
+# doc/rf_core_layout.png, generated from the built layout; the file target rebuilds it only when stale,
+# so make plots does not rewrite the view under other runs
+layout-png: build/pex/rf_core.spice
 	$${PYTHON_EXE:-$(PYTHON)} tools/layout_png.py
 
 taps:

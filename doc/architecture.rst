@@ -31,7 +31,7 @@ the Gm output about 0.31 V below its gate at tt (mix_static). The Gm NMOS thresh
 over the corners and crossings) stays above that shift, so the NMOS keeps at least 0.24 V over its
 saturation voltage. The Gm output current enters the common sources of the
 double-balanced quad through Cc2. The quad carries its own NMOS tails and res_high_po loads of about
-300 ohm a side at tt.
+230 ohm a side at tt.
 
 The MIM cap across the Gm gates keeps the gain from following the passives. Without it the Cc1 divider
 was a MIM cap against a gate capacitance, and with the LNTA feedback resistors and the quad loads it
@@ -78,7 +78,7 @@ holds a ``*_devices`` subcircuit (drawn) and a ``*_passives`` subcircuit (schema
 name as a wrapper with estimated wire loads for the block benches. The drawn cell's schematic carries
 no wire loads: in the receiver it is simulated as extracted (capacitance only). ``make layout`` writes
 that view with Magic and merges the parallel fingers that share all four nets, model, size and junction
-geometry into one kit instance with ``m`` and ``mult`` set to the count (1025 fingers in 52 instances).
+geometry into one kit instance with ``m`` and ``mult`` set to the count (1154 fingers in 51 instances).
 ``mult`` is set because the kit's mismatch scales with 1/sqrt(l w mult), and a summed width with ``nf``
 is not used because it changes the model's evaluation. Every configuration that carries rf_core signs off
 on this view through its ``extracted`` key, and ``make extraction-check`` holds it against the

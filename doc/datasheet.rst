@@ -49,7 +49,8 @@ Pins
        generator connects through external DC blocks
    * - if_p, if_n
      - output
-     - Differential IF, common mode about 0.36 V below vdd at tt
+     - Differential IF, common mode about 0.27 V below vdd at tt (mix_static and mix_tran, schematic,
+       2026-12-23)
    * - gain3..gain0
      - input
      - Gain code, CMOS levels of the shared supply, 15 is the highest gain
@@ -168,96 +169,105 @@ Electrical characteristics
 
 The table holds every row of the specification and of the sign-off limits, and each limit is the
 specification's. The source says whether a figure comes from the schematic, the extracted core or the
-model. The extracted core is rf_core extracted with capacitance only, while the DAC, the LO buffer and
-the bias stay schematics. A row with no figure says why in its run column. The rows marked as
-estimates gate nothing and stand in for the model rows until the model has a recorded run.
+model. The extracted core is rf_core extracted with capacitance only, in the merged view that ``make
+layout`` writes, while the DAC, the LO buffer and the bias stay schematics. Each run column names the
+bench and how it was run, and every figure in it is of the committed design on 2026-12-23, at the
+corner of its column. A row with no figure at a corner says why in its run column.
 
 .. csv-table::
    :header: "Row", "Parameter", "Limit", "tt", "ss_cold", "ss_hot", "ff_cold", "Unit", "Source", "Run"
    :widths: 10 20 7 6 6 6 6 5 12 22
 
-   "cg_code15_tt, cg_code15", "Conversion gain, code 15, 2.41 GHz to 10 MHz", "15 to 22", "19.41", "16.95", "17.35", "19.68", "dB", "extracted core", "rx_tran, signoff run of 2026-12-23"
-   "", "Conversion gain, code 15, schematic", "", "21.16", "19.21", "19.59", "21.08", "dB", "schematic", "rx_tran, signoff sim --schematic of 2026-12-23"
-   "power", "Supply power, code 15, 1.8 V", "at most 25", "21.06", "", "", "", "mW", "extracted core", "rx_tran, signoff run of 2026-12-23"
-   "gain_range", "Gain range, code 0 to 15, small-signal", "at least 15", "20.41", "18.78", "19.08", "21.36", "dB", "extracted core", "gain_steps, signoff run of 2026-12-23"
-   "gain_step_min", "Smallest step between adjacent codes, rising", "at least 0.2", "1.21", "1.10", "1.13", "0.83", "dB", "extracted core", "gain_steps, signoff run of 2026-12-23"
-   "", "Gain range in conversion, code 0 to 15", "", "20.38", "18.60", "18.99", "21.39", "dB", "extracted core", "rx_tran at each code, make conversion-steps of 2026-12-23"
-   "s11", "S11, 2.40 to 2.48 GHz, codes 0 and 15, worst", "at most -8", "-14.59", "-15.74", "-13.71", "-12.84", "dB", "extracted core", "s11, signoff run of 2026-12-23"
-   "s11_core", "S11 of the drawn core alone through the balun", "at most -8", "-16.28", "-18.23", "-14.78", "-14.87", "dB", "extracted core", "core_s11, signoff run of the rf_core configuration of 2026-12-23"
-   "psrr", "Supply rejection at 1 and 10 MHz to the differential IF, worst of 10 samples and both quad states", "at least 30", "58.41", "53.22", "56.37", "60.39", "dB", "extracted core, mismatch", "psrr, signoff run of 2026-12-23"
-   "if_offset", "IF DC offset before trim, sigma of 10 samples", "no limit", "2.12", "", "", "", "mV", "extracted core, mismatch", "offset, signoff run of 2026-12-23"
-   "nf_dsb", "DSB noise figure, code 15, 10 MHz IF, estimate from .noise", "at most 8", "7.14", "9.08", "9.25", "6.29", "dB", "model, extracted core", "model, signoff run of 2026-12-23; missed at ss_cold and ss_hot, pending"
-   "nf_dsb_stretch", "DSB noise figure, stretch", "at most 5", "7.14", "9.08", "9.25", "6.29", "dB", "model, extracted core", "model, signoff run of 2026-12-23; missed"
-   "", "DSB noise figure, estimate from .noise, schematic", "", "", "", "8.07", "", "dB", "model, schematic before the quad dummies moved to vss", "model, signoff sim --schematic of 2026-12-23"
-   "iip3", "IIP3, code 15, tones 4.125 MHz apart at -35 dBm", "at least -15", "-13.08", "-13.85", "-11.63", "-12.86", "dBm", "model, extracted core", "model, signoff run of 2026-12-23"
-   "iip3_stretch", "IIP3, stretch", "at least -10", "-13.08", "-13.85", "-11.63", "-12.86", "dBm", "model, extracted core", "model, signoff run of 2026-12-23; missed"
-   "", "IIP3 of the whole receiver at -35 dBm a tone", "", "-12.11", "-13.05", "-10.88", "-11.91", "dBm", "extracted core", "two_tone, make two-tone-record of 2026-12-23"
-   "", "IIP3 of the whole receiver at -45 dBm a tone", "", "-12.20", "-13.34", "-10.96", "-12.00", "dBm", "extracted core", "two_tone, make two-tone-record of 2026-12-23"
-   "", "IIP3 from the fitted 1:1 and 3:1 lines", "", "-12.22", "", "", "", "dBm", "extracted core", "two_tone, make plots of 2026-12-23"
-   "model_agreement", "Model against transistors, conversion gain at codes 0 and 15, worst", "at most 1", "0.35", "0.51", "0.26", "0.33", "dB", "model against the receiver, extracted core", "model, signoff run of 2026-12-23"
-   "stability", "Phase margin, worst negative-feedback loop", "at least 45", "68.19", "57.06", "62.88", "74.06", "deg", "extracted core", "stability, signoff run of 2026-12-23"
-   "startup", "Bias start-up after a supply ramp, worst time to 5 %", "at most 10", "0", "0.13", "0.04", "0", "us", "schematic (bias)", "startup, signoff run of 2026-12-23"
-   "sequencer_bench", "Sequencer against its reference model, failed checks", "0", "0", "", "", "", "", "RTL", "sequencer, signoff run of 2026-12-23"
-   "sequencer_reset", "Sequencer outputs unknown after reset", "0", "0", "", "", "", "", "RTL", "sequencer, signoff run of 2026-12-23"
-   "flow_setup, flow_hold", "Worst setup and hold slack after routing, 5 % derate", "at least 0", "7.83, 0.17", "", "", "", "ns", "routed sequencer", "flow, signoff run of 2026-12-23"
-   "flow_route", "Violations after detailed routing", "0", "0", "", "", "", "", "routed sequencer", "flow, signoff run of 2026-12-23"
+   "cg_code15_tt, cg_code15", "Conversion gain, code 15, 2.41 GHz to 10 MHz", "15 to 22", "19.60", "17.28", "17.67", "19.69", "dB", "extracted core", "rx_tran, signoff sim, 2026-12-23"
+   "", "Conversion gain, code 15, schematic", "", "21.32", "19.51", "19.87", "21.05", "dB", "schematic", "rx_tran, signoff sim --schematic, 2026-12-23"
+   "power", "Supply power, code 15, 1.8 V", "at most 25", "23.51", "", "", "", "mW", "extracted core", "rx_tran, signoff sim, 2026-12-23, specified at tt only"
+   "gain_range", "Gain range, code 0 to 15, small-signal", "at least 15", "19.74", "18.33", "18.55", "20.57", "dB", "extracted core", "gain_steps, signoff sim, 2026-12-23"
+   "gain_step_min", "Smallest step between adjacent codes, rising", "at least 0.2", "1.20", "1.08", "1.11", "0.76", "dB", "extracted core", "gain_steps, signoff sim, 2026-12-23"
+   "", "Gain range in conversion, code 0 to 15", "", "19.58", "18.07", "18.37", "20.44", "dB", "extracted core", "rx_tran at each code, make conversion-steps, 2026-12-23, ss_hot from its code 0 and 15 runs only"
+   "s11", "S11, 2.40 to 2.48 GHz, codes 0 and 15, worst", "at most -8", "-14.69", "-15.75", "-13.72", "-12.89", "dB", "extracted core", "s11, signoff sim, 2026-12-23"
+   "s11_core", "S11 of the drawn core alone through the balun", "at most -8", "-16.39", "-18.30", "-14.78", "-14.96", "dB", "extracted core", "core_s11, signoff run of signoff/rf_core.toml, 2026-12-23"
+   "psrr", "Supply rejection at 1 and 10 MHz to the differential IF, worst of 10 samples and both quad states", "at least 30", "61.29", "58.02", "59.80", "62.62", "dB", "extracted core, mismatch", "psrr, signoff sim, 2026-12-23"
+   "if_offset", "IF DC offset before trim, sigma of 10 samples", "no limit", "2.55", "2.60", "2.74", "2.44", "mV", "extracted core, mismatch", "offset, signoff sim, 2026-12-23"
+   "nf_dsb", "DSB noise figure, code 15, 10 MHz IF, estimate from .noise", "at most 8", "6.27", "7.72", "7.79", "5.58", "dB", "model, extracted core", "model, signoff sim, 2026-12-23"
+   "nf_dsb_stretch", "DSB noise figure, stretch", "at most 5", "6.27", "7.72", "7.79", "5.58", "dB", "model, extracted core", "model, signoff sim, 2026-12-23, missed"
+   "iip3", "IIP3, code 15, tones 4.125 MHz apart at -35 dBm", "at least -15", "-13.46", "-13.97", "-11.90", "-13.36", "dBm", "model, extracted core", "model, signoff sim, 2026-12-23"
+   "iip3_stretch", "IIP3, stretch", "at least -10", "-13.46", "-13.97", "-11.90", "-13.36", "dBm", "model, extracted core", "model, signoff sim, 2026-12-23, missed"
+   "", "IIP3 of the whole receiver at -35 dBm a tone", "", "-12.34", "-13.01", "-11.02", "-12.25", "dBm", "extracted core", "two_tone, make two-tone-record, 2026-12-23"
+   "", "IIP3 of the whole receiver at -45 dBm a tone", "", "-12.42", "-13.30", "-11.01", "-12.35", "dBm", "extracted core", "two_tone, make two-tone-record, 2026-12-23"
+   "", "IIP3 from the fitted 1:1 and 3:1 lines", "", "-12.42", "", "", "", "dBm", "extracted core", "two_tone at six levels, make plots, 2026-12-23, run at tt only"
+   "model_agreement", "Model against transistors, conversion gain at codes 0 and 15, worst", "at most 1", "0.40", "0.53", "0.31", "0.39", "dB", "model against the receiver, extracted core", "model, signoff sim, 2026-12-23"
+   "stability", "Phase margin, worst negative-feedback loop", "at least 45", "77.22", "65.51", "71.61", "82.45", "deg", "extracted core", "stability, signoff sim, 2026-12-23"
+   "startup", "Bias start-up after a supply ramp, worst time to 5 %", "at most 10", "0", "0.13", "0.04", "0", "us", "schematic (bias)", "startup, signoff sim, 2026-12-23"
+   "sequencer_bench", "Sequencer against its reference model, failed checks", "0", "0", "", "", "", "", "RTL", "sequencer, CI run of 2026-12-23"
+   "sequencer_reset", "Sequencer outputs unknown after reset", "0", "0", "", "", "", "", "RTL", "sequencer, CI run of 2026-12-23"
+   "flow_setup, flow_hold", "Worst setup and hold slack after routing, 5 % derate", "at least 0", "7.83, 0.17", "", "", "", "ns", "routed sequencer", "flow, CI run of 2026-12-23"
+   "flow_route", "Violations after detailed routing", "0", "0", "", "", "", "", "routed sequencer", "flow, CI run of 2026-12-23"
 
-The sequencer and flow rows run at one corner, because the RTL has no process corner and the flow
-times its own slow and fast corners. Both stretch rows are missed at every corner, and nf_dsb is
-missed at ss_cold and ss_hot, where the drawn core costs about 1.5 dB of noise figure against the
-schematic (Design notes, Noise on the drawn core).
+Every row is met at every corner, and nf_dsb keeps 0.21 dB to spare at ss_hot. Both stretch rows are
+missed at every corner. The sequencer and flow rows run at one corner, because the RTL has no process
+corner and the flow times its own slow and fast corners.
 
-At every corner the model's IIP3 reads 0.75 to 0.97 dB below the whole receiver's at -35 dBm a tone,
-because the model adds the products of the RF chain and of the quad in phase. A run of the model bench
-beside ``make two-tone-record`` (``signoff sim`` at the four corners, committed core, 2026-12-23) reads
-the same iip3 as the signoff run.
+The model's iip3 reads 0.88 to 1.12 dB below the whole receiver's at -35 dBm a tone, because the model
+adds the products of the RF chain and of the quad in phase. Between -45 and -35 dBm a tone the
+receiver's IM3 products rise by 2.93 to 3.04 dB per dB and its tones by 0.99 dB per dB, so both levels
+lie in the third-order region (``make two-tone-record``, build/two_tone_record.out).
 
-At the crossings the receiver's gain, steps and match are signed off in a configuration of their own.
-The figures below come from its signoff run of 2026-12-23 on the committed core, extracted, which
-passed:
+The crossings of the specified ranges that the corners leave out are signed off for the gain, the steps
+and the match in ``signoff/squall_rx_crossings.toml``. The model bench, the whole-receiver two-tone and
+the noise block bench run at the same crossings in ``make crossings``. Every figure in the table is of
+the committed core, extracted in the merged view, from runs of 2026-12-23.
 
 .. csv-table::
-   :header: "Row", "Limit", "ff_hot_low", "ss_rc_low", "ff_rc_high", "Unit", "Bench"
+   :header: "Row", "Limit", "ff_hot_low", "ss_rc_low", "ff_rc_high", "Unit", "Run"
+   :widths: 14 10 9 9 9 6 28
 
-   "cg_code15", "15 to 22", "16.23", "15.84", "21.54", "dB", "rx_tran"
-   "gain_range", "at least 15", "19.92", "19.07", "21.22", "dB", "gain_steps"
-   "gain_step_min", "at least 0.2", "1.14", "1.04", "0.72", "dB", "gain_steps"
-   "s11", "at most -8", "-12.69", "-16.89", "-13.57", "dB", "s11"
+   "cg_code15", "15 to 22", "16.43", "15.85", "21.67", "dB", "rx_tran, signoff sim of the crossings configuration"
+   "gain_range", "at least 15", "19.11", "18.67", "20.47", "dB", "gain_steps, signoff sim of the crossings configuration"
+   "gain_step_min", "at least 0.2", "1.05", "1.03", "0.66", "dB", "gain_steps, signoff sim of the crossings configuration"
+   "s11", "at most -8", "-12.73", "-17.04", "-13.66", "dB", "s11, signoff sim of the crossings configuration"
+   "nf_dsb", "at most 8", "7.06", "7.39", "5.57", "dB", "model, make crossings"
+   "iip3", "at least -15", "-10.72", "-12.73", "-15.38", "dBm", "model, make crossings"
+   "", "IIP3 of the whole receiver at -35 dBm a tone", "-10.12", "-11.93", "-13.78", "dBm", "two_tone, make crossings"
 
-The noise estimate misses the 8 dB of nf_dsb at two crossings. It reads 9.44 dB at ff_hot_low and
-8.15 dB at ss_rc_low, against 5.35 dB at ff_rc_high (block bench noise on the schematic, ``make crossings``
-of 2026-12-23). Both misses stand open in the pending list (Design notes, Noise at the crossings).
+The four rows of the crossings configuration hold at every crossing. The code 15 gain keeps 0.85 dB
+above 15 dB at ss_rc_low and 0.33 dB under 22 dB at ff_rc_high. The model meets nf_dsb at every
+crossing. Its iip3 misses -15 dBm at ff_rc_high by 0.38 dB, while the whole receiver's two-tone reads
+-13.78 dBm there. The miss stands open in ``signoff/pending`` as crossing_iip3 (Design notes,
+Crossings). The noise block bench runs on the schematic, feeds every block from an ideal 20 uA,
+applies no current division and weights the quad by the trapezoid. It reads 8.57, 7.53 and 5.05 dB at
+the three crossings (``make crossings``, 2026-12-23) and gates nothing.
 
 Typical characteristics
 -----------------------
 
 The plots below are made by ``make plots``, which runs the benches of ``benches/plots.toml`` in
-build/plots and draws them with ``tools/plots.py``. Every one is of the committed core, extracted, with
-the DAC, the LO buffer and the bias as schematics, and the figures quoted with them come from the run
-of 2026-12-23.
+build/plots and draws them with ``tools/plots.py``. Every one is of the committed core, extracted in the
+merged view, with the DAC, the LO buffer and the bias as schematics, and the figures quoted with them
+come from its run of 2026-12-23.
 
 .. image:: plot_gain_code.png
    :width: 100%
 
 The conversion gain is plotted at tt and at the corners of the lowest and highest code 15 gain. Code 15
 is the rx_tran transient in conversion at each corner, and every other code is stepped down from it by
-the small-signal steps of gain_steps. The middle codes therefore read up to 0.7 dB low against a
-transient at each code (0.48 dB at tt, 0.44 dB at ss_cold and 0.70 dB at ff_cold), while the range
-agrees within 0.18 dB (``make conversion-steps`` of 2026-12-23, Design notes, Gain steps in conversion).
+the small-signal steps of gain_steps. The middle codes therefore read up to 0.63 dB low against a
+transient at each code (0.47 dB at tt, 0.44 dB at ss_cold and 0.63 dB at ff_cold), while the range
+agrees within 0.26 dB (``make conversion-steps``, extracted core, 2026-12-23). The cause lies in the
+quad and is described in Design notes, Gain steps in conversion.
 
 .. csv-table::
    :header: "Figure", "tt", "ss_cold", "ff_cold", "Unit"
 
-   "Conversion gain, code 0", "-1.00", "-1.83", "-1.68", "dB"
-   "Conversion gain, code 15", "19.41", "16.95", "19.68", "dB"
-   "Range, code 0 to 15", "20.41", "18.78", "21.36", "dB"
+   "Conversion gain, code 0", "-0.14", "-1.06", "-0.88", "dB"
+   "Conversion gain, code 15", "19.60", "17.27", "19.69", "dB"
+   "Range, code 0 to 15", "19.74", "18.33", "20.57", "dB"
 
 .. image:: plot_s11.png
    :width: 100%
 
 S11 at tt is swept from 2.30 to 2.60 GHz in 5 MHz steps at codes 0 and 15, which differ by less than
-0.03 dB. It rises with frequency from -18.1 dB at 2.30 GHz to -12.5 dB at 2.60 GHz. The worst point from
-2.40 to 2.48 GHz lies at the band edge, 2.48 GHz, with -14.59 dB at code 0 and -14.61 dB at code 15.
+0.04 dB. It rises with frequency from -18.2 dB at 2.30 GHz to -12.6 dB at 2.60 GHz. The worst point from
+2.40 to 2.48 GHz lies at the band edge, 2.48 GHz, with -14.69 dB at code 0 and -14.72 dB at code 15.
 
 .. image:: plot_two_tone.png
    :width: 100%
@@ -270,16 +280,16 @@ where the tone still rises within 0.1 dB of 1:1, and cross at the intercept.
 .. csv-table::
    :header: "Figure", "Value", "Unit"
 
-   "IIP3 from the fitted lines", "-12.22", "dBm"
-   "OIP3 from the fitted lines, differential peak", "-3.53", "dBV"
+   "IIP3 from the fitted lines", "-12.42", "dBm"
+   "OIP3 from the fitted lines, differential peak", "-3.54", "dBV"
    "Free slope of the IF tone, -50 to -35 dBm", "0.99", ""
-   "Free slope of IM3, -50 to -35 dBm", "2.96", ""
-   "IIP3 of the two_tone bench at each level, -50 to -35 dBm", "-12.36 to -12.11", "dBm"
-   "IIP3 of the two_tone bench at -30 and -25 dBm", "-11.82, -11.08", "dBm"
+   "Free slope of IM3, -50 to -35 dBm", "2.97", ""
+   "IIP3 of the two_tone bench at each level, -50 to -35 dBm", "-12.51 to -12.34", "dBm"
+   "IIP3 of the two_tone bench at -30 and -25 dBm", "-12.06, -11.37", "dBm"
 
-The fitted intercept with the extracted core reads 0.62 dB above the schematic figure of the two_tone
-bench at -35 dBm, -12.84 dBm (``signoff sim`` of benches/records.toml with ``--schematic`` at tt,
-2026-12-23). Neither is the gating iip3 figure, which comes from the model.
+The fitted intercept with the extracted core reads 0.68 dB above the schematic figure of the two_tone
+block bench at -35 dBm a tone, -13.10 dBm (two_tone, tt, schematic, 2026-12-23). Neither is the gating
+iip3 figure, which comes from the model.
 
 Production test
 ---------------
@@ -351,9 +361,10 @@ SETTLE must exceed seven time constants of the DAC filter at ss with R and C hig
 kept below 180 ns. The block bench ctl_dac reads a time constant of 98.3 ns at ss_hot and 95.3 ns at
 ss_cold, and settling to 1 % of the full step in 393 ns and 365 ns, against the 1.28 us of SETTLE at
 50 MHz (schematic, runs of 2026-12-23). ``make test-sweep`` drives the DAC and gain shunt on
-transistors at ss_hot from the sequencer RTL through a whole sweep, and reads a time constant of
-94.4 ns and every code within 0.002 dB of its final gain at its strobe (committed core, extracted, run
-of 2026-12-23). DWELL and SETTLE are parameters of the RTL.
+transistors at ss_hot from the sequencer RTL through a whole sweep. It reads a time constant of
+94.8 ns, and every code lies within 0.001 dB of its final gain at its strobe, the worst being code 8 at
+-0.0008 dB (test_sweep, ss_hot, committed core extracted in the merged view, 2026-12-23). DWELL and
+SETTLE are parameters of the RTL.
 
 Layout
 ------
@@ -361,11 +372,12 @@ Layout
 .. image:: rf_core_layout.png
    :width: 100%
 
-The drawn core rf_core measures about 256 by 87 um (the bounding box of the layout that ``make layout``
-builds). It contains every transistor of the LNTA, the transconductor and the quad, with the tails,
-references and dummies. The quad is placed in common centroid, with each switch split into two halves
-about the differential axis (dummy, sw1, sw3, sw4, sw2, sw2, sw4, sw3, sw1, dummy), and the two halves
-of the LNTA and the transconductor are mirrored about the same axis. The picture shows the whole core
+The drawn core rf_core measures about 331 by 87 um and covers 28805 um2 (the bounding box of
+build/gds/rf_core.gds that ``make layout`` builds, committed design, 2026-12-23). It contains every
+transistor of the LNTA, the transconductor and the quad, with the tails, references and dummies. The
+quad is placed in common centroid, with each switch split into two halves about the differential axis
+(dummy, sw1, sw3, sw4, sw2, sw2, sw4, sw3, sw1, dummy), and the two halves of the LNTA and the
+transconductor are mirrored about the same axis. The picture shows the whole core
 above and the quad row enlarged below. It is made by ``make layout-png``.
 
 The MIM capacitors, the feedback resistors, the quad loads and the gain shunt are not drawn. They stay
@@ -373,5 +385,6 @@ in the schematic cell rf_passives beside the core, with estimated wire loads on 
 to it, because the kit's MIM generator stops at 30 um a side. The DAC, the LO buffer, the bias and the
 sequencer are not drawn either.
 
-The core has zero DRC errors in KLayout and in Magic, matches its schematic in LVS, and carries
-2177 fF of extracted wiring capacitance (extraction of the drawn core after the first noise attempt, 2026-12-23).
+The core has zero DRC errors, matches its schematic in LVS, and carries 2430 fF of extracted wiring
+capacitance. The layout fault body_leg_contacts is caught by LVS (signoff run of signoff/rf_core.toml
+on the committed core, 2026-12-23).
