@@ -464,12 +464,12 @@ Noise and intercept after the divider change
 Noise at the crossings
    At ff_hot_low the quad's share of the output noise is 38 %, of which the two tails, the largest
    single terms there, take 16 %. The switches spend 54 % of the LO period in transition, and the
-   LNTA's share is 31 % and the Gm's 16 % (block bench noise on the committed design, ``make crossings``
-   of 2026-12-23). Three attempts were run with the block bench noise at ff_hot_low. The divider change
+   LNTA's share is 31 % and the Gm's 16 % (block bench noise on the design before the third noise
+   attempt, ``make crossings`` of 2026-12-23). Three attempts were run with the block bench noise at ff_hot_low. The divider change
    with 15 um Cc1 and 8.6 um loads moved it from 10.02 to 9.45 dB. The larger LO buffer tail moved it
    from 10.04 to 9.93 dB (with 13 um Cc1 and 9.9 um loads). The stronger LNTA stage 1 gave 9.05 dB with
-   15 um Cc1. The committed design reads 9.44 dB at ff_hot_low and 8.15 dB at ss_rc_low in the same
-   run. None of the three reaches 8 dB at ff_hot_low without more current in the LNTA and the quad. The
+   15 um Cc1. The design before the third noise attempt read 9.44 dB at ff_hot_low and 8.15 dB at
+   ss_rc_low in the same run. None of the three reaches 8 dB at ff_hot_low without more current in the LNTA and the quad. The
    bench feeds every block from an ideal 20 uA, while the bias block gives 27.07 and 21.85 uA at these
    crossings. With those references the estimate read 7.91 and 7.74 dB (design review row 38), so part
    of the miss is the bench itself.
@@ -1118,7 +1118,7 @@ core (the DAC, LO buffer and bias as schematics) at code 15 and each of the four
 are at 2413.125 and 2417.25 MHz against an LO at 2400.75 MHz, at -35 and -45 dBm a tone, and are read
 in one 242.42 ns window after 100 ns of settling. IIP3 is the worse of the two products, each taken
 against the tone beside it. The slope is the rise of each product, and of each tone, in dB for every
-dB of input between the two levels. The last run, on the committed core on 2026-12-23, took 5 minutes
+dB of input between the two levels. The last run, on the committed core on 2026-12-23, took 7 minutes
 with two simulations at a time. The model's iip3 beside it comes from the model bench at the same
 corners and on the same day (``signoff sim`` of the receiver's configuration).
 
@@ -1132,33 +1132,33 @@ corners and on the same day (``signoff sim`` of the receiver's configuration).
      - Tone slope (dB/dB)
      - Model iip3 (dBm)
    * - tt
-     - -12.11
-     - -12.20
-     - 2.97, 2.95
-     - 0.99
-     - -13.08
-   * - ss_cold
-     - -13.05
-     - -13.34
-     - 2.95, 2.92
-     - 0.99
-     - -13.85
-   * - ss_hot
-     - -10.88
-     - -10.96
-     - 3.06, 2.96
-     - 0.99
-     - -11.63
-   * - ff_cold
-     - -11.91
-     - -12.00
+     - -12.34
+     - -12.42
      - 2.97, 2.96
      - 0.99
-     - -12.86
+     - -13.46
+   * - ss_cold
+     - -13.01
+     - -13.30
+     - 2.95, 2.93
+     - 0.99
+     - -13.97
+   * - ss_hot
+     - -11.02
+     - -11.01
+     - 3.04, 2.97
+     - 0.99
+     - -11.90
+   * - ff_cold
+     - -12.25
+     - -12.35
+     - 2.97, 2.96
+     - 0.99
+     - -13.36
 
-Every run gave its figures. Every product rises between 2.92 and 3.06 dB per dB and every tone
+Every run gave its figures. Every product rises between 2.93 and 3.04 dB per dB and every tone
 0.99 dB per dB, so both levels sit in the third-order region and the two intercepts agree within
-0.29 dB. The lowest is -13.34 dBm at ss_cold. The model reads 0.75 to 0.97 dB below the receiver at
+0.29 dB. The lowest is -13.30 dBm at ss_cold. The model reads 0.88 to 1.12 dB below the receiver at
 -35 dBm, because it adds the products of the RF chain and of the quad in phase. These figures gate
 nothing, because the iip3 row is judged on the model.
 
@@ -1169,32 +1169,32 @@ the LO idle. The gate (vgate) at each strobe rise is compared with its value at 
 code's dwell. The difference is taken to dB with the gain of each code from ``gain_steps`` at ss_hot,
 linear in gate voltage between the final gates of adjacent codes, and must stay within 0.1 dB. The
 clocks to each strobe are counted from the code change at the gain pins to the strobe rise. The last
-run, on the committed core on 2026-12-23, took 21 s for the sweep and 8 s for gain_steps.
+run, on the committed core on 2026-12-23, took 34 s for the sweep and 12 s for gain_steps.
 
 ====  ================  ===================  ===============  ====================  ===============
 Code  Clocks to strobe  Gate at strobe (mV)  Difference (mV)  gain_steps gain (dB)  Gain error (dB)
 ====  ================  ===================  ===============  ====================  ===============
-0     64.44             1412.20              -0.016           -12.39                -0.0005
-1     64.00             1376.87              -0.006           -11.25                -0.0002
-2     64.00             1346.34              -0.008           -10.12                -0.0003
-3     63.99             1319.55              -0.002           -8.99                 -0.0001
-4     64.00             1295.61              -0.007           -7.86                 -0.0004
-5     64.00             1273.85              -0.003           -6.72                 -0.0002
-6     64.00             1253.70              -0.005           -5.59                 -0.0003
-7     63.99             1234.70              -0.003           -4.44                 -0.0002
-8     63.99             1216.36              -0.018           -3.28                 -0.0012
-9     63.99             1198.29              -0.005           -2.10                 -0.0003
-10    64.00             1179.93              -0.004           -0.89                 -0.0003
-11    63.99             1160.56              -0.001           0.36                  -0.0001
-12    64.00             1139.00              -0.002           1.67                  -0.0001
-13    64.00             1112.79              -0.001           3.06                  -0.0000
-14    64.00             1074.52              0.001            4.57                  0.0000
-15    64.00             0.00                 0.001            6.69                  0.0000
+0     64.43             1404.34              -0.017           -9.54                 -0.0005
+1     64.00             1368.82              -0.015           -8.42                 -0.0005
+2     64.00             1338.15              -0.009           -7.30                 -0.0004
+3     63.99             1311.22              -0.004           -6.18                 -0.0002
+4     64.00             1287.17              -0.008           -5.07                 -0.0004
+5     63.99             1265.29              -0.003           -3.95                 -0.0002
+6     63.99             1245.04              -0.006           -2.83                 -0.0004
+7     63.99             1225.94              -0.007           -1.71                 -0.0004
+8     64.00             1207.52              -0.013           -0.57                 -0.0008
+9     63.99             1189.36              -0.003           0.58                  -0.0002
+10    64.00             1170.89              -0.005           1.76                  -0.0003
+11    63.99             1151.42              -0.002           2.97                  -0.0001
+12    64.00             1129.76              -0.002           4.23                  -0.0001
+13    63.99             1103.42              -0.001           5.56                  -0.0000
+14    64.00             1064.95              0.001            7.01                  0.0000
+15    64.00             0.00                 0.001            9.01                  0.0000
 ====  ================  ===================  ===============  ====================  ===============
 
-Every code settles within 0.1 dB at its strobe. The worst is code 8 at -0.0012 dB, where all four
-bits change. The filter time constant, from the 10 to 90 % time of the largest step (code 0, 1412 mV
-from vss), is 94.4 ns against the 180 ns that SETTLE allows.
+Every code settles within 0.1 dB at its strobe. The worst is code 8 at -0.0008 dB, where all four
+bits change. The filter time constant, from the 10 to 90 % time of the largest step (code 0, 1404.5 mV
+from vss), is 94.8 ns against the 180 ns that SETTLE allows.
 
 The strobe of code 0 first rose at the 64th clock edge after test_en, which gave 63.44 clocks in an
 earlier run of ``make test-sweep`` at ss_hot, because test_en rises between edges. The first edge

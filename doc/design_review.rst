@@ -257,8 +257,9 @@ covers the fix, and says so where that part is not built yet.
      - Breaks nf_dsb
      - Fixed at the four corners as in row 21 (7.94 dB at ss_hot now). At the crossings the estimate
        reads 9.45 dB at ff, 85 C and 1.62 V with low passives and 8.16 dB at ss with low passives
-       (make crossings), after three recorded attempts (Design notes, Noise at the crossings). These
-       stand in the pending list as crossing_noise.
+       (make crossings), after three recorded attempts (Design notes, Noise at the crossings). The
+       model bench, which now runs at the crossings too, reads 7.06 and 7.39 dB there with the third
+       noise attempt (make crossings of 2026-12-23), so crossing_noise is closed.
      - noise at the four corners and at the crossings
    * - 28
      - The block gains of the plan multiply to 23.8 dB at ss_cold against 20.1 dB from the receiver,

@@ -61,44 +61,44 @@ estimate's current division (Design notes, Model). The sequencer and flow rows r
 RTL has no process corner and the flow times its own slow and fast corners. The stretch rows
 nf_dsb_stretch (5 dB) and iip3_stretch (-10 dBm) are printed and missed at every corner.
 
-`signoff run signoff/squall_rx_crossings.toml` holds the same rows at the crossings of the specified
-ranges that the four corners leave out, with the extracted core. Its run of 2026-12-23 on the committed
-core ended SIGNOFF PASS:
+`signoff/squall_rx_crossings.toml` holds the same rows at the crossings of the specified ranges that
+the four corners leave out, with the extracted core. Its benches, run with `signoff sim` on the
+committed design on 2026-12-23, meet every row:
 
 | Row | Limit | ff, 85 C, 1.62 V, passives low | ss, -20 C, 1.62 V, passives low | ff, -20 C, 1.98 V, passives high |
 |---|---|---|---|---|
-| cg_code15 (dB) | 15 to 22 | 16.23 | 15.84 | 21.54 |
-| gain_range (dB) | at least 15 | 19.92 | 19.07 | 21.22 |
-| gain_step_min (dB) | at least 0.2 | 1.14 | 1.04 | 0.72 |
-| s11 (dB) | at most -8 | -12.69 | -16.89 | -13.57 |
+| cg_code15 (dB) | 15 to 22 | 16.43 | 15.85 | 21.67 |
+| gain_range (dB) | at least 15 | 19.11 | 18.67 | 20.47 |
+| gain_step_min (dB) | at least 0.2 | 1.05 | 1.03 | 0.66 |
+| s11 (dB) | at most -8 | -12.73 | -17.04 | -13.66 |
 
-The noise estimate misses the 8 dB of nf_dsb at two crossings, with 9.44 dB at ff, 85 C and 1.62 V and
-8.15 dB at ss, -20 C and 1.62 V, both with passives low (block bench noise on the schematic,
-`make crossings` of 2026-12-23). It stands in `signoff/pending` as crossing_noise.
+`make crossings` runs the model bench there too (2026-12-23). It reads nf_dsb 7.06, 7.39 and 5.57 dB
+at the three crossings, all within 8 dB, and iip3 -10.72, -12.73 and -15.38 dBm. The -15.38 dBm at ff,
+-20 C, 1.98 V with passives high is under the -15 dBm of iip3, while the whole receiver's two-tone
+there reads -13.78 dBm at -35 dBm a tone. It stands in `signoff/pending` as crossing_iip3.
 
-The rf_core layout has zero DRC errors in KLayout and Magic, matches its schematic in LVS, and carries
-2177 fF of extracted wiring capacitance. Every planted fault is caught: startup_injector_off
-(startup), dac_taps_exchanged (gain_step_min), quad_reference_width (iip3, model), strobe_one_clock_late
-(sequencer_bench) and the layout fault body_leg_contacts (LVS).
+The rf_core layout has zero DRC errors, matches its schematic in LVS, and carries 2430 fF of extracted
+wiring capacitance (`signoff run signoff/rf_core.toml` of 2026-12-23, SIGNOFF PASS). Every planted fault
+is caught: startup_injector_off (startup), dac_taps_exchanged (gain_step_min), quad_reference_width
+(iip3, model), strobe_one_clock_late (sequencer_bench) and the layout fault body_leg_contacts (LVS).
 
 Records outside CI, each with the committed core extracted and the DAC, LO buffer and bias as
 schematics (runs of 2026-12-23):
 
 | Record | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| whole-receiver two-tone IIP3 at -35 dBm a tone (dBm), `make two-tone-record` | -12.11 | -13.05 | -10.88 | -11.91 |
-| same at -45 dBm a tone (dBm) | -12.20 | -13.34 | -10.96 | -12.00 |
-| model IIP3 at the same corner (dBm), model bench | -13.08 | -13.85 | -11.63 | -12.86 |
-| conversion gain range, codes 0 to 15 (dB), `make conversion-steps` | 20.38 | 18.60 | 18.99 | 21.39 |
+| whole-receiver two-tone IIP3 at -35 dBm a tone (dBm), `make two-tone-record` | -12.34 | -13.01 | -11.02 | -12.25 |
+| same at -45 dBm a tone (dBm) | -12.42 | -13.30 | -11.01 | -12.35 |
+| model IIP3 at the same corner (dBm), model bench | -13.46 | -13.97 | -11.90 | -13.36 |
+| conversion gain range, codes 0 to 15 (dB), `make conversion-steps` | CS_TT | CS_SC | CS_SH | CS_FC |
 
-The model's IIP3 reads 0.75 to 0.97 dB below the whole receiver's at -35 dBm a tone, because it adds the
-RF chain's and the quad's products in phase. The IM3 products rise 2.92 to 3.06 dB per dB between the
-two levels. Every run of both records printed its figures, and a second run of `make
-conversion-steps` under its own bench names gave the same figures and ended with status 0 (Design
-notes, Gain steps in conversion). `make test-sweep` runs the sequencer RTL against the DAC and gain shunt on transistors at
-ss_hot, where every code lies within 0.002 dB of its final gain at its strobe (94.4 ns filter time
-constant, run of 2026-12-23). `make crossings` runs each block's shortest bench at the three crossings,
-and its results are in the design notes (Crossings).
+The model's IIP3 reads 0.88 to 1.12 dB below the whole receiver's at -35 dBm a tone, because it adds the
+RF chain's and the quad's products in phase. The IM3 products rise 2.93 to 3.04 dB per dB between the
+two levels. Every run of both records printed its figures (Design notes, Gain steps in conversion).
+`make test-sweep` runs the sequencer RTL against the DAC and gain shunt on transistors at ss_hot, where
+every code lies within 0.001 dB of its final gain at its strobe (94.8 ns filter time constant, run of
+2026-12-23). `make crossings` runs each block's shortest bench and the model bench at the three
+crossings, and its results are in the design notes (Crossings).
 
 ## Sign-off
 
