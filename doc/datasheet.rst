@@ -183,13 +183,14 @@ corner of its column. A row with no figure at a corner says why in its run colum
    "power", "Supply power, code 15, 1.8 V", "at most 25", "23.51", "", "", "", "mW", "extracted core", "rx_tran, signoff sim, 2026-12-23, specified at tt only"
    "gain_range", "Gain range, code 0 to 15, small-signal", "at least 15", "19.74", "18.33", "18.55", "20.57", "dB", "extracted core", "gain_steps, signoff sim, 2026-12-23"
    "gain_step_min", "Smallest step between adjacent codes, rising", "at least 0.2", "1.20", "1.08", "1.11", "0.76", "dB", "extracted core", "gain_steps, signoff sim, 2026-12-23"
-   "", "Gain range in conversion, code 0 to 15", "", "19.58", "18.07", "18.37", "20.44", "dB", "extracted core", "rx_tran at each code, make conversion-steps, 2026-12-23, ss_hot from its code 0 and 15 runs only"
+   "", "Gain range in conversion, code 0 to 15", "", "19.58", "18.07", "18.37", "20.44", "dB", "extracted core", "rx_tran at each code, make conversion-steps, 2026-12-23"
    "s11", "S11, 2.40 to 2.48 GHz, codes 0 and 15, worst", "at most -8", "-14.69", "-15.75", "-13.72", "-12.89", "dB", "extracted core", "s11, signoff sim, 2026-12-23"
    "s11_core", "S11 of the drawn core alone through the balun", "at most -8", "-16.39", "-18.30", "-14.78", "-14.96", "dB", "extracted core", "core_s11, signoff run of signoff/rf_core.toml, 2026-12-23"
    "psrr", "Supply rejection at 1 and 10 MHz to the differential IF, worst of 10 samples and both quad states", "at least 30", "61.29", "58.02", "59.80", "62.62", "dB", "extracted core, mismatch", "psrr, signoff sim, 2026-12-23"
    "if_offset", "IF DC offset before trim, sigma of 10 samples", "no limit", "2.55", "2.60", "2.74", "2.44", "mV", "extracted core, mismatch", "offset, signoff sim, 2026-12-23"
    "nf_dsb", "DSB noise figure, code 15, 10 MHz IF, estimate from .noise", "at most 8", "6.27", "7.72", "7.79", "5.58", "dB", "model, extracted core", "model, signoff sim, 2026-12-23"
    "nf_dsb_stretch", "DSB noise figure, stretch", "at most 5", "6.27", "7.72", "7.79", "5.58", "dB", "model, extracted core", "model, signoff sim, 2026-12-23, missed"
+   "", "DSB noise figure, schematic core", "", "", "", "7.04", "", "dB", "model, schematic", "model, signoff sim --schematic, 2026-12-23, ss_hot only"
    "iip3", "IIP3, code 15, tones 4.125 MHz apart at -35 dBm", "at least -15", "-13.46", "-13.97", "-11.90", "-13.36", "dBm", "model, extracted core", "model, signoff sim, 2026-12-23"
    "iip3_stretch", "IIP3, stretch", "at least -10", "-13.46", "-13.97", "-11.90", "-13.36", "dBm", "model, extracted core", "model, signoff sim, 2026-12-23, missed"
    "", "IIP3 of the whole receiver at -35 dBm a tone", "", "-12.34", "-13.01", "-11.02", "-12.25", "dBm", "extracted core", "two_tone, make two-tone-record, 2026-12-23"

@@ -488,7 +488,7 @@ once at each of the four corners, with the extracted core and the DAC, LO buffer
 It compares the conversion gain code by code with the small-signal gain at the quad sources. Because the
 two gains have different references, the difference is taken relative to code 15, where the triode is
 off (conversion minus small-signal, each less its own code 15 value). The last run, on the committed
-core on 2026-12-23, took 21 minutes with two simulations at a time.
+core on 2026-12-23, took 14 minutes with three simulations at a time.
 
 .. list-table:: Conversion gain at each code and its difference from gain_steps, extracted core (dB)
    :header-rows: 1
@@ -503,156 +503,156 @@ core on 2026-12-23, took 21 minutes with two simulations at a time.
      - ff_cold
      - ff_cold difference
    * - 0
-     - -0.97
-     - 0.03
-     - -1.64
-     - 0.19
-     - -1.63
-     - 0.09
-     - -1.71
-     - -0.03
-   * - 1
-     - 0.30
-     - 0.09
-     - -0.39
-     - 0.24
-     - -0.46
-     - 0.12
-     - -0.32
-     - 0.05
-   * - 2
-     - 1.60
+     - 0.02
      - 0.16
-     - 0.83
-     - 0.29
-     - 0.71
-     - 0.16
-     - 1.14
-     - 0.15
-   * - 3
-     - 2.91
-     - 0.22
-     - 2.04
-     - 0.33
-     - 1.88
-     - 0.20
-     - 2.62
-     - 0.25
-   * - 4
-     - 4.24
-     - 0.29
-     - 3.21
-     - 0.38
-     - 3.04
-     - 0.24
-     - 4.17
-     - 0.36
-   * - 5
-     - 5.59
-     - 0.35
-     - 4.37
-     - 0.41
-     - 4.21
+     - -0.79
      - 0.27
-     - 5.73
-     - 0.45
-   * - 6
-     - 6.96
-     - 0.41
-     - 5.50
+     - -0.70
+     - 0.19
+     - -0.75
+     - 0.13
+   * - 1
+     - 1.27
+     - 0.21
      - 0.43
-     - 5.37
-     - 0.29
-     - 7.38
+     - 0.30
+     - 0.45
+     - 0.22
+     - 0.61
+     - 0.18
+   * - 2
+     - 2.53
+     - 0.26
+     - 1.64
+     - 0.34
+     - 1.60
+     - 0.25
+     - 2.02
+     - 0.27
+   * - 3
+     - 3.81
+     - 0.31
+     - 2.82
+     - 0.38
+     - 2.75
+     - 0.28
+     - 3.46
+     - 0.34
+   * - 4
+     - 5.10
+     - 0.36
+     - 3.97
+     - 0.41
+     - 3.89
+     - 0.30
+     - 4.96
+     - 0.42
+   * - 5
+     - 6.41
+     - 0.40
+     - 5.10
+     - 0.43
+     - 5.02
+     - 0.32
+     - 6.46
+     - 0.48
+   * - 6
+     - 7.74
+     - 0.44
+     - 6.20
+     - 0.44
+     - 6.16
+     - 0.33
+     - 8.03
      - 0.56
    * - 7
-     - 8.35
-     - 0.46
-     - 6.61
-     - 0.44
-     - 6.53
-     - 0.31
-     - 9.01
-     - 0.63
-   * - 8
-     - 9.75
-     - 0.48
-     - 7.71
-     - 0.44
-     - 7.69
-     - 0.31
-     - 10.68
-     - 0.70
-   * - 9
-     - 11.14
+     - 9.07
      - 0.47
-     - 8.79
-     - 0.41
-     - 8.86
-     - 0.30
-     - 12.30
-     - 0.68
-   * - 10
-     - 12.55
+     - 7.29
      - 0.44
-     - 9.88
-     - 0.37
-     - 10.04
-     - 0.27
-     - 13.91
-     - 0.66
+     - 7.29
+     - 0.34
+     - 9.60
+     - 0.60
+   * - 8
+     - 10.42
+     - 0.47
+     - 8.36
+     - 0.43
+     - 8.41
+     - 0.33
+     - 11.18
+     - 0.63
+   * - 9
+     - 11.76
+     - 0.45
+     - 9.41
+     - 0.39
+     - 9.54
+     - 0.31
+     - 12.72
+     - 0.60
+   * - 10
+     - 13.11
+     - 0.41
+     - 10.47
+     - 0.35
+     - 10.69
+     - 0.28
+     - 14.25
+     - 0.57
    * - 11
-     - 13.95
-     - 0.37
-     - 10.98
-     - 0.30
-     - 11.24
+     - 14.44
+     - 0.34
+     - 11.54
+     - 0.29
+     - 11.85
      - 0.22
-     - 15.40
-     - 0.55
+     - 15.66
+     - 0.47
    * - 12
-     - 15.33
-     - 0.27
-     - 12.11
-     - 0.22
-     - 12.48
-     - 0.15
-     - 16.78
-     - 0.42
+     - 15.76
+     - 0.25
+     - 12.64
+     - 0.21
+     - 13.04
+     - 0.16
+     - 16.97
+     - 0.35
    * - 13
-     - 16.68
+     - 17.04
      - 0.14
-     - 13.30
-     - 0.11
-     - 13.79
+     - 13.80
+     - 0.10
+     - 14.29
      - 0.07
-     - 17.96
-     - 0.23
+     - 18.09
+     - 0.20
    * - 14
-     - 17.99
-     - 0.03
-     - 14.66
-     - -0.00
-     - 15.21
-     - -0.02
-     - 18.93
-     - 0.08
+     - 18.29
+     - 0.04
+     - 15.11
+     - 0.00
+     - 15.66
+     - -0.01
+     - 19.00
+     - 0.07
    * - 15
-     - 19.41
+     - 19.60
      - 0.00
-     - 16.95
+     - 17.27
      - 0.00
-     - 17.35
+     - 17.67
      - 0.00
-     - 19.68
+     - 19.69
      - 0.00
 
-The range in conversion is 20.38, 18.60, 18.99 and 21.39 dB at tt, ss_cold, ss_hot and ff_cold,
-against 20.41, 18.78, 19.08 and 21.36 dB from gain_steps. Every step in conversion rises. The smallest
-is 1.27 dB (code 0 to 1) at tt, 1.08 dB (code 8 to 9) at ss_cold, 1.16 dB (code 6 to 7) at ss_hot and
-0.75 dB (code 14 to 15) at ff_cold. The middle codes lose less gain in conversion than gain_steps
-predicts, by at most 0.48 dB at tt, 0.44 dB at ss_cold, 0.31 dB at ss_hot and 0.70 dB at ff_cold,
-where codes 6 to 11 differ by more than 0.5 dB.
+The range in conversion is 19.58, 18.07, 18.37 and 20.44 dB at tt, ss_cold, ss_hot and ff_cold,
+against 19.74, 18.33, 18.55 and 20.57 dB from gain_steps. Every step in conversion rises. The smallest
+is 1.25 dB (code 13 to 14) at tt, 1.06 dB (code 8 to 9) at ss_cold, 1.13 dB (code 7 to 8) at ss_hot
+and 0.69 dB (code 14 to 15) at ff_cold. The middle codes lose less gain in conversion than gain_steps
+predicts, by at most 0.47 dB at tt, 0.44 dB at ss_cold, 0.34 dB at ss_hot and 0.63 dB at ff_cold,
+where codes 6 to 10 differ by more than 0.5 dB.
 
 Every run printed its figures, but the target ended with status 1 and reported 57 of the 64 rx_tran
 runs as failed. ``benches/conversion.toml`` ran the receiver under the bench name rx_tran, so signoff
@@ -661,6 +661,12 @@ and power at every ff_cold code (27.95 mW at code 15), where the specification d
 configuration now names its benches conversion_gain and small_signal_steps, which no row judges. A
 second run of the target (2026-12-23, merged extraction view) gave the same ranges and steps and ended
 with status 0.
+
+The first run on the third noise attempt lost codes 2 to 8 at ss_hot, which found no extracted view.
+``make plots``, started beside it, rebuilt the layout through the phony target ``layout`` and so
+removed and rewrote build/pex/rf_core.spice under the running simulations. ``layout-png`` now depends
+on the view's file target, which rebuilds only when the layout sources change. The rerun above gave
+every figure and ended with status 0.
 
 The difference comes from the quad rather than the triode. gain_steps holds one switch of each pair
 fully on, while in conversion each pair passes through its balanced state twice a period, where the two

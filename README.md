@@ -90,7 +90,7 @@ schematics (runs of 2026-12-23):
 | whole-receiver two-tone IIP3 at -35 dBm a tone (dBm), `make two-tone-record` | -12.34 | -13.01 | -11.02 | -12.25 |
 | same at -45 dBm a tone (dBm) | -12.42 | -13.30 | -11.01 | -12.35 |
 | model IIP3 at the same corner (dBm), model bench | -13.46 | -13.97 | -11.90 | -13.36 |
-| conversion gain range, codes 0 to 15 (dB), `make conversion-steps` | CS_TT | CS_SC | CS_SH | CS_FC |
+| conversion gain range, codes 0 to 15 (dB), `make conversion-steps` | 19.58 | 18.07 | 18.37 | 20.44 |
 
 The model's IIP3 reads 0.88 to 1.12 dB below the whole receiver's at -35 dBm a tone, because it adds the
 RF chain's and the quad's products in phase. The IM3 products rise 2.93 to 3.04 dB per dB between the
