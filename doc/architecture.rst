@@ -275,8 +275,9 @@ references, so they leave out the bias block's own spread (14.9 uA at ss_cold, `
 
 The model bench, which runs its blocks inside the receiver with the bias block and the extracted core,
 reads a DSB noise figure of 6.27, 7.72, 7.79 and 5.58 dB and an IIP3 of -13.46, -13.97, -11.90 and
--13.36 dBm at tt, ss_cold, ss_hot and ff_cold (model bench, merged extraction view, 2026-12-23). The
-supply power of the whole receiver at tt is 23.51 mW (rx_tran, extracted core). The noise figure is an
+-13.36 dBm at tt, ss_cold, ss_hot and ff_cold (model bench, merged extraction view, 2026-12-23). On
+the schematic core the noise figure reads 7.04 dB at ss_hot (model bench, schematic, 2026-12-23), so
+the drawn core costs 0.75 dB there. The supply power of the whole receiver at tt is 23.51 mW (rx_tran, extracted core). The noise figure is an
 estimate from ``.noise``, because ngspice has no periodic noise analysis. The RF chain is taken in both
 sidebands at the quad input with one switch of each pair on, and the quad, its loads and the LO buffer
 at the IF output, as the mean of 32 static states along the quad's recorded gate waveform. The LNTA
