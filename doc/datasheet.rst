@@ -199,10 +199,10 @@ corner of its column. A row with no figure at a corner says why in its run colum
    "model_agreement", "Model against transistors, conversion gain at codes 0 and 15, worst", "at most 1", "0.40", "0.53", "0.31", "0.39", "dB", "model against the receiver, extracted core", "model, signoff sim, 2026-12-23"
    "stability", "Phase margin, worst negative-feedback loop", "at least 45", "77.22", "65.51", "71.61", "82.45", "deg", "extracted core", "stability, signoff sim, 2026-12-23"
    "startup", "Bias start-up after a supply ramp, worst time to 5 %", "at most 10", "0", "0.13", "0.04", "0", "us", "schematic (bias)", "startup, signoff sim, 2026-12-23"
-   "sequencer_bench", "Sequencer against its reference model, failed checks", "0", "0", "", "", "", "", "RTL", "sequencer, CI run of 2026-12-23"
-   "sequencer_reset", "Sequencer outputs unknown after reset", "0", "0", "", "", "", "", "RTL", "sequencer, CI run of 2026-12-23"
-   "flow_setup, flow_hold", "Worst setup and hold slack after routing, 5 % derate", "at least 0", "7.83, 0.17", "", "", "", "ns", "routed sequencer", "flow, CI run of 2026-12-23"
-   "flow_route", "Violations after detailed routing", "0", "0", "", "", "", "", "routed sequencer", "flow, CI run of 2026-12-23"
+   "sequencer_bench", "Sequencer against its reference model, failed checks", "0", "0", "", "", "", "", "RTL", "sequencer, signoff sim, 2026-12-23"
+   "sequencer_reset", "Sequencer outputs unknown after reset", "0", "0", "", "", "", "", "RTL", "sequencer, signoff sim, 2026-12-23"
+   "flow_setup, flow_hold", "Worst setup and hold slack after routing, 5 % derate", "at least 0", "7.85, 0.17", "", "", "", "ns", "routed sequencer", "flow, signoff sim, 2026-12-23"
+   "flow_route", "Violations after detailed routing", "0", "0", "", "", "", "", "routed sequencer", "flow, signoff sim, 2026-12-23"
 
 Every row is met at every corner, and nf_dsb keeps 0.21 dB to spare at ss_hot. Both stretch rows are
 missed at every corner. The sequencer and flow rows run at one corner, because the RTL has no process

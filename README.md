@@ -52,7 +52,7 @@ Mismatch rows use 10 fixed-seed samples.
 | model_agreement (dB) | at most 1 | 0.40 | 0.53 | 0.31 | 0.39 | extracted core, model against the receiver at codes 0 and 15 |
 | sequencer_bench, failures | 0 | 0 | | | | sequencer RTL in Icarus, sequencer |
 | sequencer_reset, unknown outputs | 0 | 0 | | | | sequencer RTL in Icarus, sequencer |
-| flow_setup, flow_hold (ns) | at least 0 | 7.83, 0.17 | | | | routed sequencer, worst of slow and fast, flow |
+| flow_setup, flow_hold (ns) | at least 0 | 7.85, 0.17 | | | | routed sequencer, worst of slow and fast, flow |
 | flow_route, violations | 0 | 0 | | | | routed sequencer, flow |
 
 Every row is met at every corner. nf_dsb has 0.21 dB to spare at ss_hot. It was met on the third
