@@ -95,20 +95,24 @@ two-tone-record: build/pex/rf_core.spice
 	  --view "$(if $(TWO_TONE_SCHEMATIC),schematic,extracted core)" || status=1; \
 	exit $$status
 
-# the production-test sequencer stepping the gain code on transistors at ss_hot, outside CI;
+# the production-test sequencer stepping the gain code on transistors at every corner, outside CI;
 # the gate's settling at each strobe is taken to dB with gain_steps at the same corner
 SEQUENCER_RTL ?= rtl/sequencer.sv
+TEST_SWEEP_CORNERS := tt ss_cold ss_hot ff_cold
 test-sweep: build/pex/rf_core.spice
 	@rm -rf build/test_sweep && mkdir -p build/test_sweep
 	iverilog -g2012 -o build/test_sweep/test_sweep_driver.vvp benches/test_sweep_driver.sv $(SEQUENCER_RTL)
-	@status=0; for bench in gain_steps test_sweep; do \
-	  start=$$(date +%s); \
-	  $(SIGNOFF) sim benches/records.toml $$bench --corner ss_hot --out build/test_sweep/$$bench \
-	    > build/test_sweep/$$bench.log 2>&1 || { echo "$$bench ss_hot: failed, see build/test_sweep/$$bench.log"; status=1; }; \
-	  echo "$$bench ss_hot: $$(( $$(date +%s) - start )) s of wall time"; \
+	@status=0; for corner in $(TEST_SWEEP_CORNERS); do \
+	  for bench in gain_steps test_sweep; do \
+	    start=$$(date +%s); \
+	    $(SIGNOFF) sim benches/records.toml $$bench --corner $$corner --out build/test_sweep/$$bench.$$corner \
+	      > build/test_sweep/$$bench.$$corner.log 2>&1 || { echo "$$bench $$corner: failed, see build/test_sweep/$$bench.$$corner.log"; status=1; }; \
+	    echo "$$bench $$corner: $$(( $$(date +%s) - start )) s of wall time"; \
+	  done; \
+	  echo "== $$corner"; \
+	  $(PYTHON) tools/test_sweep.py build/test_sweep/test_sweep.$$corner/spec/test_sweep/$$corner/test_sweep.txt \
+	    build/test_sweep/gain_steps.$$corner.log || status=1; \
 	done; \
-	$(PYTHON) tools/test_sweep.py build/test_sweep/test_sweep/spec/test_sweep/ss_hot/test_sweep.txt \
-	  build/test_sweep/gain_steps.log || status=1; \
 	exit $$status
 
 # the runs behind the datasheet plots, then the plots themselves, outside CI;

@@ -26,10 +26,11 @@ stage 1 so both stages sit at the same bias voltage. The two sides of each stage
 so the header node is a virtual ground for the differential signal and the bias current sets each
 stage's gm. The transconductor (Gm) is an inverter pair under one header, AC-coupled at both ends. Its
 input cap Cc1 (about 380 fF) works into the Gm input capacitance and a 170 fF MIM cap across the two Gm
-gates, which divides the LNTA output by about 3.2 at tt. A 10 uA current injected into each Gm gate and returned through its 25 kohm feedback resistor holds
-the Gm output about 0.31 V below its gate at tt (mix_static). The Gm NMOS threshold (0.51 to 0.67 V
-over the corners and crossings) stays above that shift, so the NMOS keeps at least 0.24 V over its
-saturation voltage. The Gm output current enters the common sources of the
+gates, which divides the LNTA output by about 3.2 at tt. A current injected into each Gm gate from a
+half-size copy of the Gm reference, returned through its 25 kohm feedback resistor, holds the Gm
+output 0.31 V below its gate at tt (mix_static). The Gm NMOS keeps its drain at least 0.24 V above its
+saturation voltage at every corner and crossing, the least at ff_rc_high (0.35 against 0.11 V) and
+ff_hot_low (0.41 against 0.16 V, mix_static of 2026-12-23). The Gm output current enters the common sources of the
 double-balanced quad through Cc2. The quad carries its own NMOS tails and res_high_po loads of about
 230 ohm a side at tt.
 
@@ -41,7 +42,8 @@ corner is high. At tt the static gain to the quad sources moves 0.24 dB between 
 against 2.2 dB before (Design notes, Gain across the passives).
 
 Most of the conversion gain is taken in the quad loads rather than ahead of the quad. The RF current
-that reaches the quad then stays near 0.15 mA a tone at -35 dBm, well under the 1.2 mA tails, and the
+that reaches the quad then stays near 0.13 mA a tone at -35 dBm at tt (0.16 mA at ff_cold, the model
+bench's quad test current), well under the 1.18 mA tails, and the
 Gm input swing, which was the largest third-order term of the first cut, is cut by the Cc1 divider.
 
 A triode nfet_01v8_lvt across the two Gm outputs diverts signal current away from the quad, so gain
@@ -121,7 +123,7 @@ Currents are block-bench figures at tt with ideal 20 uA references (``lnta_ac``,
      - 0
    * - quad
      - cells/quad.sp
-     - Four nfet_lvt 20/0.15 switches, a 5 um dummy at each end, two 1.2 mA tails 140/2 (56 x a 2.5/2
+     - Four nfet_lvt 20/0.15 switches, a 5 um dummy at each end, two 1.18 mA tails 140/2 (56 x a 2.5/2
        reference), loads of two res_high_po legs a side (about 230 ohm at tt)
      - 2.36 mA
    * - rf_core, rf_passives

@@ -362,9 +362,10 @@ SETTLE must exceed seven time constants of the DAC filter at ss with R and C hig
 kept below 180 ns. The block bench ctl_dac reads a time constant of 98.3 ns at ss_hot and 95.3 ns at
 ss_cold, and settling to 1 % of the full step in 393 ns and 365 ns, against the 1.28 us of SETTLE at
 50 MHz (schematic, runs of 2026-12-23). ``make test-sweep`` drives the DAC and gain shunt on
-transistors at ss_hot from the sequencer RTL through a whole sweep. It reads a time constant of
-94.8 ns, and every code lies within 0.001 dB of its final gain at its strobe, the worst being code 8 at
--0.0008 dB (test_sweep, ss_hot, committed core extracted in the merged view, 2026-12-23). DWELL and
+transistors at each of the four corners from the sequencer RTL through a whole sweep. It reads a time
+constant of at most 94.8 ns (ss_hot), and every code lies within 0.0023 dB of its final gain at its
+strobe, the worst being code 4 at ff_cold (test_sweep, four corners, committed core extracted in the
+merged view, 2026-12-23). DWELL and
 SETTLE are parameters of the RTL.
 
 Layout

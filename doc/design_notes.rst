@@ -1168,14 +1168,26 @@ Every run gave its figures. Every product rises between 2.93 and 3.04 dB per dB 
 -35 dBm, because it adds the products of the RF chain and of the quad in phase. These figures gate
 nothing, because the iip3 row is judged on the model.
 
-``make test-sweep`` runs the bench ``test_sweep`` at ss_hot with the extracted core (the DAC and gain
-shunt as schematics). The sequencer RTL (DWELL 128, SETTLE 64) runs in Icarus through ``d_cosim`` on a
+``make test-sweep`` runs the bench ``test_sweep`` at each of the four corners with the extracted core
+(the DAC and gain shunt as schematics). The sequencer RTL (DWELL 128, SETTLE 64) runs in Icarus through ``d_cosim`` on a
 50 MHz clock and drives gain3..gain0 through a kit inverter pair each. The RF port is terminated and
 the LO idle. The gate (vgate) at each strobe rise is compared with its value at the end of the same
-code's dwell. The difference is taken to dB with the gain of each code from ``gain_steps`` at ss_hot,
+code's dwell. The difference is taken to dB with the gain of each code from ``gain_steps`` at the same corner,
 linear in gate voltage between the final gates of adjacent codes, and must stay within 0.1 dB. The
 clocks to each strobe are counted from the code change at the gain pins to the strobe rise. The last
-run, on the committed core on 2026-12-23, took 34 s for the sweep and 12 s for gain_steps.
+run, on the committed core on 2026-12-23, took 27 to 31 s for each sweep and 9 to 10 s for each
+gain_steps, 2 min 39 s in all. The four corners read as below, and the code-by-code table is the one at
+ss_hot.
+
+=======  =====================  =========================  =======================
+Corner   Worst gain error (dB)  Filter time constant (ns)  Fewest clocks to strobe
+=======  =====================  =========================  =======================
+tt       -0.0014 (code 8)       72.7                       63.99
+ss_cold  -0.0012 (code 8)       92.7                       63.99
+ss_hot   -0.0008 (code 8)       94.8                       63.99
+ff_cold  -0.0023 (code 4)       51.9                       63.99
+=======  =====================  =========================  =======================
+
 
 ====  ================  ===================  ===============  ====================  ===============
 Code  Clocks to strobe  Gate at strobe (mV)  Difference (mV)  gain_steps gain (dB)  Gain error (dB)

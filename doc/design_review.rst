@@ -15,7 +15,10 @@ toy quad on the kit's models. Rows 53 to 56 come from a review of the as-built p
 worked with runs of the committed benches and a sequencer bench written apart from the project. Rows
 57 to 59 come from a review of the plan after the merged extraction view, the gate-waveform noise
 weighting and the sequencer's two clears, given only the specification and that plan, and worked with
-runs of the committed benches. Every row below is a fault that was argued with a failing case; a row that a
+runs of the committed benches. Rows 60 to 63 come from a review of the plan after the third noise
+attempt (more transconductor current, shorter quad loads and the current division in the noise
+estimate), given only the specification and that plan, and worked by hand and with scratch decks of
+single blocks rebuilt on the kit from the plan's sizes. Every row below is a fault that was argued with a failing case; a row that a
 run showed wrong says so and names the run. The last column names the run or test that
 covers the fix, and says so where that part is not built yet.
 
@@ -530,4 +533,42 @@ covers the fix, and says so where that part is not built yet.
      - Cosmetic
      - Fixed. The budget table was rerun on the design after the third noise attempt (block benches,
        rx_tran and two_tone of 2026-12-23) and reads 19.60, 17.28, 17.67 and 19.69 dB extracted.
-     - rx_tran at the four corners (CI run of 2026-12-23)
+     - rx_tran at the four corners (signoff sim on the committed design, 2026-12-23)
+   * - 60
+     - The plan shows no ngspice run with the sequencer driving the DAC and gain shunt, since rx_tran
+       sets the code by parameter. A gate-level counter of the kit's cells clocked at 50 MHz took 998 s
+       for 1.28 us at a 10 ps step, so a whole 41 us sweep would take hours.
+     - A gate that settles late at some corner would go unseen
+     - Held as built, and widened. ``make test-sweep`` runs the sequencer RTL through d_cosim, not as
+       gates, against the DAC and gain shunt on transistors, and now does so at all four corners in 2 min
+       39 s. Every code lies within 0.0023 dB of its final gain at its strobe. It stays outside CI
+       because the code steps are a production-test function and rx_tran judges the receiver.
+     - make test-sweep at tt, ss_cold, ss_hot and ff_cold (2026-12-23)
+   * - 61
+     - At ss, -20 C, 1.62 V and passives low the transconductor header, now at 170 times its reference,
+       sits near 0.14 V against about 0.15 V of saturation voltage and passes about 61 % of its ratio
+       (scratch deck). A replica reference restores the ratio at ss_cold but leaves no operating point
+       at ss_rc_low, where the NMOS gate-source and PMOS source-gate voltages take 1.45 to 1.5 V of the
+       1.62 V. The estimated code 15 gain there is 15.6 dB.
+     - Thin margin on cg_code15 at ss_rc_low
+     - Held open. The receiver reads 15.85 dB at ss_rc_low (rx_tran, extracted core), and mix_static
+       gives 2.29 mA of the 3.4 mA ratio there. The Gm header is part of header_ratio, which stays in
+       ``signoff/pending``, and a replica reference is not taken up because of the headroom shown.
+     - rx_tran at the crossings (signoff/squall_rx_crossings.toml, CI); mix_static at ss_rc_low
+   * - 62
+     - The plan put the Gm NMOS threshold at 0.51 V or more and its margin over saturation at 0.24 V or
+       more, while a scratch deck reads 0.45 V and 0.15 to 0.21 V at ff, 85 C and 1.62 V. The level
+       shift of 10 uA through 25 kohm is 0.25 V, not 0.31 V.
+     - Text only (the NMOS stays saturated under the signal swing)
+     - Fixed in the plan. It now gives the simulated margin, at least 0.24 V at every corner and
+       crossing (0.26 V at ff_hot_low and 0.24 V at ff_rc_high, mix_static), and the shift as the
+       simulated 0.31 V at tt, with the injector named as a half-size copy of the reference.
+     - mix_static at the corners and crossings (2026-12-23)
+   * - 63
+     - Three figures of the plan did not follow from its own numbers: quad loads of about 300 ohm (230 ohm
+       in its table), 1.2 mA tails (56 times 20 uA is 1.12 mA) and 0.15 mA a tone at the quad.
+     - Text only
+     - Fixed. The plan gives 230 ohm, the tails' simulated 1.18 mA (mix_static) and the model bench's
+       quad test current, 0.13 mA at tt and 0.16 mA at ff_cold. The review found the noise referral
+       right as written, because the tails' term is their undivided current taken at the IF.
+     - mix_static and the model bench (2026-12-23)

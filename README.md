@@ -95,9 +95,9 @@ schematics (runs of 2026-12-23):
 The model's IIP3 reads 0.88 to 1.12 dB below the whole receiver's at -35 dBm a tone, because it adds the
 RF chain's and the quad's products in phase. The IM3 products rise 2.93 to 3.04 dB per dB between the
 two levels. Every run of both records printed its figures (Design notes, Gain steps in conversion).
-`make test-sweep` runs the sequencer RTL against the DAC and gain shunt on transistors at ss_hot, where
-every code lies within 0.001 dB of its final gain at its strobe (94.8 ns filter time constant, run of
-2026-12-23). `make crossings` runs each block's shortest bench and the model bench at the three
+`make test-sweep` runs the sequencer RTL against the DAC and gain shunt on transistors at the four
+corners, where every code lies within 0.0023 dB of its final gain at its strobe (filter time constant
+at most 94.8 ns, at ss_hot, run of 2026-12-23). `make crossings` runs each block's shortest bench and the model bench at the three
 crossings, and its results are in the design notes (Crossings).
 
 ## Sign-off
@@ -125,7 +125,7 @@ the drawn core under build/, `make layout-png` regenerates its picture `doc/rf_c
 conversion, both outside CI. `make plots` runs the benches of `benches/plots.toml` in build/plots and
 regenerates the datasheet's plots under doc/ with `tools/plots.py`, also outside CI. `make two-tone-record`
 runs the whole receiver's two-tone at every corner and two levels, and `make test-sweep` the sequencer
-against the DAC on transistors at ss_hot, both outside CI. CI runs `.ci/run`, which installs the
+against the DAC on transistors at every corner, both outside CI. CI runs `.ci/run`, which installs the
 packages and runs `make check`. Its last run on a fresh clone with an empty HOME (commit of 2026-12-23 that
 runs the configurations side by side) took 7 min 38 s of wall time and 41.6 CPU minutes on 8 cores, so about
 21 minutes of wall time can be expected on 2 cores. Every configuration signs off on the merged
