@@ -4,8 +4,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 B ?= rx_tran
 C ?= tt
 
-# ngspice processes of one model bench run; signoff counts each corner's run as one of its jobs
-MODEL_JOBS ?= 2
+# ngspice processes of one model bench run, half the machine's cores; signoff counts each corner's run
+# as one of its jobs, and the model bench is the longest path of CI
+MODEL_JOBS ?= $(shell n=$$(nproc); echo $$(( n > 3 ? n / 2 : 1 )))
 export MODEL_JOBS
 
 .PHONY: sim bench block crossings extraction-check conversion-steps two-tone-record test-sweep plots deps test layout layout-png signoff check taps clean

@@ -1002,8 +1002,10 @@ Current division in the noise estimate
    1.05, while iip3 and cg_error did not move. The noise block bench measures neither division, so it
    applies none and its note says so.
 
-   The bench runs ``MODEL_JOBS`` ngspice processes at once (one when unset, two from the Makefile),
-   because signoff counts each corner's run as a single job. One corner took 104 to 111 s at two
+   The bench runs ``MODEL_JOBS`` ngspice processes at once (one when unset, and half the machine's
+   cores from the Makefile, four here), because signoff counts each corner's run as a single job. A
+   clean-clone CI run at two processes took 12 min 15 s with the extraction check running beside it,
+   so the Makefile gives the bench half the cores. One corner took 104 to 111 s at two
    processes and 163 s at one (tt).
 
 Transconductor current on the committed core, third attempt

@@ -525,7 +525,7 @@ covers the fix, and says so where that part is not built yet.
        ``make extraction-check`` and ``make conversion-steps`` add their own jobs on top.
      - Makes the wall time of CI and of shared runs hard to predict
      - Fixed. The bench runs ``MODEL_JOBS`` ngspice processes (one when unset), the Makefile passes
-       two, and an unparsable or non-positive value fails.
+       half the machine's cores (one below four cores), and an unparsable or non-positive value fails.
      - Tests of the job count; model bench at one and two processes (tt, 2026-12-23)
    * - 59
      - The architecture's budget table quotes 18.97, 16.42 and 16.73 dB of extracted conversion gain,
