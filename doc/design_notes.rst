@@ -356,6 +356,14 @@ Merged extraction view
    trapezoid weighting on both views. The merged runs took 93 s of wall time and the finger-by-finger
    ones 1365 s, both at -j 4 on a shared machine.
 
+   On the third noise attempt (Model) the check was run again on 2026-12-23, and every figure again
+   agreed to the last printed digit: cg_code15 19.5993 and 17.6657 dB, s11 -14.6866 and -13.7203 dB,
+   nf_dsb 6.2650 and 7.7910 dB, iip3 -13.4570 and -11.8980 dBm at tt and ss_hot. Its first run there
+   failed, because the model bench on the fingers view (1154 fingers) ran past the 30 minutes that
+   signoff allowed it at two processes. The fingers view now gives the bench 90 minutes and the target
+   four processes, and the rerun took 45 min 53 s for the fingers view and 1 min 45 s for the merged
+   one, beside a CI run.
+
    The mismatch rows draw once for each instance, so their samples are other draws on the two views.
    psrr read 53.22 dB worst of 10 at ss_cold finger by finger (CI run of 2026-12-23 before the merge)
    and 53.33 dB on the merged view (``signoff run`` of squall_rx, 2026-12-23). The IF offset read a
