@@ -26,7 +26,7 @@ xif_load if_p if_n if_load
 
 .control
 save v(if_p) v(if_n)
-tran 10p 150n 0 10p
+tran 20p 150n 0 20p
 let difference = v(if_p) - v(if_n)
 meas tran offset avg difference from=50n to=150n
 let if_offset_mv = offset * 1000

@@ -364,6 +364,15 @@ Merged extraction view
    four processes, and the rerun took 45 min 53 s for the fingers view and 1 min 45 s for the merged
    one, beside a CI run.
 
+CI time of the third noise attempt
+   A clean-clone CI run on the third noise attempt took 10 min 51 s of wall time and 60.6 CPU minutes
+   on 8 cores, all three configurations at SIGNOFF PASS, over the 10 minutes that CI aims at. The
+   offset bench's ten mismatch samples at 10 ps were among the longest runs (66 to 105 s each beside
+   the rest of CI). At 20 ps the ten samples read within 0.011 mV of the 10 ps figures (3.384 against
+   3.373 mV the largest, ``signoff sim`` of offset at tt, 2026-12-23) and took 4.6 CPU minutes in all,
+   so the offset bench runs at 20 ps. rx_tran at 20 ps read 0.05 to 0.07 dB below its 10 ps figures at
+   the four corners, so the main function keeps its 10 ps step.
+
    The mismatch rows draw once for each instance, so their samples are other draws on the two views.
    psrr read 53.22 dB worst of 10 at ss_cold finger by finger (CI run of 2026-12-23 before the merge)
    and 53.33 dB on the merged view (``signoff run`` of squall_rx, 2026-12-23). The IF offset read a
