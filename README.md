@@ -127,11 +127,10 @@ regenerates the datasheet's plots under doc/ with `tools/plots.py`, also outside
 runs the whole receiver's two-tone at every corner and two levels, and `make test-sweep` the sequencer
 against the DAC on transistors at every corner, both outside CI. CI runs `.ci/run`, which installs the
 packages and runs `make check`. A fresh-clone run with an empty HOME on the third noise attempt
-(2026-12-23) ended SIGNOFF PASS on all three configurations and took 12 min 15 s of wall time on 8
-cores, with the model bench at two processes a run and `make extraction-check` running beside it. The
-Makefile now gives the model bench half the machine's cores. An earlier run, with the configurations
-side by side and four model processes, took 7 min 38 s and 41.6 CPU minutes, so about 21 minutes of
-wall time can be expected on 2 cores. Every configuration signs off on the merged
+(2026-12-23), with the model bench at half the machine's cores, ended SIGNOFF PASS on all three
+configurations and took 10 min 51 s of wall time and 60.6 CPU minutes on 8 cores, so about 30 minutes
+of wall time can be expected on 2 cores. The offset bench has since moved from a 10 ps to a 20 ps step,
+which saves about a third of its time (Design notes, CI time of the third noise attempt). Every configuration signs off on the merged
 extraction view that `make layout` writes, and `make extraction-check` holds it against Magic's
 finger-by-finger netlist, outside CI.
 
