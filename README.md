@@ -130,7 +130,7 @@ packages and runs `make check`. A fresh-clone run with an empty HOME on the thir
 (2026-12-23), with the model bench at half the machine's cores, ended SIGNOFF PASS on all three
 configurations and took 10 min 51 s of wall time and 60.6 CPU minutes on 8 cores, so about 30 minutes
 of wall time can be expected on 2 cores. The offset bench has since moved from a 10 ps to a 20 ps step,
-which saves about a third of its time (Design notes, CI time of the third noise attempt). Every configuration signs off on the merged
+which runs it in about a third of the time (Design notes, CI time of the third noise attempt). Every configuration signs off on the merged
 extraction view that `make layout` writes, and `make extraction-check` holds it against Magic's
 finger-by-finger netlist, outside CI.
 
