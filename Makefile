@@ -69,7 +69,7 @@ extraction-check: build/pex/rf_core.spice
 	@status=0; for entry in $(EXTRACTION_VIEWS); do \
 	  view=$${entry%%:*}; config=$${entry#*:}; \
 	  start=$$(date +%s); \
-	  MODEL_JOBS=4 $(SIGNOFF) sim $$config rx_tran s11 model --corner $(EXTRACTION_CORNERS) -j 4 \
+	  $(SIGNOFF) sim $$config rx_tran s11 model --corner $(EXTRACTION_CORNERS) -j 4 \
 	    --out build/extraction_check/$$view > build/extraction_check/$$view.log 2>&1; \
 	  echo "$$view: exit $$?, $$(( $$(date +%s) - start )) s of wall time, see build/extraction_check/$$view.log"; \
 	done; \

@@ -16,8 +16,9 @@ cwire_src_n src_n vss 20f
 
 * reference and header
 xmref ibp ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 170 times the reference, 3.6 mA at tt, so the quad's noise is referred through more signal current
-* wide with l=0.5, so it stays in saturation at ss, -20 C and low resistors
+* 170 times the reference, 3.35 mA at tt, so the quad's noise is referred through more signal current
+* wide with l=0.5 for headroom; at ss, -20 C and low resistors it still falls near the edge of
+* saturation and passes about two thirds of its ratio (pending as header_ratio)
 xmhead head ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1704 l=0.5 nf=284 ad=247.1 as=248.8 pd=1786 ps=1799
 
 * inverters

@@ -360,8 +360,8 @@ Merged extraction view
    agreed to the last printed digit: cg_code15 19.5993 and 17.6657 dB, s11 -14.6866 and -13.7203 dB,
    nf_dsb 6.2650 and 7.7910 dB, iip3 -13.4570 and -11.8980 dBm at tt and ss_hot. Its first run there
    failed, because the model bench on the fingers view (1154 fingers) ran past the 30 minutes that
-   signoff allowed it at two processes. The fingers view now gives the bench 90 minutes and the target
-   four processes, and the rerun took 45 min 53 s for the fingers view and 1 min 45 s for the merged
+   signoff allowed it at two processes. The fingers view now gives the bench 90 minutes, and with the
+   Makefile's half of the machine's cores (four processes here) the rerun took 45 min 53 s for the fingers view and 1 min 45 s for the merged
    one, beside a CI run.
 
 CI time of the third noise attempt
