@@ -128,7 +128,7 @@ def noise_grouping(subckts):
             return "quad" if parts[2] == "xquad" else "rf"
         if block == "xlo":
             return "quad"
-        if block in ("xbias", "xdac"):
+        if block in ("xbias", "xdac", "xloops"):
             return "rf"
         raise MeasureError(f"noise column for {device} is in no known block")
 

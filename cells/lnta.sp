@@ -1,5 +1,5 @@
-.subckt lnta rf_p rf_n out_p out_n ibp1 ibp2 vdd vss
-xdevices in1_p in1_n s1_p s1_n out_p out_n ibp1 ibp2 vdd vss lnta_devices
+.subckt lnta rf_p rf_n out_p out_n hg1 hg2 vdd vss
+xdevices in1_p in1_n s1_p s1_n out_p out_n hg1 hg2 vdd vss lnta_devices
 xpassives rf_p rf_n in1_p in1_n s1_p s1_n out_p out_n vss lnta_passives
 
 * estimated wire loads, stage to stage within each half
@@ -12,13 +12,12 @@ cwire_out_p out_p vss 20f
 cwire_out_n out_n vss 20f
 .ends lnta
 
-.subckt lnta_devices in1_p in1_n s1_p s1_n out_p out_n ibp1 ibp2 vdd vss
+.subckt lnta_devices in1_p in1_n s1_p s1_n out_p out_n hg1 hg2 vdd vss
 
 * stage 1 header
-xmd1 ibp1 ibp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 187 times the reference, 3.7 mA at tt, for the noise at ss_hot
+* 187 times a 10/0.5 reference, 3.7 mA at tt, for the noise at ss_hot
 * wide with l=0.5, so it stays in saturation at ss, -20 C with low resistors (0.17 V across it against 0.15 V)
-xmh1 hdr1 ibp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1872 l=0.5 nf=312 ad=271.44 as=273.18 pd=1962.48 ps=1975.06
+xmh1 hdr1 hg1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1872 l=0.5 nf=312 ad=271.44 as=273.18 pd=1962.48 ps=1975.06
 
 * stage 1, 1.87 mA a side
 xmp1_p s1_p in1_p hdr1 hdr1 sky130_fd_pr__pfet_01v8_lvt w=228 l=0.35 nf=38 ad=33.06 as=34.8 pd=239.02 ps=251.6
@@ -28,10 +27,9 @@ xmp1_n s1_n in1_n hdr1 hdr1 sky130_fd_pr__pfet_01v8_lvt w=228 l=0.35 nf=38 ad=33
 xmn1_n s1_n in1_n vss vss sky130_fd_pr__nfet_01v8_lvt w=222 l=0.15 nf=37 ad=33.06 as=33.06 pd=239.02 ps=239.02
 
 * stage 2 header
-xmd2 ibp2 ibp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmh2 hdr2 ibp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=660 l=0.5 nf=110 ad=95.7 as=97.44 pd=691.9 ps=704.5
+xmh2 hdr2 hg2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=660 l=0.5 nf=110 ad=95.7 as=97.44 pd=691.9 ps=704.5
 
-* stage 2, 66 times the reference, 0.7 mA a side
+* stage 2, 66 times a 10/0.5 reference, 0.7 mA a side
 * stage 2 is DC-coupled, so its nmos keeps the current density of stage 1 to sit at the same vgs
 xmp2_p out_p s1_p hdr2 hdr2 sky130_fd_pr__pfet_01v8_lvt w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5
 xmn2_p out_p s1_p vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38

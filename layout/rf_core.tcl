@@ -1,13 +1,10 @@
 # device sizes, as in the lnta, transconductor and quad schematics
-set w_md1 10;     set l_md1 0.5;    set nf_md1 1
 set w_mh1 1872;   set l_mh1 0.5;    set nf_mh1 312
 set w_mp1 228;    set l_mp1 0.35;   set nf_mp1 38
 set w_mn1 222;    set l_mn1 0.15;   set nf_mn1 37
-set w_md2 10;     set l_md2 0.5;    set nf_md2 1
 set w_mh2 660;    set l_mh2 0.5;    set nf_mh2 110
 set w_mp2 144;    set l_mp2 0.35;   set nf_mp2 24
 set w_mn2 80;     set l_mn2 0.15;   set nf_mn2 20
-set w_mref 10;    set l_mref 0.5;   set nf_mref 1
 set w_mhead 1704; set l_mhead 0.5;  set nf_mhead 284
 set w_mn 66.5;    set l_mn 0.15;    set nf_mn 14
 set w_mp 264;     set l_mp 0.35;    set nf_mp 44
@@ -42,25 +39,22 @@ set nrv sky130_fd_pr__nfet_01v8
 # tracks are listed nearest the row first, and nets on one line share a track
 set rows {}
 lappend rows [dict create devices [list \
-    xlnta_xmh1_1   $pvt mh1   hdr1      ibp_lnta1 vdd   vdd  1 \
-    xlnta_xmd1     $pvt md1   ibp_lnta1 ibp_lnta1 vdd   vdd  0 \
-    xlnta_xmh1_2   $pvt mh1   hdr1      ibp_lnta1 vdd   vdd  0 \
+    xlnta_xmh1_1   $pvt mh1   hdr1      hg_lnta1 vdd   vdd  1 \
+    xlnta_xmh1_2   $pvt mh1   hdr1      hg_lnta1 vdd   vdd  0 \
 ] upper {
     {vdd}
 } lower {
-    {hdr1} {ibp_lnta1}
+    {hdr1} {hg_lnta1}
 }]
 lappend rows [dict create devices [list \
-    xgm_xmhead_1   $pvt mhead head      ibp_gm    vdd   vdd  1 \
-    xlnta_xmh2_1   $pvt mh2   hdr2      ibp_lnta2 vdd   vdd  1 \
-    xlnta_xmd2     $pvt md2   ibp_lnta2 ibp_lnta2 vdd   vdd  0 \
-    xgm_xmref      $pvt mref  ibp_gm    ibp_gm    vdd   vdd  1 \
-    xlnta_xmh2_2   $pvt mh2   hdr2      ibp_lnta2 vdd   vdd  0 \
-    xgm_xmhead_2   $pvt mhead head      ibp_gm    vdd   vdd  0 \
+    xgm_xmhead_1   $pvt mhead head      hg_gm    vdd   vdd  1 \
+    xlnta_xmh2_1   $pvt mh2   hdr2      hg_lnta2 vdd   vdd  1 \
+    xlnta_xmh2_2   $pvt mh2   hdr2      hg_lnta2 vdd   vdd  0 \
+    xgm_xmhead_2   $pvt mhead head      hg_gm    vdd   vdd  0 \
 ] upper {
     {vdd}
 } lower {
-    {hdr2} {head} {ibp_lnta2} {ibp_gm}
+    {hdr2} {head} {hg_lnta2} {hg_gm}
 }]
 # the lnta inputs take the lower channel, so their track does not run beside the stage 1 outputs
 lappend rows [dict create devices [list \
@@ -70,8 +64,8 @@ lappend rows [dict create devices [list \
     xlnta_xmp2_p   $pvt mp2   ln_p      s1_p      hdr2  hdr2 0 \
     xgm_xmp_p      $pvt mp    gm_p      gate_p    head  head 0 \
     xgm_xmn_p      $nvt mn    gm_p      gate_p    vss   vss  0 \
-    xgm_xminj_p    $pvt minj  gate_p    ibp_gm    vdd   vdd  0 \
-    xgm_xminj_n    $pvt minj  gate_n    ibp_gm    vdd   vdd  1 \
+    xgm_xminj_p    $pvt minj  gate_p    hg_gm    vdd   vdd  0 \
+    xgm_xminj_n    $pvt minj  gate_n    hg_gm    vdd   vdd  1 \
     xgm_xmn_n      $nvt mn    gm_n      gate_n    vss   vss  1 \
     xgm_xmp_n      $pvt mp    gm_n      gate_n    head  head 1 \
     xlnta_xmp2_n   $pvt mp2   ln_n      s1_n      hdr2  hdr2 1 \
@@ -81,7 +75,7 @@ lappend rows [dict create devices [list \
 ] upper {
     {ln_p gm_p gm_n ln_n} {s1_p s1_n} {vdd}
 } lower {
-    {in1_p gate_p gate_n in1_n} {ibp_gm} {hdr1} {hdr2} {head} {vss}
+    {in1_p gate_p gate_n in1_n} {hg_gm} {hdr1} {hdr2} {head} {vss}
 }]
 lappend rows [dict create devices [list \
     xquad_xmtail_p $nrv mtail src_p     ibn_quad  vss   vss  0 \
@@ -107,7 +101,7 @@ set wide {hdr1 hdr2 head}
 set quiet {mdum msw}
 
 set ports {in1_p in1_n s1_p s1_n ln_p ln_n gate_p gate_n gm_p gm_n src_p src_n lob_p lob_n
-    if_p if_n ibp_lnta1 ibp_lnta2 ibp_gm ibn_quad vdd vss}
+    if_p if_n hg_lnta1 hg_lnta2 hg_gm ibn_quad vdd vss}
 
 proc grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]

@@ -10,6 +10,8 @@ vdd_lo vdd_lo 0 {vdd}
 
 * bias references
 iibp_gm ibp_gm 0 20u
+iibp1 ibp1 0 20u
+iibp2 ibp2 0 20u
 iibn_q 0 ibn_q 20u
 iibn_lo 0 ibn_lo 20u
 isense 0 sense 20u
@@ -28,7 +30,8 @@ rlo_p los_p lo_p 50
 rlo_n los_n lo_n 50
 
 * blocks with ammeters at the quad sources and the shunt
-xgm in_p in_n gm_p gm_n gmsrc_p gmsrc_n ibp_gm vdd_gm 0 transconductor
+xloops ibp1 ibp2 ibp_gm hg1 hg2 hg_gm vdd_gm 0 header_loops
+xgm in_p in_n gm_p gm_n gmsrc_p gmsrc_n hg_gm vdd_gm 0 transconductor
 vam_q_p gmsrc_p src_p 0
 vam_q_n gmsrc_n src_n 0
 vam_s_p gm_p sh_p 0

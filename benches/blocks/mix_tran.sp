@@ -10,6 +10,8 @@ vdd_lo vdd_lo 0 {vdd}
 
 * bias references
 iibp_gm ibp_gm 0 20u
+iibp1 ibp1 0 20u
+iibp2 ibp2 0 20u
 iibn_q 0 ibn_q 20u
 iibn_lo 0 ibn_lo 20u
 isense 0 sense 20u
@@ -30,7 +32,8 @@ cblk_p lob_src_p lo_p 100p
 cblk_n lob_src_n lo_n 100p
 
 * blocks with ammeters at the quad sources
-xgm in_p in_n gm_p gm_n gmsrc_p gmsrc_n ibp_gm vdd_gm 0 transconductor
+xloops ibp1 ibp2 ibp_gm hg1 hg2 hg_gm vdd_gm 0 header_loops
+xgm in_p in_n gm_p gm_n gmsrc_p gmsrc_n hg_gm vdd_gm 0 transconductor
 vam_q_p gmsrc_p src_p 0
 vam_q_n gmsrc_n src_n 0
 xshunt gm_p gm_n gate sense 0 gain_shunt
