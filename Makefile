@@ -9,7 +9,7 @@ C ?= tt
 MODEL_JOBS ?= $(shell n=$$(nproc); echo $$(( n > 3 ? n / 2 : 1 )))
 export MODEL_JOBS
 
-.PHONY: sim bench block crossings extraction-check conversion-steps two-tone-record test-sweep plots deps test layout layout-png signoff check taps clean
+.PHONY: sim bench block crossings targets extraction-check conversion-steps two-tone-record test-sweep plots deps test layout layout-png signoff check taps clean
 
 # main job: the whole receiver at the typical corner
 sim: build/pex/rf_core.spice
@@ -43,6 +43,21 @@ crossings: build/pex/rf_core.spice
 	  grep "^$$bench $$corner:" build/crossings/$$bench.$$corner.log \
 	    || { echo "$$bench $$corner: failed, see build/crossings/$$bench.$$corner.log"; status=1; }; \
 	done; done; exit $$status
+
+# rx_tran, s11 and the model at the four corners and the three crossings against the centring
+# targets, extracted core, outside CI
+TARGET_CORNERS := tt ss_cold ss_hot ff_cold
+TARGET_CROSSINGS := ff_hot_low ss_rc_low ff_rc_high
+TARGET_JOBS ?= 4
+targets: build/pex/rf_core.spice
+	@rm -rf build/targets && mkdir -p build/targets
+	@status=0; { for corner in $(TARGET_CORNERS); do echo "signoff/squall_rx.toml $$corner"; done; \
+	  for corner in $(TARGET_CROSSINGS); do echo "signoff/squall_rx_crossings.toml $$corner"; done; \
+	} | xargs -P $(TARGET_JOBS) -L 1 sh -c 'config=$$1 corner=$$2; \
+	  MODEL_JOBS=2 $(SIGNOFF) sim $$config rx_tran s11 model --corner $$corner -j 1 --out build/targets/$$corner \
+	    > build/targets/$$corner.log 2>&1; echo "$$corner: signoff sim exit $$?"' job; \
+	$(PYTHON) tools/targets.py build/targets $(TARGET_CORNERS) $(TARGET_CROSSINGS) || status=1; \
+	exit $$status
 
 # rx_tran at every code against gain_steps, with the extracted core, outside CI
 CONVERSION_CORNERS := tt ss_cold ss_hot ff_cold
