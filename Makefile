@@ -76,23 +76,26 @@ extraction-check: build/pex/rf_core.spice
 	$(PYTHON) tools/extraction_check.py build/extraction_check $$(echo $(EXTRACTION_CORNERS) | tr , ' ') || status=1; \
 	exit $$status
 
-# the whole receiver's two-tone at two levels a tone and every corner, extracted core, outside CI;
-# TWO_TONE_SCHEMATIC=1 runs the schematic core instead
-TWO_TONE_CORNERS := tt ss_cold ss_hot ff_cold
+# the whole receiver's two-tone at two levels a tone, with the model bench beside it, at every corner and
+# crossing, extracted core, outside CI; TWO_TONE_SCHEMATIC=1 runs the schematic core instead.
+# A model run ends non-zero on a missed row, so the table judges it by its figures, and it takes one
+# ngspice process, so that TWO_TONE_JOBS bounds the processes
+TWO_TONE_CORNERS := tt ss_cold ss_hot ff_cold ff_hot_low ss_rc_low ff_rc_high
 TWO_TONE_LEVELS := -35 -45
 TWO_TONE_JOBS ?= 2
 TWO_TONE_OUT = build/two_tone$(if $(TWO_TONE_SCHEMATIC),_schematic)
 two-tone-record: build/pex/rf_core.spice
 	@rm -rf $(TWO_TONE_OUT) && mkdir -p $(TWO_TONE_OUT)
-	@status=0; for corner in $(TWO_TONE_CORNERS); do for level in $(TWO_TONE_LEVELS); do \
-	  echo "$$corner $$level"; \
-	done; done | xargs -P $(TWO_TONE_JOBS) -L 1 sh -c 'corner=$$1 level=$$2; \
-	  $(SIGNOFF) sim benches/records.toml two_tone --corner $$corner --at tone_dbm=$$level \
-	    $(if $(TWO_TONE_SCHEMATIC),--schematic) --out $(TWO_TONE_OUT)/$$corner.$$level \
-	    > $(TWO_TONE_OUT)/$$corner.$$level.log 2>&1 \
-	    || { echo "two_tone $$corner $$level dBm: failed, see $(TWO_TONE_OUT)/$$corner.$$level.log"; exit 1; }' job \
+	@status=0; for corner in $(TWO_TONE_CORNERS); do \
+	  echo "$$corner.model model $$corner"; \
+	  for level in $(TWO_TONE_LEVELS); do echo "$$corner.$$level two_tone $$corner --at tone_dbm=$$level"; done; \
+	done | xargs -P $(TWO_TONE_JOBS) -L 1 sh -c 'name=$$1 bench=$$2 corner=$$3; shift 3; \
+	  MODEL_JOBS=1 $(SIGNOFF) sim benches/records.toml $$bench --corner $$corner "$$@" \
+	    $(if $(TWO_TONE_SCHEMATIC),--schematic) --out $(TWO_TONE_OUT)/$$name > $(TWO_TONE_OUT)/$$name.log 2>&1 \
+	    || test $$bench = model \
+	    || { echo "$$name: failed, see $(TWO_TONE_OUT)/$$name.log"; exit 1; }' job \
 	  || status=1; \
-	$(PYTHON) tools/two_tone_record.py $(TWO_TONE_OUT) $(TWO_TONE_CORNERS) --levels $(TWO_TONE_LEVELS) \
+	$(PYTHON) tools/two_tone_record.py $(TWO_TONE_OUT) $(TWO_TONE_CORNERS) --levels $(TWO_TONE_LEVELS) --model \
 	  --view "$(if $(TWO_TONE_SCHEMATIC),schematic,extracted core)" || status=1; \
 	exit $$status
 

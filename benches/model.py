@@ -15,10 +15,12 @@ from squall.netlist import TOP, NetlistError, children, receiver, write_netlist 
 from squall.rx_tran import IF_HZ, RF_HZ, WINDOW_S as RX_WINDOW_S, figures as rx_figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-BALUN = ROOT / "benches" / "parts" / "balun.sp"
-IF_LOAD = ROOT / "benches" / "parts" / "if_load.sp"
-STATIC_LO = ROOT / "benches" / "parts" / "static_lo.sp"
+DECKS = ROOT / "benches" / "model"
+INCLUDE = re.compile(r"^(\s*\.include\s+)([^/\s{]\S*)", re.MULTILINE | re.IGNORECASE)
 PROBED = "squall_rx_probed"
+# as benches/model/dut.sp connects the probed receiver
+DUT_PORTS = ["rf_p", "rf_n", "lo_p", "lo_n", "if_p", "if_n", "gain3", "gain2", "gain1", "gain0", "vdd", "vss",
+             "src_p", "src_n", "srcq_p", "srcq_n"]
 CORE = "rf_core"
 
 LO_HZ = 2400.75e6
@@ -28,8 +30,7 @@ TONES_HZ = (2413.125e6, 2417.25e6)
 RF_WINDOW_S = (30e-9, 30e-9 + 1 / 4.125e6)
 QUAD_WINDOW_S = (100e-9, 100e-9 + 1 / 4.125e6)
 TONE_DBM = -35.0
-# the quad alone is driven 10 dB harder than the row's level, where its own IM3 stands
-# well clear of the simulator's error and still rises 3 dB for 1 dB
+# the quad alone takes the current that the rf chain gives it at this level
 QUAD_TONE_DBM = -35.0
 CODES = (0, 15)
 # 16 phases put the quad's mean noise 3 % either side of 64, as the crossings fall; 32 come within 0.3 %
@@ -39,6 +40,9 @@ PHASES = 32
 SWEEP_V = 0.9
 SWEEP_STEPS = 72
 GATE_TOLERANCE_V = 5e-3
+
+# the iip3 row keeps the in-phase bound until the phased sum is recorded within 0.5 dB of the receiver's two-tone
+IIP3_PHASED = False
 
 QUAD_NETS = {"src_p", "src_n", "lob_p", "lob_n", "if_p", "if_n", "ibn_quad"}
 SUPPLY_NODES = ("ln", "gm", "if")
@@ -152,201 +156,28 @@ def job_count(environ):
     return count
 
 
-def bench_lines(ports):
-    if ports[:12] != ["rf_p", "rf_n", "lo_p", "lo_n", "if_p", "if_n",
-                      "gain3", "gain2", "gain1", "gain0", "vdd", "vss"]:
-        raise BenchError(f"no bench connection for the ports {' '.join(ports)}")
-    lines = [
-        "vsupply vdd 0 dc {vdd} ac 0",
-        f"xdut {' '.join(ports[:11])} 0 src_p src_n srcq_p srcq_n {PROBED}",
-        "vam_q_p src_p srcq_p 0",
-        "vam_q_n src_n srcq_n 0",
-        "bquad iq 0 v=(i(vam_q_p) - i(vam_q_n)) / 2",
-        "xif_load if_p if_n if_load",
-    ]
-    # gain bits of the code through the driver's series resistance
-    for bit in range(4):
-        lines += [f"vgain{bit} gain_drive{bit} 0 {{vdd*(floor(code/{2 ** bit}) - 2*floor(code/{2 ** (bit + 1)}))}}",
-                  f"rgain{bit} gain_drive{bit} gain{bit} 1k"]
-    return lines
-
-
-def lo_lines(running):
-    """0 dBm into 100 ohm differential through dc blocks, or the common mode +-0.4 V held still."""
-    if running:
-        return ["vlo_p lo_emf_p 0 sin(0 0.4472 {lo_hz})", "vlo_n lo_emf_n 0 sin(0 -0.4472 {lo_hz})",
-                "rlo_p lo_emf_p lo_ac_p 50", "rlo_n lo_emf_n lo_ac_n 50",
-                "clo_p lo_ac_p lo_p 100p", "clo_n lo_ac_n lo_n 100p"]
-    return ["vlo_p lo_emf_p 0 dc 1.55", "vlo_n lo_emf_n 0 dc 0.75",
-            "rlo_p lo_emf_p lo_p 50", "rlo_n lo_emf_n lo_n 50"]
-
-
-def set_code(code):
-    return [f"alter vgain{bit} dc = " + ("$&vdd_level" if (code >> bit) & 1 else "0") for bit in range(4)]
-
-
-def diff(node):
-    return f"(v(xdut.{node}_p) - v(xdut.{node}_n))"
-
-
-def point(frequency):
-    return f"lin 1 {megahertz(frequency)} {megahertz(frequency)}"
-
-
-def blocks_deck():
-    """Per-code gains, static transimpedance, supply coupling and noise, quad hard-switched.
-
-    The LO buffer's static transfer, swept last with the LO emf offset equally on both
-    sides of its common mode, gives the drive that freezes the quad in phases_deck.
-    """
-    lines = ["model blocks: ac and noise with the quad hard-switched",
-             "* klu breaks .noise, so the solver is pinned", ".options sparse",
-             ".param code=15",
-             "vsrc emf 0 dc 0 ac 1", "rsrc emf port 50", "xbalun port rf_p rf_n 0 balun",
-             "itest srcq_n srcq_p dc 0 ac 0", "isource src_n src_p dc 0 ac 0"]
-    lines += lo_lines(False)
-    control = [".control", "set wr_vecnames", "set wr_singlescale", "let vdd_level = 0",
-               "let quad_re = 0", "let quad_im = 0", "let sweep_index = 0", "let sweep_p = 0",
-               "let sweep_n = 0"]
-    control += [f".include {STATIC_LO}",
-                "op", "let const.vdd_level = v(vdd)",
-                "let drive = 1e3 * (v(xdut.lob_p) - v(xdut.lob_n))",
-                'echo "model quad_gate_drive_mv $&drive"']
-    for code in range(16):
-        control += set_code(code)
-        control += [f"ac {point(RF_HZ)}",
-                    f"let a_rf = mag({diff('ln')} / v(port))",
-                    f"let divider = mag({diff('gate')} / {diff('ln')})",
-                    f"let transconductance = mag(v(iq) / {diff('gate')})",
-                    f"let port_to_emf = mag(v(port) / v(emf))",
-                    f'echo "model code {code} a_rf $&a_rf divider $&divider '
-                    f'transconductance $&transconductance port_to_emf $&port_to_emf"',
-                    "let const.quad_re = real((v(src_p) - v(src_n)) / v(iq))",
-                    "let const.quad_im = imag((v(src_p) - v(src_n)) / v(iq))",
-                    "alter @vsrc[acmag] = 0", "alter @isource[acmag] = 1",
-                    f"ac {point(RF_HZ)}",
-                    "let division_re = real(v(iq))", "let division_im = imag(v(iq))",
-                    f'echo "model division {code} $&division_re $&division_im $&quad_re $&quad_im"',
-                    "alter @isource[acmag] = 0", "alter @vsrc[acmag] = 1"]
-        if code in CODES:
-            control += ["alter @vsrc[acmag] = 0", "alter @vsupply[acmag] = 1"]
-            for frequency in ("1meg", "10meg"):
-                control.append(f"ac lin 1 {frequency} {frequency}")
-                for node in SUPPLY_NODES:
-                    probe = "(v(if_p) + v(if_n)) / 2" if node == "if" else \
-                        f"(v(xdut.{node}_p) + v(xdut.{node}_n)) / 2"
-                    control.append(f"let coupling = db(mag({probe}))")
-                    control.append(f'echo "model supply {code} {frequency} {node} $&coupling"')
-            control += ["alter @vsupply[acmag] = 0", "alter @vsrc[acmag] = 1"]
-    # code 15 is set last: static transimpedance and noise there
-    control += ["alter @vsrc[acmag] = 0", "alter @itest[acmag] = 1",
-                f"ac {point(IF_HZ)}",
-                "let static_ohm = mag(v(if_p) - v(if_n))",
-                'echo "model static_ohm $&static_ohm"',
-                "alter @itest[acmag] = 0", "alter @vsrc[acmag] = 1",
-                f"noise v(iq) vsrc {point(RF_HZ - 2 * IF_HZ)} 1", "wrdata noise_rf_low.txt all",
-                f"noise v(iq) vsrc {point(RF_HZ)} 1", "wrdata noise_rf_high.txt all",
-                f"noise v(if_p, if_n) itest {point(IF_HZ)} 1", "wrdata noise_if_hard.txt all"]
-
-    # lo buffer's static transfer
-    control += [f"while sweep_index <= {SWEEP_STEPS}",
-                f"let const.sweep_p = lo_mid + {SWEEP_V} * (2 * sweep_index / {SWEEP_STEPS} - 1)",
-                "let const.sweep_n = 2 * lo_mid - sweep_p",
-                "alter vlo_p dc = $&sweep_p", "alter vlo_n dc = $&sweep_n",
-                "op",
-                "let gate_p = v(xdut.lob_p)", "let gate_n = v(xdut.lob_n)",
-                'echo "model transfer $&sweep_p $&sweep_n $&gate_p $&gate_n"',
-                "let const.sweep_index = sweep_index + 1",
-                "end", ".endc"]
-    return lines, control
-
-
-def phases_deck(drive):
-    """Noise and transimpedance at the IF with the quad frozen at each phase of the LO period."""
-    lines = ["model phases: the quad frozen along its gate waveform, noise at the if",
-             "* klu breaks .noise, so the solver is pinned", ".options sparse",
-             ".param code=15",
-             "vsrc emf 0 dc 0 ac 0", "rsrc emf port 50", "xbalun port rf_p rf_n 0 balun",
-             "itest srcq_n srcq_p dc 0 ac 1"]
-    lines += lo_lines(False)
-    control = [".control", "set wr_vecnames", "set wr_singlescale"]
-    for index, (emf_p, emf_n) in enumerate(drive):
-        control += [f"alter vlo_p dc = {emf_p:.6f}", f"alter vlo_n dc = {emf_n:.6f}",
-                    "op",
-                    "let gate_p = v(xdut.lob_p)", "let gate_n = v(xdut.lob_n)",
-                    f'echo "model phase {index} gates $&gate_p $&gate_n"',
-                    f"ac {point(IF_HZ)}",
-                    "let ohm_re = real(v(if_p) - v(if_n))", "let ohm_im = imag(v(if_p) - v(if_n))",
-                    f'echo "model phase {index} ohm $&ohm_re $&ohm_im"',
-                    f"noise v(if_p, if_n) itest {point(IF_HZ)} 1",
-                    f"wrdata noise_phase{index}.txt all"]
-    control.append(".endc")
-    return lines, control
-
-
-def rf_tones_deck():
-    """Balun, LNTA and transconductor at code 15 with two tones, the quad hard-switched."""
-    lines = ["model rf chain: two tones at the port, the quad hard-switched",
-             ".param code=15", f".param tone_emf={emf_amplitude(TONE_DBM):.6g}",
-             f"vrf1 rf_emf rf_mid sin(0 {{tone_emf}} {megahertz(TONES_HZ[0])})",
-             f"vrf2 rf_mid 0 sin(0 {{tone_emf}} {megahertz(TONES_HZ[1])})",
-             "rsrc rf_emf port 50", "xbalun port rf_p rf_n 0 balun"]
-    lines += lo_lines(False)
-    saved = "v(rf_emf) v(xdut.ln_p) v(xdut.ln_n) i(vam_q_p) i(vam_q_n)"
-    control = [".control", "set wr_vecnames", "set wr_singlescale", f".include {STATIC_LO}"]
-    control += [f"save {saved}", tran_line(RF_WINDOW_S), f"wrdata rf_tones.txt {saved}", ".endc"]
-    return lines, control
-
-
-def quad_deck(tone_ampere):
-    """Quad, loads and LO buffer with the LO running and two test currents at its sources."""
-    lines = ["model quad: two test currents into the quad sources, the lo running",
-             ".param code=15", f".param lo_hz={megahertz(LO_HZ)}",
-             "vsrc emf 0 dc 0", "rsrc emf port 50", "xbalun port rf_p rf_n 0 balun",
-             f"itone1 src_n src_p sin(0 {tone_ampere:.6g} {megahertz(TONES_HZ[0])})",
-             f"itone2 src_n src_p sin(0 {tone_ampere:.6g} {megahertz(TONES_HZ[1])})"]
-    lines += lo_lines(True)
-    saved = "v(if_p) v(if_n) v(src_p) v(src_n) i(vam_q_p) i(vam_q_n) v(xdut.lob_p) v(xdut.lob_n)"
-    control = [".control", "set wr_vecnames", "set wr_singlescale",
-               f"save {saved}", tran_line(QUAD_WINDOW_S), f"wrdata quad_tones.txt {saved}", ".endc"]
-    return lines, control
-
-
-def receiver_deck(code):
-    """The whole receiver in conversion at one code, as the rx_tran bench runs it."""
-    lines = [f"model transistors: the receiver at code {code}",
-             f".param code={code}", f".param lo_hz={megahertz(RF_HZ - IF_HZ)}",
-             f"vrf rf_emf 0 sin(0 6.325m {megahertz(RF_HZ)})", "rrf rf_emf port 50",
-             "xbalun port rf_p rf_n 0 balun"]
-    lines += lo_lines(True)
-    saved = ("v(port) v(if_p) v(if_n) i(vsupply) v(xdut.ln_p) v(xdut.ln_n) v(xdut.gate_p) v(xdut.gate_n) "
-             "i(vam_q_p) i(vam_q_n)")
-    control = [".control", "set wr_vecnames", "set wr_singlescale",
-               f"save {saved}", f"tran 10p {RX_WINDOW_S[1] * 1e9:g}n 0 10p", f"wrdata rx_code{code}.txt {saved}",
-               ".endc"]
-    return lines, control
-
-
-def tran_line(window):
-    start, stop = window
-    return f"tran 20p {stop * 1e9 + 0.5:.1f}n {start * 1e9 - 5:.0f}n 20p"
-
-
-def megahertz(frequency):
-    # written out whole, because a tone a few hertz off leaves its bin and leaks into the products
-    return f"{frequency / 1e6:.6f}meg"
-
-
 def emf_amplitude(dbm):
     return math.sqrt(8 * model.SOURCE_OHM * 1e-3 * 10 ** (dbm / 10))
 
 
-def write_deck(workdir, name, header, netlist_text, ports, deck):
-    lines, control = deck
-    text = [lines[0], f".include {header}", f".include {BALUN}", f".include {IF_LOAD}",
-            netlist_text] + lines[1:] + bench_lines(ports) + control + [".end"]
+def fill(deck, values):
+    """Text of a deck of benches/model with its fields filled in and its includes made absolute.
+
+    Only the names given are filled, so ngspice's own {vdd} and {lo_hz} stay as they are.
+    """
+    text = (DECKS / f"{deck}.sp").read_text()
+    text = INCLUDE.sub(lambda match: match.group(1) + str((DECKS / match.group(2)).resolve()), text)
+    for name, value in values.items():
+        field = "{" + name + "}"
+        if field not in text:
+            raise BenchError(f"the {deck} deck has no field {field}")
+        text = text.replace(field, str(value))
+    return text
+
+
+def write_deck(workdir, name, deck, values):
     path = workdir / f"{name}.sp"
-    path.write_text("\n".join(text) + "\n")
+    path.write_text(fill(deck, values))
     return path
 
 
@@ -430,44 +261,53 @@ def parse_phases(log, count):
     return [gates[index] for index in range(count)], [complex(*ohms[index]) for index in range(count)]
 
 
+def third_order(time, signal, tones_hz, inputs, window):
+    """Intercept at the input and phase of the lower and upper IM3 products of one block's output.
+
+    Each product is paired with the tone beside it, the intercept in the unit of that tone's
+    input amplitude, the phase as in model.product_phase.
+    """
+    start, stop = window
+    low, high = tones_hz
+    outputs = [tone(time, signal, f, start, stop) for f in tones_hz]
+    products = [tone(time, signal, f, start, stop) for f in (2 * low - high, 2 * high - low)]
+    return [(model.intercept_amplitude(amplitude_in, output[0], product[0]),
+             model.product_phase(outputs[0][1], outputs[1][1], product[1], upper))
+            for upper, (amplitude_in, output, product) in enumerate(zip(inputs, outputs, products))]
+
+
 def rf_intercepts(columns, emf_per_tone):
-    """Intercepts of the rf chain at the LNTA output (volts) and at the quad input (amperes)."""
+    """Intercepts of the rf chain at the LNTA output (volts) and at the quad input (amperes),
+    each as (intercept, product phase) for the lower and upper product."""
     time = columns["time"]
-    start, stop = RF_WINDOW_S
-    low, high = TONES_HZ
-    products = (2 * low - high, 2 * high - low)
-    emf = min(tone(time, columns["v(rf_emf)"], f, start, stop)[0] for f in TONES_HZ)
+    emf = min(tone(time, columns["v(rf_emf)"], f, *RF_WINDOW_S)[0] for f in TONES_HZ)
     if not 0.9 < emf / emf_per_tone < 1.1:
         raise MeasureError(f"the tone emf reads {emf:.4g} V against {emf_per_tone:.4g} V set")
     results = {}
     for name, signal in (("ln", columns["v(xdut.ln_p)"] - columns["v(xdut.ln_n)"]),
                          ("iq", (columns["i(vam_q_p)"] - columns["i(vam_q_n)"]) / 2)):
-        intercepts = [model.intercept_amplitude(emf, tone(time, signal, f, start, stop)[0],
-                                                tone(time, signal, p, start, stop)[0])
-                      for f, p in zip(TONES_HZ, products)]
-        results[name] = min(intercepts)
+        results[name] = third_order(time, signal, TONES_HZ, (emf, emf), RF_WINDOW_S)
     return emf, results
 
 
 def quad_figures(columns):
-    """Conversion transimpedance and input intercept (amperes) of the quad."""
+    """Conversion transimpedance, input intercepts (amperes) with their product phases, smaller test
+    current and input impedance of the quad."""
     time = columns["time"]
     start, stop = QUAD_WINDOW_S
     current = (columns["i(vam_q_p)"] - columns["i(vam_q_n)"]) / 2
     output = columns["v(if_p)"] - columns["v(if_n)"]
     inputs = [tone(time, current, f, start, stop)[0] for f in TONES_HZ]
     outputs = [tone(time, output, f - LO_HZ, start, stop)[0] for f in TONES_HZ]
-    low, high = (f - LO_HZ for f in TONES_HZ)
-    products = [tone(time, output, f, start, stop)[0] for f in (2 * low - high, 2 * high - low)]
     transimpedance = [o / i for o, i in zip(outputs, inputs)]
-    intercept = min(model.intercept_amplitude(i, o, p) for i, o, p in zip(inputs, outputs, products))
+    intercepts = third_order(time, output, [f - LO_HZ for f in TONES_HZ], inputs, QUAD_WINDOW_S)
     voltage = columns["v(src_p)"] - columns["v(src_n)"]
     impedance = []
     for frequency in TONES_HZ:
         v_amplitude, v_phase = tone(time, voltage, frequency, start, stop)
         i_amplitude, i_phase = tone(time, current, frequency, start, stop)
         impedance.append(v_amplitude / i_amplitude * cmath.exp(1j * (v_phase - i_phase)))
-    return sum(transimpedance) / 2, intercept, min(inputs), sum(impedance) / 2
+    return sum(transimpedance) / 2, intercepts, min(inputs), sum(impedance) / 2
 
 
 def conversion_stages(columns):
@@ -485,9 +325,9 @@ def conversion_stages(columns):
 
 def main():
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        workdir = Path(os.environ["SIGNOFF_DIR"])
+        workdir = Path(os.environ["SIGNOFF_DIR"]).resolve()
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as missing:
         print(f"model: {missing} is not set or not a number", file=sys.stderr)
@@ -501,16 +341,19 @@ def main():
     try:
         subckts, outside = receiver(netlist)
         subckts[PROBED] = probed_receiver(subckts)
-        netlist_text = write_netlist(subckts, outside)
-        ports = subckts[PROBED]["ports"]
+        if subckts[PROBED]["ports"] != DUT_PORTS:
+            raise BenchError(f"the probed receiver's ports {' '.join(subckts[PROBED]['ports'])} are not "
+                             f"the {' '.join(DUT_PORTS)} of the dut deck")
+        probed_netlist = workdir / "model_netlist.sp"
+        probed_netlist.write_text(write_netlist(subckts, outside) + "\n")
         group = noise_grouping(subckts)
 
-        def deck(name, content):
-            return write_deck(workdir, name, header, netlist_text, ports, content)
+        def deck(name, template, **values):
+            return write_deck(workdir, name, template, {"header": header, "netlist": probed_netlist, **values})
 
         # block gains first, because the quad's test currents are scaled from them
         gains, division, supply, static_ohm, drive, transfer = parse_blocks(
-            run(workdir, deck("model_blocks", blocks_deck())))
+            run(workdir, deck("model_blocks", "blocks", sweep_v=SWEEP_V, sweep_steps=SWEEP_STEPS)))
         emf_per_tone = emf_amplitude(TONE_DBM)
         code15 = gains[15]
         chain_15 = code15["a_rf"] * code15["divider"] * code15["transconductance"] * code15["port_to_emf"]
@@ -518,24 +361,26 @@ def main():
 
         # the quad's transient gives the gate waveform that the phase deck freezes
         def quad_and_phases():
-            run(workdir, deck("model_quad", quad_deck(tone_ampere)))
+            run(workdir, deck("model_quad", "quad", tone_ampere=f"{tone_ampere:.6g}"))
             columns = read_wrdata(workdir / "quad_tones.txt")
             if not {"v(xdut.lob_p)", "v(xdut.lob_n)"} <= set(columns):
                 raise BenchError("the quad's waveform file has no quad gate voltages")
             phases, recorded = noise.gate_phases(columns["time"], columns["v(xdut.lob_p)"],
                                                  columns["v(xdut.lob_n)"], LO_HZ, QUAD_WINDOW_S, PHASES)
-            log = run(workdir, deck("model_phases", phases_deck(noise.static_drive(transfer, recorded))))
+            lo_emf = noise.static_drive(transfer, recorded)
+            log = run(workdir, deck("model_phases", "phases", emf_p=" ".join(f"{emf:.6f}" for emf, _ in lo_emf),
+                                    emf_n=" ".join(f"{emf:.6f}" for _, emf in lo_emf)))
             return columns, phases, recorded, parse_phases(log, PHASES)
 
-        decks = [deck("model_rf_tones", rf_tones_deck())]
-        decks += [deck(f"model_rx_code{code}", receiver_deck(code)) for code in CODES]
+        decks = [deck("model_rf_tones", "rf_tones", tone_emf=f"{emf_per_tone:.6g}")]
+        decks += [deck(f"model_rx_code{code}", "rx", code=code) for code in CODES]
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             quad_job = pool.submit(quad_and_phases)
             list(pool.map(lambda path: run(workdir, path), decks))
             quad_columns, phases, recorded, (frozen, phase_ohms) = quad_job.result()
 
         # quad: conversion and intercept
-        transimpedance, quad_intercept, quad_current, quad_ohm = quad_figures(quad_columns)
+        transimpedance, quad_intercepts, quad_current, quad_ohm = quad_figures(quad_columns)
         commutation = transimpedance / static_ohm
 
         # conversion gain per code, against the transistors
@@ -577,13 +422,20 @@ def main():
         rf_excess = result["rf_factor"] - 1
         factor = model.noise_factor(rf_excess, result["factor"] - result["rf_factor"])
 
-        # third order
+        # third order, each stage's worse product in phase as the bound, then each product with its phases
         emf, chain = rf_intercepts(read_wrdata(workdir / "rf_tones.txt"), emf_per_tone)
         # the rf chain ran into the hard-switched quad, so its current is moved to the division in conversion
         in_conversion_scale = eta[15] / abs(division[15][0])
         emf_to_iq = chain_15 * in_conversion_scale
-        iip3_emf = model.cascade_intercept([(chain["iq"] * in_conversion_scale, emf_to_iq),
-                                            (quad_intercept, transimpedance)])
+        lnta_intercept = min(intercept for intercept, _ in chain["ln"])
+        rf_intercept = min(intercept for intercept, _ in chain["iq"])
+        quad_intercept = min(intercept for intercept, _ in quad_intercepts)
+        inphase_emf = model.cascade_intercept([(rf_intercept * in_conversion_scale, emf_to_iq),
+                                               (quad_intercept, transimpedance)])
+        phased_emf = min(model.phased_intercept([(rf * in_conversion_scale, emf_to_iq, rf_phase),
+                                                 (quad, transimpedance, quad_phase)])
+                         for (rf, rf_phase), (quad, quad_phase) in zip(chain["iq"], quad_intercepts))
+        iip3_emf = phased_emf if IIP3_PHASED else inphase_emf
     except (BenchError, NetlistError, MeasureError, model.ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -627,10 +479,15 @@ def main():
         print(f"note: the noise run's static transimpedance is {static_noise:.2f} ohm")
     print(f"nf_rf_chain_db = {10 * math.log10(result['rf_factor']):.3f}")
     print(f"nf_dsb_db = {10 * math.log10(factor):.3f}")
-    print(f"iip3_lnta_dbm = {model.available_dbm(chain['ln']):.3f}")
-    print(f"iip3_rf_chain_dbm = {model.available_dbm(chain['iq']):.3f}")
+    print(f"iip3_lnta_dbm = {model.available_dbm(lnta_intercept):.3f}")
+    print(f"iip3_rf_chain_dbm = {model.available_dbm(rf_intercept):.3f}")
     print(f"iip3_quad_dbm = {model.available_dbm(quad_intercept / emf_to_iq):.3f}")
     print(f"quad_tone_ua = {quad_current * 1e6:.2f}")
+    for side, (rf, quad) in zip(("lower", "upper"), zip(chain["iq"], quad_intercepts)):
+        print(f"im3_phase_rf_chain_{side}_deg = {math.degrees(rf[1]):.1f}")
+        print(f"im3_phase_quad_{side}_deg = {math.degrees(quad[1]):.1f}")
+    print(f"iip3_inphase_dbm = {model.available_dbm(inphase_emf):.3f}")
+    print(f"iip3_phased_dbm = {model.available_dbm(phased_emf):.3f}")
     print(f"iip3_dbm = {model.available_dbm(iip3_emf):.3f}")
     for (code, frequency, node), value in sorted(supply.items()):
         print(f"supply_{node}_cm_code{code}_{frequency}_db = {value:.2f}")

@@ -25,9 +25,19 @@ the bias block's own currents:
     1 / X^2 = sum over stages of (a_1 ... a_(k-1))^2 / X_k^2
 
     the coherent cascade of third-order intercepts, X_k at the input of stage k in its own unit
-    (emf volts, or amperes into the quad) and a_k the small-signal gain of stage k.
+    (emf volts, or amperes into the quad) and a_k the small-signal gain of stage k. It adds every
+    stage's IM3 in phase, so it bounds the intercept from below.
+
+    1 / X^2 = | sum over stages of (a_1 ... a_(k-1))^2 / X_k^2 * exp(j psi_k) |
+
+    the same terms added with the phase psi_k of each stage's product, taken against the phase
+    that a memoryless third-order term would give the stage's own output tones (2 phi_1 - phi_2
+    for the lower product). Port and LO phases drop out of psi_k, so two block transients on
+    their own time bases can be compared, provided each block's gain and phase are smooth over
+    the product's frequency. A compressive memoryless stage has psi = pi.
 """
 
+import cmath
 import math
 
 SOURCE_OHM = 50.0
@@ -40,6 +50,12 @@ class ModelError(ValueError):
 def _positive(name, value):
     if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
         raise ModelError(f"{name} must be a positive finite number, not {value!r}")
+    return float(value)
+
+
+def _finite(name, value):
+    if isinstance(value, bool) or not (isinstance(value, (int, float)) and math.isfinite(value)):
+        raise ModelError(f"{name} must be a finite number, not {value!r}")
     return float(value)
 
 
@@ -98,6 +114,40 @@ def cascade_intercept(stages):
         total += (gain / _positive("intercept", intercept)) ** 2
         gain *= _positive("stage gain", stage_gain)
     return 1.0 / math.sqrt(total)
+
+
+def product_phase(low_phase, high_phase, phase, upper):
+    """Phase of an IM3 product against the one that the output tones would give it, in (-pi, pi].
+
+    The lower product (2 f1 - f2) is referred to 2 phi_1 - phi_2 and the upper one to
+    2 phi_2 - phi_1, every phase in radians on one time base.
+    """
+    for name, value in (("low_phase", low_phase), ("high_phase", high_phase), ("phase", phase)):
+        _finite(name, value)
+    reference = 2 * high_phase - low_phase if upper else 2 * low_phase - high_phase
+    return -math.remainder(reference - phase, 2 * math.pi)
+
+
+def phased_intercept(stages):
+    """Input intercept of stages in order, each (intercept at its input, its gain, phase of its
+    product in radians), with the products added as complex numbers."""
+    if not stages:
+        raise ModelError("a cascade needs at least one stage")
+    total = 0j
+    size = 0.0
+    gain = 1.0
+    for stage in stages:
+        if len(stage) != 3:
+            raise ModelError(f"the stage {stage!r} has no product phase")
+        intercept, stage_gain, phase = stage
+        term = (gain / _positive("intercept", intercept)) ** 2
+        total += term * cmath.exp(1j * _finite("phase", phase))
+        size += term
+        gain *= _positive("stage gain", stage_gain)
+    # products that cancel to rounding leave no intercept to speak of
+    if abs(total) <= 1e-9 * size:
+        raise ModelError("the products cancel, which leaves no third-order intercept")
+    return 1.0 / math.sqrt(abs(total))
 
 
 def available_dbm(emf_amplitude):

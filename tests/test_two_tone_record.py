@@ -81,3 +81,65 @@ def test_garbled_runs_fail(tmp_path):
     log.write_text("ngspice: error\n")
     with pytest.raises(two_tone_record.RunError, match="0 result lines"):
         two_tone_record.figures(str(tmp_path), "tt", -35)
+
+
+def write_model(folder, corner, inphase, phased, extra=""):
+    log = folder / f"{corner}.model" / "spec" / "model" / corner / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(f"note: a note\niip3_lnta_dbm = 2.5\niip3_inphase_dbm = {inphase}\n"
+                   f"iip3_phased_dbm = {phased}\niip3_dbm = {inphase}\n{extra}")
+
+
+def test_the_model_stands_beside_the_receiver_at_its_level(tmp_path, capsys):
+    for corner, iip3, phased in (("tt", -13.4, -13.1), ("ff_rc_high", -13.78, -14.6)):
+        write_run(tmp_path, corner, -45, 0.01, 0.01, iip3=iip3 + 0.1)
+        write_run(tmp_path, corner, -35, 0.1, 0.1, iip3=iip3)
+        write_model(tmp_path, corner, -15.38, phased)
+
+    assert two_tone_record.main([str(tmp_path), "tt", "ff_rc_high", "--levels", "-35", "-45", "--model"]) == 0
+    out = capsys.readouterr().out
+    assert "| tt | -13.40 | -15.38 | -13.10 | +0.30 |" in out
+    assert "| ff_rc_high | -13.78 | -15.38 | -14.60 | -0.82 |" in out
+    assert "more than 0.5 dB from the receiver at ff_rc_high" in out
+    assert "every run gave its figures" in out
+
+
+def test_a_model_within_half_a_db_everywhere_is_said_so(tmp_path, capsys):
+    write_run(tmp_path, "tt", -45, 0.01, 0.01)
+    write_run(tmp_path, "tt", -35, 0.1, 0.1, iip3=-13.4)
+    write_model(tmp_path, "tt", -15.0, -13.9)
+    assert two_tone_record.main([str(tmp_path), "tt", "--levels", "-45", "-35", "--model"]) == 0
+    assert "within 0.5 dB of the receiver at every corner" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("extra, message", [
+    (None, "no model log"),
+    ("iip3_phased_dbm = -13.0\n", "iip3_phased_dbm twice"),
+])
+def test_a_missing_or_garbled_model_run_is_a_listed_failure(tmp_path, capsys, extra, message):
+    write_run(tmp_path, "tt", -45, 0.01, 0.01)
+    write_run(tmp_path, "tt", -35, 0.1, 0.1)
+    if extra is not None:
+        write_model(tmp_path, "tt", -15.0, -13.9, extra)
+    assert two_tone_record.main([str(tmp_path), "tt", "--levels", "-45", "-35", "--model"]) == 1
+    out = capsys.readouterr().out
+    assert "1 failed:" in out and message in out
+
+
+def test_model_figures_that_are_missing_or_not_numbers_fail(tmp_path):
+    log = two_tone_record.model_log(tmp_path, "tt")
+    log.parent.mkdir(parents=True)
+    log.write_text("iip3_inphase_dbm = -15.0\n")
+    with pytest.raises(two_tone_record.RunError, match="no iip3_phased_dbm"):
+        two_tone_record.model_figures(tmp_path, "tt")
+    log.write_text("iip3_inphase_dbm = -15.0\niip3_phased_dbm = -13.9?\n")
+    with pytest.raises(two_tone_record.RunError, match="not a number"):
+        two_tone_record.model_figures(tmp_path, "tt")
+    log.write_text("iip3_inphase_dbm = inf\niip3_phased_dbm = -13.9\n")
+    with pytest.raises(two_tone_record.RunError, match="iip3_inphase_dbm is inf"):
+        two_tone_record.model_figures(tmp_path, "tt")
+
+
+def test_the_model_needs_its_level_among_the_runs(tmp_path):
+    with pytest.raises(SystemExit):
+        two_tone_record.main([str(tmp_path), "tt", "--levels", "-40", "-45", "--model"])

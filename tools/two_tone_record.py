@@ -1,5 +1,5 @@
 """Table of the whole receiver's two-tone runs at each corner and tone level, from the logs of
-make two-tone-record."""
+make two-tone-record, and with --model the model bench's IIP3 beside the receiver's."""
 
 import argparse
 import math
@@ -12,6 +12,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from squall.result_line import ResultLineError, read_figures  # noqa: E402
 
 FIGURES = ("pin_dbm", "iip3_dbm", "tone_low_mv", "tone_high_mv", "im3_low_mv", "im3_high_mv")
+MODEL_FIGURES = ("iip3_inphase_dbm", "iip3_phased_dbm")
+# the model bench's tones are at the iip3 row's level, so the receiver is compared there
+MODEL_LEVEL_DBM = -35.0
+AGREEMENT_DB = 0.5
 
 
 class RunError(Exception):
@@ -32,6 +36,70 @@ def figures(folder, corner, level):
         if values[key] <= 0:
             raise RunError(f"{key} is {values[key]} in {log}")
     return values
+
+
+def model_log(folder, corner):
+    return Path(folder) / f"{corner}.model" / "spec" / "model" / corner / "command.log"
+
+
+def model_figures(folder, corner):
+    """The model bench's IIP3 figures, from the printout of its run at one corner."""
+    log = model_log(folder, corner)
+    try:
+        text = log.read_text()
+    except OSError:
+        raise RunError(f"no model log {log}") from None
+    values = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if not equals or name not in MODEL_FIGURES:
+            continue
+        if name in values:
+            raise RunError(f"{name} twice in {log}")
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise RunError(f"{name} is not a number in {log}") from None
+        if not math.isfinite(values[name]):
+            raise RunError(f"{name} is {value} in {log}")
+    for name in MODEL_FIGURES:
+        if name not in values:
+            raise RunError(f"no {name} in {log}")
+    return values
+
+
+def model_table(folder, corners, receiver):
+    """The receiver's IIP3 at the model's level beside the model's, from runs that gave figures."""
+    lines = [
+        "",
+        f"model against two_tone at {MODEL_LEVEL_DBM:g} dBm a tone, IIP3 in dBm",
+        "",
+        "| Corner | Receiver | Model in phase | Model phased | Phased minus receiver (dB) |",
+        "|---|---|---|---|---|",
+    ]
+    failures = []
+    outside = []
+    for corner in corners:
+        try:
+            model = model_figures(folder, corner)
+        except RunError as error:
+            failures.append(f"{corner} model: {error}")
+            lines.append(f"| {corner} | | failed: {error} | | |")
+            continue
+        measured = receiver[corner]
+        if not isinstance(measured, dict):
+            lines.append(f"| {corner} | none | {model['iip3_inphase_dbm']:.2f} | {model['iip3_phased_dbm']:.2f} | |")
+            continue
+        error_db = model["iip3_phased_dbm"] - measured["iip3_dbm"]
+        if abs(error_db) > AGREEMENT_DB:
+            outside.append(corner)
+        lines.append(f"| {corner} | {measured['iip3_dbm']:.2f} | {model['iip3_inphase_dbm']:.2f} "
+                     f"| {model['iip3_phased_dbm']:.2f} | {error_db:+.2f} |")
+    if outside:
+        lines += ["", f"the phased model is more than {AGREEMENT_DB:g} dB from the receiver at {', '.join(outside)}"]
+    elif not failures and all(isinstance(receiver[corner], dict) for corner in corners):
+        lines += ["", f"the phased model is within {AGREEMENT_DB:g} dB of the receiver at every corner"]
+    return lines, failures
 
 
 def slope(lower, upper, key):
@@ -58,7 +126,7 @@ def corner_slopes(runs):
     }
 
 
-def table(folder, corners, levels, view):
+def table(folder, corners, levels, view, with_model=False):
     lines = [
         f"two_tone, {view}: IIP3 at the 50 ohm port, code 15, tones 4.125 MHz apart",
         "",
@@ -67,6 +135,7 @@ def table(folder, corners, levels, view):
         "|---|---|---|---|---|---|---|",
     ]
     failures = []
+    at_model_level = {}
     for corner in corners:
         runs = {}
         for level in levels:
@@ -87,6 +156,7 @@ def table(folder, corners, levels, view):
         else:
             im3_text = tone_text = "none"
 
+        at_model_level[corner] = runs.get(MODEL_LEVEL_DBM)
         for level in levels:
             values = runs[level]
             if isinstance(values, str):
@@ -96,6 +166,11 @@ def table(folder, corners, levels, view):
                 f"| {corner} | {level_name(level)} | {values['pin_dbm']:.2f} | {values['iip3_dbm']:.2f}"
                 f" | {values['im3_low_mv']:.4f}, {values['im3_high_mv']:.4f} | {im3_text} | {tone_text} |"
             )
+
+    if with_model:
+        model_lines, model_failures = model_table(folder, corners, at_model_level)
+        lines.extend(model_lines)
+        failures.extend(model_failures)
 
     lines.append("")
     if failures:
@@ -112,11 +187,15 @@ def main(arguments):
     parser.add_argument("corners", nargs="+")
     parser.add_argument("--levels", type=float, nargs="+", required=True)
     parser.add_argument("--view", default="extracted core")
+    parser.add_argument("--model", action="store_true",
+                        help="set the model bench's runs, in CORNER.model of the same folder, beside the receiver")
     options = parser.parse_args(arguments)
     if len(options.levels) < 2:
         parser.error("give at least two tone levels")
+    if options.model and MODEL_LEVEL_DBM not in options.levels:
+        parser.error(f"the model is compared at {MODEL_LEVEL_DBM:g} dBm, which is not among the levels")
 
-    lines, failures = table(options.folder, options.corners, options.levels, options.view)
+    lines, failures = table(options.folder, options.corners, options.levels, options.view, options.model)
     text = "\n".join(lines) + "\n"
     print(text, end="")
     with open(os.path.join(options.folder, "table.md"), "w") as file:
