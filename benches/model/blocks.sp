@@ -40,7 +40,7 @@ let const.vdd_level = v(vdd)
 let drive = 1e3 * (v(xdut.lob_p) - v(xdut.lob_n))
 echo "model quad_gate_drive_mv $&drive"
 
-* every code: stage gains, then the division that a test current at the quad sees
+* stage gains at every code, then the division that a test current at the quad sees
 * each analysis opens a plot of its own, so the loop's counters live in const
 while code < 16
   alter vgain0 dc = vdd_level * (floor(code / 1) - 2 * floor(code / 2))
@@ -88,7 +88,7 @@ while code < 16
   let const.code = code + 1
 end
 
-* code 15 is left set: static transimpedance and noise there
+* static transimpedance and noise at code 15, which the loop leaves set
 alter @vsrc[acmag] = 0
 alter @itest[acmag] = 1
 ac lin 1 10meg 10meg
