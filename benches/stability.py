@@ -17,6 +17,10 @@ LOOPS = [
     ("lnta_stage1", (("s1_p", "in1_p"), ("s1_n", "in1_n"))),
     ("lnta_stage2", (("ln_p", "s1_p"), ("ln_n", "s1_n"))),
     ("gm_selfbias", (("gm_p", "gate_p"), ("gm_n", "gate_n"))),
+    # header loops are single-ended, broken at the series resistor from each amplifier to its gate
+    ("header_lnta1", (("xloops_xlnta1_drive", "hg_lnta1"),)),
+    ("header_lnta2", (("xloops_xlnta2_drive", "hg_lnta2"),)),
+    ("header_gm", (("xloops_xgm_drive", "hg_gm"),)),
 ]
 SWEEP = "dec 20 100k 200g"
 ROOT = Path(__file__).resolve().parents[1]
@@ -134,7 +138,7 @@ def bench_lines(ports):
 def run_plan(probes):
     plan = []
     for loop, path, sides in probes:
-        for mode in ("dm", "cm"):
+        for mode in (("dm", "cm") if len(sides) == 2 else ("se",)):
             for run in ("volt", "curr"):
                 plan.append((loop, path, sides, mode, run, f"{loop}_{mode}_{run}.txt"))
     return plan
@@ -168,9 +172,12 @@ def loop_gains(workdir, plan):
     for loop, path, sides, mode, run, filename in plan:
         names = vector_names(path, sides)
         freq, vectors = read_wrdata(workdir / filename, names)
-        sign = -1 if mode == "dm" else 1
-        voltage = (vectors[names[0]] + sign * vectors[names[1]]) / 2
-        current = (vectors[names[2]] + sign * vectors[names[3]]) / 2
+        if mode == "se":
+            voltage, current = vectors[names[0]], vectors[names[1]]
+        else:
+            sign = -1 if mode == "dm" else 1
+            voltage = (vectors[names[0]] + sign * vectors[names[1]]) / 2
+            current = (vectors[names[2]] + sign * vectors[names[3]]) / 2
         runs[(loop, mode, run)] = (freq, voltage, current)
 
     margins = {}
