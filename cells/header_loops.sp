@@ -17,9 +17,9 @@ xmminus dminus minus tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9
 
 * cascode bias
 xmncas_feed ncas ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmncas ncas ncas vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpcas_feed pcas ncas vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpcas pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmncas ncas ncas vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpcas_feed pcas ncas vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpcas pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * nmos mirrors
 xmdplus nplus dplus vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -43,11 +43,11 @@ xmup_cas out pcas pup vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd
 xmin ibp ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * reference
-xmref ref ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmref ref ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.05 l=4 ad=1.465 as=1.465 pd=10.68 ps=10.68
 xmnref ref ref vss vss sky130_fd_pr__nfet_01v8_lvt w=1.19 l=0.15 ad=0.345 as=0.345 pd=2.96 ps=2.96
 
 * replica of the header and the self-biased pair
-xmhr hr hg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.9 l=0.5 ad=1.421 as=1.421 pd=10.38 ps=10.38
+xmhr hr hg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.85 l=0.5 ad=1.407 as=1.407 pd=10.28 ps=10.28
 xmpr rep rep hr hr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xmnr rep rep vss vss sky130_fd_pr__nfet_01v8_lvt w=1.19 l=0.15 ad=0.345 as=0.345 pd=2.96 ps=2.96
 
@@ -62,11 +62,11 @@ xrdrive drive hg vss sky130_fd_pr__res_high_po w=0.69 l=5
 xmin ibp ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * reference
-xmref ref ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmref ref ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.05 l=4 ad=1.465 as=1.465 pd=10.68 ps=10.68
 xmnref ref ref vss vss sky130_fd_pr__nfet_01v8_lvt w=1.21 l=0.15 ad=0.351 as=0.351 pd=3 ps=3
 
 * replica of the header and stage 2
-xmhr hr hg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.9 l=0.5 ad=1.421 as=1.421 pd=10.38 ps=10.38
+xmhr hr hg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.85 l=0.5 ad=1.407 as=1.407 pd=10.28 ps=10.28
 xmpr rep rep1 hr hr sky130_fd_pr__pfet_01v8_lvt w=2.85 l=0.35 ad=0.827 as=0.827 pd=6.28 ps=6.28
 xmnr rep rep vss vss sky130_fd_pr__nfet_01v8_lvt w=1.21 l=0.15 ad=0.351 as=0.351 pd=3 ps=3
 

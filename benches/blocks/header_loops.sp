@@ -2,7 +2,8 @@ header_loops block bench: stage currents against their ratios, header gates and 
 .include ../parts/balun.sp
 .include ../parts/if_load.sp
 
-vdd vdd 0 dc {vdd} ac 1
+* the ramp is used only by the start-up transient
+vdd vdd 0 dc {vdd} ac 1 pwl(0 0 1u {vdd})
 vss vss 0 0
 
 * bias, with ammeters on the three header references
@@ -46,6 +47,11 @@ cwire_if_n if_n 0 20f
 .control
 set noaskquit
 set failed = 0
+
+* made before the first analysis, so they sit in the const plot and outlive it
+let op_lnta1 = 0
+let op_lnta2 = 0
+let op_gm = 0
 op
 
 * header current over its width ratio times the reference at the bias pin
@@ -67,9 +73,10 @@ let gate_gm_v = v(hg_gm)
 let vds_lnta1_v = v(vdd) - v(xlnta.xdevices.hdr1)
 let vds_lnta2_v = v(vdd) - v(xlnta.xdevices.hdr2)
 let vds_gm_v = v(vdd) - v(xgm.xdevices.head)
-let loops_ua = -1e6 * i(vloops)
-let gate_low = 0.15
-let gate_high = v(vdd) - 0.15
+let loops_ua = 1e6 * i(vloops)
+let const.op_lnta1 = ratio_lnta1
+let const.op_lnta2 = ratio_lnta2
+let const.op_gm = ratio_gm
 
 echo "ratio_lnta1 = $&ratio_lnta1"
 echo "stage_lnta1_ma = $&stage_lnta1_ma"
@@ -88,17 +95,42 @@ echo "gate_gm_v = $&gate_gm_v"
 echo "vds_gm_v = $&vds_gm_v"
 echo "loops_ua = $&loops_ua"
 
-* the gate is in range while the amplifier's output devices keep 0.15 V each
-if gate_lnta1_v < gate_low or gate_lnta1_v > gate_high
-  echo header_loops failure: the stage 1 gate is out of range
+* the gate is in range while the amplifier's four output devices stay in saturation
+* min(a, b) is written as (a + b - abs(a - b)) / 2
+let sat0 = abs(@m.xloops.xlnta1.xamp.xmup.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xloops.xlnta1.xamp.xmup.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat1 = abs(@m.xloops.xlnta1.xamp.xmup_cas.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xloops.xlnta1.xamp.xmup_cas.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat2 = abs(@m.xloops.xlnta1.xamp.xmdown.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xloops.xlnta1.xamp.xmdown.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let sat3 = abs(@m.xloops.xlnta1.xamp.xmdown_cas.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xloops.xlnta1.xamp.xmdown_cas.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let up = (sat0 + sat1 - abs(sat0 - sat1)) / 2
+let down = (sat2 + sat3 - abs(sat2 - sat3)) / 2
+let headroom_lnta1_mv = 500 * (up + down - abs(up - down))
+echo "headroom_lnta1_mv = $&headroom_lnta1_mv"
+if headroom_lnta1_mv < 0
+  echo header_loops failure: the stage 1 gate is out of its range
   set failed = 1
 end
-if gate_lnta2_v < gate_low or gate_lnta2_v > gate_high
-  echo header_loops failure: the stage 2 gate is out of range
+let sat0 = abs(@m.xloops.xlnta2.xamp.xmup.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xloops.xlnta2.xamp.xmup.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat1 = abs(@m.xloops.xlnta2.xamp.xmup_cas.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xloops.xlnta2.xamp.xmup_cas.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat2 = abs(@m.xloops.xlnta2.xamp.xmdown.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xloops.xlnta2.xamp.xmdown.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let sat3 = abs(@m.xloops.xlnta2.xamp.xmdown_cas.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xloops.xlnta2.xamp.xmdown_cas.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let up = (sat0 + sat1 - abs(sat0 - sat1)) / 2
+let down = (sat2 + sat3 - abs(sat2 - sat3)) / 2
+let headroom_lnta2_mv = 500 * (up + down - abs(up - down))
+echo "headroom_lnta2_mv = $&headroom_lnta2_mv"
+if headroom_lnta2_mv < 0
+  echo header_loops failure: the stage 2 gate is out of its range
   set failed = 1
 end
-if gate_gm_v < gate_low or gate_gm_v > gate_high
-  echo header_loops failure: the transconductor gate is out of range
+let sat0 = abs(@m.xloops.xgm.xamp.xmup.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xloops.xgm.xamp.xmup.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat1 = abs(@m.xloops.xgm.xamp.xmup_cas.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xloops.xgm.xamp.xmup_cas.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat2 = abs(@m.xloops.xgm.xamp.xmdown.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xloops.xgm.xamp.xmdown.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let sat3 = abs(@m.xloops.xgm.xamp.xmdown_cas.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xloops.xgm.xamp.xmdown_cas.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let up = (sat0 + sat1 - abs(sat0 - sat1)) / 2
+let down = (sat2 + sat3 - abs(sat2 - sat3)) / 2
+let headroom_gm_mv = 500 * (up + down - abs(up - down))
+echo "headroom_gm_mv = $&headroom_gm_mv"
+if headroom_gm_mv < 0
+  echo header_loops failure: the transconductor gate is out of its range
   set failed = 1
 end
 
@@ -116,5 +148,23 @@ echo "ripple_lnta2_1mhz = $&ripple_lnta2_1mhz"
 echo "ripple_lnta2_10mhz = $&ripple_lnta2_10mhz"
 echo "ripple_gm_1mhz = $&ripple_gm_1mhz"
 echo "ripple_gm_10mhz = $&ripple_gm_10mhz"
+
+* start-up from all nodes at zero through a 1 us supply ramp
+save i(vref1) i(vref2) i(vref_gm) @m.xlnta.xdevices.xmh1.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xlnta.xdevices.xmh2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xgm.xdevices.xmhead.msky130_fd_pr__pfet_01v8_lvt[id]
+tran 10n 30u 0 20n uic
+let start_lnta1 = abs(@m.xlnta.xdevices.xmh1.msky130_fd_pr__pfet_01v8_lvt[id]) / (187.2 * i(vref1))
+let start_lnta2 = abs(@m.xlnta.xdevices.xmh2.msky130_fd_pr__pfet_01v8_lvt[id]) / (66 * i(vref2))
+let start_gm = abs(@m.xgm.xdevices.xmhead.msky130_fd_pr__pfet_01v8_lvt[id]) / (170.4 * i(vref_gm))
+meas tran start_ratio_lnta1 find start_lnta1 at=30u
+meas tran start_ratio_lnta2 find start_lnta2 at=30u
+meas tran start_ratio_gm find start_gm at=30u
+echo "start_ratio_lnta1 = $&start_ratio_lnta1"
+echo "start_ratio_lnta2 = $&start_ratio_lnta2"
+echo "start_ratio_gm = $&start_ratio_gm"
+if abs(start_ratio_lnta1 / op_lnta1 - 1) > 0.01 or abs(start_ratio_lnta2 / op_lnta2 - 1) > 0.01 or abs(start_ratio_gm / op_gm - 1) > 0.01
+  echo header_loops failure: the start-up transient ends more than 1% from the operating point
+  set failed = 1
+end
 .endc
 .end
