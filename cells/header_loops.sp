@@ -19,7 +19,7 @@ xmminus dminus minus tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9
 xmncas_feed ncas ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmncas ncas ncas vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpcas_feed pcas ncas vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpcas pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpcas pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=4 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
 * nmos mirrors
 xmdplus nplus dplus vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -32,10 +32,10 @@ xmdown ndown dminus vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 
 xmdown_cas out ncas ndown vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pmos mirror
-xmpfold pfold fold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpfold_cas fold pcas pfold vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmup pup fold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmup_cas out pcas pup vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpfold pfold fold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=4 ad=6.96 as=8.7 pd=49.16 ps=60.9
+xmpfold_cas fold pcas pfold vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmup pup fold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=4 ad=6.96 as=8.7 pd=49.16 ps=60.9
+xmup_cas out pcas pup vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends header_amp
 
 * lnta stage 1, replica at 1/374.4 and 10 uA
@@ -79,19 +79,21 @@ xrdrive drive hg vss sky130_fd_pr__res_high_po w=0.69 l=5
 .subckt header_loop_gm ibp hg vdd vss
 xmin ibp ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* reference and replica, both level-shifted like the stage by the same bias current
-* the shift must not come from the header gate, because a low gate would then lift the reference
+* reference, level-shifted like the stage but from the bias
+* its shift must not come from the header gate, because a low gate would then lift the reference
 * and the replica together and hold the transconductor latched with its output at vss
 xmref refd ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmshiftref ref ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.64 l=4 ad=0.186 as=0.186 pd=1.86 ps=1.86
-xmnref refd ref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.87 l=0.15 ad=0.252 as=0.252 pd=2.32 ps=2.32
-xrshiftref refd ref vss sky130_fd_pr__res_high_po w=0.69 l=525
+xmshiftref ref ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=4 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xmnref refd ref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.97 l=0.15 ad=0.281 as=0.281 pd=2.52 ps=2.52
+xrshiftref refd ref vss sky130_fd_pr__res_high_po w=0.69 l=205
 
-xmhr hr hg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* replica of the header and the inverter, with its own injector on the header gate, so that the
+* replica nmos leaves saturation with the stage's and the loop then backs off
+xmhr hr hg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.2 l=0.5 ad=2.958 as=2.958 pd=20.98 ps=20.98
 xmpr repd rep hr hr sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnr repd rep vss vss sky130_fd_pr__nfet_01v8_lvt w=0.87 l=0.15 ad=0.252 as=0.252 pd=2.32 ps=2.32
-xmshift rep ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.64 l=4 ad=0.186 as=0.186 pd=1.86 ps=1.86
-xrshift repd rep vss sky130_fd_pr__res_high_po w=0.69 l=525
+xmnr repd rep vss vss sky130_fd_pr__nfet_01v8_lvt w=0.97 l=0.15 ad=0.281 as=0.281 pd=2.52 ps=2.52
+xminj rep hg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrshift repd rep vss sky130_fd_pr__res_high_po w=0.69 l=205
 
 * amplifier and gate
 xamp ref rep drive ibp vdd vss header_amp

@@ -74,6 +74,7 @@ let vds_lnta1_v = v(vdd) - v(xlnta.xdevices.hdr1)
 let vds_lnta2_v = v(vdd) - v(xlnta.xdevices.hdr2)
 let vds_gm_v = v(vdd) - v(xgm.xdevices.head)
 let loops_ua = 1e6 * i(vloops)
+let gm_out_v = v(gm_p)
 let const.op_lnta1 = ratio_lnta1
 let const.op_lnta2 = ratio_lnta2
 let const.op_gm = ratio_gm
@@ -93,6 +94,7 @@ echo "stage_gm_ma = $&stage_gm_ma"
 echo "ref_gm_ua = $&ref_gm_ua"
 echo "gate_gm_v = $&gate_gm_v"
 echo "vds_gm_v = $&vds_gm_v"
+echo "gm_out_v = $&gm_out_v"
 echo "loops_ua = $&loops_ua"
 
 * the gate is in range while the amplifier's four output devices stay in saturation
