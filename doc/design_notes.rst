@@ -160,6 +160,205 @@ Output resistance of lo_cm
    At one unit of 20 uA the lo_cm node had about 10 kohm of output resistance (51 mV for 5 uA). Four
    units into half the resistor bring it to about 5 kohm.
 
+Header loops
+------------
+
+Each of the three PMOS headers (LNTA stage 1, LNTA stage 2 and the transconductor) has its gate
+driven by an error amplifier in ``cells/header_loops.sp``. A replica header on the same gate, 1/N of
+the main one, feeds a replica of the stage's inverter pair at 1/N. The replica NMOS is compared with a
+reference NMOS of the same size, which takes the bias sink current through a PMOS mirror. At balance
+the replica carries the reference current, and because the replica stack sits at the stage's node
+voltages the stage carries N times that current whatever the voltage across its header. The loop
+replaces a plain diode reference, which at the slow corners passed only 61 to 75 % of each header's
+ratio.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - Header
+     - Replica header
+     - Replica PMOS and NMOS
+     - Reference current at tt
+   * - Stage 1
+     - 1872/0.5
+     - 4.85/0.5
+     - 1.6/0.35, 1.19/0.15
+     - 10.3 uA, half the bias sink
+   * - Stage 2
+     - 660/0.5
+     - 4.85/0.5
+     - 2.85/0.35, 1.21/0.15
+     - 10.3 uA, half the bias sink
+   * - Transconductor
+     - 1704/0.5
+     - 10.2/0.5
+     - 4/0.35, 0.97/0.15
+     - 20.5 uA and a 3.7 uA level shift
+
+The ratio of each stage is its header width over 10 um (187.2, 66 and 170.4) times the bias sink
+current. Stage 2 is DC-coupled from stage 1, so its replica PMOS takes its gate from the stage 1
+replica, as the stage does. The transconductor's gate sits about 0.33 V above its output at tt through
+its injectors, so its replica and reference each carry a level-shift resistor (205 um of 0.69 um
+poly).
+
+The amplifier is a symmetrical OTA with a 10 uA PMOS input pair, low-voltage cascode mirrors and a
+2.4 kohm series resistor to the header gate. The header's own gate capacitance sets the dominant pole,
+so no compensation capacitor is used. The cascodes hold the two drains of each mirror together,
+because the output swings over most of the supply and a plain mirror then gave about 4 mV of offset
+and 7 % of ratio error at tt. The gate is in range while the four output devices of the amplifier
+stay in saturation, and ``header_loops`` prints the smallest margin as ``headroom_*_mv``.
+
+Results
+   ``signoff sim`` of ``header_loops`` on the schematic, through ``benches/blocks/blocks.toml`` at the
+   four corners and ``benches/crossings.toml`` at the three crossings. The ratio is the header current
+   over its ratio times the bias sink current. The loops' current includes the three 20 uA bias sink
+   currents that the loops' diodes take.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ratio, stage 1, stage 2, Gm
+     - Gate (V)
+     - Header vds (V)
+     - Gate headroom (mV)
+     - Loops (uA)
+   * - tt
+     - 0.986, 0.987, 1.030
+     - 1.206, 1.210, 1.199
+     - 0.503, 0.585, 0.453
+     - 73, 73, 80
+     - 220
+   * - ss_cold
+     - 1.025, 1.014, 0.962
+     - 0.863, 0.874, 0.863
+     - 0.169, 0.233, 0.146
+     - 88, 87, 111
+     - 141
+   * - ss_hot
+     - 0.995, 0.996, 1.034
+     - 1.025, 1.033, 1.014
+     - 0.301, 0.388, 0.250
+     - 82, 81, 102
+     - 189
+   * - ff_cold
+     - 0.979, 0.980, 1.009
+     - 1.396, 1.399, 1.390
+     - 0.725, 0.802, 0.668
+     - 78, 78, 79
+     - 257
+   * - ff_hot_low
+     - 0.966, 0.970, 1.045
+     - 1.169, 1.174, 1.151
+     - 0.480, 0.583, 0.402
+     - 43, 38, 58
+     - 287
+   * - ss_rc_low
+     - 1.025, 1.022, 0.898
+     - 0.785, 0.826, 0.791
+     - 0.102, 0.175, 0.090
+     - 115, 114, 148
+     - 194
+   * - ff_rc_high
+     - 0.969, 0.969, 0.988
+     - 1.435, 1.438, 1.431
+     - 0.795, 0.861, 0.746
+     - 71, 71, 72
+     - 182
+
+Start-up
+   The same bench ramps the supply over 1 us from all nodes at zero and reads each ratio after 30 us.
+   It ends within 0.1 % of the operating point at all seven conditions. The bias start-up itself is
+   unchanged and ``startup`` passes at the four corners (settling at most 0.13 us, at ss_cold).
+
+Stability
+   ``stability`` breaks each loop at its series resistor. The loops are single-ended, so each has one
+   probe and one mode (``se``). The phase margins below come from the receiver with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stage 1, PM (deg) and crossover (MHz)
+     - Stage 2
+     - Transconductor
+   * - tt
+     - 84.1, 0.96
+     - 73.8, 2.71
+     - 79.2, 1.75
+   * - ss_cold
+     - 86.9, 0.49
+     - 78.2, 1.87
+     - 85.1, 0.70
+   * - ss_hot
+     - 85.3, 0.65
+     - 75.7, 2.05
+     - 82.8, 0.97
+   * - ff_cold
+     - 83.7, 1.18
+     - 73.1, 3.27
+     - 77.2, 2.40
+
+Supply ripple at the header gates
+   The bench drives vdd with an AC source and prints the gate ripple over the supply ripple, which is
+   one when the gate follows vdd exactly. Within the loop bandwidth the loop holds the replica
+   current, so a header in triode moves its gate slightly more than vdd (1.08 for stage 2 at
+   ss_rc_low at 1 MHz) to cancel the ripple on its vds. Above it the header's gate capacitance to vdd
+   holds the gate against its gate-drain capacitance, which grows in triode. No MIM is added, because
+   the smallest figure (0.93) would need about four times the header's own gate capacitance to rise
+   to 0.98.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 MHz, stage 1, stage 2, Gm
+     - 10 MHz, stage 1, stage 2, Gm
+   * - tt
+     - 0.996, 1.007, 1.004
+     - 0.984, 0.967, 0.980
+   * - ss_cold
+     - 0.982, 1.022, 0.999
+     - 0.974, 0.948, 0.975
+   * - ss_hot
+     - 0.984, 1.003, 1.007
+     - 0.981, 0.963, 0.978
+   * - ff_cold
+     - 1.001, 1.008, 1.007
+     - 0.986, 0.973, 0.984
+   * - ff_hot_low
+     - 0.985, 0.995, 0.996
+     - 0.984, 0.965, 0.980
+   * - ss_rc_low
+     - 0.950, 1.079, 0.968
+     - 0.951, 0.931, 0.953
+   * - ff_rc_high
+     - 1.000, 1.008, 1.007
+     - 0.985, 0.973, 0.984
+
+Transconductor level shift
+   The reference's shift current comes from the bias and not from the header gate. With the shift
+   taken from the header gate in both the replica and the reference, an operating point at tt settled
+   with the transconductor latched (gate 0.81 V, output at 2 mV, 0.16 mA), because a low gate raises
+   both shifts together and the comparison then holds it low. The replica keeps an injector of its own
+   on the header gate (1/0.5). With the replica's shift also taken from the bias, the loop drove the
+   transconductor to 0.87 of its ratio at ss_rc_low, where the stage's own injectors raised its level
+   shift to 0.79 V, so its output fell to 0.085 V and ``rx_tran`` read 12.44 dB. With the injector in the
+   replica, the replica NMOS leaves saturation with the stage's and the loop backs off to 0.90 of the
+   ratio with the output at 0.37 V, and ``rx_tran`` reads 19.20 dB there. The stopgap diodes gave
+   15.85 dB at the same crossing.
+
+Constant-gm core
+   The core's devices were not changed. With the loops every stage current is a fixed multiple of the
+   core current, and whether lvt devices in the core make the stages' gm follow 1/R more closely has not
+   been simulated.
+
+Power-down
+   Not built. The bias sink currents feed every mirror and tail of the loops, so with the core off the
+   amplifiers carry no current. A pull-up of each header gate to vdd with en low is still needed,
+   because the amplifier outputs then float.
+
 Gain DAC
 --------
 
