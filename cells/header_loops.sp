@@ -38,7 +38,7 @@ xmup pup fold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=4 ad=6.96 as=8.7 p
 xmup_cas out pcas pup vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends header_amp
 
-* lnta stage 1, replica at 1/374.4 and 10 uA
+* lnta stage 1, replica near 1/374 at 10 uA
 .subckt header_loop_lnta1 ibp hg rep vdd vss
 xmin ibp ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -47,6 +47,8 @@ xmref ref ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.05 l=4 ad=1.465 as=1.465 p
 xmnref ref ref vss vss sky130_fd_pr__nfet_01v8_lvt w=1.19 l=0.15 ad=0.345 as=0.345 pd=2.96 ps=2.96
 
 * replica of the header and the self-biased pair
+* the replica pmos is wider than its share (1.22 um) so that the replica's header node sits at the
+* stage's, which sets the ratio once the header is in triode
 xmhr hr hg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.85 l=0.5 ad=1.407 as=1.407 pd=10.28 ps=10.28
 xmpr rep rep hr hr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xmnr rep rep vss vss sky130_fd_pr__nfet_01v8_lvt w=1.19 l=0.15 ad=0.345 as=0.345 pd=2.96 ps=2.96
@@ -56,7 +58,7 @@ xamp ref rep drive ibp vdd vss header_amp
 xrdrive drive hg vss sky130_fd_pr__res_high_po w=0.69 l=5
 .ends header_loop_lnta1
 
-* lnta stage 2, replica at 1/132 and 10 uA
+* lnta stage 2, replica near 1/132 at 10 uA
 * stage 2 is dc-coupled, so its replica pmos takes its gate from the stage 1 replica
 .subckt header_loop_lnta2 ibp hg rep1 vdd vss
 xmin ibp ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -75,7 +77,7 @@ xamp ref rep drive ibp vdd vss header_amp
 xrdrive drive hg vss sky130_fd_pr__res_high_po w=0.69 l=5
 .ends header_loop_lnta2
 
-* transconductor, replica at 1/170.4 and 20 uA
+* transconductor, replica near 1/170 at 20 uA
 .subckt header_loop_gm ibp hg vdd vss
 xmin ibp ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

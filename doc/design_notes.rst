@@ -197,13 +197,15 @@ ratio.
      - 20.5 uA and a 3.7 uA level shift
 
 The ratio of each stage is its header width over 10 um (187.2, 66 and 170.4) times the bias sink
-current. Stage 2 is DC-coupled from stage 1, so its replica PMOS takes its gate from the stage 1
+current. The replica widths are not exact fractions of the stage's. They were set in simulation so
+that each replica's header node sits at the stage's, which decides the ratio once the header is in
+triode, and so that the ratio is centred at tt. Stage 2 is DC-coupled from stage 1, so its replica PMOS takes its gate from the stage 1
 replica, as the stage does. The transconductor's gate sits about 0.33 V above its output at tt through
 its injectors, so its replica and reference each carry a level-shift resistor (205 um of 0.69 um
 poly).
 
 The amplifier is a symmetrical OTA with a 10 uA PMOS input pair, low-voltage cascode mirrors and a
-2.4 kohm series resistor to the header gate. The header's own gate capacitance sets the dominant pole,
+short poly resistor in series with the header gate. The header's own gate capacitance sets the dominant pole,
 so no compensation capacitor is used. The cascodes hold the two drains of each mirror together,
 because the output swings over most of the supply and a plain mirror then gave about 4 mV of offset
 and 7 % of ratio error at tt. The gate is in range while the four output devices of the amplifier
@@ -337,6 +339,50 @@ Supply ripple at the header gates
      - 1.000, 1.008, 1.007
      - 0.985, 0.973, 0.984
 
+Receiver with the loops
+   ``rx_tran`` at code 15 with the extracted core, through ``signoff/squall_rx.toml`` at the four
+   corners and ``signoff/squall_rx_crossings.toml`` at the crossings. The diode references gave the
+   figures in the last column (third noise attempt). The slow corners gain up to 3.3 dB and the fast
+   ones lose up to 1.7 dB, because every header now passes its ratio and no more. The spread falls
+   from 5.8 dB to 4.6 dB, but ff_hot_low (15.80 dB) is under the 16.5 dB target. ``psrr`` at ss_cold
+   with three mismatch samples reads 58.1 to 64.3 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Conversion gain (dB)
+     - Power (mW)
+     - With diode references (dB)
+   * - tt
+     - 19.40
+     - 23.72
+     - 19.60
+   * - ss_cold
+     - 20.43
+     - 15.22
+     - 17.28
+   * - ss_hot
+     - 18.40
+     - 19.41
+     - 17.67
+   * - ff_cold
+     - 18.78
+     - 29.78
+     - 19.69
+   * - ff_hot_low
+     - 15.80
+     - 28.11
+     - 16.43
+   * - ss_rc_low
+     - 19.19
+     - 21.64
+     - 15.85
+   * - ff_rc_high
+     - 19.98
+     - 20.70
+     - 21.67
+
 Transconductor level shift
    The reference's shift current comes from the bias and not from the header gate. With the shift
    taken from the header gate in both the replica and the reference, an operating point at tt settled
@@ -346,8 +392,7 @@ Transconductor level shift
    transconductor to 0.87 of its ratio at ss_rc_low, where the stage's own injectors raised its level
    shift to 0.79 V, so its output fell to 0.085 V and ``rx_tran`` read 12.44 dB. With the injector in the
    replica, the replica NMOS leaves saturation with the stage's and the loop backs off to 0.90 of the
-   ratio with the output at 0.37 V, and ``rx_tran`` reads 19.20 dB there. The stopgap diodes gave
-   15.85 dB at the same crossing.
+   ratio with the output at 0.37 V, and ``rx_tran`` reads 19.19 dB there.
 
 Constant-gm core
    The core's devices were not changed. With the loops every stage current is a fixed multiple of the
