@@ -40,14 +40,18 @@ xmn2_n out_n s1_n vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=20 ad=11.6 
 .subckt lnta_passives rf_p rf_n in1_p in1_n s1_p s1_n out_p out_n vss
 
 * input coupling, 3.2 pF
-xcin_p rf_p in1_p sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xcin_n rf_n in1_n sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* the mim generator stops at 30 um a side, so each cap is two units, with the bottom plate on the
+* balun side where the shunt inductor absorbs it
+xcin_p1 in1_p rf_p sky130_fd_pr__cap_mim_m3_1 w=26.65 l=30
+xcin_p2 in1_p rf_p sky130_fd_pr__cap_mim_m3_1 w=26.65 l=30
+xcin_n1 in1_n rf_n sky130_fd_pr__cap_mim_m3_1 w=26.65 l=30
+xcin_n2 in1_n rf_n sky130_fd_pr__cap_mim_m3_1 w=26.65 l=30
 
 * 550 ohm, not 600, for stage 1 linearity at ss_cold, the balun shunt inductor finishes the match
-xrf1_p s1_p in1_p vss sky130_fd_pr__res_high_po w=5.73 l=8.41
-xrf1_n s1_n in1_n vss sky130_fd_pr__res_high_po w=5.73 l=8.41
+xrf1_p s1_p in1_p vss sky130_fd_pr__res_high_po_5p73 l=8.41
+xrf1_n s1_n in1_n vss sky130_fd_pr__res_high_po_5p73 l=8.41
 
 * 500 ohm and the higher current keep stage 2 linear, at the cost of a lower stage 1 gain (about 8.7 dB)
-xrf2_p out_p s1_p vss sky130_fd_pr__res_high_po w=2.85 l=3.13
-xrf2_n out_n s1_n vss sky130_fd_pr__res_high_po w=2.85 l=3.13
+xrf2_p out_p s1_p vss sky130_fd_pr__res_high_po_2p85 l=3.13
+xrf2_n out_n s1_n vss sky130_fd_pr__res_high_po_2p85 l=3.13
 .ends lnta_passives

@@ -43,15 +43,20 @@ xminj_n gate_n hg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 
 * small against the lnta's
 * the mim across the gates makes the ratio follow the mim corner less, and as the lnta's load it lowers
 * the lnta gain when the mim is high, so the gain tracks the passives against the transistors
-xcc1_p in_p gate_p sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
-xcc1_n in_n gate_n sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+* bottom plates on the lnta side, which drives them
+xcc1_p gate_p in_p sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xcc1_n gate_n in_n sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
 xcdiv gate_p gate_n sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * self-bias feedback
-xrfb_p out_p gate_p vss sky130_fd_pr__res_high_po w=0.69 l=52
-xrfb_n out_n gate_n vss sky130_fd_pr__res_high_po w=0.69 l=52
+xrfb_p gate_p out_p vss sky130_fd_pr__res_high_po_0p69 l=52
+xrfb_n gate_n out_n vss sky130_fd_pr__res_high_po_0p69 l=52
 
-* output coupling to the quad sources
-xcc2_p out_p src_p sky130_fd_pr__cap_mim_m3_1 w=40 l=50
-xcc2_n out_n src_n sky130_fd_pr__cap_mim_m3_1 w=40 l=50
+* output coupling to the quad sources, three units a side with the bottom plates on the sources
+xcc2_p1 out_p src_p sky130_fd_pr__cap_mim_m3_1 w=22.2 l=30
+xcc2_p2 out_p src_p sky130_fd_pr__cap_mim_m3_1 w=22.2 l=30
+xcc2_p3 out_p src_p sky130_fd_pr__cap_mim_m3_1 w=22.2 l=30
+xcc2_n1 out_n src_n sky130_fd_pr__cap_mim_m3_1 w=22.2 l=30
+xcc2_n2 out_n src_n sky130_fd_pr__cap_mim_m3_1 w=22.2 l=30
+xcc2_n3 out_n src_n sky130_fd_pr__cap_mim_m3_1 w=22.2 l=30
 .ends transconductor_passives

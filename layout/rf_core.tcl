@@ -13,6 +13,18 @@ set w_mdum 10;    set l_mdum 0.15;  set nf_mdum 2
 set w_msw 20;     set l_msw 0.15;   set nf_msw 4
 set w_mqref 2.5;  set l_mqref 2;    set nf_mqref 1
 set w_mtail 140;  set l_mtail 2;    set nf_mtail 35
+set w_mshunt 140; set l_mshunt 0.15; set nf_mshunt 28
+
+# passive sizes, as in the block schematics; a resistor's width is in its model name
+set l_rf1 8.41
+set l_rf2 3.13
+set l_rfb 52
+set l_rsense 7.5
+set l_rl 6.9
+set w_cin 26.65;  set l_cin 30
+set w_cc1 13.5;   set l_cc1 13.5
+set w_cdiv 9;     set l_cdiv 9
+set w_cc2 22.2;   set l_cc2 30
 
 # wiring rules
 set ring_gap 2.2
@@ -33,11 +45,82 @@ set riser_pitch 30.0
 set nvt sky130_fd_pr__nfet_01v8_lvt
 set pvt sky130_fd_pr__pfet_01v8_lvt
 set nrv sky130_fd_pr__nfet_01v8
+set r5 sky130_fd_pr__res_high_po_5p73
+set r2 sky130_fd_pr__res_high_po_2p85
+set r1 sky130_fd_pr__res_high_po_1p41
+set r0 sky130_fd_pr__res_high_po_0p69
+set mim sky130_fd_pr__cap_mim_m3_1
+
+# gaps between passives, and the reach of a mim's pins past its bottom plate
+set resistor_gap 1.0
+set mim_gap 2.0
+set pad_reach 2.8
 
 # rows from the top, each device as name model size drain gate source body mirrored
 # instances of one size on the same nets share out its fingers, so a wide device is split
+# a resistor's drain is its upper end and a mim's drain its top plate; a resistor with both ends on
+# its body is a dummy, shorted to its guard ring
 # tracks are listed nearest the row first, and nets on one line share a track
 set rows {}
+
+# input caps, each side's units beside the other's, bottom plates on the balun side
+lappend rows [dict create devices [list \
+    xcin_p1 $mim cin in1_p - rf_p - 0 \
+    xcin_p2 $mim cin in1_p - rf_p - 0 \
+    xcin_n2 $mim cin in1_n - rf_n - 1 \
+    xcin_n1 $mim cin in1_n - rf_n - 1 \
+] upper {} lower {
+    {rf_p rf_n} {in1_p in1_n}
+}]
+
+# the two feedback resistors sit in rows of their own, so in1 and ln never share a channel
+lappend rows [dict create devices [list \
+    xrf1_d1 $r5 rf1 vss - vss vss 0 \
+    xrf1_p  $r5 rf1 in1_p - s1_p vss 0 \
+    xrf1_n  $r5 rf1 in1_n - s1_n vss 1 \
+    xrf1_d2 $r5 rf1 vss - vss vss 1 \
+] upper {
+    {in1_p in1_n}
+} lower {
+    {s1_p s1_n}
+}]
+lappend rows [dict create devices [list \
+    xrf2_d1 $r2 rf2 vss - vss vss 0 \
+    xrf2_p  $r2 rf2 s1_p - ln_p vss 0 \
+    xrf2_n  $r2 rf2 s1_n - ln_n vss 1 \
+    xrf2_d2 $r2 rf2 vss - vss vss 1 \
+] upper {
+    {s1_p s1_n}
+} lower {
+    {ln_p ln_n}
+}]
+lappend rows [dict create devices [list \
+    xcc1_p $mim cc1  gate_p - ln_p   - 0 \
+    xcdiv  $mim cdiv gate_p - gate_n - 0 \
+    xcc1_n $mim cc1  gate_n - ln_n   - 1 \
+] upper {} lower {
+    {ln_p ln_n} {gate_p gate_n}
+}]
+lappend rows [dict create devices [list \
+    xrfb_d1 $r0 rfb vss - vss vss 0 \
+    xrfb_p  $r0 rfb gate_p - gm_p vss 0 \
+    xrfb_n  $r0 rfb gate_n - gm_n vss 1 \
+    xrfb_d2 $r0 rfb vss - vss vss 1 \
+] upper {
+    {gate_p gate_n}
+} lower {
+    {gm_p} {gm_n}
+}]
+lappend rows [dict create devices [list \
+    xrsense_d1 $r1 rsense vss - vss vss 0 \
+    xrsense_a  $r1 rsense gm_p - sense vss 0 \
+    xrsense_b  $r1 rsense gm_n - sense vss 1 \
+    xrsense_d2 $r1 rsense vss - vss vss 1 \
+] upper {
+    {gm_p} {gm_n}
+} lower {
+    {sense}
+}]
 lappend rows [dict create devices [list \
     xlnta_xmh1_1   $pvt mh1   hdr1      hg_lnta1 vdd   vdd  1 \
     xlnta_xmh1_2   $pvt mh1   hdr1      hg_lnta1 vdd   vdd  0 \
@@ -73,35 +156,72 @@ lappend rows [dict create devices [list \
     xlnta_xmn1_n   $nvt mn1   s1_n      in1_n     vss   vss  1 \
     xlnta_xmp1_n   $pvt mp1   s1_n      in1_n     hdr1  hdr1 1 \
 ] upper {
-    {ln_p gm_p gm_n ln_n} {s1_p s1_n} {vdd}
+    {ln_p ln_n} {gm_p} {gm_n} {s1_p s1_n} {vdd}
 } lower {
-    {in1_p gate_p gate_n in1_n} {hg_gm} {hdr1} {hdr2} {head} {vss}
+    {in1_p in1_n} {gate_p gate_n} {hg_gm} {hdr1} {hdr2} {head} {vss}
+}]
+# drain and source straps share a height, so the shunt's two ends take opposite channels
+lappend rows [dict create devices [list \
+    xshunt_1 $nvt mshunt gm_p vgate gm_n vss 0 \
+    xshunt_2 $nvt mshunt gm_p vgate gm_n vss 1 \
+] upper {
+    {gm_p}
+} lower {
+    {gm_n} {vgate} {vss}
+}]
+
+# output caps between the shunt and the quad, bottom plates on the quad sources
+lappend rows [dict create devices [list \
+    xcc2_p1 $mim cc2 gm_p - src_p - 0 \
+    xcc2_p2 $mim cc2 gm_p - src_p - 0 \
+    xcc2_p3 $mim cc2 gm_p - src_p - 0 \
+    xcc2_n3 $mim cc2 gm_n - src_n - 1 \
+    xcc2_n2 $mim cc2 gm_n - src_n - 1 \
+    xcc2_n1 $mim cc2 gm_n - src_n - 1 \
+] upper {
+    {gm_p} {gm_n}
+} lower {
+    {src_p src_n}
 }]
 lappend rows [dict create devices [list \
-    xquad_xmtail_p $nrv mtail src_p     ibn_quad  vss   vss  0 \
+    xquad_xmtail_p $nrv mtail srcq_p    ibn_quad  vss   vss  0 \
     xquad_xmdum_1  $nvt mdum  vss       vss       vss   vss  0 \
-    xquad_xmsw_1_1 $nvt msw   if_p      lob_p     src_p vss  0 \
-    xquad_xmsw_3_1 $nvt msw   if_n      lob_p     src_n vss  0 \
-    xquad_xmsw_4_1 $nvt msw   if_p      lob_n     src_n vss  0 \
-    xquad_xmsw_2_1 $nvt msw   if_n      lob_n     src_p vss  0 \
-    xquad_xmsw_2_2 $nvt msw   if_n      lob_n     src_p vss  1 \
-    xquad_xmsw_4_2 $nvt msw   if_p      lob_n     src_n vss  1 \
-    xquad_xmsw_3_2 $nvt msw   if_n      lob_p     src_n vss  1 \
-    xquad_xmsw_1_2 $nvt msw   if_p      lob_p     src_p vss  1 \
+    xquad_xmsw_1_1 $nvt msw   if_p      lob_p     srcq_p vss  0 \
+    xquad_xmsw_3_1 $nvt msw   if_n      lob_p     srcq_n vss  0 \
+    xquad_xmsw_4_1 $nvt msw   if_p      lob_n     srcq_n vss  0 \
+    xquad_xmsw_2_1 $nvt msw   if_n      lob_n     srcq_p vss  0 \
+    xquad_xmsw_2_2 $nvt msw   if_n      lob_n     srcq_p vss  1 \
+    xquad_xmsw_4_2 $nvt msw   if_p      lob_n     srcq_n vss  1 \
+    xquad_xmsw_3_2 $nvt msw   if_n      lob_p     srcq_n vss  1 \
+    xquad_xmsw_1_2 $nvt msw   if_p      lob_p     srcq_p vss  1 \
     xquad_xmdum_2  $nvt mdum  vss       vss       vss   vss  1 \
-    xquad_xmtail_n $nrv mtail src_n     ibn_quad  vss   vss  1 \
+    xquad_xmtail_n $nrv mtail srcq_n    ibn_quad  vss   vss  1 \
     xquad_xmref    $nrv mqref ibn_quad  ibn_quad  vss   vss  1 \
 ] upper {
-    {lob_p} {lob_n} {src_p} {src_n} {ibn_quad}
+    {lob_p} {lob_n} {srcq_p} {srcq_n} {ibn_quad}
 } lower {
     {if_p} {if_n} {vss}
+}]
+
+# quad loads, the two legs of each side around the other side's
+lappend rows [dict create devices [list \
+    xrl_d1 $r5 rl vss - vss vss 0 \
+    xrl_p1 $r5 rl if_p - vdd vss 0 \
+    xrl_n1 $r5 rl if_n - vdd vss 0 \
+    xrl_n2 $r5 rl if_n - vdd vss 1 \
+    xrl_p2 $r5 rl if_p - vdd vss 1 \
+    xrl_d2 $r5 rl vss - vss vss 1 \
+] upper {
+    {if_p} {if_n}
+} lower {
+    {vdd}
 }]
 set rails {vdd vss}
 set wide {hdr1 hdr2 head}
 set quiet {mdum msw}
 
-set ports {in1_p in1_n s1_p s1_n ln_p ln_n gate_p gate_n gm_p gm_n src_p src_n lob_p lob_n
-    if_p if_n hg_lnta1 hg_lnta2 hg_gm ibn_quad vdd vss}
+set ports {rf_p rf_n in1_p in1_n s1_p s1_n ln_p ln_n gate_p gate_n gm_p gm_n src_p src_n srcq_p srcq_n
+    lob_p lob_n if_p if_n vgate sense hg_lnta1 hg_lnta2 hg_gm ibn_quad vdd vss}
 
 proc grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
@@ -197,33 +317,40 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
     set bottom 0.0
     set members {}
     foreach {name model size drain gate source body mirrored} [dict get $row devices] {
-        set key [list $size $drain $gate $source $body]
-        set count [dict get $parts $key]
-        set part [expr {[dict exists $dealt $key] ? [dict get $dealt $key] : 0}]
-        dict set dealt $key [expr {$part + 1}]
-        set total [set nf_$size]
-        set nf [expr {$total / $count + ($part < $total % $count ? 1 : 0)}]
-        set finger [expr {double([set w_$size]) / $total}]
-        set l [set l_$size]
-
-        set contact [expr {$finger - 0.12}]
-        set height [expr {max(0.32, min($strap_max, $contact / 2.0 - 0.2))}]
-        set cover [format %.1f [expr {min(100.0, 100.0 * ($height + 0.1) / $contact)}]]
-
-        # metal 1 covers each contact only at its own strap, so drain and source stripes never face
-        # each other on metal 1 (that coupling cost 0.6 dB of conversion gain at ss_cold)
-        # the generator's drains are the even contacts from the left
-        if {!$mirrored || $nf % 2 == 0} {
-            lassign [list $source $drain] even_net odd_net
-        } else {
-            lassign [list $drain $source] even_net odd_net
-        }
-        set anchor(upper) -
-        set anchor(lower) +
-        set viadrn $anchor([dict get $channel($r) $even_net])$cover
-        set viasrc $anchor([dict get $channel($r) $odd_net])$cover
+        set kind [expr {[string match *res_high_po* $model] ? "resistor" : [string match *cap_mim* $model] ? "mim" : "mos"}]
         box values $cursor 0 $cursor 0
-        magic::gencell sky130::$model $name w $finger l $l nf $nf guard 1 viadrn $viadrn viasrc $viasrc
+        if {$kind eq "resistor"} {
+            magic::gencell sky130::$model $name l [set l_$size]
+        } elseif {$kind eq "mim"} {
+            magic::gencell sky130::$model $name w [set w_$size] l [set l_$size]
+        } else {
+            set key [list $size $drain $gate $source $body]
+            set count [dict get $parts $key]
+            set part [expr {[dict exists $dealt $key] ? [dict get $dealt $key] : 0}]
+            dict set dealt $key [expr {$part + 1}]
+            set total [set nf_$size]
+            set nf [expr {$total / $count + ($part < $total % $count ? 1 : 0)}]
+            set finger [expr {double([set w_$size]) / $total}]
+            set l [set l_$size]
+
+            set contact [expr {$finger - 0.12}]
+            set height [expr {max(0.32, min($strap_max, $contact / 2.0 - 0.2))}]
+            set cover [format %.1f [expr {min(100.0, 100.0 * ($height + 0.1) / $contact)}]]
+
+            # metal 1 covers each contact only at its own strap, so drain and source stripes never face
+            # each other on metal 1 (that coupling cost 0.6 dB of conversion gain at ss_cold)
+            # the generator's drains are the even contacts from the left
+            if {!$mirrored || $nf % 2 == 0} {
+                lassign [list $source $drain] even_net odd_net
+            } else {
+                lassign [list $drain $source] even_net odd_net
+            }
+            set anchor(upper) -
+            set anchor(lower) +
+            set viadrn $anchor([dict get $channel($r) $even_net])$cover
+            set viasrc $anchor([dict get $channel($r) $odd_net])$cover
+            magic::gencell sky130::$model $name w $finger l $l nf $nf guard 1 viadrn $viadrn viasrc $viasrc
+        }
 
         select cell $name
         lassign [box values] bx0 by0 bx1 by1
@@ -233,11 +360,22 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
         lassign [box values] bx0 by0 bx1 by1
         select clear
 
-        set device($name) [dict create row $r size $size drain $drain gate $gate source $source body $body \
-            mirrored $mirrored nf $nf finger $finger height $height]
+        set device($name) [dict create row $r kind $kind size $size drain $drain gate $gate source $source \
+            body $body mirrored $mirrored cell [list $bx0 $by0 $bx1 $by1]]
         lappend members $name
-        set ring_left [expr {$bx0 + 0.265}]
-        set cursor [expr {$bx1 + $ring_gap - 2 * ($ring_left - $bx0)}]
+        if {$kind eq "mos"} {
+            dict set device($name) nf $nf
+            dict set device($name) finger $finger
+            dict set device($name) height $height
+            set ring_left [expr {$bx0 + 0.265}]
+            set cursor [expr {$bx1 + $ring_gap - 2 * ($ring_left - $bx0)}]
+        } elseif {$kind eq "resistor"} {
+            set cursor [expr {$bx1 + $resistor_gap}]
+        } else {
+            set cursor [expr {$bx1 + $mim_gap}]
+            set by0 [expr {$by0 - $pad_reach}]
+            set by1 [expr {$by1 + $pad_reach}]
+        }
         set top [expr {max($top, $by1)}]
         set bottom [expr {min($bottom, $by0)}]
         set right $bx1
@@ -253,8 +391,9 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
     lappend order {*}$members
 }
 
-# measure each device where it now sits
+# measure each transistor where it now sits
 foreach name $order {
+    if {[dict get $device($name) kind] ne "mos"} continue
     select cell $name
     lassign [box values] bx0 by0 bx1 by1
     select clear
@@ -298,6 +437,7 @@ foreach name $order {
 
 # device straps
 foreach name $order {
+    if {[dict get $device($name) kind] ne "mos"} continue
     dict with device($name) {}
     set lane $channel($row)
     set join_x [expr {$mirrored ? $right + 0.6 : $left - 0.6}]
@@ -377,11 +517,98 @@ foreach name $order {
     }
 }
 
-# channel tracks on metal 3, rails along the whole row
+# passive pins
+foreach name $order {
+    dict with device($name) {}
+    if {$kind eq "mos"} continue
+    select cell $name
+    lassign [box values] bx0 by0 bx1 by1
+    select clear
+    dict set device($name) left $bx0
+    dict set device($name) right $bx1
+    set lane $channel($row)
+    set middle_x [expr {($bx0 + $bx1) / 2.0}]
+    set middle_y [expr {($by0 + $by1) / 2.0}]
+
+    if {$kind eq "resistor"} {
+        foreach end {upper lower} net [list $drain $source] {
+            if {$end eq "upper"} {
+                lassign [found m1 $bx0 $middle_y $bx1 $by1] tx0 ty0 tx1 ty1
+            } else {
+                lassign [found m1 $bx0 $by0 $bx1 $middle_y] tx0 ty0 tx1 ty1
+            }
+            if {$net eq $body} {
+                # dummy end tied to its guard ring
+                set y [expr {$end eq "upper" ? $by1 - 0.265 : $by0 + 0.265}]
+                rect mcon [expr {$middle_x - 1.0}] [expr {$y - 0.085}] [expr {$middle_x + 1.0}] [expr {$y + 0.085}]
+                rect m1 [expr {$middle_x - 1.06}] [expr {$end eq "upper" ? $ty0 : $y - 0.115}] \
+                    [expr {$middle_x + 1.06}] [expr {$end eq "upper" ? $y + 0.115 : $ty1}]
+                continue
+            }
+            if {[dict get $lane $net] ne $end} {error "$name: $net is not in the $end channel of row $row"}
+            rect via1 [expr {$tx0 + 0.1}] [expr {$ty0 + 0.1}] [expr {$tx1 - 0.1}] [expr {$ty1 - 0.1}]
+            rect m2 $tx0 $ty0 $tx1 $ty1
+            stub $row $net $middle_x [expr {($ty0 + $ty1) / 2.0}]
+        }
+        continue
+    }
+
+    # mim: the top plate leaves on metal 4 past the bottom plate and drops to metal 2, the bottom
+    # plate drops to metal 2 under its own edge; each pin sits a quarter width from the middle
+    lassign [found m3 $bx0 $by0 $bx1 $by1] px0 py0 px1 py1
+    lassign [found mimcapcontact $bx0 $by0 $bx1 $by1] kx0 ky0 kx1 ky1
+    set quarter [expr {($kx1 - $kx0) / 4.0 * ($mirrored ? 1 : -1)}]
+    set centre [expr {($kx0 + $kx1) / 2.0}]
+    foreach plate {top bottom} net [list $drain $source] {
+        set up [expr {[dict get $lane $net] eq "upper"}]
+        set s [expr {$up ? 1 : -1}]
+        set edge [expr {$up ? $py1 : $py0}]
+        if {$plate eq "top"} {
+            set x [expr {$centre + $quarter}]
+            set inner [expr {$up ? $ky1 - 0.5 : $ky0 + 0.5}]
+            rect m4 [expr {$x - 1.0}] $inner [expr {$x + 1.0}] [expr {$edge + $s * 1.65}]
+            rect m3 [expr {$x - 0.6}] [expr {$edge + $s * 0.8}] [expr {$x + 0.6}] [expr {$edge + $s * 2.55}]
+            rect via3 [expr {$x - 0.3}] [expr {$edge + $s * 0.9}] [expr {$x + 0.3}] [expr {$edge + $s * 1.5}]
+            set y [expr {$edge + $s * 2.1}]
+        } else {
+            set x [expr {$centre - $quarter}]
+            set y [expr {$edge - $s * 0.6}]
+        }
+        rect via2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        rect m2 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
+        stub $row $net $x $y
+    }
+}
+
+# channel tracks on metal 3, rails across the whole core
+# a net's tracks in every row reach as far as its widest, so that risers always find an overlap
+set reach [dict create]
+for {set r 0} {$r < [llength $rows]} {incr r} {
+    foreach side {upper lower} {
+        foreach net [concat {*}[dict get [lindex $rows $r] $side]] {
+            if {$net in $rails} continue
+            foreach pin [dict get $stubs $r,$net] {
+                set x [lindex $pin 0]
+                if {[dict exists $reach $net]} {
+                    lassign [dict get $reach $net] a b
+                    dict set reach $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+                } else {
+                    dict set reach $net [list $x $x]
+                }
+            }
+        }
+    }
+}
+set core_left 0.0
+set core_right 0.0
+for {set r 0} {$r < [llength $rows]} {incr r} {
+    lassign $extent($r) x0 - x1 -
+    set core_left [expr {min($core_left, $x0)}]
+    set core_right [expr {max($core_right, $x1)}]
+}
 set tracks [dict create]
 proc channel {row levels start direction} {
-    global stubs rails stub_width track_space tracks extent
-    lassign $extent($row) row_left - row_right -
+    global stubs rails stub_width track_space tracks reach core_left core_right
     set edge $start
     foreach level $levels {
         set width [width_of $level]
@@ -389,18 +616,19 @@ proc channel {row levels start direction} {
         set edge [expr {$edge + $direction * ($width + $track_space)}]
         set spans {}
         foreach net $level {
-            set xs {}
             foreach pin [dict get $stubs $row,$net] {
                 lassign $pin x y0
-                lappend xs $x
                 rect m2 [expr {$x - $stub_width / 2.0}] [expr {min($y0, $y) - 0.2}] [expr {$x + $stub_width / 2.0}] [expr {max($y0, $y) + 0.2}]
                 rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
             }
-            set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
-            set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
             if {$net in $rails} {
-                set x0 [expr {min($x0, $row_left)}]
-                set x1 [expr {max($x1, $row_right)}]
+                set xs [lmap pin [dict get $stubs $row,$net] {lindex $pin 0}]
+                set x0 [expr {min([tcl::mathfunc::min {*}$xs] - 0.5, $core_left)}]
+                set x1 [expr {max([tcl::mathfunc::max {*}$xs] + 0.5, $core_right)}]
+            } else {
+                lassign [dict get $reach $net] x0 x1
+                set x0 [expr {$x0 - 0.5}]
+                set x1 [expr {$x1 + 0.5}]
             }
             foreach span $spans {
                 lassign $span other a b
@@ -420,12 +648,13 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
     channel $r [dict get [lindex $rows $r] lower] [expr {$row_bottom - $channel_clearance}] -1
 }
 
-# no riser crosses the quad's switches and dummies
+# no riser crosses the quad's switches and dummies, or a mim's plates
 set keepouts {}
 for {set r 0} {$r < [llength $rows]} {incr r} {
     set xs {}
     foreach name $order {
-        if {[dict get $device($name) row] == $r && [dict get $device($name) size] in $quiet} {
+        if {[dict get $device($name) row] == $r && ([dict get $device($name) size] in $quiet
+                || [dict get $device($name) kind] eq "mim")} {
             lappend xs [dict get $device($name) left] [dict get $device($name) right]
         }
     }
@@ -455,7 +684,7 @@ foreach link [lsort -real -index 0 $links] {
     for {set k 0} {$k < $count} {incr k} {
         set want [expr {$lo + ($k + 0.5) * $length / $count}]
         set placed 0
-        for {set step 0} {$step < 400 && !$placed} {incr step} {
+        for {set step 0} {$step < 2000 && !$placed} {incr step} {
             set x [expr {$want + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * 0.2}]
             if {$x < $lo || $x > $hi} continue
             set free 1
