@@ -54,7 +54,7 @@ set mim sky130_fd_pr__cap_mim_m3_1
 # gaps between passives, and the reach of a mim's pins past its bottom plate
 set resistor_gap 1.0
 set mim_gap 2.0
-set pad_reach 2.8
+set pad_reach 3.4
 
 # rows from the top, each device as name model size drain gate source body mirrored
 # instances of one size on the same nets share out its fingers, so a wide device is split
@@ -566,13 +566,15 @@ foreach name $order {
         if {$plate eq "top"} {
             set x [expr {$centre + $quarter}]
             set inner [expr {$up ? $ky1 - 0.5 : $ky0 + 0.5}]
-            rect m4 [expr {$x - 1.0}] $inner [expr {$x + 1.0}] [expr {$edge + $s * 1.65}]
-            rect m3 [expr {$x - 0.6}] [expr {$edge + $s * 0.8}] [expr {$x + 0.6}] [expr {$edge + $s * 2.55}]
-            rect via3 [expr {$x - 0.3}] [expr {$edge + $s * 0.9}] [expr {$x + 0.3}] [expr {$edge + $s * 1.5}]
-            set y [expr {$edge + $s * 2.1}]
+            rect m4 [expr {$x - 1.0}] $inner [expr {$x + 1.0}] [expr {$edge + $s * 2.25}]
+            rect m3 [expr {$x - 0.6}] [expr {$edge + $s * 1.4}] [expr {$x + 0.6}] [expr {$edge + $s * 3.15}]
+            rect via3 [expr {$x - 0.3}] [expr {$edge + $s * 1.5}] [expr {$x + 0.3}] [expr {$edge + $s * 2.1}]
+            set y [expr {$edge + $s * 2.7}]
         } else {
+            # no via may sit under the cap, so the bottom plate gets a tab
             set x [expr {$centre - $quarter}]
-            set y [expr {$edge - $s * 0.6}]
+            rect m3 [expr {$x - 0.6}] $edge [expr {$x + 0.6}] [expr {$edge + $s * 1.3}]
+            set y [expr {$edge + $s * 0.8}]
         }
         rect via2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
         rect m2 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
