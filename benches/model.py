@@ -40,7 +40,7 @@ SWEEP_V = 0.9
 SWEEP_STEPS = 72
 GATE_TOLERANCE_V = 5e-3
 
-QUAD_NETS = {"src_p", "src_n", "lob_p", "lob_n", "if_p", "if_n", "ibn_quad"}
+QUAD_NETS = {"srcq_p", "srcq_n", "lob_p", "lob_n", "if_p", "if_n", "ibn_quad"}
 SUPPLY_NODES = ("ln", "gm", "if")
 
 
@@ -51,8 +51,9 @@ class BenchError(RuntimeError):
 def probed_receiver(subckts):
     """The receiver with the quad's sources split from the transconductor's by two ammeters.
 
-    The copy has four more ports: src_p and src_n on the transconductor side, srcq_p and
-    srcq_n on the quad side, so a bench can place the ammeters and a test current.
+    The core brings the two sides of each source out as src (the Cc2 side) and srcq (the
+    switches' side), which the receiver joins. The copy joins them no more and has four more
+    ports, src_p, src_n, srcq_p and srcq_n, so a bench can place the ammeters and a test current.
     """
     top = subckts[TOP]
     cores = [(instance, nodes) for instance, child, nodes in children(subckts, TOP) if child == CORE]
@@ -65,10 +66,12 @@ def probed_receiver(subckts):
         tokens = line.split()
         if tokens[0].lower() == instance:
             for side in ("p", "n"):
-                position = ports.index(f"src_{side}")
-                if nodes[position] != f"src_{side}":
-                    raise BenchError(f"{CORE} port src_{side} meets net {nodes[position]}")
-                tokens[1 + position] = f"srcq_{side}"
+                for port in (f"src_{side}", f"srcq_{side}"):
+                    if port not in ports:
+                        raise BenchError(f"{CORE} has no port {port}")
+                    if nodes[ports.index(port)] != f"src_{side}":
+                        raise BenchError(f"{CORE} port {port} meets net {nodes[ports.index(port)]}")
+                tokens[1 + ports.index(f"srcq_{side}")] = f"srcq_{side}"
         body.append(" ".join(tokens))
     return {"line": f".subckt {PROBED} {' '.join(top['ports'])} src_p src_n srcq_p srcq_n",
             "ports": top["ports"] + ["src_p", "src_n", "srcq_p", "srcq_n"], "body": body}
@@ -91,7 +94,8 @@ def core_devices(subckts):
                          for port, node in zip(ports, nodes)}
                 walk(model_name, path + [tokens[0].lower()], inner)
             else:
-                nets = [names.get(t.lower(), "_".join(path + [t.lower()])) for t in tokens[1:5]]
+                positional = [t.lower() for t in tokens if "=" not in t][1:-1]
+                nets = [names.get(t, "_".join(path + [t])) for t in positional]
                 found[".".join(path + [tokens[0].lower()])] = nets
 
     walk(CORE, [], {port: port for port in subckts[CORE]["ports"]})
@@ -104,8 +108,9 @@ def noise_grouping(subckts):
     """Part of the noise figure that each device of the model's decks belongs to.
 
     Core devices are placed by their nets, because extraction renames them: a device on the
-    quad's sources, gates, outputs or reference is the quad's, and one whose gate is the
-    quad reference and whose channel ends on a source node is a tail.
+    quad's switch-side sources, gates, outputs or reference is the quad's, and a transistor whose
+    gate is the quad reference and whose channel ends on a source node is a tail. Every other
+    device of the core (the LNTA, the transconductor, the shunt and their passives) is the RF part.
     """
     nets = core_devices(subckts)
 
@@ -120,12 +125,12 @@ def noise_grouping(subckts):
             path = ".".join(parts[2:-1])
             if path not in nets:
                 raise MeasureError(f"noise column for {device} matches no device of {CORE}")
-            drain, gate, source, _ = nets[path]
-            if gate == "ibn_quad" and {drain, source} & {"src_p", "src_n"}:
-                return "tail"
-            return "quad" if {drain, gate, source} & QUAD_NETS else "rf"
-        if block == "xnet":
-            return "quad" if parts[2] == "xquad" else "rf"
+            terminals = nets[path]
+            if len(terminals) == 4:
+                drain, gate, source, _ = terminals
+                if gate == "ibn_quad" and {drain, source} & {"srcq_p", "srcq_n"}:
+                    return "tail"
+            return "quad" if set(terminals) & QUAD_NETS else "rf"
         if block == "xlo":
             return "quad"
         if block in ("xbias", "xdac", "xloops"):

@@ -4,6 +4,10 @@ Magic writes every finger as its own device. Fingers with the same four nets (dr
 either order), model, size and junction geometry are one kit instance with m and mult both set to
 the count: m multiplies the device, and mult enters only the kit's mismatch, which scales with
 1/sqrt(l w mult). Summing the width into one finger instead changes the model's evaluation.
+
+Resistors and MIM caps keep Magic's lines, which already call the kit's subcircuits: a
+res_high_po of fixed width (two ends and the guard ring as its body, and l) and a cap_mim_m3_1
+(top plate first, then w and l). Each is checked against that form and never merged.
 """
 
 import argparse
@@ -17,6 +21,11 @@ MOS_MODEL = re.compile(r"sky130_fd_pr__[np]fet_\w+$", re.IGNORECASE)
 GEOMETRY = ("w", "l")
 JUNCTIONS = ("ad", "pd", "as", "ps")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?[a-zA-Z]*$")
+# kit passives by model, with their terminal count and the sizes that the line must give
+PASSIVES = {
+    re.compile(r"sky130_fd_pr__res_high_po_(0p35|0p69|1p41|2p85|5p73)$", re.IGNORECASE): (3, ("l",)),
+    re.compile(r"sky130_fd_pr__cap_mim_m3_[12]$", re.IGNORECASE): (2, ("w", "l")),
+}
 
 
 def device(line):
@@ -42,6 +51,25 @@ def device(line):
     drain, gate, source, body = (net.lower() for net in tokens[1:5])
     return {"name": tokens[0], "drain": drain, "gate": gate, "source": source, "body": body,
             "model": model, "parameters": parameters}
+
+
+def passive(line):
+    """Terminal nets of a kit resistor or MIM line in Magic's form; any other line fails."""
+    tokens = line.split()
+    positional = [t for t in tokens if "=" not in t]
+    model = positional[-1]
+    for pattern, (terminals, sizes) in PASSIVES.items():
+        if pattern.match(model):
+            break
+    else:
+        raise NetlistError(f"an element the merge does not know: {line}")
+    if len(positional) != terminals + 2 or positional != tokens[:terminals + 2]:
+        raise NetlistError(f"a {model} line needs {terminals} nets before its model: {line}")
+    parameters = dict(token.partition("=")[::2] for token in tokens[terminals + 2:])
+    missing = [key for key in sizes if not NUMBER.match(parameters.get(key, ""))]
+    if missing:
+        raise NetlistError(f"a {model} line without a size {', '.join(missing)}: {line}")
+    return [net.lower() for net in tokens[1:terminals + 1]]
 
 
 def group_key(finger):
@@ -75,11 +103,13 @@ def merge(text, cell, ports):
         kind = line[0].lower()
         if kind not in "xcr":
             raise NetlistError(f"an element the merge does not know: {line}")
-        finger = device(line)
+        finger = device(line) if kind == "x" else None
         if finger is None:
             kept.append(line)
-            positional = [t.lower() for t in line.split() if "=" not in t]
-            nets.update(positional[1:-1] if kind == "x" else positional[1:3])
+            if kind == "x":
+                nets.update(passive(line))
+            else:
+                nets.update(t.lower() for t in line.split()[1:3])
             continue
         nets.update((finger["drain"], finger["gate"], finger["source"], finger["body"]))
         groups.setdefault(group_key(finger), []).append(finger)

@@ -65,7 +65,8 @@ def test_capacitors_and_other_devices_pass_unchanged():
     lines, _, _ = merged()
     assert "C0 out_p vss 12.5f" in lines
     assert "C1 out_n w_n8395_n11594# 0.0764f" in lines
-    assert "X8 out_p vdd sky130_fd_pr__res_high_po_1p41 l=5" in lines
+    assert "X8 out_p vdd vss sky130_fd_pr__res_high_po_1p41 l=5" in lines
+    assert "X11 out_n in_p sky130_fd_pr__cap_mim_m3_1 l=20 w=25" in lines
 
 
 def test_schematic_ports_are_read_from_the_cell():
@@ -82,11 +83,33 @@ def test_schematic_ports_are_read_from_the_cell():
     ("X11 out_p in_p tail vss sky130_fd_pr__nfet_01v8_lvt ad=0.87 pd=6.29 as=0.87 ps=6.29 w=6 l=0.15 m=2",
      "already multiplied"),
     ("V1 out_p 0 1.8", "does not know"),
+    ("X12 out_p vdd sky130_fd_pr__res_high_po_1p41 l=5", "needs 3 nets"),
+    ("X12 out_p vdd vss sky130_fd_pr__res_high_po_1p41 w=1.41", "without a size l"),
+    ("X12 out_p vdd vss sky130_fd_pr__res_xhigh_po_1p41 l=5", "does not know"),
+    ("X12 out_n in_p vss sky130_fd_pr__cap_mim_m3_1 l=20 w=25", "needs 2 nets"),
+    ("X12 out_n in_p sky130_fd_pr__cap_mim_m3_1 l=20", "without a size w"),
+    ("X12 out_n in_p nokit_subcircuit l=20", "does not know"),
 ])
 def test_garbled_device_line_fails(line, message):
     text = (CASES / "fingers_magic.spice").read_text().replace("C0 out_p vss 12.5f", line)
     with pytest.raises(NetlistError, match=message):
         merged(text)
+
+
+def test_passives_are_kept_once_each_and_never_merged():
+    text = (CASES / "fingers_magic.spice").read_text()
+    text = text.replace("C0 out_p vss 12.5f", "X12 out_p vdd vss sky130_fd_pr__res_high_po_1p41 l=5")
+    lines, fingers, instances = merged(text)
+    resistors = [line for line in lines if line.endswith("sky130_fd_pr__res_high_po_1p41 l=5")]
+    assert len(resistors) == 2 and (fingers, instances) == (10, 6)
+    assert not any("m=" in line for line in resistors)
+
+
+def test_a_port_met_only_by_a_passive_is_found():
+    extraction.merge((CASES / "fingers_magic.spice").read_text(), "pair", PORTS[:-1] + ["vss"])
+    text = (CASES / "fingers_magic.spice").read_text().replace(
+        "X11 out_n in_p sky130_fd_pr__cap_mim_m3_1", "X11 out_n top_plate sky130_fd_pr__cap_mim_m3_1")
+    extraction.merge(text, "pair", PORTS + ["top_plate"])
 
 
 def test_missing_port_net_fails():
