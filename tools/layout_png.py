@@ -1,4 +1,4 @@
-"""Write doc/rf_core_layout.png from the built layout: the whole core, and the quad row enlarged.
+"""Write doc/rf_core_layout.png from the built layout: the whole core, and the quad and its loads enlarged.
 
 Run with make layout-png after make layout; the picture is generated, never drawn by hand.
 """
@@ -36,8 +36,8 @@ def main():
     top = layout.top_cell()
     whole = top.dbbox()
 
-    # the quad is the bottom row, centred on the differential axis
-    quad = db.DBox(-25.0, whole.bottom, 25.0, whole.bottom + 0.22 * whole.height())
+    # the quad and its loads are the two bottom rows, centred on the differential axis
+    quad = db.DBox(-30.0, whole.bottom, 30.0, whole.bottom + 0.09 * whole.height())
     upper = snapshot(GDS, whole, int(WIDTH * whole.height() / whole.width()))
     lower = snapshot(GDS, quad, int(WIDTH * quad.height() / quad.width()))
 
