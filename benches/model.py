@@ -122,8 +122,10 @@ def noise_grouping(subckts):
             return None
         block = parts[1]
         if block == "xcore":
-            path = ".".join(parts[2:-1])
-            if path not in nets:
+            # a kit device can hold subcircuits of its own, so the longest known path is taken
+            paths = [".".join(parts[2:end]) for end in range(len(parts) - 1, 2, -1)]
+            path = next((path for path in paths if path in nets), None)
+            if path is None:
                 raise MeasureError(f"noise column for {device} matches no device of {CORE}")
             terminals = nets[path]
             if len(terminals) == 4:

@@ -98,8 +98,10 @@ lappend rows [dict create devices [list \
     xcc1_p $mim cc1  gate_p - ln_p   - 0 \
     xcdiv  $mim cdiv gate_p - gate_n - 0 \
     xcc1_n $mim cc1  gate_n - ln_n   - 1 \
-] upper {} lower {
-    {ln_p ln_n} {gate_p gate_n}
+] upper {
+    {ln_p ln_n}
+} lower {
+    {gate_p gate_n}
 }]
 lappend rows [dict create devices [list \
     xrfb_d1 $r0 rfb vss - vss vss 0 \
@@ -583,23 +585,42 @@ foreach name $order {
 }
 
 # channel tracks on metal 3, rails across the whole core
-# a net's tracks in every row reach as far as its widest, so that risers always find an overlap
-set reach [dict create]
+# each track spans its stubs, and where the next track of its net down does not overlap it, the
+# track nearer the axis reaches out to the other, so that the riser between them stays clear of
+# the centred quad and mims and each net runs across only once
+set span [dict create]
+set overlap 12.0
 for {set r 0} {$r < [llength $rows]} {incr r} {
-    foreach side {upper lower} {
-        foreach net [concat {*}[dict get [lindex $rows $r] $side]] {
-            if {$net in $rails} continue
-            foreach pin [dict get $stubs $r,$net] {
-                set x [lindex $pin 0]
-                if {[dict exists $reach $net]} {
-                    lassign [dict get $reach $net] a b
-                    dict set reach $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    foreach net [concat {*}[dict get [lindex $rows $r] upper] {*}[dict get [lindex $rows $r] lower]] {
+        if {$net in $rails} continue
+        set xs [lmap pin [dict get $stubs $r,$net] {lindex $pin 0}]
+        dict set span $net $r [list [expr {[tcl::mathfunc::min {*}$xs] - 0.5}] [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]]
+    }
+}
+dict for {net spans} $span {
+    set previous {}
+    foreach r [lsort -integer [dict keys $spans]] {
+        if {$previous ne ""} {
+            lassign [dict get $spans $previous] a0 a1
+            lassign [dict get $spans $r] b0 b1
+            if {min($a1, $b1) - max($a0, $b0) < $overlap} {
+                set a_out [expr {max(abs($a0), abs($a1))}]
+                set b_out [expr {max(abs($b0), abs($b1))}]
+                lassign [expr {$a_out < $b_out ? [list $previous $r] : [list $r $previous]}] inner outer
+                lassign [dict get $spans $inner] i0 i1
+                lassign [dict get $spans $outer] o0 o1
+                if {$o0 + $o1 < 0} {
+                    lassign [list [expr {$o1 - $overlap}] $o1] c0 c1
                 } else {
-                    dict set reach $net [list $x $x]
+                    lassign [list $o0 [expr {$o0 + $overlap}]] c0 c1
                 }
+                dict set spans $inner [list [expr {min($i0, $c0)}] [expr {max($i1, $c1)}]]
+                dict set spans $outer [list [expr {min($o0, $c0)}] [expr {max($o1, $c1)}]]
             }
         }
+        set previous $r
     }
+    dict set span $net $spans
 }
 set core_left 0.0
 set core_right 0.0
@@ -610,7 +631,7 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
 }
 set tracks [dict create]
 proc channel {row levels start direction} {
-    global stubs rails stub_width track_space tracks reach core_left core_right
+    global stubs rails stub_width track_space tracks span core_left core_right
     set edge $start
     foreach level $levels {
         set width [width_of $level]
@@ -628,12 +649,10 @@ proc channel {row levels start direction} {
                 set x0 [expr {min([tcl::mathfunc::min {*}$xs] - 0.5, $core_left)}]
                 set x1 [expr {max([tcl::mathfunc::max {*}$xs] + 0.5, $core_right)}]
             } else {
-                lassign [dict get $reach $net] x0 x1
-                set x0 [expr {$x0 - 0.5}]
-                set x1 [expr {$x1 + 0.5}]
+                lassign [dict get $span $net $row] x0 x1
             }
-            foreach span $spans {
-                lassign $span other a b
+            foreach taken $spans {
+                lassign $taken other a b
                 if {$x0 < $b + 0.5 && $x1 > $a - 0.5} {
                     error "tracks of $net and $other overlap in row $row"
                 }
@@ -682,7 +701,8 @@ dict for {net levels} $tracks {
 set risers {}
 foreach link [lsort -real -index 0 $links] {
     lassign $link length net lo hi y0 y1 ya wa yb wb
-    set count [expr {max(1, int(ceil($length / $riser_pitch)))}]
+    # one riser a link for signals, to keep their capacitance down
+    set count [expr {$net in $rails || $net in $wide ? max(1, int(ceil($length / $riser_pitch))) : 1}]
     for {set k 0} {$k < $count} {incr k} {
         set want [expr {$lo + ($k + 0.5) * $length / $count}]
         set placed 0

@@ -180,6 +180,7 @@ def grouping():
     ("xdut.xcore.x4.msky130_fd_pr__nfet_01v8", "quad"),
     ("xdut.xcore.xinner.x5.msky130_fd_pr__nfet_01v8", "tail"),
     ("xdut.xcore.x6.rhrpoly_5p73", "quad"),
+    ("xdut.xcore.x6.x0.rbody", "quad"),
     ("xdut.xcore.x7.msky130_fd_pr__nfet_01v8_lvt", "rf"),
     ("xdut.xcore.x8.rs1", "rf"),
     ("xdut.xlo.xm1.msky130_fd_pr__nfet_01v8", "quad"),
