@@ -1243,3 +1243,87 @@ slightly more than the strobe, which the bench takes straight from its bridge. T
 (``signoff sim signoff/squall_rx.toml sequencer``) checks that no strobe rises fewer than SETTLE
 periods after test_en or after a code change, with test_en rising at seven phases of the clock, and
 reads 64.10 to 64.90 periods from test_en to the first strobe.
+
+Whole signal path drawn
+-----------------------
+
+rf_core holds the whole signal path from rf_p and rf_n to if_p and if_n: the input MIMs, both
+feedback resistors of each LNTA side, Cc1 and the MIM across the Gm gates, the Gm self-bias
+resistors, Cc2, the gain shunt with its sense resistors, and the quad with its loads. Only the balun
+stays outside, as a bench part. The sizes are those of the block schematics, which the core's own
+schematic instantiates, so the block benches and the core share one set of values. Two changes came
+with the drawing:
+
+* Magic's MIM generator stops at 30 um a side, so each input cap is two units of 26.65 by 30 um and
+  each Cc2 three units of 22.2 by 30 um. The extra perimeter adds 0.4 % and 0.6 % of capacitance.
+* The resistors are the kit's fixed-width models (res_high_po_5p73, _2p85, _1p41, _0p69) in the
+  schematics too, because that is what Magic extracts and what the extracted view simulates.
+
+The quad's sources are two port pairs of the core, src_p and src_n on the Cc2 side and srcq_p and
+srcq_n on the switches' side. squall_rx joins each pair, and the model bench splits them again to
+place its ammeters.
+
+Placement
+   Every row is centred on the differential axis, with the p side on the left. From the top, the rows
+   are the input MIMs, the stage 1 resistors, the stage 2 resistors, Cc1 with the cap across the gates,
+   the self-bias resistors, the sense resistors, the two header rows, the LNTA and Gm inverters, the gain
+   shunt, Cc2, the quad and the quad loads. Each resistor pair sits side by side between two dummies of
+   its own size, whose ends are tied to their guard ring. The quad loads are placed p, n, n, p. Each
+   MIM pair sits side by side in one row.
+
+   A MIM's bottom plate is on its low-impedance side: the balun for the input caps, the LNTA output
+   for Cc1 and the quad source for Cc2. No via may sit under a cap, so the bottom plate is reached
+   through a metal 3 tab past its edge, and the top plate through a metal 4 strip to a pad past the
+   bottom plate.
+
+Routing
+   The two feedback resistors of a stage sit in separate rows, so in1 and ln never share a channel
+   and in1 and s1 meet only at their resistor. Each signal net crosses the core once: where the next
+   track of a net down the core does not overlap, the track nearer the axis reaches out to the other,
+   and one riser joins them there, clear of the centred MIMs and quad. Rails and header nets keep a
+   riser every 30 um.
+
+   The first routing carried each signal track across its whole net in every row, with a riser every
+   30 um. It put 32 fF between in1_p and s1_p (11.4 fF with the transistors alone drawn) and 91 fF
+   from in1_p to vss, and rx_tran read 16.88 dB at tt and 13.95 dB at ss_hot, with s11 at -10.79 and
+   -10.17 dB (``signoff sim signoff/squall_rx.toml rx_tran s11 --corner tt,ss_hot`` on commit
+   261aa5c). The routing above brought in1_p to s1_p back to 11.5 fF and in1_p to vss to 46 fF.
+
+Checks
+   ``signoff extract signoff/rf_core.toml rf_core`` matches the schematic, and both DRC decks read
+   zero. Magic's netlist holds 1179 fingers, which the merged view keeps as 50 MOS instances beside
+   22 resistors (10 of them dummies) and 13 MIM units. The layout fault body_leg_contacts is still
+   caught by LVS.
+
+   Magic books a capacitance between the two plates of every MIM on top of the kit's device: 146 fF
+   across the input caps of a side, 181 fF across Cc2, 30 fF across Cc1 and 8 fF across the cap
+   between the gates, about 4.5 % of each cap and 8 % of Cc1. The view keeps it as extracted. Whether
+   it counts the MIM dielectric a second time was not checked.
+
+Cost of the drawn passives
+   The figures below come from ``signoff sim signoff/squall_rx.toml rx_tran s11 model --corner
+   tt,ss_hot -j 2`` with ``MODEL_JOBS=1``, run once on commit d94800f (transistors drawn, passives as
+   schematic with estimated wire loads) and once on commit d546f2e (whole path drawn). No stage was
+   re-centred between them. The model figures are at code 15.
+
+   ==============================  ======  ======  ======  ======  ======  ======
+   Figure                          tt                      ss_hot
+   ------------------------------  ----------------------  ----------------------
+   \                               Before  After   Change  Before  After   Change
+   ==============================  ======  ======  ======  ======  ======  ======
+   cg_code15, rx_tran (dB)         19.60   18.74   -0.86   17.66   16.64   -1.02
+   s11 (dB)                        -14.69  -13.61  +1.07   -13.72  -12.79  +0.93
+   nf_dsb, model (dB)              6.27    6.43    +0.17   7.79    8.07    +0.28
+   iip3, model (dBm)               -13.46  -13.30  +0.16   -11.90  -11.73  +0.17
+   a_rf, balun and LNTA (dB)       23.12   22.54   -0.58   21.45   20.84   -0.61
+   Cc1 divider (dB)                -11.27  -11.15  +0.12   -10.60  -10.51  +0.09
+   Gm transconductance (mS)        14.62   14.47   -0.15   11.75   11.62   -0.12
+   Current share to the quad       0.649   0.624   -0.025  0.644   0.611   -0.033
+   Static IF transimpedance (ohm)  439.5   439.5   0.0     507.4   507.3   -0.1
+   ==============================  ======  ======  ======  ======  ======  ======
+
+   The loss is in the LNTA (0.6 dB) and in the share of the Gm current that reaches the quad
+   (0.3 to 0.5 dB), which the capacitance on gm and on the Cc2 bottom plates takes. The model still
+   agrees with the transistors (0.37 dB at tt, 0.27 dB at ss_hot). nf_dsb at ss_hot reads 8.07 dB
+   against the specification's 8 dB, so the drawn path misses that row until the gain is centred on
+   it.
