@@ -6,8 +6,8 @@ rf_core input match through the balun from 2.40 to 2.48 GHz, gain shunt off and 
 
 vsupply vdd 0 {vdd}
 xcore rf_p rf_n in1_p in1_n s1_p s1_n ln_p ln_n gate_p gate_n gm_p gm_n src_p src_n src_p src_n
-+ lob_p lob_n if_p if_n vgate sense hg_lnta1 hg_lnta2 hg_gm ibn_quad vdd 0 rf_core
-xloops ibp_lnta1 ibp_lnta2 ibp_gm hg_lnta1 hg_lnta2 hg_gm vdd 0 header_loops
++ lob_p lob_n if_p if_n vgate sense hg_lnta1 hg_lnta2 hg_gm hg_gm hdr_lnta1 hdr_lnta2 hdr_gm ibn_quad vdd 0 rf_core
+xloops ibp_lnta1 ibp_lnta2 ibp_gm hg_lnta1 hg_lnta2 hg_gm hg_gm hdr_lnta1 hdr_lnta2 hdr_gm vdd 0 header_loops
 
 vrf rf_emf 0 dc 0 ac 1
 rrf rf_emf port 50

@@ -1,6 +1,6 @@
 * header_loops: gate drive of the lnta and transconductor headers
 
-.subckt header_loops ibp_lnta1 ibp_lnta2 ibp_gm hg_lnta1 hg_lnta2 hg_gm vdd vss
+.subckt header_loops ibp_lnta1 ibp_lnta2 ibp_gm hg_lnta1 hg_lnta2 hg_gm hi_gm hd_lnta1 hd_lnta2 hd_gm vdd vss
 xlnta1 ibp_lnta1 hg_lnta1 rep_lnta1 vdd vss header_loop_lnta1
 xlnta2 ibp_lnta2 hg_lnta2 rep_lnta1 vdd vss header_loop_lnta2
 xgm ibp_gm hg_gm vdd vss header_loop_gm

@@ -149,8 +149,8 @@ lappend rows [dict create devices [list \
     xlnta_xmp2_p   $pvt mp2   ln_p      s1_p      hdr2  hdr2 0 \
     xgm_xmp_p      $pvt mp    gm_p      gate_p    head  head 0 \
     xgm_xmn_p      $nvt mn    gm_p      gate_p    vss   vss  0 \
-    xgm_xminj_p    $pvt minj  gate_p    hg_gm    vdd   vdd  0 \
-    xgm_xminj_n    $pvt minj  gate_n    hg_gm    vdd   vdd  1 \
+    xgm_xminj_p    $pvt minj  gate_p    hi_gm    vdd   vdd  0 \
+    xgm_xminj_n    $pvt minj  gate_n    hi_gm    vdd   vdd  1 \
     xgm_xmn_n      $nvt mn    gm_n      gate_n    vss   vss  1 \
     xgm_xmp_n      $pvt mp    gm_n      gate_n    head  head 1 \
     xlnta_xmp2_n   $pvt mp2   ln_n      s1_n      hdr2  hdr2 1 \
@@ -160,7 +160,7 @@ lappend rows [dict create devices [list \
 ] upper {
     {ln_p ln_n} {gm_p} {gm_n} {s1_p s1_n} {vdd}
 } lower {
-    {in1_p in1_n} {gate_p gate_n} {hg_gm} {hdr1} {hdr2} {head} {vss}
+    {in1_p in1_n} {gate_p gate_n} {hi_gm} {hdr1} {hdr2} {head} {vss}
 }]
 # drain and source straps share a height, so the shunt's two ends take opposite channels
 lappend rows [dict create devices [list \
@@ -223,7 +223,7 @@ set wide {hdr1 hdr2 head}
 set quiet {mdum msw}
 
 set ports {rf_p rf_n in1_p in1_n s1_p s1_n ln_p ln_n gate_p gate_n gm_p gm_n src_p src_n srcq_p srcq_n
-    lob_p lob_n if_p if_n vgate sense hg_lnta1 hg_lnta2 hg_gm ibn_quad vdd vss}
+    lob_p lob_n if_p if_n vgate sense hg_lnta1 hg_lnta2 hg_gm hi_gm hdr1 hdr2 head ibn_quad vdd vss}
 
 proc grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]

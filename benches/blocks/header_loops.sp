@@ -15,7 +15,7 @@ xref_dac ibp_dac ibp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=
 
 * loops on their own ammeter
 vloops vdd vdd_loops 0
-xloops ibp1 ibp2 ibp_gm hg1 hg2 hg_gm vdd_loops vss header_loops
+xloops ibp1 ibp2 ibp_gm hg1 hg2 hg_gm hg_gm hdr1 hdr2 head vdd_loops vss header_loops
 
 * 50 ohm port and balun
 vsrc src 0 dc 0
@@ -25,8 +25,8 @@ cwire_rf_p rf_p 0 60f
 cwire_rf_n rf_n 0 60f
 
 * stages and their loads, code 15
-xlnta rf_p rf_n ln_p ln_n hg1 hg2 vdd vss lnta
-xgm ln_p ln_n gm_p gm_n src_p src_n hg_gm vdd vss transconductor
+xlnta rf_p rf_n ln_p ln_n hg1 hg2 hdr1 hdr2 vdd vss lnta
+xgm ln_p ln_n gm_p gm_n src_p src_n hg_gm hg_gm head vdd vss transconductor
 xshunt gm_p gm_n vss sense vss gain_shunt
 xquad src_p src_n lob_p lob_n if_p if_n ibn_quad vdd vss quad
 xif_load if_p if_n if_load
@@ -70,9 +70,9 @@ let ref_gm_ua = 1e6 * i(vref_gm)
 let gate_lnta1_v = v(hg1)
 let gate_lnta2_v = v(hg2)
 let gate_gm_v = v(hg_gm)
-let vds_lnta1_v = v(vdd) - v(xlnta.xdevices.hdr1)
-let vds_lnta2_v = v(vdd) - v(xlnta.xdevices.hdr2)
-let vds_gm_v = v(vdd) - v(xgm.xdevices.head)
+let vds_lnta1_v = v(vdd) - v(hdr1)
+let vds_lnta2_v = v(vdd) - v(hdr2)
+let vds_gm_v = v(vdd) - v(head)
 let loops_ua = 1e6 * i(vloops)
 let gm_out_v = v(gm_p)
 let const.op_lnta1 = ratio_lnta1
