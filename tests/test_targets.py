@@ -9,14 +9,18 @@ targets = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(targets)
 
 
+def printout(folder, corner, bench, name, text):
+    path = folder / corner / "spec" / bench / corner
+    path.mkdir(parents=True, exist_ok=True)
+    (path / name).write_text(text)
+
+
 def write_run(folder, corner, cg=18.0, nf=6.5, iip3=-13.0, phased=-12.5, inphase=-13.0, s11=-12.0,
               power=23.5):
-    (folder / f"{corner}.log").write_text(
-        "signoff 1.6c\n"
-        f"rx_tran {corner}: rf_port_mv=2.9, cg_db={cg}, power_mw={power}\n"
-        f"s11 {corner}: s11_db={s11}\n"
-        f"model {corner}: nf_dsb_db={nf}, iip3_dbm={iip3}, iip3_phased_dbm={phased},"
-        f" iip3_inphase_dbm={inphase}\n")
+    printout(folder, corner, "rx_tran", "post.log", f"rf_port_mv = 2.9\ncg_db = {cg}\npower_mw = {power}\n")
+    printout(folder, corner, "s11", "run.log", f"No. of Data Rows : 17\ns11_db = {s11}\n")
+    printout(folder, corner, "model", "command.log",
+             f"nf_dsb_db = {nf}\niip3_dbm = {iip3}\niip3_phased_dbm = {phased}\niip3_inphase_dbm = {inphase}\n")
 
 
 def test_every_target_met(tmp_path, capsys):
@@ -54,10 +58,15 @@ def test_factor_and_sign_slips_are_misses(tmp_path, capsys):
 
 def test_missing_and_garbled_runs_fail(tmp_path, capsys):
     write_run(tmp_path, "tt")
-    (tmp_path / "ss_cold.log").write_text("rx_tran ss_cold: cg_db=nan\nmodel ss_cold: nf_dsb_db=x\n")
+    write_run(tmp_path, "ss_cold")
+    printout(tmp_path, "ss_cold", "rx_tran", "post.log", "cg_db = nan\npower_mw = 15\n")
+    printout(tmp_path, "ss_cold", "model", "command.log", "nf_dsb_db = x\nnf_dsb_db = 6\n")
+    printout(tmp_path, "ss_cold", "s11", "run.log", "s11_db = -12\n")
 
     assert targets.main([str(tmp_path), "tt", "ss_cold", "ff_cold"]) == 1
     out = capsys.readouterr().out
-    assert "ss_cold rx_tran:" in out
-    assert "ff_cold rx_tran: no log" in out
+    assert "ss_cold rx_tran: cg_db is nan" in out
+    assert "ss_cold model: 2 lines of nf_dsb_db" in out
+    assert "ss_cold model: 0 lines of iip3_dbm" in out
+    assert "ff_cold rx_tran: no printout" in out
     assert "failed" in out

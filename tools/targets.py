@@ -1,13 +1,9 @@
 """Table of the centring targets at the four corners and three crossings, from the logs of make targets."""
 
 import argparse
-import os
+import math
 import sys
 from pathlib import Path
-
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-
-from squall.result_line import ResultLineError, read_figures  # noqa: E402
 
 # name, bench, figure, low, high, format
 TARGETS = (
@@ -20,6 +16,8 @@ TARGETS = (
     ("power (mW)", "rx_tran", "power_mw", None, 25.0),
 )
 POWER_CORNER = "tt"
+# the file in which each bench prints its figures as "name = value", below the run's own folder
+PRINTOUTS = {"rx_tran": "post.log", "s11": "run.log", "model": "command.log"}
 
 
 class RunError(Exception):
@@ -27,11 +25,25 @@ class RunError(Exception):
 
 
 def figure(folder, corner, bench, key):
-    log = os.path.join(folder, f"{corner}.log")
+    log = Path(folder) / corner / "spec" / bench / corner / PRINTOUTS[bench]
     try:
-        return read_figures(log, bench, corner, None, [key])[key]
-    except ResultLineError as error:
-        raise RunError(f"{corner} {bench}: {error}") from None
+        text = log.read_text()
+    except OSError:
+        raise RunError(f"{corner} {bench}: no printout {log}") from None
+    values = []
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.strip() == key:
+            values.append(value.strip())
+    if len(values) != 1:
+        raise RunError(f"{corner} {bench}: {len(values)} lines of {key} in {log}")
+    try:
+        number = float(values[0])
+    except ValueError:
+        raise RunError(f"{corner} {bench}: {key} is not a number in {log}") from None
+    if not math.isfinite(number):
+        raise RunError(f"{corner} {bench}: {key} is {values[0]} in {log}")
+    return number
 
 
 def misses(value, low, high):
