@@ -7,8 +7,8 @@ rf_core input match through the balun from 2.40 to 2.48 GHz, gain shunt off and 
 
 vsupply vdd 0 {vdd}
 xcore in1_p in1_n s1_p s1_n ln_p ln_n gate_p gate_n gm_p gm_n src_p src_n lob_p lob_n if_p if_n
-+ hg_lnta1 hg_lnta2 hg_gm ibn_quad vdd 0 rf_core
-xloops ibp_lnta1 ibp_lnta2 ibp_gm hg_lnta1 hg_lnta2 hg_gm vdd 0 header_loops
++ hg_lnta1 hg_lnta2 hg_gm hi_gm hdr1 hdr2 head ibn_quad vdd 0 rf_core
+xloops ibp_lnta1 ibp_lnta2 ibp_gm hg_lnta1 hg_lnta2 hg_gm hi_gm hdr1 hdr2 head vdd 0 header_loops
 xnet rf_p rf_n in1_p in1_n s1_p s1_n ln_p ln_n gate_p gate_n gm_p gm_n src_p src_n if_p if_n
 + vgate sense vdd 0 rf_passives
 

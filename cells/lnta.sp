@@ -1,5 +1,5 @@
-.subckt lnta rf_p rf_n out_p out_n hg1 hg2 vdd vss
-xdevices in1_p in1_n s1_p s1_n out_p out_n hg1 hg2 vdd vss lnta_devices
+.subckt lnta rf_p rf_n out_p out_n hg1 hg2 hdr1 hdr2 vdd vss
+xdevices in1_p in1_n s1_p s1_n out_p out_n hg1 hg2 hdr1 hdr2 vdd vss lnta_devices
 xpassives rf_p rf_n in1_p in1_n s1_p s1_n out_p out_n vss lnta_passives
 
 * estimated wire loads, stage to stage within each half
@@ -12,7 +12,7 @@ cwire_out_p out_p vss 20f
 cwire_out_n out_n vss 20f
 .ends lnta
 
-.subckt lnta_devices in1_p in1_n s1_p s1_n out_p out_n hg1 hg2 vdd vss
+.subckt lnta_devices in1_p in1_n s1_p s1_n out_p out_n hg1 hg2 hdr1 hdr2 vdd vss
 
 * stage 1 header
 * 187 times a 10/0.5 reference, 3.7 mA at tt, for the noise at ss_hot

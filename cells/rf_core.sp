@@ -4,8 +4,8 @@
 .include quad.sp
 
 .subckt rf_core in1_p in1_n s1_p s1_n ln_p ln_n gate_p gate_n gm_p gm_n src_p src_n lob_p lob_n if_p if_n
-+ hg_lnta1 hg_lnta2 hg_gm ibn_quad vdd vss
-xlnta in1_p in1_n s1_p s1_n ln_p ln_n hg_lnta1 hg_lnta2 vdd vss lnta_devices
-xgm gate_p gate_n gm_p gm_n hg_gm vdd vss transconductor_devices
++ hg_lnta1 hg_lnta2 hg_gm hi_gm hdr1 hdr2 head ibn_quad vdd vss
+xlnta in1_p in1_n s1_p s1_n ln_p ln_n hg_lnta1 hg_lnta2 hdr1 hdr2 vdd vss lnta_devices
+xgm gate_p gate_n gm_p gm_n hg_gm hi_gm head vdd vss transconductor_devices
 xquad src_p src_n lob_p lob_n if_p if_n ibn_quad vss quad_devices
 .ends rf_core

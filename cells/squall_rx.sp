@@ -8,12 +8,12 @@
 
 .subckt squall_rx rf_p rf_n lo_p lo_n if_p if_n gain3 gain2 gain1 gain0 vdd vss
 xcore in1_p in1_n s1_p s1_n ln_p ln_n gate_p gate_n gm_p gm_n src_p src_n lob_p lob_n if_p if_n
-+ hg_lnta1 hg_lnta2 hg_gm ibn_quad vdd vss rf_core
++ hg_lnta1 hg_lnta2 hg_gm hi_gm hdr1 hdr2 head ibn_quad vdd vss rf_core
 xnet rf_p rf_n in1_p in1_n s1_p s1_n ln_p ln_n gate_p gate_n gm_p gm_n src_p src_n if_p if_n vgate sense vdd vss
 + rf_passives
 xlo lo_p lo_n lo_cm lob_p lob_n ibn_lo vdd vss lo_buffer
 xdac gain3 gain2 gain1 gain0 vgate sense ibp_dac vdd vss dac
-xloops ibp_lnta1 ibp_lnta2 ibp_gm hg_lnta1 hg_lnta2 hg_gm vdd vss header_loops
+xloops ibp_lnta1 ibp_lnta2 ibp_gm hg_lnta1 hg_lnta2 hg_gm hi_gm hdr1 hdr2 head vdd vss header_loops
 xbias ibp_lnta1 ibp_lnta2 ibp_gm ibp_dac ibn_quad ibn_lo lo_cm vdd vss bias
 
 * estimated wire loads, pads to core and lo buffer to quad

@@ -1,7 +1,7 @@
 * transconductor: inverter pair with level-shifted self-bias, shared header
 
-.subckt transconductor in_p in_n out_p out_n src_p src_n hg vdd vss
-xdevices gate_p gate_n out_p out_n hg vdd vss transconductor_devices
+.subckt transconductor in_p in_n out_p out_n src_p src_n hg hi head vdd vss
+xdevices gate_p gate_n out_p out_n hg hi head vdd vss transconductor_devices
 xpassives in_p in_n gate_p gate_n out_p out_n src_p src_n vss transconductor_passives
 
 * estimated wire loads, gm outputs to the shunt and the quad
@@ -12,7 +12,7 @@ cwire_src_p src_p vss 20f
 cwire_src_n src_n vss 20f
 .ends transconductor
 
-.subckt transconductor_devices gate_p gate_n out_p out_n hg vdd vss
+.subckt transconductor_devices gate_p gate_n out_p out_n hg hi head vdd vss
 
 * header
 * 170 times a 10/0.5 reference, 3.35 mA at tt, so the quad's noise is referred through more signal current
@@ -31,8 +31,8 @@ xmp_n out_n gate_n head head sky130_fd_pr__pfet_01v8_lvt w=264 l=0.35 nf=44 ad=3
 
 * level-shift injectors
 * about 10 uA through the 25 kohm feedback resistor holds each gate near 0.32 V above its output
-xminj_p gate_p hg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xminj_n gate_n hg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xminj_p gate_p hi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xminj_n gate_n hi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends transconductor_devices
 
 .subckt transconductor_passives in_p in_n gate_p gate_n out_p out_n src_p src_n vss

@@ -163,120 +163,149 @@ Output resistance of lo_cm
 Header loops
 ------------
 
-Each of the three PMOS headers (LNTA stage 1, LNTA stage 2 and the transconductor) has its gate
-driven by an error amplifier in ``cells/header_loops.sp``. A replica header on the same gate, 1/N of
-the main one, feeds a replica of the stage's inverter pair at 1/N. The replica NMOS is compared with a
-reference NMOS of the same size, which takes the bias sink current through a PMOS mirror. At balance
-the replica carries the reference current, and because the replica stack sits at the stage's node
-voltages the stage carries N times that current whatever the voltage across its header. The loop
-replaces a plain diode reference, which at the slow corners passed only 61 to 75 % of each header's
-ratio.
+Each of the three PMOS headers (LNTA stage 1, LNTA stage 2 and the transconductor) takes its gate
+from a loop in ``header_loops``. Beside each header sits a PMOS reference of the header's own
+geometry (pfet_01v8_lvt, L = 0.5 um, four fingers of 6 um) with its gate on the header gate and its
+source on vdd, and the bias sink current enters the reference's drain. An error amplifier compares
+the reference's drain with the header's drain, which it senses on a gate, and drives the header gate
+until the two are equal. The reference then carries the bias current at the header's own vgs and
+vds, so the header carries its finger ratio times the bias current whether it is saturated or in
+triode.
 
 .. list-table::
    :header-rows: 1
 
    * - Loop
      - Header
-     - Replica header
-     - Replica PMOS and NMOS
-     - Reference current at tt
+     - Ratio
+     - Bias sink at tt (uA)
+     - Stage current at tt (mA)
    * - Stage 1
-     - 1872/0.5
-     - 4.85/0.5
-     - 1.6/0.35, 1.19/0.15
-     - 10.3 uA, half the bias sink
+     - 1872/0.5, 312 fingers
+     - 78
+     - 47.6
+     - 3.71
    * - Stage 2
-     - 660/0.5
-     - 4.85/0.5
-     - 2.85/0.35, 1.21/0.15
-     - 10.3 uA, half the bias sink
+     - 660/0.5, 110 fingers
+     - 27.5
+     - 51.0
+     - 1.40
    * - Transconductor
-     - 1704/0.5
-     - 10.2/0.5
-     - 4/0.35, 0.97/0.15
-     - 20.5 uA and a 3.7 uA level shift
+     - 1704/0.5, 284 fingers
+     - 71
+     - 47.2
+     - 3.35
 
-The ratio of each stage is its header width over 10 um (187.2, 66 and 170.4) times the bias sink
-current. The replica widths are not exact fractions of the stage's. They were set in simulation so
-that each replica's header node sits at the stage's, which decides the ratio once the header is in
-triode, and so that the ratio is centred at tt. Stage 2 is DC-coupled from stage 1, so its replica PMOS takes its gate from the stage 1
-replica, as the stage does. The transconductor's gate sits about 0.33 V above its output at tt through
-its injectors, so its replica and reference each carry a level-shift resistor (205 um of 0.69 um
-poly).
+The bias sinks in ``bias`` are 18, 19.4 and 17.8 um wide (L = 1 um, four fingers), which keeps the
+stage currents at tt where the earlier references had them. The reference has four fingers and not
+two, because two gave 2.9 to 4.6 % of ratio sigma over 20 mismatch samples at tt, at 72 uA less supply
+current. A bench that feeds the bias pins from ideal sources must use the currents at tt above,
+not the 20 uA of the earlier references.
 
-The amplifier is a symmetrical OTA with a 10 uA PMOS input pair, low-voltage cascode mirrors and a
-short poly resistor in series with the header gate. The header's own gate capacitance sets the dominant pole,
-so no compensation capacitor is used. The cascodes hold the two drains of each mirror together,
-because the output swings over most of the supply and a plain mirror then gave about 4 mV of offset
-and 7 % of ratio error at tt. The gate is in range while the four output devices of the amplifier
-stay in saturation, and ``header_loops`` prints the smallest margin as ``headroom_*_mv``.
+Amplifier
+   A folded cascode with an NMOS input pair (40/2), because both inputs sit between 0.06 and 0.86 V
+   below vdd. The tail carries 2.5 uA. The PMOS sources (16/6) are long and the NMOS mirror is
+   cascoded, because the amplifier's offset enters through the header's vds and, with the header in
+   triode at ss_rc_low (63 mV across the transconductor's), each millivolt moves the ratio by about
+   1.6 %. The three amplifiers share a bias of their own, about 10 uA from a 280 um by 0.69 um poly
+   resistor into an NMOS diode. It is not mirrored from the bias pins, since every pin's current must
+   reach its reference. The remaining error between the two drains is 0.18 to 1.05 mV over
+   the seven conditions. The gate is in range while the amplifier's four output devices stay in
+   saturation, and ``header_loops`` prints the smallest margin as ``headroom_*_mv``.
+
+Compensation
+   The loop has two high-impedance nodes, the reference drain and the header gate. A 25 by 25 um MIM
+   (about 1.3 pF) from the gate to the reference drain splits them. The crossover is then set by the
+   amplifier's gm and the MIM, and the header's gate capacitance places the second pole above it.
+   With the header in triode the reference's own gain falls by more than 30 dB, which lowers the
+   crossover at ss_rc_low but leaves the margin. The crossover therefore still moves, from 36 kHz
+   (transconductor, ss_rc_low) to 4.3 MHz (stage 2, ff_cold), while the phase margin stays between
+   58 and 90 degrees. A short poly resistor in series with each gate is
+   where ``stability`` breaks the loop.
+
+Injector gate
+   The transconductor's level-shift injectors (xminj_p and xminj_n, 5/0.5) take their gate from
+   hi_gm, a 10/0.5 PMOS diode carrying about 17 uA from the amplifier bias. They carry 10.9 uA at
+   tt and 7.5 to 15.7 uA over the seven conditions, and the transconductor output sits at
+   0.35 to 0.62 V.
+
+Replica loops
+   The loops that these replace compared a scaled replica of each stage's inverter NMOS with a
+   reference NMOS fed from the bias. They held the ratio at the corners (0.90 to 1.05), but were
+   dropped for three reasons. Their replica and reference NMOS (about 1.2/0.15) were too small to
+   match, so the ratio spread over mismatch was about ten times that of a diode mirror (table below).
+   The injectors hung on the header gate and carried 38 to 42 uA at ss_rc_low, where the gate is pulled
+   low, so the transconductor output fell and its NMOS left saturation. The loop gain moved by about
+   20 dB between ss_rc_low and ff_cold.
 
 Results
    ``signoff sim`` of ``header_loops`` on the schematic, through ``benches/blocks/blocks.toml`` at the
-   four corners and ``benches/crossings.toml`` at the three crossings. The ratio is the header current
-   over its ratio times the bias sink current. The loops' current includes the three 20 uA bias sink
-   currents that the loops' diodes take.
+   four corners and ``benches/crossings.toml`` at the three crossings. The stage current is given
+   against its ratio times the current at its bias pin. The loops' current includes the three bias
+   sink currents, which pass through the references.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Ratio, stage 1, stage 2, Gm
+     - Stage current and ratio times bias (mA), stage 1, stage 2, Gm
      - Gate (V)
      - Header vds (V)
-     - Gate headroom (mV)
+     - Amplifier headroom (mV)
      - Loops (uA)
    * - tt
-     - 0.986, 0.987, 1.030
-     - 1.206, 1.210, 1.199
-     - 0.503, 0.585, 0.453
-     - 73, 73, 80
-     - 220
+     - 3.713 (3.712), 1.402 (1.402), 3.351 (3.350)
+     - 1.208, 1.203, 1.207
+     - 0.505, 0.576, 0.467
+     - 77, 77, 77
+     - 202
    * - ss_cold
-     - 1.025, 1.014, 0.962
-     - 0.863, 0.874, 0.863
-     - 0.169, 0.233, 0.146
-     - 88, 87, 111
-     - 141
+     - 2.801 (2.786), 1.058 (1.053), 2.528 (2.514)
+     - 0.863, 0.865, 0.854
+     - 0.168, 0.223, 0.136
+     - 81, 81, 82
+     - 149
    * - ss_hot
-     - 0.995, 0.996, 1.034
-     - 1.025, 1.033, 1.014
-     - 0.301, 0.388, 0.250
-     - 82, 81, 102
-     - 189
+     - 3.476 (3.460), 1.317 (1.312), 3.141 (3.120)
+     - 1.024, 1.022, 1.020
+     - 0.299, 0.375, 0.259
+     - 77, 77, 77
+     - 177
    * - ff_cold
-     - 0.979, 0.980, 1.009
-     - 1.396, 1.399, 1.390
-     - 0.725, 0.802, 0.668
-     - 78, 78, 79
-     - 257
+     - 4.137 (4.151), 1.558 (1.563), 3.739 (3.752)
+     - 1.400, 1.396, 1.398
+     - 0.731, 0.798, 0.683
+     - 75, 75, 75
+     - 240
    * - ff_hot_low
-     - 0.966, 0.970, 1.045
-     - 1.169, 1.174, 1.151
-     - 0.480, 0.583, 0.402
-     - 43, 38, 58
-     - 287
+     - 4.877 (4.888), 1.844 (1.848), 4.404 (4.413)
+     - 1.168, 1.163, 1.166
+     - 0.478, 0.568, 0.428
+     - 64, 69, 66
+     - 250
    * - ss_rc_low
-     - 1.025, 1.022, 0.898
-     - 0.785, 0.826, 0.791
-     - 0.102, 0.175, 0.090
-     - 115, 114, 148
-     - 194
+     - 4.056 (4.038), 1.532 (1.525), 3.660 (3.644)
+     - 0.783, 0.814, 0.717
+     - 0.100, 0.164, 0.063
+     - 83, 82, 86
+     - 210
    * - ff_rc_high
-     - 0.969, 0.969, 0.988
-     - 1.435, 1.438, 1.431
-     - 0.795, 0.861, 0.746
-     - 71, 71, 72
-     - 182
+     - 2.873 (2.885), 1.082 (1.087), 2.597 (2.607)
+     - 1.439, 1.435, 1.437
+     - 0.801, 0.858, 0.757
+     - 73, 73, 73
+     - 173
 
 Start-up
    The same bench ramps the supply over 1 us from all nodes at zero and reads each ratio after 30 us.
-   It ends within 0.1 % of the operating point at all seven conditions. The bias start-up itself is
-   unchanged and ``startup`` passes at the four corners (settling at most 0.13 us, at ss_cold).
+   It ends within 0.37 % of the operating point at all seven conditions. ``startup`` passes at
+   the four corners (settling at most 0.13 us, at ss_cold).
 
 Stability
-   ``stability`` breaks each loop at its series resistor. The loops are single-ended, so each has one
-   probe and one mode (``se``). The phase margins below come from the receiver with the extracted core.
+   ``stability`` breaks each loop at its series resistor, with one probe and one mode (``se``) for
+   each loop. The margins come from the receiver with the extracted core. At the crossings the same
+   bench was run from a scratch configuration with the sweep started at 1 kHz, because at ss_rc_low
+   the transconductor's loop crosses over near 36 kHz, below the bench's 100 kHz start.
 
 .. list-table::
    :header-rows: 1
@@ -286,30 +315,39 @@ Stability
      - Stage 2
      - Transconductor
    * - tt
-     - 84.1, 0.96
-     - 73.8, 2.71
-     - 79.2, 1.75
+     - 65.4, 2.221
+     - 68.8, 2.563
+     - 65.4, 2.204
    * - ss_cold
-     - 86.9, 0.49
-     - 78.2, 1.87
-     - 85.1, 0.70
+     - 80.3, 0.783
+     - 75.8, 1.417
+     - 83.7, 0.491
    * - ss_hot
-     - 85.3, 0.65
-     - 75.7, 2.05
-     - 82.8, 0.97
+     - 75.8, 1.024
+     - 74.7, 1.415
+     - 78.1, 0.852
    * - ff_cold
-     - 83.7, 1.18
-     - 73.1, 3.27
-     - 77.2, 2.40
+     - 58.1, 3.693
+     - 63.2, 4.254
+     - 57.7, 3.712
+   * - ff_hot_low
+     - 67.1, 2.122
+     - 68.6, 2.624
+     - 68.2, 2.025
+   * - ss_rc_low
+     - 88.4, 0.188
+     - 80.5, 1.245
+     - 90.4, 0.036
+   * - ff_rc_high
+     - 62.6, 2.434
+     - 67.6, 2.690
+     - 62.2, 2.446
 
 Supply ripple at the header gates
    The bench drives vdd with an AC source and prints the gate ripple over the supply ripple, which is
-   one when the gate follows vdd exactly. Within the loop bandwidth the loop holds the replica
-   current, so a header in triode moves its gate slightly more than vdd (1.08 for stage 2 at
-   ss_rc_low at 1 MHz) to cancel the ripple on its vds. Above it the header's gate capacitance to vdd
-   holds the gate against its gate-drain capacitance, which grows in triode. No MIM is added, because
-   the smallest figure (0.93) would need about four times the header's own gate capacitance to rise
-   to 0.98.
+   one when the gate follows vdd exactly. Within the loop bandwidth the loop holds the reference's
+   current, and the gate moves slightly more than vdd to cancel the ripple on the header's vds.
+   Above it the header's gate capacitance to vdd holds the gate.
 
 .. list-table::
    :header-rows: 1
@@ -318,81 +356,70 @@ Supply ripple at the header gates
      - 1 MHz, stage 1, stage 2, Gm
      - 10 MHz, stage 1, stage 2, Gm
    * - tt
-     - 0.996, 1.007, 1.004
-     - 0.984, 0.967, 0.980
+     - 1.033, 1.029, 1.036
+     - 0.965, 0.989, 0.965
    * - ss_cold
-     - 0.982, 1.022, 0.999
-     - 0.974, 0.948, 0.975
+     - 1.092, 1.078, 1.080
+     - 0.960, 0.964, 0.960
    * - ss_hot
-     - 0.984, 1.003, 1.007
-     - 0.981, 0.963, 0.978
+     - 1.056, 1.043, 1.067
+     - 0.958, 0.963, 0.958
    * - ff_cold
-     - 1.001, 1.008, 1.007
-     - 0.986, 0.973, 0.984
+     - 1.026, 1.025, 1.027
+     - 0.991, 1.036, 0.993
    * - ff_hot_low
-     - 0.985, 0.995, 0.996
-     - 0.984, 0.965, 0.980
+     - 1.038, 1.030, 1.047
+     - 0.963, 0.981, 0.962
    * - ss_rc_low
-     - 0.950, 1.079, 0.968
-     - 0.951, 0.931, 0.953
+     - 1.023, 1.198, 0.951
+     - 0.955, 0.955, 0.935
    * - ff_rc_high
-     - 1.000, 1.008, 1.007
-     - 0.985, 0.973, 0.984
+     - 1.029, 1.027, 1.029
+     - 0.969, 1.006, 0.970
 
-Receiver with the loops
-   ``rx_tran`` at code 15 with the extracted core, through ``signoff/squall_rx.toml`` at the four
-   corners and ``signoff/squall_rx_crossings.toml`` at the crossings. The diode references gave the
-   figures in the last column (third noise attempt). The slow corners gain up to 3.3 dB and the fast
-   ones lose up to 1.7 dB, because every header now passes its ratio and no more. The spread falls
-   from 5.8 dB to 4.6 dB, but ff_hot_low (15.80 dB) is under the 16.5 dB target. ``psrr`` at ss_cold
-   with three mismatch samples reads 58.1 to 64.3 dB.
+Mismatch
+   A scratch deck holds the ``header_loops`` bench's circuit and prints only the three ratios from an
+   operating point. It was run through ``signoff sim --samples 20`` (the kit's mismatch, seeds 1 to
+   20) at tt and at ss_rc_low, once with these cells and once with the cells of the replica loops.
+   The ratio is the header current over its ratio times the current at its bias pin, so the bias
+   sinks' own mismatch against the core is not included.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Conversion gain (dB)
-     - Power (mW)
-     - With diode references (dB)
-   * - tt
-     - 19.40
-     - 23.72
-     - 19.60
-   * - ss_cold
-     - 20.43
-     - 15.22
-     - 17.28
-   * - ss_hot
-     - 18.40
-     - 19.41
-     - 17.67
-   * - ff_cold
-     - 18.78
-     - 29.78
-     - 19.69
-   * - ff_hot_low
-     - 15.80
-     - 28.11
-     - 16.43
-   * - ss_rc_low
-     - 19.19
-     - 21.64
-     - 15.85
-   * - ff_rc_high
-     - 19.98
-     - 20.70
-     - 21.67
+   * - Loops
+     - Corner
+     - Stage 1 ratio, mean +- sigma and range (%)
+     - Stage 2
+     - Transconductor
+   * - Reference loops
+     - tt
+     - 100.5 +- 3.2 (94 to 109)
+     - 100.6 +- 2.0 (96 to 104)
+     - 101.0 +- 3.1 (96 to 108)
+   * - Reference loops
+     - ss_rc_low
+     - 100.6 +- 2.6 (96 to 107)
+     - 100.9 +- 2.1 (96 to 104)
+     - 101.7 +- 4.1 (98 to 116)
+   * - Replica loops
+     - tt
+     - 93.6 +- 32.5 (40 to 160)
+     - 106.5 +- 38.0 (41 to 191)
+     - 98.7 +- 19.8 (69 to 130)
+   * - Replica loops
+     - ss_rc_low
+     - 94.9 +- 32.7 (38 to 161)
+     - 108.1 +- 36.9 (39 to 181)
+     - 84.1 +- 11.5 (64 to 104)
 
-Transconductor level shift
-   The reference's shift current comes from the bias and not from the header gate. With the shift
-   taken from the header gate in both the replica and the reference, an operating point at tt settled
-   with the transconductor latched (gate 0.81 V, output at 2 mV, 0.16 mA), because a low gate raises
-   both shifts together and the comparison then holds it low. The replica keeps an injector of its own
-   on the header gate (1/0.5). With the replica's shift also taken from the bias, the loop drove the
-   transconductor to 0.87 of its ratio at ss_rc_low, where the stage's own injectors raised its level
-   shift to 0.79 V, so its output fell to 0.085 V and ``rx_tran`` read 12.44 dB. With the injector in the
-   replica, the replica NMOS leaves saturation with the stage's and the loop backs off to 0.90 of the
-   ratio with the output at 0.37 V, and ``rx_tran`` reads 19.19 dB there.
+At ss_rc_low the transconductor's header has 63 mV across it, and in one sample (seed 18) only
+20 mV, where a 2.6 mV difference between the drains gives 116 % of the ratio. The transconductor has
+little headroom left there, and a lower amplifier offset would help only that corner.
+
+Receiver with the loops
+   ``rx_tran`` has not been run with these loops. The figures recorded with the replica loops
+   (19.40 dB at tt, 15.80 dB at ff_hot_low) no longer apply.
 
 Constant-gm core
    The core's devices were not changed. With the loops every stage current is a fixed multiple of the
@@ -400,9 +427,9 @@ Constant-gm core
    been simulated.
 
 Power-down
-   Not built. The bias sink currents feed every mirror and tail of the loops, so with the core off the
-   amplifiers carry no current. A pull-up of each header gate to vdd with en low is still needed,
-   because the amplifier outputs then float.
+   Not built. An enable can open the amplifier bias resistor, which stops the three amplifiers and
+   the hi_gm diode, and pull each header gate to vdd through a PMOS. With the bias core off the
+   references carry no current, so nothing else needs to be switched.
 
 Gain DAC
 --------

@@ -64,8 +64,8 @@ lappend rows [dict create devices [list \
     xlnta_xmp2_p   $pvt mp2   ln_p      s1_p      hdr2  hdr2 0 \
     xgm_xmp_p      $pvt mp    gm_p      gate_p    head  head 0 \
     xgm_xmn_p      $nvt mn    gm_p      gate_p    vss   vss  0 \
-    xgm_xminj_p    $pvt minj  gate_p    hg_gm    vdd   vdd  0 \
-    xgm_xminj_n    $pvt minj  gate_n    hg_gm    vdd   vdd  1 \
+    xgm_xminj_p    $pvt minj  gate_p    hi_gm    vdd   vdd  0 \
+    xgm_xminj_n    $pvt minj  gate_n    hi_gm    vdd   vdd  1 \
     xgm_xmn_n      $nvt mn    gm_n      gate_n    vss   vss  1 \
     xgm_xmp_n      $pvt mp    gm_n      gate_n    head  head 1 \
     xlnta_xmp2_n   $pvt mp2   ln_n      s1_n      hdr2  hdr2 1 \
@@ -75,7 +75,7 @@ lappend rows [dict create devices [list \
 ] upper {
     {ln_p gm_p gm_n ln_n} {s1_p s1_n} {vdd}
 } lower {
-    {in1_p gate_p gate_n in1_n} {hg_gm} {hdr1} {hdr2} {head} {vss}
+    {in1_p gate_p gate_n in1_n} {hi_gm} {hdr1} {hdr2} {head} {vss}
 }]
 lappend rows [dict create devices [list \
     xquad_xmtail_p $nrv mtail src_p     ibn_quad  vss   vss  0 \
@@ -101,7 +101,7 @@ set wide {hdr1 hdr2 head}
 set quiet {mdum msw}
 
 set ports {in1_p in1_n s1_p s1_n ln_p ln_n gate_p gate_n gm_p gm_n src_p src_n lob_p lob_n
-    if_p if_n hg_lnta1 hg_lnta2 hg_gm ibn_quad vdd vss}
+    if_p if_n hg_lnta1 hg_lnta2 hg_gm hi_gm hdr1 hdr2 head ibn_quad vdd vss}
 
 proc grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]

@@ -15,7 +15,7 @@ xref_dac ibp_dac ibp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=
 
 * loops on their own ammeter
 vloops vdd vdd_loops 0
-xloops ibp1 ibp2 ibp_gm hg1 hg2 hg_gm vdd_loops vss header_loops
+xloops ibp1 ibp2 ibp_gm hg1 hg2 hg_gm hi_gm hdr1 hdr2 head vdd_loops vss header_loops
 
 * 50 ohm port and balun
 vsrc src 0 dc 0
@@ -25,8 +25,8 @@ cwire_rf_p rf_p 0 60f
 cwire_rf_n rf_n 0 60f
 
 * stages and their loads, code 15
-xlnta rf_p rf_n ln_p ln_n hg1 hg2 vdd vss lnta
-xgm ln_p ln_n gm_p gm_n src_p src_n hg_gm vdd vss transconductor
+xlnta rf_p rf_n ln_p ln_n hg1 hg2 hdr1 hdr2 vdd vss lnta
+xgm ln_p ln_n gm_p gm_n src_p src_n hg_gm hi_gm head vdd vss transconductor
 xshunt gm_p gm_n vss sense vss gain_shunt
 xquad src_p src_n lob_p lob_n if_p if_n ibn_quad vdd vss quad
 xif_load if_p if_n if_load
@@ -58,9 +58,9 @@ op
 let i_lnta1 = abs(@m.xlnta.xdevices.xmh1.msky130_fd_pr__pfet_01v8_lvt[id])
 let i_lnta2 = abs(@m.xlnta.xdevices.xmh2.msky130_fd_pr__pfet_01v8_lvt[id])
 let i_gm = abs(@m.xgm.xdevices.xmhead.msky130_fd_pr__pfet_01v8_lvt[id])
-let ratio_lnta1 = i_lnta1 / (187.2 * i(vref1))
-let ratio_lnta2 = i_lnta2 / (66 * i(vref2))
-let ratio_gm = i_gm / (170.4 * i(vref_gm))
+let ratio_lnta1 = i_lnta1 / (78 * i(vref1))
+let ratio_lnta2 = i_lnta2 / (27.5 * i(vref2))
+let ratio_gm = i_gm / (71 * i(vref_gm))
 let stage_lnta1_ma = 1e3 * i_lnta1
 let stage_lnta2_ma = 1e3 * i_lnta2
 let stage_gm_ma = 1e3 * i_gm
@@ -70,9 +70,9 @@ let ref_gm_ua = 1e6 * i(vref_gm)
 let gate_lnta1_v = v(hg1)
 let gate_lnta2_v = v(hg2)
 let gate_gm_v = v(hg_gm)
-let vds_lnta1_v = v(vdd) - v(xlnta.xdevices.hdr1)
-let vds_lnta2_v = v(vdd) - v(xlnta.xdevices.hdr2)
-let vds_gm_v = v(vdd) - v(xgm.xdevices.head)
+let vds_lnta1_v = v(vdd) - v(hdr1)
+let vds_lnta2_v = v(vdd) - v(hdr2)
+let vds_gm_v = v(vdd) - v(head)
 let loops_ua = 1e6 * i(vloops)
 let gm_out_v = v(gm_p)
 let const.op_lnta1 = ratio_lnta1
@@ -97,12 +97,22 @@ echo "vds_gm_v = $&vds_gm_v"
 echo "gm_out_v = $&gm_out_v"
 echo "loops_ua = $&loops_ua"
 
+* reference drain against header drain, the loop's error
+let error_lnta1_mv = 1e3 * (v(ibp1) - v(hdr1))
+let error_lnta2_mv = 1e3 * (v(ibp2) - v(hdr2))
+let error_gm_mv = 1e3 * (v(ibp_gm) - v(head))
+let injector_ua = 1e6 * abs(@m.xgm.xdevices.xminj_p.msky130_fd_pr__pfet_01v8_lvt[id])
+echo "error_lnta1_mv = $&error_lnta1_mv"
+echo "error_lnta2_mv = $&error_lnta2_mv"
+echo "error_gm_mv = $&error_gm_mv"
+echo "injector_ua = $&injector_ua"
+
 * the gate is in range while the amplifier's four output devices stay in saturation
 * min(a, b) is written as (a + b - abs(a - b)) / 2
-let sat0 = abs(@m.xloops.xlnta1.xamp.xmup.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xloops.xlnta1.xamp.xmup.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat1 = abs(@m.xloops.xlnta1.xamp.xmup_cas.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xloops.xlnta1.xamp.xmup_cas.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat2 = abs(@m.xloops.xlnta1.xamp.xmdown.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xloops.xlnta1.xamp.xmdown.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let sat3 = abs(@m.xloops.xlnta1.xamp.xmdown_cas.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xloops.xlnta1.xamp.xmdown_cas.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let sat0 = abs(@m.xloops.xlnta1.xamp.xmtop_minus.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xloops.xlnta1.xamp.xmtop_minus.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat1 = abs(@m.xloops.xlnta1.xamp.xmcas_minus.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xloops.xlnta1.xamp.xmcas_minus.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat2 = abs(@m.xloops.xlnta1.xamp.xmdn_minus.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xloops.xlnta1.xamp.xmdn_minus.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let sat3 = abs(@m.xloops.xlnta1.xamp.xmdncas_minus.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xloops.xlnta1.xamp.xmdncas_minus.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let up = (sat0 + sat1 - abs(sat0 - sat1)) / 2
 let down = (sat2 + sat3 - abs(sat2 - sat3)) / 2
 let headroom_lnta1_mv = 500 * (up + down - abs(up - down))
@@ -111,10 +121,10 @@ if headroom_lnta1_mv < 0
   echo header_loops failure: the stage 1 gate is out of its range
   set failed = 1
 end
-let sat0 = abs(@m.xloops.xlnta2.xamp.xmup.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xloops.xlnta2.xamp.xmup.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat1 = abs(@m.xloops.xlnta2.xamp.xmup_cas.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xloops.xlnta2.xamp.xmup_cas.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat2 = abs(@m.xloops.xlnta2.xamp.xmdown.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xloops.xlnta2.xamp.xmdown.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let sat3 = abs(@m.xloops.xlnta2.xamp.xmdown_cas.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xloops.xlnta2.xamp.xmdown_cas.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let sat0 = abs(@m.xloops.xlnta2.xamp.xmtop_minus.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xloops.xlnta2.xamp.xmtop_minus.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat1 = abs(@m.xloops.xlnta2.xamp.xmcas_minus.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xloops.xlnta2.xamp.xmcas_minus.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat2 = abs(@m.xloops.xlnta2.xamp.xmdn_minus.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xloops.xlnta2.xamp.xmdn_minus.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let sat3 = abs(@m.xloops.xlnta2.xamp.xmdncas_minus.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xloops.xlnta2.xamp.xmdncas_minus.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let up = (sat0 + sat1 - abs(sat0 - sat1)) / 2
 let down = (sat2 + sat3 - abs(sat2 - sat3)) / 2
 let headroom_lnta2_mv = 500 * (up + down - abs(up - down))
@@ -123,10 +133,10 @@ if headroom_lnta2_mv < 0
   echo header_loops failure: the stage 2 gate is out of its range
   set failed = 1
 end
-let sat0 = abs(@m.xloops.xgm.xamp.xmup.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xloops.xgm.xamp.xmup.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat1 = abs(@m.xloops.xgm.xamp.xmup_cas.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xloops.xgm.xamp.xmup_cas.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat2 = abs(@m.xloops.xgm.xamp.xmdown.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xloops.xgm.xamp.xmdown.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let sat3 = abs(@m.xloops.xgm.xamp.xmdown_cas.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xloops.xgm.xamp.xmdown_cas.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let sat0 = abs(@m.xloops.xgm.xamp.xmtop_minus.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xloops.xgm.xamp.xmtop_minus.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat1 = abs(@m.xloops.xgm.xamp.xmcas_minus.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xloops.xgm.xamp.xmcas_minus.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat2 = abs(@m.xloops.xgm.xamp.xmdn_minus.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xloops.xgm.xamp.xmdn_minus.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let sat3 = abs(@m.xloops.xgm.xamp.xmdncas_minus.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xloops.xgm.xamp.xmdncas_minus.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let up = (sat0 + sat1 - abs(sat0 - sat1)) / 2
 let down = (sat2 + sat3 - abs(sat2 - sat3)) / 2
 let headroom_gm_mv = 500 * (up + down - abs(up - down))
@@ -155,9 +165,9 @@ echo "ripple_gm_10mhz = $&ripple_gm_10mhz"
 save i(vref1) i(vref2) i(vref_gm) @m.xlnta.xdevices.xmh1.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xlnta.xdevices.xmh2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xgm.xdevices.xmhead.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 10n 30u 0 20n uic
-let start_lnta1 = abs(@m.xlnta.xdevices.xmh1.msky130_fd_pr__pfet_01v8_lvt[id]) / (187.2 * i(vref1))
-let start_lnta2 = abs(@m.xlnta.xdevices.xmh2.msky130_fd_pr__pfet_01v8_lvt[id]) / (66 * i(vref2))
-let start_gm = abs(@m.xgm.xdevices.xmhead.msky130_fd_pr__pfet_01v8_lvt[id]) / (170.4 * i(vref_gm))
+let start_lnta1 = abs(@m.xlnta.xdevices.xmh1.msky130_fd_pr__pfet_01v8_lvt[id]) / (78 * i(vref1))
+let start_lnta2 = abs(@m.xlnta.xdevices.xmh2.msky130_fd_pr__pfet_01v8_lvt[id]) / (27.5 * i(vref2))
+let start_gm = abs(@m.xgm.xdevices.xmhead.msky130_fd_pr__pfet_01v8_lvt[id]) / (71 * i(vref_gm))
 meas tran start_ratio_lnta1 find start_lnta1 at=30u
 meas tran start_ratio_lnta2 find start_lnta2 at=30u
 meas tran start_ratio_gm find start_gm at=30u

@@ -30,8 +30,8 @@ rlo_p los_p lo_p 50
 rlo_n los_n lo_n 50
 
 * blocks with ammeters at the quad sources and the shunt
-xloops ibp1 ibp2 ibp_gm hg1 hg2 hg_gm vdd_gm 0 header_loops
-xgm in_p in_n gm_p gm_n gmsrc_p gmsrc_n hg_gm vdd_gm 0 transconductor
+xloops ibp1 ibp2 ibp_gm hg1 hg2 hg_gm hi_gm vdd_gm vdd_gm head vdd_gm 0 header_loops
+xgm in_p in_n gm_p gm_n gmsrc_p gmsrc_n hg_gm hi_gm head vdd_gm 0 transconductor
 vam_q_p gmsrc_p src_p 0
 vam_q_n gmsrc_n src_n 0
 vam_s_p gm_p sh_p 0
@@ -61,7 +61,7 @@ let sw_on_gm_ms = 1e3*@m.xquad.xdevices.xmsw_1.msky130_fd_pr__nfet_01v8_lvt[gm]
 let idd_gm_ma = -1e3*i(vdd_gm)
 let idd_quad_ma = -1e3*i(vdd_q)
 let idd_lo_ma = -1e3*i(vdd_lo)
-echo "gm_header_v = $&v(xgm.xdevices.head)"
+echo "gm_header_v = $&v(head)"
 let gm_nmos_vds = @m.xgm.xdevices.xmn_p.msky130_fd_pr__nfet_01v8_lvt[vds]
 let gm_nmos_vdsat = @m.xgm.xdevices.xmn_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let gm_nmos_vth = @m.xgm.xdevices.xmn_p.msky130_fd_pr__nfet_01v8_lvt[vth]

@@ -32,8 +32,8 @@ cblk_p lob_src_p lo_p 100p
 cblk_n lob_src_n lo_n 100p
 
 * blocks with ammeters at the quad sources
-xloops ibp1 ibp2 ibp_gm hg1 hg2 hg_gm vdd_gm 0 header_loops
-xgm in_p in_n gm_p gm_n gmsrc_p gmsrc_n hg_gm vdd_gm 0 transconductor
+xloops ibp1 ibp2 ibp_gm hg1 hg2 hg_gm hi_gm vdd_gm vdd_gm head vdd_gm 0 header_loops
+xgm in_p in_n gm_p gm_n gmsrc_p gmsrc_n hg_gm hi_gm head vdd_gm 0 transconductor
 vam_q_p gmsrc_p src_p 0
 vam_q_n gmsrc_n src_n 0
 xshunt gm_p gm_n gate sense 0 gain_shunt

@@ -33,9 +33,9 @@ rlo_p los_p lo_p 50
 rlo_n los_n lo_n 50
 
 * blocks with ammeters at the quad sources; code 15 ties the triode gate to vss
-xloops ibp1 ibp2 ibp_gm hg1 hg2 hg_gm vdd 0 header_loops
-xlnta rf_p rf_n ln_p ln_n hg1 hg2 vdd 0 lnta
-xgm ln_p ln_n gm_p gm_n gmsrc_p gmsrc_n hg_gm vdd 0 transconductor
+xloops ibp1 ibp2 ibp_gm hg1 hg2 hg_gm hi_gm hdr1 hdr2 head vdd 0 header_loops
+xlnta rf_p rf_n ln_p ln_n hg1 hg2 hdr1 hdr2 vdd 0 lnta
+xgm ln_p ln_n gm_p gm_n gmsrc_p gmsrc_n hg_gm hi_gm head vdd 0 transconductor
 vam_q_p gmsrc_p src_p 0
 vam_q_n gmsrc_n src_n 0
 xshunt gm_p gm_n 0 sense 0 gain_shunt
