@@ -418,8 +418,10 @@ At ss_rc_low the transconductor's header has 63 mV across it, and in one sample 
 little headroom left there, and a lower amplifier offset would help only that corner.
 
 Receiver with the loops
-   ``rx_tran`` has not been run with these loops. The figures recorded with the replica loops
-   (19.40 dB at tt, 15.80 dB at ff_hot_low) no longer apply.
+   ``rx_tran`` at code 15 with the extracted core, through ``signoff/squall_rx.toml`` at tt, gives
+   19.42 dB of conversion gain and 23.33 mW (19.40 dB and 23.72 mW with the replica loops). The other
+   corners and the crossings have not been run with these loops, so the replica loops' figures there
+   (15.80 dB at ff_hot_low among them) no longer apply.
 
 Constant-gm core
    The core's devices were not changed. With the loops every stage current is a fixed multiple of the
