@@ -6,19 +6,19 @@ rf_core input match through the balun from 2.40 to 2.48 GHz, gain shunt off and 
 
 vsupply vdd 0 {vdd}
 xcore rf_p rf_n in1_p in1_n s1_p s1_n ln_p ln_n gate_p gate_n gm_p gm_n src_p src_n src_p src_n
-+ lob_p lob_n if_p if_n vgate sense hg_lnta1 hg_lnta2 hg_gm hg_gm hdr_lnta1 hdr_lnta2 hdr_gm ibn_quad vdd 0 rf_core
-xloops ibp_lnta1 ibp_lnta2 ibp_gm hg_lnta1 hg_lnta2 hg_gm hg_gm hdr_lnta1 hdr_lnta2 hdr_gm vdd 0 header_loops
++ lob_p lob_n if_p if_n vgate sense hg_lnta1 hg_lnta2 hg_gm hi_gm hdr_lnta1 hdr_lnta2 hdr_gm ibn_quad vdd 0 rf_core
+xloops ibp_lnta1 ibp_lnta2 ibp_gm hg_lnta1 hg_lnta2 hg_gm hi_gm hdr_lnta1 hdr_lnta2 hdr_gm vdd 0 header_loops
 
 vrf rf_emf 0 dc 0 ac 1
 rrf rf_emf port 50
 xbalun port rf_p rf_n 0 balun
 
 * bias references, 20 uA each with 2 Mohm across, as a mirror output
-iibp_lnta1 ibp_lnta1 0 20u
+iibp_lnta1 ibp_lnta1 0 47.6u
 ribp_lnta1 ibp_lnta1 0 2meg
-iibp_lnta2 ibp_lnta2 0 20u
+iibp_lnta2 ibp_lnta2 0 51u
 ribp_lnta2 ibp_lnta2 0 2meg
-iibp_gm ibp_gm 0 20u
+iibp_gm ibp_gm 0 47.2u
 ribp_gm ibp_gm 0 2meg
 iibn_quad vdd ibn_quad 20u
 ribn_quad vdd ibn_quad 2meg
