@@ -15,8 +15,8 @@ cwire_out_n out_n vss 20f
 .subckt lnta_devices in1_p in1_n s1_p s1_n out_p out_n hg1 hg2 hdr1 hdr2 vdd vss
 
 * stage 1 header
-* 187 times a 10/0.5 reference, 3.7 mA at tt, for the noise at ss_hot
-* wide with l=0.5, so it stays in saturation at ss, -20 C with low resistors (0.17 V across it against 0.15 V)
+* 78 times the loop's 24/0.5 reference, 3.7 mA at tt, for the noise at ss_hot
+* its loop holds the ratio with the header in triode, as at ss, -20 C with low resistors (0.1 V across it)
 xmh1 hdr1 hg1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1872 l=0.5 nf=312 ad=271.44 as=273.18 pd=1962.48 ps=1975.06
 
 * stage 1, 1.87 mA a side
@@ -29,7 +29,7 @@ xmn1_n s1_n in1_n vss vss sky130_fd_pr__nfet_01v8_lvt w=222 l=0.15 nf=37 ad=33.0
 * stage 2 header
 xmh2 hdr2 hg2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=660 l=0.5 nf=110 ad=95.7 as=97.44 pd=691.9 ps=704.5
 
-* stage 2, 66 times a 10/0.5 reference, 0.7 mA a side
+* stage 2, 27.5 times the loop's reference, 0.7 mA a side
 * stage 2 is DC-coupled, so its nmos keeps the current density of stage 1 to sit at the same vgs
 xmp2_p out_p s1_p hdr2 hdr2 sky130_fd_pr__pfet_01v8_lvt w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5
 xmn2_p out_p s1_p vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38

@@ -15,9 +15,8 @@ cwire_src_n src_n vss 20f
 .subckt transconductor_devices gate_p gate_n out_p out_n hg hi head vdd vss
 
 * header
-* 170 times a 10/0.5 reference, 3.35 mA at tt, so the quad's noise is referred through more signal current
-* wide with l=0.5 for headroom; at ss, -20 C and low resistors it still falls near the edge of
-* saturation and passes about two thirds of its ratio (pending as header_ratio)
+* 71 times the loop's 24/0.5 reference, 3.35 mA at tt, so the quad's noise is referred through more signal current
+* its loop holds the ratio with the header in triode, as at ss, -20 C with low resistors (0.06 V across it)
 xmhead head hg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1704 l=0.5 nf=284 ad=247.1 as=248.8 pd=1786 ps=1799
 
 * inverters
@@ -31,6 +30,8 @@ xmp_n out_n gate_n head head sky130_fd_pr__pfet_01v8_lvt w=264 l=0.35 nf=44 ad=3
 
 * level-shift injectors
 * about 10 uA through the 25 kohm feedback resistor holds each gate near 0.32 V above its output
+* their gate comes from its own diode in the header loops, because on the header gate they ran to
+* 40 uA where the loop pulls that gate low
 xminj_p gate_p hi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xminj_n gate_n hi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends transconductor_devices
