@@ -22,7 +22,8 @@ LOOPS = [
     ("header_lnta2", (("xloops_xlnta2_drive", "hg_lnta2"),)),
     ("header_gm", (("xloops_xgm_drive", "hg_gm"),)),
 ]
-SWEEP = "dec 20 100k 200g"
+# from 1 kHz, because a header loop crosses over near 36 kHz with its header in triode
+SWEEP = "dec 20 1k 200g"
 ROOT = Path(__file__).resolve().parents[1]
 BALUN = ROOT / "benches" / "parts" / "balun.sp"
 IF_LOAD = ROOT / "benches" / "parts" / "if_load.sp"
