@@ -11,40 +11,77 @@ Signal path
 
 ::
 
-   50 ohm -- lattice balun --+- rf_p - Cin - LNTA 1 - LNTA 2 - Cc1 - Gm -+- Cc2 - quad - RL - if_p
-   source   1:4, Q 10,       +- rf_n - Cin - LNTA 1 - LNTA 2 - Cc1 - Gm -+- Cc2 - quad - RL - if_n
-            18 nH shunt                                                  |
-                                                       triode shunt -----+---- sense (CM of Gm outputs)
-                                                            | gate                  |
-              gain[3:0] ---------- dac (string, replica, tree, RC to sense) -- replica on sense
-              lo_p/lo_n -- 2 x 50 ohm to lo_cm -- CML lo_buffer -- quad gates
-              bias (constant gm, start-up) -- 20 uA references to every block, lo_cm
+   50 ohm -- lattice balun --+- rf_p - Cin - LNTA 1 - LNTA 2 - Cc1 - Gm -+- Cc2 - quad - RL -+- if_p
+   source   1:4, Q 10,       +- rf_n - Cin - LNTA 1 - LNTA 2 - Cc1 - Gm -+- Cc2 - quad - RL -+- if_n
+            18 nH shunt      :         headers ^v        header ^v       |                   :
+                             :              triode shunt ----------------+-- sense (Gm CM)   :
+                             :                   | gate                       |              :
+                             :... rf_core .......|............................|..............:
+                                                 |                            |
+              gain[3:0] ---- dac (string, replica, tree, RC to sense) ---- replica on sense
+              lo_p/lo_n ---- 2 x 50 ohm to lo_cm -- CML lo_buffer -- quad gates
+              header_loops (reference, amplifier) -- header gates, sensing the header drains
+              bias (constant gm, start-up) -- ibp_* into the loops, references to the blocks, lo_cm
 
 Each side of the LNTA is a CMOS inverter (current reuse) with a res_high_po feedback resistor from drain
 to gate, twice in cascade. Stage 2 is DC-coupled to stage 1, and its NMOS runs at the current density of
 stage 1 so both stages sit at the same bias voltage. The two sides of each stage share one PMOS header,
-so the header node is a virtual ground for the differential signal and the bias current sets each
+so the header node is a virtual ground for the differential signal and the header current sets each
 stage's gm. The transconductor (Gm) is an inverter pair under one header, AC-coupled at both ends. Its
 input cap Cc1 (about 380 fF) works into the Gm input capacitance and a 170 fF MIM cap across the two Gm
-gates, which divides the LNTA output by about 3.2 at tt. A current injected into each Gm gate from a
-half-size copy of the Gm reference, returned through its 25 kohm feedback resistor, holds the Gm
-output 0.31 V below its gate at tt (mix_static). The Gm NMOS keeps its drain at least 0.24 V above its
-saturation voltage at every corner and crossing, the least at ff_rc_high (0.35 against 0.11 V) and
-ff_hot_low (0.41 against 0.16 V, mix_static of 2026-12-23). The Gm output current enters the common sources of the
-double-balanced quad through Cc2. The quad carries its own NMOS tails and res_high_po loads of about
-230 ohm a side at tt.
+gates, which divides the LNTA output by about 3.2 at tt. Two 5/0.5 PMOS injectors put about 10 uA into
+each Gm gate. The current returns through the 25 kohm feedback resistor and holds the gate above the
+output.
+Their gate is hi_gm, a diode of their own in ``header_loops``, and not the header gate, because the
+header loop pulls that gate low at the slow corners. The Gm output current enters the common sources of
+the double-balanced quad through Cc2. The quad carries its own NMOS tails (56 times a 20 uA reference)
+and res_high_po loads of two legs a side.
+
+Each header takes its gate from a loop in ``header_loops``. A PMOS reference of the header's own finger
+geometry (24/0.5, four 6 um fingers) shares the header's gate and source and carries the bias sink
+current from its ``ibp_*`` pin. A folded cascode amplifier with an NMOS input pair holds the reference's
+drain at the header's drain, so the reference sees the header's own vgs and vds. The header then carries
+its width ratio times the bias current, whether it is saturated or in triode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Header
+     - Size
+     - Ratio to its reference
+     - Gate
+     - Drain
+   * - LNTA stage 1
+     - 1872/0.5, 312 fingers
+     - 78
+     - hg_lnta1
+     - hdr1
+   * - LNTA stage 2
+     - 660/0.5, 110 fingers
+     - 27.5
+     - hg_lnta2
+     - hdr2
+   * - Transconductor
+     - 1704/0.5, 284 fingers
+     - 71
+     - hg_gm
+     - head
+
+A 25 by 25 um MIM from each header gate to its reference's drain sets the loop's crossover through the
+amplifier's gm, because the reference's own gain falls by more than 30 dB once the header is in triode.
+A short poly resistor in series with each gate is where the ``stability`` bench breaks the loop. The
+three amplifiers and hi_gm share a bias of about 10 uA from a poly resistor into an NMOS diode. It is not
+mirrored from the bias pins, to avoid taking any of a pin's current away from its reference.
 
 The MIM cap across the Gm gates keeps the gain from following the passives. Without it the Cc1 divider
 was a MIM cap against a gate capacitance, and with the LNTA feedback resistors and the quad loads it
 made the gain rise with the poly and MIM corner while every gm follows the transistors. With MIM caps
 on both sides the ratio moves less, and the larger MIM load lowers the LNTA's own gain when the MIM
-corner is high. At tt the static gain to the quad sources moves 0.24 dB between passives low and high,
-against 2.2 dB before (Design notes, Gain across the passives).
+corner is high (Design notes, Gain across the passives).
 
 Most of the conversion gain is taken in the quad loads rather than ahead of the quad. The RF current
-that reaches the quad then stays near 0.13 mA a tone at -35 dBm at tt (0.16 mA at ff_cold, the model
-bench's quad test current), well under the 1.18 mA tails, and the
-Gm input swing, which was the largest third-order term of the first cut, is cut by the Cc1 divider.
+that reaches the quad then stays small against the tails, and the Gm input swing, which was the largest
+third-order term of the first cut, is cut by the Cc1 divider.
 
 A triode nfet_01v8_lvt across the two Gm outputs diverts signal current away from the quad, so gain
 falls as its gate rises. Two 2 kohm res_high_po from the Gm outputs form `sense`, the Gm output common
@@ -61,9 +98,9 @@ vss the ripple modulated the triode's conductance and converted part of the RF c
 which the quad brought to the same IF, so code 0 read high in conversion. With the cap on `sense` the
 gate follows most of the ripple.
 
-Every gain-setting gm comes from the constant-gm bias by mirrors, and the string is fed from the same
-bias current, so the triode's on-resistance follows RB squared over the string resistance and the
-current division at the Gm output is a ratio of poly resistors.
+Every gain-setting gm comes from the constant-gm bias through mirrors and the header loops, and the
+string is fed from the same bias current, so the triode's on-resistance follows RB squared over the
+string resistance and the current division at the Gm output is a ratio of poly resistors.
 
 The LO input is DC-coupled through a centre-tapped termination of 2 x 50 ohm held at lo_cm (1.15 V at
 tt, made in the bias block). A generator connects through external DC blocks. Static benches drive
@@ -72,32 +109,86 @@ lo_cm +-0.4 V through 50 ohm a side, which puts the whole tail current in one sw
 Drawn core
 ----------
 
-The drawn cell ``rf_core`` (``cells/rf_core.sp``, layout from ``layout/rf_core.tcl``) contains every
-transistor of the LNTA, the transconductor and the quad, with the tails, references and dummies. The
-MIM capacitors, the feedback resistors, the quad loads and the gain shunt stay in the schematic leaf
-cell ``rf_passives`` beside it, because the kit's MIM generator stops at 30 um a side. Each block file
-holds a ``*_devices`` subcircuit (drawn) and a ``*_passives`` subcircuit (schematic), and keeps its old
-name as a wrapper with estimated wire loads for the block benches. The drawn cell's schematic carries
-no wire loads: in the receiver it is simulated as extracted (capacitance only). ``make layout`` writes
-that view with Magic and merges the parallel fingers that share all four nets, model, size and junction
-geometry into one kit instance with ``m`` and ``mult`` set to the count (1154 fingers in 51 instances).
-``mult`` is set because the kit's mismatch scales with 1/sqrt(l w mult), and a summed width with ``nf``
-is not used because it changes the model's evaluation. Every configuration that carries rf_core signs off
-on this view through its ``extracted`` key, and ``make extraction-check`` holds it against the
-finger-by-finger netlist. The routes between
-the drawn core and the passives are not drawn, so ``rf_passives`` carries estimated wire loads on
-each net that crosses between them.
+The drawn cell ``rf_core`` (``cells/rf_core.sp``, layout from ``layout/rf_core.tcl``) contains the whole
+signal path from rf_p and rf_n to if_p and if_n: the input MIMs, both feedback resistors of each LNTA
+side, Cc1 and the MIM across the Gm gates, the Gm self-bias resistors and injectors, Cc2, the gain shunt
+with its sense resistors, and the quad with its tails, dummies and loads. Only the balun stays outside,
+as a bench part. The header loops, the DAC, the LO buffer and the bias sit beside the core as schematic
+cells.
 
-The quad is placed in common centroid: each switch is drawn as two halves placed symmetrically about
-the centre (dummy, sw1, sw3, sw4, sw2, sw2, sw4, sw3, sw1, dummy), so every switch and every pair has
-its centroid on the differential axis, and the two halves of the LNTA and transconductor are mirrored about the same
-axis. The layout fault ``body_leg_contacts`` leaves out the body contacts of every device, which LVS
-catches.
+The core's schematic instantiates each block's ``*_devices`` and ``*_passives`` subcircuits (the quad's
+are ``quad_devices`` and ``quad_loads``), so the core and the block benches share one set of sizes. Each
+block file keeps its old name as a wrapper with estimated wire loads, which only the block benches see.
+The core's schematic carries no wire loads, and in the receiver the core is simulated as extracted
+(capacitance only). The kit's MIM generator stops at 30 um a side, so each input cap is two units of
+26.65 by 30 um and each Cc2 three units of 22.2 by 30 um. The resistors are the kit's fixed-width
+res_high_po models in the schematics as well, because those are what Magic extracts.
+
+Besides rf_p, rf_n, if_p, if_n, vdd and vss, the core has the ports below. The nets of the signal path
+(in1, s1, ln, gate and gm of each side) are ports too, so that a bench can probe them in the extracted
+view.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Connected in squall_rx to
+     - Description
+   * - src_p, src_n
+     - srcq_p, srcq_n
+     - Quad sources on the Cc2 side
+   * - srcq_p, srcq_n
+     - src_p, src_n
+     - Quad sources on the switches' side. The model bench keeps the pairs apart to place its
+       ammeters between them
+   * - lob_p, lob_n
+     - lo_buffer outputs
+     - Quad gates
+   * - vgate, sense
+     - dac
+     - Gain shunt gate, and the Gm output common mode from the sense resistors
+   * - hg_lnta1, hg_lnta2, hg_gm
+     - header_loops
+     - Gates of the stage 1, stage 2 and transconductor headers
+   * - hdr1, hdr2, head
+     - header_loops (hdr_lnta1, hdr_lnta2, hdr_gm)
+     - Drains of the same headers, sensed by the loops
+   * - hi_gm
+     - header_loops
+     - Gate of the transconductor's level-shift injectors
+   * - ibn_quad
+     - bias
+     - 20 uA into the quad's tail reference
+
+``make layout`` extracts the core with Magic and merges the parallel fingers that share all four nets,
+model, size and junction geometry into one kit instance with ``m`` and ``mult`` set to the count.
+``mult`` is set because the kit's mismatch scales with 1/sqrt(l w mult), and a summed width with ``nf``
+is not used because it changes the model's evaluation. Every configuration that carries rf_core signs
+off on this merged view through its ``extracted`` key, and ``make extraction-check`` holds it against
+the finger-by-finger netlist.
+
+Every row of the core is centred on the differential axis, with the p side on the left. From the top,
+the rows are the input MIMs, the stage 1 and stage 2 feedback resistors, Cc1 with the cap across the
+gates, the self-bias and sense resistors, the two header rows, the LNTA and Gm inverters, the gain
+shunt, Cc2, the quad and the quad loads. The two feedback resistors of a stage sit in separate rows,
+so that in1 and ln never share a routing channel. Each resistor pair sits between two dummies of its
+own size, and the quad loads are placed p, n, n, p. A MIM's bottom plate is on its low-impedance side
+(the balun for the input caps, the LNTA output for Cc1 and the quad source for Cc2). The quad is placed
+in common centroid, with each switch drawn as two halves about the centre (dummy, sw1, sw3, sw4, sw2,
+sw2, sw4, sw3, sw1, dummy). The layout fault ``body_leg_contacts`` leaves out the body contacts of
+every device, which LVS catches.
+
+Drawing the passives cost about 0.9 dB of conversion gain at tt and 1.0 dB at ss_hot, mostly in the
+LNTA and in the share of the Gm current that reaches the quad (Design notes, Whole signal path drawn).
 
 Blocks
 ------
 
-Currents are block-bench figures at tt with ideal 20 uA references (``lnta_ac``, ``mix_static``).
+The LNTA, transconductor and loop currents are from the ``header_loops`` block bench at tt, on the
+schematic with the bias block's own sinks (Design notes, Header loops). That run was made before the
+stage 1 bias sink was last widened, so its stage 1 current is not that of the present cells. The other
+currents are from ``mix_static`` with ideal 20 uA references, taken before the signal path was drawn and
+the header loops were added.
 
 .. list-table::
    :header-rows: 1
@@ -109,13 +200,13 @@ Currents are block-bench figures at tt with ideal 20 uA references (``lnta_ac``,
    * - lnta
      - cells/lnta.sp
      - 3.2 pF input MIM caps. Stage 1: nfet_lvt 222/0.15, pfet_lvt 228/0.35, RF1 550 ohm, header
-       1872/0.5, 187 x a 10/0.5 reference. Stage 2: nfet_lvt 80/0.15, pfet_lvt 144/0.35, RF2 500 ohm,
-       header 660/0.5, 66 x
-     - 5.08 mA
+       1872/0.5 (78 times its reference). Stage 2: nfet_lvt 80/0.15, pfet_lvt 144/0.35, RF2, header
+       660/0.5 (27.5 times)
+     - 3.71 mA, 1.40 mA
    * - transconductor
      - cells/transconductor.sp
-     - Cc1 13.5 x 13.5 um, 9 x 9 um MIM across the gates, nfet_lvt 66.5/0.15 and pfet_lvt 264/0.35 a side, header 1704/0.5 (170 x),
-       RFB 25 kohm, 10 uA level shift a side, Cc2 4 pF
+     - Cc1 13.5 x 13.5 um, 9 x 9 um MIM across the gates, nfet_lvt 66.5/0.15 and pfet_lvt 264/0.35 a
+       side, header 1704/0.5 (71 times), RFB 25 kohm, two 5/0.5 injectors on hi_gm, Cc2 4 pF
      - 3.35 mA
    * - gain_shunt
      - cells/gain_shunt.sp
@@ -123,13 +214,19 @@ Currents are block-bench figures at tt with ideal 20 uA references (``lnta_ac``,
      - 0
    * - quad
      - cells/quad.sp
-     - Four nfet_lvt 20/0.15 switches, a 5 um dummy at each end, two 1.18 mA tails 140/2 (56 x a 2.5/2
-       reference), loads of two res_high_po legs a side (about 230 ohm at tt)
+     - Four nfet_lvt 20/0.15 switches, a 5 um dummy at each end, two 1.2 mA tails 140/2 (56 times a
+       2.5/2 reference), loads of two res_high_po legs a side
      - 2.36 mA
-   * - rf_core, rf_passives
-     - cells/rf_core.sp, cells/rf_passives.sp
-     - The drawn transistors, and the passives and gain shunt beside them
+   * - rf_core
+     - cells/rf_core.sp
+     - The drawn signal path, from the four blocks above
      -
+   * - header_loops
+     - cells/header_loops.sp
+     - Three loops, each a 24/0.5 PMOS reference, a folded cascode amplifier (NMOS pair 40/2), a
+       25 x 25 um MIM and a series gate resistor. A shared amplifier bias of about 10 uA, and the
+       10/0.5 hi_gm diode
+     - 0.20 mA, the three bias sink currents included
    * - dac
      - cells/dac.sp, cells/dac_string.sp
      - PMOS string source 160/1, 15-segment res_high_po string, replica, 4-level transmission-gate
@@ -142,8 +239,9 @@ Currents are block-bench figures at tt with ideal 20 uA references (``lnta_ac``,
      - 1.69 mA
    * - bias
      - cells/bias.sp
-     - Constant-gm core (RB res_high_po, PMOS lvt l = 2), start-up injector, four 20 uA sinks, two
-       20 uA sources, lo_cm from four units into a res_high_po and an NMOS diode
+     - Constant-gm core (RB res_high_po, PMOS lvt l = 2), start-up injector, three sinks for the header
+       loops and one 20 uA sink for the DAC, two 20 uA sources, lo_cm from four units into a
+       res_high_po and an NMOS diode
      - 0.16 mA
    * - squall_rx
      - cells/squall_rx.sp
@@ -167,8 +265,7 @@ Ports
      - Differential LO sine at 2.40 GHz, 0 dBm into 100 ohm differential, DC-coupled at lo_cm
    * - if_p, if_n
      - output
-     - Differential IF, common mode about 0.27 V below vdd at tt (1.18 mA a side in about 230 ohm,
-       mix_static and mix_tran)
+     - Differential IF, common mode below vdd by the tail current in the quad loads
    * - gain3..gain0
      - input
      - Gain code, CMOS levels of the shared supply, 15 is the highest gain
@@ -176,16 +273,22 @@ Ports
      - supply
      - 1.62 to 1.98 V, shared with digital logic
 
-Inside the top level, every bias reference is a 20 uA current at tt. An ``ibp_*`` net is a
-diode-connected PMOS in the receiving block from which the bias block sinks the current, and an
-``ibn_*`` net is a diode-connected NMOS into which it sources the current.
+Inside the top level the bias block sinks a current from each ``ibp_*`` net and sources one into each
+``ibn_*`` net. ``ibp_lnta1``, ``ibp_lnta2`` and ``ibp_gm`` end in the PMOS references of the header
+loops, and ``ibp_dac`` in the DAC's string source diode. ``ibn_quad`` and ``ibn_lo`` end in NMOS diodes
+in the quad and the LO buffer. The DAC and NMOS references carry 20 uA at tt. The three header sinks
+are wider, and each sets its stage's current through the header ratio. Their currents at tt are listed
+in Design notes (Header loops), and a bench that feeds the header pins from ideal sources must use them
+rather than 20 uA.
 
 Gain, current and noise budget
 ------------------------------
 
-Every figure below is from the schematic but the extracted core's conversion gain, and comes from the
-runs of 2026-12-23 on the committed design. The block figures come from block benches with ideal 20 uA
-references, so they leave out the bias block's own spread (14.9 uA at ss_cold, ``ctl_bias``).
+The table shows how gain, current and noise are shared among the stages. Every figure in it was taken
+on 2026-12-23 before the signal path's passives were drawn and before the header loops were added, from
+the schematic except the extracted core's conversion gain. The block figures come from block benches
+with ideal 20 uA references, so they leave out the bias block's own spread (14.9 uA at ss_cold,
+``ctl_bias``). The present design has not yet been run through this table.
 
 .. list-table::
    :header-rows: 1
@@ -275,24 +378,73 @@ references, so they leave out the bias block's own spread (14.9 uA at ss_cold, `
      - 2.37, 1.65
      - mix_static
 
-The model bench, which runs its blocks inside the receiver with the bias block and the extracted core,
-reads a DSB noise figure of 6.27, 7.72, 7.79 and 5.58 dB and an IIP3 of -13.46, -13.97, -11.90 and
--13.36 dBm at tt, ss_cold, ss_hot and ff_cold (model bench, merged extraction view, 2026-12-23). On
-the schematic core the noise figure reads 7.04 dB at ss_hot (model bench, schematic, 2026-12-23), so
-the drawn core costs 0.75 dB there. The supply power of the whole receiver at tt is 23.51 mW (rx_tran, extracted core). The noise figure is an
-estimate from ``.noise``, because ngspice has no periodic noise analysis. The RF chain is taken in both
-sidebands at the quad input with one switch of each pair on, and the quad, its loads and the LO buffer
-at the IF output, as the mean of 32 static states along the quad's recorded gate waveform. The LNTA
-stage 1 NMOS is the largest single term at every corner. The noise block bench uses ideal references,
-which flatter the slow corners (review row 38), and the trapezoid weighting of the quad.
+In the same design the model bench, which runs its blocks inside the receiver with the bias block and
+the extracted core, read a DSB noise figure of 6.27, 7.72, 7.79 and 5.58 dB and an IIP3 of -13.46,
+-13.97, -11.90 and -13.36 dBm at tt, ss_cold, ss_hot and ff_cold (model bench, merged extraction view,
+2026-12-23), and the whole receiver drew 23.51 mW at tt (rx_tran, extracted core). The noise figure is
+an estimate from ``.noise``, because ngspice has no periodic noise analysis. The RF chain is taken in
+both sidebands at the quad input with one switch of each pair on, and the quad, its loads and the LO
+buffer at the IF output, as the mean of 32 static states along the quad's recorded gate waveform. The
+noise block bench feeds the bias pins from ideal sources, which flatter the slow corners (review row
+38), and weights the quad by the trapezoid.
 
-The headroom figures above come from block benches with ideal 20 uA references. In the receiver with
-its own bias block, on the core before its third noise attempt (a scratch copy of the gain_steps deck with operating-point prints, code 15, static
-LO, not committed) the stage 1 header keeps 0.215 V against 0.128 V of saturation voltage at ss_cold
-and 0.169 V against 0.150 V at ss_rc_low, and the quad tails 0.672 V against 0.356 V at ss_hot. The
-PMOS headers carry only 68 to 75 % of their mirror ratio at ss_cold and ss_rc_low (90 % at ss_hot,
-98 % at tt), because each sits near 0.2 V while its diode reference sits near 0.75 V. Review row 40
-and the pending row header_ratio hold this open.
+The PMOS headers have little voltage across them at the slow corners. With diode references they carried
+only 68 to 75 % of their ratio at ss_cold and ss_rc_low, because each header sat near 0.2 V while its
+diode sat near 0.75 V (whole-receiver operating point, taken before the loops). The header loops close
+this shortfall. The table below is the ``header_loops`` block bench on the schematic, run with ``signoff
+sim`` through ``benches/blocks/blocks.toml`` at the four corners and ``benches/crossings.toml`` at the
+three crossings (Design notes, Header loops). Each stage current is given with its ratio times the
+current at its bias pin in parentheses, and every one lies within 0.7 % of it, even with 63 mV across
+the transconductor's header at ss_rc_low. Under the kit's mismatch the ratio's sigma is 2.0 to 4.1 %
+over 20 samples at tt and ss_rc_low. The replica loops tried first gave 12 to 38 %, because their small
+replica devices matched poorly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stage 1 (mA)
+     - Stage 2 (mA)
+     - Transconductor (mA)
+     - Header vds, stage 1, stage 2, Gm (V)
+   * - tt
+     - 3.713 (3.712)
+     - 1.402 (1.402)
+     - 3.351 (3.350)
+     - 0.505, 0.576, 0.467
+   * - ss_cold
+     - 2.801 (2.786)
+     - 1.058 (1.053)
+     - 2.528 (2.514)
+     - 0.168, 0.223, 0.136
+   * - ss_hot
+     - 3.476 (3.460)
+     - 1.317 (1.312)
+     - 3.141 (3.120)
+     - 0.299, 0.375, 0.259
+   * - ff_cold
+     - 4.137 (4.151)
+     - 1.558 (1.563)
+     - 3.739 (3.752)
+     - 0.731, 0.798, 0.683
+   * - ff_hot_low
+     - 4.877 (4.888)
+     - 1.844 (1.848)
+     - 4.404 (4.413)
+     - 0.478, 0.568, 0.428
+   * - ss_rc_low
+     - 4.056 (4.038)
+     - 1.532 (1.525)
+     - 3.660 (3.644)
+     - 0.100, 0.164, 0.063
+   * - ff_rc_high
+     - 2.873 (2.885)
+     - 1.082 (1.087)
+     - 2.597 (2.607)
+     - 0.801, 0.858, 0.757
+
+The run was made before the stage 1 bias sink was last widened, so its stage 1 currents are not those
+of the present cells.
 
 Corners and benches
 -------------------
@@ -332,8 +484,9 @@ crossings with the extracted core. Every bench is a plain ngspice deck unless ma
    * - stability (command)
      - stability
      - Tian's loop gain at both sides of each feedback resistor at once, differential and common mode,
-       for LNTA stages 1 (with the balun) and 2 and the Gm self-bias loop, in the whole receiver at
-       code 15 with the given rf_core (schematic or extracted). Each loop is found by the nets that its
+       for LNTA stages 1 (with the balun) and 2 and the Gm self-bias loop, and single-ended at the
+       series gate resistor of each header loop, in the whole receiver at code 15 with the given
+       rf_core (schematic or extracted), swept from 1 kHz. Each loop is found by the nets that its
        resistors join
    * - startup
      - startup
@@ -353,12 +506,14 @@ crossings with the extracted core. Every bench is a plain ngspice deck unless ma
        clock, then both Icarus tests on the routed netlist
    * - core_s11 (rf_core configuration)
      - s11_core
-     - rf_core and rf_passives through the balun, bench bias currents through 2 Mohm, gain shunt gate
-       through 10 kohm at 0 V and at vdd, 2.40 to 2.48 GHz
+     - rf_core with the header loops through the balun, the loops' bias currents at tt through 2 Mohm,
+       gain shunt gate through 10 kohm at 0 V and at vdd, 2.40 to 2.48 GHz
 
 The block benches of ``benches/blocks/`` are design aids and gate nothing: ``lnta_ac``, ``mix_static``,
-``mix_tran``, ``ctl_dac``, ``ctl_bias``, ``two_tone`` (the whole receiver with the tone plan of the iip3
-row, with the level as the parameter ``tone_dbm``) and ``noise`` (the noise estimate above, which prints that it is one).
+``mix_tran``, ``ctl_dac``, ``ctl_bias``, ``header_loops`` (stage currents against their ratios, gate
+ranges, supply ripple at the gates and start-up), ``two_tone`` (the whole receiver with the tone plan of
+the iip3 row, with the level as the parameter ``tone_dbm``) and ``noise`` (the noise estimate above,
+which prints that it is one).
 
 Model
 -----

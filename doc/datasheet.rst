@@ -13,22 +13,28 @@ Block diagram
 
 ::
 
-                  external     |                      rf_core (drawn)
-   50 ohm --- lattice balun ---+- rf_p - LNTA 1 - LNTA 2 - Gm -+- quad - loads -+- if_p -- 2 pF, 10 kohm
-   source     1:4, Q 10        +- rf_n - LNTA 1 - LNTA 2 - Gm -+- quad - loads -+- if_n
-                                                               |    ^ gates
-                                            triode shunt ------+    |
-                                                 ^ gate             |
-   gain3..gain0 -- dac (string, replica, tree, RC filter)     lo_buffer (CML) -- lo_p, lo_n
+                  external     :                      rf_core (drawn)                     :
+   50 ohm --- lattice balun ---+- rf_p - LNTA 1 - LNTA 2 - Gm -+- quad - loads -+- if_p --+-- 2 pF, 10 kohm
+   source     1:4, Q 10        +- rf_n - LNTA 1 - LNTA 2 - Gm -+- quad - loads -+- if_n --+
+                               :   three headers               |    ^ gates               :
+                               :        ^v  triode shunt ------+    |                     :
+                               :        ||       ^ gate             |                     :
+                               :........||.......|..................|.....................:
+                                        ||       |                  |
+   header_loops (gates ^, drains v) ----++       |                  lo_buffer (CML) -- lo_p, lo_n
+                                                 |
+   gain3..gain0 -- dac (string, replica, tree, RC filter)
         ^
    sequencer (clk, test_en, code_in)     bias (constant gm, start-up) -- references to every block
 
 The LNTA is two current-reuse inverter stages a side with resistive shunt feedback. The inverter
 transconductor (Gm) is AC-coupled into the common sources of a double-balanced quad with res_high_po
-loads. A triode NMOS across the two Gm outputs diverts signal current away from the quad, so the gain
+loads. The two LNTA stages and the transconductor each hang from a PMOS header, whose gate is driven by
+a loop that makes the header carry a fixed multiple of its bias current, saturated or in triode. A triode NMOS across the two Gm outputs diverts signal current away from the quad, so the gain
 falls as its gate rises. The DAC drives that gate from a res_high_po string fed by the constant-gm bias
 current and hung from a replica of the triode, so the gain steps are set by ratios of poly resistors.
-The design is described in Architecture.
+The drawn core rf_core holds the whole signal path from rf_p and rf_n to if_p and if_n, and only the
+balun is external. The design is described in Architecture.
 
 Pins
 ----
@@ -49,8 +55,7 @@ Pins
        generator connects through external DC blocks
    * - if_p, if_n
      - output
-     - Differential IF, common mode about 0.27 V below vdd at tt (mix_static and mix_tran, schematic,
-       2026-12-23)
+     - Differential IF, common mode below vdd by the quad's tail current in its loads
    * - gain3..gain0
      - input
      - Gain code, CMOS levels of the shared supply, 15 is the highest gain
@@ -374,19 +379,16 @@ Layout
 .. image:: rf_core_layout.png
    :width: 100%
 
-The drawn core rf_core measures about 331 by 87 um and covers 28805 um2 (the bounding box of
-build/gds/rf_core.gds that ``make layout`` builds, committed design, 2026-12-23). It contains every
-transistor of the LNTA, the transconductor and the quad, with the tails, references and dummies. The
-quad is placed in common centroid, with each switch split into two halves about the differential axis
-(dummy, sw1, sw3, sw4, sw2, sw2, sw4, sw3, sw1, dummy), and the two halves of the LNTA and the
-transconductor are mirrored about the same axis. The picture shows the whole core
-above and the quad row enlarged below. It is made by ``make layout-png``.
+The drawn core rf_core contains the whole signal path from rf_p and rf_n to if_p and if_n: the input
+MIMs, the LNTA with both feedback resistors of each side, the transconductor with Cc1, the MIM across its
+gates, its self-bias resistors and Cc2, the gain shunt with its sense resistors, and the quad with its
+tails and loads. Every row is centred on the differential axis, and the two halves of each block are
+mirrored about it. The quad is placed in common centroid, with each switch split into two halves about
+the axis (dummy, sw1, sw3, sw4, sw2, sw2, sw4, sw3, sw1, dummy), the quad loads are placed p, n, n, p,
+and each resistor pair sits between dummies of its own size. The picture shows the whole core above and
+the quad row enlarged below. It is made by ``make layout-png``.
 
-The MIM capacitors, the feedback resistors, the quad loads and the gain shunt are not drawn. They stay
-in the schematic cell rf_passives beside the core, with estimated wire loads on each net that crosses
-to it, because the kit's MIM generator stops at 30 um a side. The DAC, the LO buffer, the bias and the
-sequencer are not drawn either.
-
-The core has zero DRC errors, matches its schematic in LVS, and carries 2430 fF of extracted wiring
-capacitance. The layout fault body_leg_contacts is caught by LVS (signoff run of signoff/rf_core.toml
-on the committed core, 2026-12-23).
+The balun is external. The header loops, the DAC, the LO buffer, the bias and the sequencer are not
+drawn, and are simulated as schematics. rf_core is checked by its own configuration
+(``signoff/rf_core.toml``) for DRC, LVS against its schematic, and the core's input match.
+The layout fault body_leg_contacts is caught by LVS.

@@ -6,14 +6,22 @@ resistive shunt feedback drives an inverter transconductor, which is AC-coupled 
 double-balanced Gilbert quad with res_high_po loads. A triode NMOS across the transconductor outputs sets
 the gain by shunting signal current. Its gate comes from a res_high_po string DAC that is fed from the
 constant-gm bias and hangs from a replica of the triode's own source voltage and threshold, so the gain
-steps are set by ratios of poly resistors. A CML buffer takes the bench's differential LO sine.
+steps are set by ratios of poly resistors. The PMOS headers of the two LNTA stages and the
+transconductor are driven by loops that hold each header at a fixed multiple of its bias current, even in
+triode at the slow corners. A CML buffer takes the bench's differential LO sine. The drawn core rf_core
+holds the whole signal path from the RF to the IF pins, and only the balun is external.
 
 ```
- 50 ohm -- lattice balun --+- rf_p - LNTA 1 - LNTA 2 - Gm -+- quad - RL - if_p   2 pF, 10 kohm
-  source   (external)      +- rf_n - LNTA 1 - LNTA 2 - Gm -+- quad - RL - if_n
-                                                           |     ^ gates
-                                        triode shunt ------+     |
-                                             ^ gate              lo_p/lo_n - lo_buffer (CML)
+                           :                  rf_core (drawn)                  :
+ 50 ohm -- lattice balun --+- rf_p - LNTA 1 - LNTA 2 - Gm -+- quad - RL -+- if_p   2 pF, 10 kohm
+  source   (external)      +- rf_n - LNTA 1 - LNTA 2 - Gm -+- quad - RL -+- if_n
+                           :   three headers               |     ^ gates  :
+                           :       ^v   triode shunt ------+     |        :
+                           :       ||        ^ gate              |        :
+                           :.......||........|...................|........:
+                                   ||        |                   |
+ header_loops (gates, drains) -----++        |                   lo_p/lo_n - lo_buffer (CML)
+                                             |
               gain3..gain0 - dac (string, replica, tree, RC)
                                         bias (constant gm, start-up) - references to every block
 ```
