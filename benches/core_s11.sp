@@ -13,7 +13,7 @@ vrf rf_emf 0 dc 0 ac 1
 rrf rf_emf port 50
 xbalun port rf_p rf_n 0 balun
 
-* bias references, 20 uA each with 2 Mohm across, as a mirror output
+* bias references, the loop currents of the bias sinks at tt with 2 Mohm across, as a mirror output
 iibp_lnta1 ibp_lnta1 0 47.6u
 ribp_lnta1 ibp_lnta1 0 2meg
 iibp_lnta2 ibp_lnta2 0 51u
