@@ -1295,6 +1295,13 @@ Checks
    22 resistors (10 of them dummies) and 13 MIM units. The layout fault body_leg_contacts is still
    caught by LVS.
 
+   The comparison of ``make extraction-check`` (rx_tran, s11 and the model at tt and ss_hot, merged
+   view against Magic's finger-by-finger netlist) read the same figure on both views to the last
+   printed digit, with resistors and MIMs as Magic names them. Its two runs were started by hand with
+   ``-j 2`` and ``MODEL_JOBS=1`` in place of the target's ``-j 4``, to hold two simulations at a time,
+   and ``tools/extraction_check.py`` then compared their folders. The finger-by-finger run took
+   75 minutes of wall time.
+
    Magic books a capacitance between the two plates of every MIM on top of the kit's device: 146 fF
    across the input caps of a side, 181 fF across Cc2, 30 fF across Cc1 and 8 fF across the cap
    between the gates, about 4.5 % of each cap and 8 % of Cc1. The view keeps it as extracted. Whether
