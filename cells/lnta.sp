@@ -52,6 +52,6 @@ xrf1_p s1_p in1_p vss sky130_fd_pr__res_high_po_5p73 l=8.41
 xrf1_n s1_n in1_n vss sky130_fd_pr__res_high_po_5p73 l=8.41
 
 * 500 ohm and the higher current keep stage 2 linear, at the cost of a lower stage 1 gain (about 8.7 dB)
-xrf2_p out_p s1_p vss sky130_fd_pr__res_high_po_2p85 l=2.75
-xrf2_n out_n s1_n vss sky130_fd_pr__res_high_po_2p85 l=2.75
+xrf2_p out_p s1_p vss sky130_fd_pr__res_high_po_2p85 l=2.3
+xrf2_n out_n s1_n vss sky130_fd_pr__res_high_po_2p85 l=2.3
 .ends lnta_passives

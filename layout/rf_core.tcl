@@ -17,10 +17,10 @@ set w_mshunt 140; set l_mshunt 0.15; set nf_mshunt 28
 
 # passive sizes, as in the block schematics; a resistor's width is in its model name
 set l_rf1 8.41
-set l_rf2 2.75
+set l_rf2 2.3
 set l_rfb 52
 set l_rsense 7.5
-set l_rl 7.7
+set l_rl 8.1
 set w_cin 26.65;  set l_cin 30
 set w_cc1 13.5;   set l_cc1 13.5
 set w_cdiv 9;     set l_cdiv 9
