@@ -1408,6 +1408,26 @@ Transconductor current on the committed core, third attempt
    the other before figures come from the same benches run on a copy of that core. Power rises to
    31.35 mW at ff_cold and 28.66 mW at ff_hot_low, where the specification does not hold it.
 
+IIP3 with phases
+   The cascade now adds each stage's IM3 as a complex product. A product's phase is taken against its
+   own block's output tones (2 phi1 - phi2 for the lower product), so the port's and the LO's phases
+   cancel and the RF chain's run and the quad's run, each on its own time base, compare at the IF.
+   The in-phase sum stays printed as ``iip3_inphase_dbm`` and the phased one as ``iip3_phased_dbm``.
+   On the core before the passives were drawn, the phased sum read -13.41 dBm at tt and -15.32 dBm at
+   ff_rc_high against -13.46 and -15.38 dBm in phase, while the whole receiver's two-tone read -12.34
+   and -13.78 dBm (model bench and ``two_tone`` at -35 dBm a tone, 2026-12-23). The two products lie
+   within about 12 degrees of each other (-163 and -153 degrees at tt, -162 and -174 at ff_rc_high),
+   so the phases buy only 0.05 dB, and both sums stay 1.1 to 1.5 dB under the receiver. The gap is in
+   the size of the terms. A scratch receiver run at ff_rc_high that read the quad's input current
+   beside the IF gave the RF chain's intercept at the quad as -14.08 dBm with the LO running against
+   -14.06 dBm hard-switched, while what the quad adds on top of it inside the receiver is about
+   0.047 mV near 0 degrees, which partly cancels the chain's product, against 0.09 mV near -174
+   degrees from the quad driven alone by test currents. The quad's own two-tone therefore does not show
+   how it behaves behind the transconductor, whose even-order products the test currents do not
+   carry; that cause is not proven. The phased sum misses the 0.5 dB agreement, so the row keeps the
+   in-phase sum (``IIP3_PHASED`` in the bench), which stays a bound below the receiver. The record on
+   the committed design is under Two-tone and test-sweep records.
+
 Two-tone and test-sweep records
 -------------------------------
 

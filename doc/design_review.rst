@@ -18,7 +18,11 @@ weighting and the sequencer's two clears, given only the specification and that 
 runs of the committed benches. Rows 60 to 63 come from a review of the plan after the third noise
 attempt (more transconductor current, shorter quad loads and the current division in the noise
 estimate), given only the specification and that plan, and worked by hand and with scratch decks of
-single blocks rebuilt on the kit from the plan's sizes. Every row below is a fault that was argued with a failing case; a row that a
+single blocks rebuilt on the kit from the plan's sizes. Rows R11 to R13 are the project's copy of the
+shared review of the plan after the specification stood (R10 and R14 belong to the power-down work and
+are not built yet). Rows 64 to 72 come from a review of the plan for the drawn signal path and the header
+loops, given only the specification and that plan before the loops were built, and worked by hand and
+with scratch decks of the stages and loops on the kit's models, with ideal amplifiers. Every row below is a fault that was argued with a failing case; a row that a
 run showed wrong says so and names the run. The last column names the run or test that
 covers the fix, and says so where that part is not built yet.
 
@@ -107,6 +111,36 @@ covers the fix, and says so where that part is not built yet.
      - Thin margin on the 30-minute CI target
      - The offset row runs at tt only. Faults other than the model's are aimed at short benches.
      - The time of each check in the CI log
+   * - R11
+     - At ss, -20 C, 1.62 V with passives low the Gm carries its current only with about 0.09 V across a
+       header in triode. A replica fed from a PMOS source copies the short ratio, and a triode header
+       passes most of the supply ripple to its stage.
+     - The header loop as first written cannot work, and psrr loses margin
+     - An amplifier drives each header gate. The first loops sensed the NMOS of a scaled replica, and
+       row 66 replaced that with a reference of the header's own fingers whose drain the amplifier holds
+       at the header's drain. The gate stays inside its range at the four corners and three crossings,
+       and each stage carries 99.3 to 100.8 % of its ratio (header_loops block bench). psrr runs at
+       ss_rc_low in the crossings configuration.
+     - header_loops block bench at seven conditions, stability (header loops), psrr at ss_rc_low
+       (``signoff/squall_rx_crossings.toml``, CI)
+   * - R12
+     - Drawing the transistors cost 1.7 to 2.2 dB of gain, and the passives still to be drawn sit on
+       the most sensitive nodes, so centring before drawing them wastes the work.
+     - Eats the floor and noise margins
+     - The passives were drawn first and the gain was centred on the drawn path. Drawing them cost
+       0.86 dB of gain at tt and 1.02 dB at ss_hot, and took nf_dsb at ss_hot to 8.07 dB before the
+       loops and the centring (Design notes, Whole signal path drawn).
+     - rx_tran, s11 and the model on the extracted path at four corners (CI) and three crossings
+       (``signoff/squall_rx_crossings.toml``, CI), and ``make extraction-check``
+   * - R13
+     - nf_dsb near 7.8 dB at the slow corners against a 7 dB target, the in-phase IIP3 at -15.38 dBm at
+       ff_rc_high against -14 dBm, and 1.49 mW left under 25 mW at tt pull against each other.
+     - The targets pull against each other
+     - The phased IIP3 was built first and judged against the receiver's two-tone. It reads within
+       0.1 dB of the in-phase sum, because the two stages' products lie within about 12 degrees of each
+       other, and both read 1.1 to 1.5 dB under the receiver, so the row keeps the in-phase sum (Design
+       notes, Model). Stage 1's current is the lever that pays for the noise (Design notes, Centring).
+     - The model bench with both sums, ``make two-tone-record`` at seven conditions, ``make targets``
    * - 10
      - The startup row measures settling to a final value taken from the same transient. If the start-up
        circuit fails, the bias stays at leakage, "settles" at once, and passes, while benches that start
@@ -572,3 +606,73 @@ covers the fix, and says so where that part is not built yet.
        quad test current, 0.13 mA at tt and 0.16 mA at ff_cold. The review found the noise referral
        right as written, because the tails' term is their undivided current taken at the IF.
      - mix_static and the model bench (2026-12-23)
+   * - 64
+     - The Gm's level-shift injectors took their gate from the header gate, which the loop now drives. At
+       ss_rc_low the loop pulls that gate to about 0.7 V, the injectors carry 38 to 42 uA instead of
+       11 uA, the Gm output falls below 0.1 V and its NMOS leaves saturation (scratch sweep).
+     - Breaks cg_code15 at ss_rc_low
+     - The injectors have their own 10/0.5 diode (hi_gm) in the header loops, and carry 7.5 to 15.7 uA
+       at the seven conditions with the Gm output at 0.35 to 0.62 V (Design notes, Header loops).
+     - header_loops block bench at seven conditions, rx_tran at ss_rc_low (crossings configuration, CI)
+   * - 65
+     - A Gm replica at 1/170 is narrower than one finger of the stage, needs 34 mV more gate voltage at
+       the same current density, and at ss_rc_low drives the gate to 0 V while still short of balance.
+     - Breaks the gate range at ss_rc_low
+     - No replica of the stage is used. The reference is four fingers of the header's own geometry
+       (24/0.5), so it needs no scaled inverter (row 66).
+     - header_loops block bench at seven conditions (gate voltage and amplifier headroom)
+   * - 66
+     - With the kit's mismatch on, the replica loops gave the Gm 103 % +- 18 % of its ratio and the LNTA
+       stages 107 % +- 21 % and 99 % +- 16 % (20 seeds at tt), against about 3 % for the old diode
+       mirrors, because the replica and reference NMOS are near 1.2/0.15 um. That is about +-1.5 dB of
+       gain at 2 sigma.
+     - Thin margin on every gain row in silicon
+     - A PMOS reference of the header's geometry sits on the header gate, and the amplifier holds its
+       drain at the header's drain, so the header passes its width ratio whether saturated or in
+       triode. 20 fixed-seed samples give 3.2, 2.0 and 3.1 % sigma at tt and 2.6, 2.1 and 4.1 % at
+       ss_rc_low, against 20 to 38 % for the replica loops in the same deck.
+     - A scratch operating-point deck with ``signoff sim --samples 20`` (not committed), and psrr with
+       10 samples at four corners and ss_rc_low (CI)
+   * - 67
+     - With the ratios of the diode mirrors, the loops add 0.45 mA to the stages at tt and about 0.24 mA
+       of their own, which leaves 0.25 mW under 25 mW.
+     - Thin margin on power
+     - The ratios were set from the tt currents under the loop (78, 27.5 and 71 with 24/0.5
+       references). The loops take about 0.2 mA at tt with the bias sink currents.
+     - rx_tran at tt (power row, CI)
+   * - 68
+     - gm times RB does not follow 1/RB: for the Gm it spans 107 to 130 over the seven conditions, which
+       moves the gain by -0.74 to +0.93 dB about tt.
+     - Text only, thin margin on the gain target
+     - The plan no longer claims that the gain follows the poly alone. The design is centred from the
+       simulated gain at the seven conditions (Design notes, Centring).
+     - ``make targets``
+   * - 69
+     - With the header gate held to vdd, a header in triode still passes vdd ripple to its drain (76 %
+       at ss_rc_low), so a MIM on the gate cannot fix it.
+     - Text only
+     - No gate MIM was added. The loops hold each gate to vdd within 0.93 to 1.20 at 1 and 10 MHz, and
+       the psrr row at ss_rc_low judges what the differential symmetry leaves.
+     - psrr at ss_rc_low (crossings configuration, CI), header_loops block bench (gate transfer)
+   * - 70
+     - A rule that picks the phased IIP3 only where it agrees with the receiver's two-tone needs that
+       two-tone inside each bench run, which no CI run has.
+     - Would break iip3 at ff_rc_high in CI
+     - The choice is one constant of the model bench, set from ``make two-tone-record`` at the seven
+       conditions. The phased sum missed the 0.5 dB agreement at tt and ff_rc_high, so the row reads the
+       in-phase sum everywhere, and the crossings configuration judges it at the three crossings.
+     - iip3 at four corners and three crossings (CI), the two-tone record
+   * - 71
+     - The last clean CI run took 10 min 51 s, and the model at three crossings with psrr at one adds
+       about 13 CPU minutes, so CI will pass 10 minutes of wall time on 8 cores.
+     - Thin margin on the CI time aim
+     - The wall time of the clean CI run is measured and given in the README with its CPU time.
+     - The clean-clone CI run of this change
+   * - 72
+     - The header's gain from gate to current spans 3.5 mS at ss_rc_low to 34.5 mS at ff_cold, so the
+       loop gain moves by 20 dB, and the stability bench had no header loop.
+     - Thin margin, and a stability requirement not covered
+     - The three loops are in the stability bench, swept from 1 kHz because the Gm loop crosses over
+       near 36 kHz at ss_rc_low. Phase margins are 57.7 to 90.4 degrees at the four corners and
+       ss_rc_low (Design notes, Header loops).
+     - stability at four corners (CI)
