@@ -33,7 +33,7 @@ block:
 
 # each block's shortest bench at the crossings of benches/crossings.toml, outside CI;
 # the receiver's own rows there are signed off by signoff/squall_rx_crossings.toml
-CROSSING_BENCHES := startup ctl_bias ctl_dac lnta_ac mix_static noise two_tone model
+CROSSING_BENCHES := startup ctl_bias ctl_dac lnta_ac mix_static noise two_tone header_loops model
 CROSSING_CORNERS := ff_hot_low ss_rc_low ff_rc_high
 crossings: build/pex/rf_core.spice
 	@mkdir -p build/crossings
@@ -199,7 +199,7 @@ signoff:
 
 check: test layout signoff
 	@echo "== signoff/pending"
-	@cat signoff/pending
+	@if test -s signoff/pending; then cat signoff/pending; else echo "no pending row"; fi
 
 clean:
 	rm -rf build

@@ -19,7 +19,8 @@ xmsu_sense su ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd
 xmsu_inj pg su ng vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sinks for the ibp pins
-* the header loops pass these at 78, 27.5 and 71 to the stages, for 3.7, 1.4 and 3.35 mA at tt
+* the header loops pass these at 78, 27.5 and 71 to the stages, for about 4.1, 1.4 and 3.35 mA at tt
+* stage 1 takes the widest, because its current pays for the noise at the hot corners
 xmo_lnta1 ibp_lnta1 ng vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmo_lnta2 ibp_lnta2 ng vss vss sky130_fd_pr__nfet_01v8 w=19.4 l=1 nf=4 ad=2.813 as=4.22 pd=20.56 ps=30.84
 xmo_gm ibp_gm ng vss vss sky130_fd_pr__nfet_01v8 w=17.8 l=1 nf=4 ad=2.581 as=3.872 pd=18.96 ps=28.44

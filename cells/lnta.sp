@@ -51,7 +51,8 @@ xcin_n2 in1_n rf_n sky130_fd_pr__cap_mim_m3_1 w=26.65 l=30
 xrf1_p s1_p in1_p vss sky130_fd_pr__res_high_po_5p73 l=8.41
 xrf1_n s1_n in1_n vss sky130_fd_pr__res_high_po_5p73 l=8.41
 
-* 500 ohm and the higher current keep stage 2 linear, at the cost of a lower stage 1 gain (about 8.7 dB)
+* about 380 ohm and the higher current keep stage 2 linear, because the lnta's own intercept sets the
+* receiver's at ss_cold
 xrf2_p out_p s1_p vss sky130_fd_pr__res_high_po_2p85 l=2.3
 xrf2_n out_n s1_n vss sky130_fd_pr__res_high_po_2p85 l=2.3
 .ends lnta_passives

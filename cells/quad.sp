@@ -33,11 +33,11 @@ xmtail_n src_n ibn vss vss sky130_fd_pr__nfet_01v8 w=140 l=2 nf=35 ad=20.88 as=2
 
 .subckt quad_loads if_p if_n vdd vss
 
-* two legs of about 460 ohm a side (230 ohm at tt), short enough to hold the conversion gain under
-* the larger transconductor current, with 0.3 dB to the ceiling at ff, -20 C, 1.98 V and high passives
+* two legs of about 540 ohm a side (270 ohm at tt), which set the gain level once the lnta's
+* intercept was bought with a shorter stage 2 feedback resistor (Design notes, Centring)
 * the gain is taken here rather than ahead of the quad, so the rf current stays small against the tails
-xrl_p1 if_p vdd vss sky130_fd_pr__res_high_po_5p73 l=9
-xrl_p2 if_p vdd vss sky130_fd_pr__res_high_po_5p73 l=9
-xrl_n1 if_n vdd vss sky130_fd_pr__res_high_po_5p73 l=9
-xrl_n2 if_n vdd vss sky130_fd_pr__res_high_po_5p73 l=9
+xrl_p1 if_p vdd vss sky130_fd_pr__res_high_po_5p73 l=8.1
+xrl_p2 if_p vdd vss sky130_fd_pr__res_high_po_5p73 l=8.1
+xrl_n1 if_n vdd vss sky130_fd_pr__res_high_po_5p73 l=8.1
+xrl_n2 if_n vdd vss sky130_fd_pr__res_high_po_5p73 l=8.1
 .ends quad_loads

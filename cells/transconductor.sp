@@ -45,8 +45,8 @@ xminj_n gate_n hi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 
 * the mim across the gates makes the ratio follow the mim corner less, and as the lnta's load it lowers
 * the lnta gain when the mim is high, so the gain tracks the passives against the transistors
 * bottom plates on the lnta side, which drives them
-xcc1_p gate_p in_p sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
-xcc1_n gate_n in_n sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+xcc1_p gate_p in_p sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xcc1_n gate_n in_n sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
 xcdiv gate_p gate_n sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * self-bias feedback

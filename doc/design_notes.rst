@@ -1627,3 +1627,40 @@ Cost of the drawn passives
    agrees with the transistors (0.37 dB at tt, 0.27 dB at ss_hot). nf_dsb at ss_hot reads 8.07 dB
    against the specification's 8 dB, so the drawn path misses that row until the gain is centred on
    it.
+
+Centring on the drawn path
+--------------------------
+
+The drawn path was centred with ``make targets``, which runs rx_tran, s11 and the model bench on the
+extracted core at the four corners and the three crossings and tables them against the centring
+targets: a code 15 conversion gain of 16.5 to 20.5 dB, nf_dsb at most 7 dB, the model's IIP3 at least
+-14 dBm, S11 at most -10 dB at every condition, and power at most 25 mW at tt. These targets are the
+project's own and are not locked. Each table below is one ``make targets`` run on the commit named.
+
+ATTEMPT_TABLES
+
+Analysis
+   With the loops holding every header at its ratio, the gain no longer falls at the slow corners,
+   and the spread is set by temperature and the passives. At the same passives corner the gain falls
+   by about 2.3 dB from ss_cold to ss_hot, and the loss is spread over every stage: the LNTA (0.8 dB),
+   the Cc1 divider (0.4 dB), the transconductor (0.9 dB), the share of its current that reaches the
+   quad (0.3 dB) and the commutation (0.35 dB), from the model bench's factors of attempt 0. The
+   constant-gm reference rises by only about 27 % from ss_cold to ss_hot (review scratch operating
+   points, Design review, row 68), which holds the bias device's gm but not that of the lvt stages near
+   moderate inversion. The passives then add the rest: with
+   capacitors low the Cc1 divider attenuates 1.3 dB more at the same process and temperature, because the transconductor's gate
+   capacitance does not follow the MIM corner, and with resistors low the IF transimpedance is about
+   2.6 dB lower while the transconductor's gm makes up only 1.7 dB of it. ff_hot_low, which is hot with
+   both passives low, has the lowest gain and ss_cold the highest, 4.7 to 5.0 dB apart in every
+   attempt, against the 4 dB of the target window.
+
+   The same spread sets the other two targets. Where the gain is highest (ss_cold, ff_rc_high) the
+   LNTA's own intercept is lowest (-12.4 dBm at ss_cold) and the in-phase IIP3 misses -14 dBm. Where it
+   is lowest (ss_hot, ff_hot_low) the LNTA's noise dominates and nf_dsb misses 7 dB. Every lever tried
+   trades one against the other at about 1 dB for 1 dB: stage 1 current (the lever that pays for the
+   noise, at 0.74 mW for the 10 % of attempt 1), the stage 2 feedback resistor and the Cc1 divider for
+   the intercept, and the quad loads for the gain level, which move the IIP3 little. Closing both
+   targets together needs a bias whose current rises faster with temperature than the constant-gm
+   core's, or a gain set less by the passives' corner, and neither was built.
+
+ATTEMPT_CHOICE

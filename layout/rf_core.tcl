@@ -20,9 +20,9 @@ set l_rf1 8.41
 set l_rf2 2.3
 set l_rfb 52
 set l_rsense 7.5
-set l_rl 9
+set l_rl 8.1
 set w_cin 26.65;  set l_cin 30
-set w_cc1 12.5;   set l_cc1 12.5
+set w_cc1 13.5;   set l_cc1 13.5
 set w_cdiv 9;     set l_cdiv 9
 set w_cc2 22.2;   set l_cc2 30
 
