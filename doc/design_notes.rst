@@ -1637,7 +1637,56 @@ targets: a code 15 conversion gain of 16.5 to 20.5 dB, nf_dsb at most 7 dB, the 
 -14 dBm, S11 at most -10 dB at every condition, and power at most 25 mW at tt. These targets are the
 project's own and are not locked. Each table below is one ``make targets`` run on the commit named.
 
-ATTEMPT_TABLES
+A star marks a missed target.
+
+Attempt 0, commit 4ac96fd: the drawn path with the header loops, before any change (stage 1 sink 18 um, stage 2 feedback 500 ohm, Cc1 13.5 um, quad loads 6.9 um). Power at tt 23.33 mW.
+
+   ====================  ======  ========  ======  =======  ==========  =========  ==========
+   Row                   tt      ss_cold   ss_hot  ff_cold  ff_hot_low  ss_rc_low  ff_rc_high
+   ====================  ======  ========  ======  =======  ==========  =========  ==========
+   cg_code15 (dB)        18.56   20.02     17.69   17.85    15.27 *     19.05      18.88
+   nf_dsb (dB)           6.54    6.21      7.54 *  6.16     7.53 *      5.80       6.56
+   iip3, in phase (dBm)  -13.28  -14.90 *  -12.12  -13.01   -10.30      -13.21     -14.57 *
+   iip3, phased (dBm)    -13.23  -14.86 *  -12.07  -12.96   -10.22      -13.13     -14.52 *
+   s11 (dB)              -13.65  -15.55    -13.06  -12.47   -12.02      -13.79     -12.95
+   ====================  ======  ========  ======  =======  ==========  =========  ==========
+
+Attempt 1, commit 41f2895: quad loads 7.7 um, stage 2 feedback 2.75 um (about 440 ohm), stage 1 sink 20 um (about 10 % more current). Power at tt 24.07 mW.
+
+   ====================  ======  ========  ======  =======  ==========  =========  ==========
+   Row                   tt      ss_cold   ss_hot  ff_cold  ff_hot_low  ss_rc_low  ff_rc_high
+   ====================  ======  ========  ======  =======  ==========  =========  ==========
+   cg_code15 (dB)        19.27   20.82 *   18.54   18.44    15.95 *     19.69      19.59
+   nf_dsb (dB)           6.39    6.04      7.28 *  6.08     7.37 *      5.71       6.40
+   iip3, in phase (dBm)  -13.30  -14.98 *  -12.33  -12.92   -10.35      -13.13     -14.62 *
+   iip3, phased (dBm)    -13.26  -14.95 *  -12.27  -12.87   -10.25      -13.04     -14.57 *
+   s11 (dB)              -13.13  -15.03    -13.17  -11.94   -11.66      -12.94     -12.61
+   ====================  ======  ========  ======  =======  ==========  =========  ==========
+
+Attempt 2, commit 74f4172: stage 2 feedback 2.3 um (about 380 ohm), quad loads 8.1 um. Power at tt 24.07 mW.
+
+   ====================  ======  ========  ======  =======  ==========  =========  ==========
+   Row                   tt      ss_cold   ss_hot  ff_cold  ff_hot_low  ss_rc_low  ff_rc_high
+   ====================  ======  ========  ======  =======  ==========  =========  ==========
+   cg_code15 (dB)        19.05   20.67 *   18.41   18.15    15.66 *     19.41      19.42
+   nf_dsb (dB)           6.58    6.19      7.46 *  6.29     7.64 *      5.90       6.58
+   iip3, in phase (dBm)  -13.03  -14.76 *  -12.16  -12.59   -10.05      -12.75     -14.36 *
+   iip3, phased (dBm)    -12.98  -14.72 *  -12.09  -12.53   -9.96       -12.65     -14.32 *
+   s11 (dB)              -12.62  -14.41    -12.85  -11.58   -11.30      -12.46     -12.25
+   ====================  ======  ========  ======  =======  ==========  =========  ==========
+
+Attempt 3, commit 04390c5: Cc1 12.5 um a side, quad loads 9 um. Power at tt 24.07 mW.
+
+   ====================  ======  ========  ======  =======  ==========  =========  ==========
+   Row                   tt      ss_cold   ss_hot  ff_cold  ff_hot_low  ss_rc_low  ff_rc_high
+   ====================  ======  ========  ======  =======  ==========  =========  ==========
+   cg_code15 (dB)        19.12   20.86 *   18.58   18.12    15.59 *     19.43      19.56
+   nf_dsb (dB)           6.74    6.30      7.60 *  6.48     7.91 *      6.06       6.72
+   iip3, in phase (dBm)  -12.79  -14.57 *  -12.03  -12.28   -9.82       -12.39     -14.18 *
+   iip3, phased (dBm)    -12.75  -14.53 *  -11.96  -12.22   -9.74       -12.31     -14.14 *
+   s11 (dB)              -12.36  -14.10    -12.69  -11.43   -11.14      -12.24     -12.06
+   ====================  ======  ========  ======  =======  ==========  =========  ==========
+
 
 Analysis
    With the loops holding every header at its ratio, the gain no longer falls at the slow corners,
@@ -1663,4 +1712,23 @@ Analysis
    targets together needs a bias whose current rises faster with temperature than the constant-gm
    core's, or a gain set less by the passives' corner, and neither was built.
 
-ATTEMPT_CHOICE
+Choice
+   The committed design is attempt 2. Its thinnest margin on a locked row is the in-phase IIP3 at
+   ss_cold, -14.76 dBm against -15 dBm, then nf_dsb at ff_hot_low, 7.64 dB against 8 dB. Attempt 1
+   left the IIP3 at ss_cold 0.02 dB over its limit, and attempt 3 bought 0.19 dB of it there for
+   nf_dsb at ff_hot_low, which rose to 7.91 dB. Every target but S11 and power stays missed after the
+   three attempts. Best figures, each from the attempt that gave it:
+
+   ======================  ==========  ===========  ===========================
+   Target                  Limit       Best         Attempt, condition
+   ======================  ==========  ===========  ===========================
+   cg_code15, lowest       16.5 dB     15.95 dB     1, ff_hot_low
+   cg_code15, highest      20.5 dB     20.02 dB     0, ss_cold (met)
+   nf_dsb, worst           7.0 dB      7.37 dB      1, ff_hot_low
+   iip3 in phase, worst    -14.0 dBm   -14.57 dBm   3, ss_cold
+   s11, worst              -10.0 dB    -12.02 dB    0, ff_hot_low (met in every attempt)
+   power at tt             25 mW       24.07 mW     1 to 3 (met)
+   ======================  ==========  ===========  ===========================
+
+   No attempt met the gain window at both ends, because the spread between ss_cold and ff_hot_low
+   (4.75, 4.87, 5.01 and 5.27 dB) is wider than the window.
