@@ -14,7 +14,7 @@ rrf rf_emf port 50
 xbalun port rf_p rf_n 0 balun
 
 * bias references, the loop currents of the bias sinks at tt with 2 Mohm across, as a mirror output
-iibp_lnta1 ibp_lnta1 0 47.6u
+iibp_lnta1 ibp_lnta1 0 52.8u
 ribp_lnta1 ibp_lnta1 0 2meg
 iibp_lnta2 ibp_lnta2 0 51u
 ribp_lnta2 ibp_lnta2 0 2meg

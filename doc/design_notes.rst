@@ -183,8 +183,8 @@ triode.
    * - Stage 1
      - 1872/0.5, 312 fingers
      - 78
-     - 47.6
-     - 3.71
+     - 52.8
+     - 4.12
    * - Stage 2
      - 660/0.5, 110 fingers
      - 27.5
@@ -196,8 +196,9 @@ triode.
      - 47.2
      - 3.35
 
-The bias sinks in ``bias`` are 18, 19.4 and 17.8 um wide (L = 1 um, four fingers), which keeps the
-stage currents at tt where the earlier references had them. The reference has four fingers and not
+The bias sinks in ``bias`` are 20, 19.4 and 17.8 um wide (L = 1 um, four fingers). Stage 2 and the
+transconductor keep the currents at tt that the earlier references gave them, and stage 1 carries
+about 10 % more for the noise (Design notes, Centring). The reference has four fingers and not
 two, because two gave 2.9 to 4.6 % of ratio sigma over 20 mismatch samples at tt, at 72 uA less supply
 current. A bench that feeds the bias pins from ideal sources must use the currents at tt above,
 not the 20 uA of the earlier references.
@@ -239,62 +240,79 @@ Replica loops
    20 dB between ss_rc_low and ff_cold.
 
 Results
-   ``signoff sim`` of ``header_loops`` on the schematic, through ``benches/blocks/blocks.toml`` at the
-   four corners and ``benches/crossings.toml`` at the three crossings. The stage current is given
-   against its ratio times the current at its bias pin. The loops' current includes the three bias
-   sink currents, which pass through the references.
+   ``signoff sim`` of ``header_loops`` on the committed design (the second centring attempt), through
+   ``benches/blocks/blocks.toml`` at the four corners and ``benches/crossings.toml`` (``make
+   crossings``) at the three crossings, 2026-12-24. The share is the stage current over its ratio
+   times the current at its bias pin, and the gate transfer is the worst of the three gates. The
+   loops' current includes the three bias sink currents, which pass through the references.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Stage current and ratio times bias (mA), stage 1, stage 2, Gm
+     - Stage current (mA) and share of its ratio, stage 1, stage 2, Gm
      - Gate (V)
      - Header vds (V)
      - Amplifier headroom (mV)
+     - Injector (uA)
+     - Gate to vdd at 1, 10 MHz (worst)
      - Loops (uA)
    * - tt
-     - 3.713 (3.712), 1.402 (1.402), 3.351 (3.350)
-     - 1.208, 1.203, 1.207
-     - 0.505, 0.576, 0.467
-     - 77, 77, 77
-     - 202
+     - 4.123 (100.0 %), 1.403 (100.0 %), 3.351 (100.0 %)
+     - 1.195, 1.203, 1.207
+     - 0.483, 0.574, 0.467
+     - 78, 77, 77
+     - 10.9
+     - 1.04, 0.96
+     - 207
    * - ss_cold
-     - 2.801 (2.786), 1.058 (1.053), 2.528 (2.514)
-     - 0.863, 0.865, 0.854
-     - 0.168, 0.223, 0.136
-     - 81, 81, 82
-     - 149
+     - 3.104 (100.5 %), 1.059 (100.5 %), 2.528 (100.5 %)
+     - 0.848, 0.865, 0.854
+     - 0.152, 0.220, 0.136
+     - 82, 81, 82
+     - 7.5
+     - 1.08, 0.96
+     - 153
    * - ss_hot
-     - 3.476 (3.460), 1.317 (1.312), 3.141 (3.120)
-     - 1.024, 1.022, 1.020
-     - 0.299, 0.375, 0.259
-     - 77, 77, 77
-     - 177
+     - 3.881 (100.6 %), 1.318 (100.4 %), 3.141 (100.7 %)
+     - 1.007, 1.022, 1.020
+     - 0.274, 0.371, 0.259
+     - 78, 77, 77
+     - 7.7
+     - 1.07, 0.96
+     - 183
    * - ff_cold
-     - 4.137 (4.151), 1.558 (1.563), 3.739 (3.752)
-     - 1.400, 1.396, 1.398
-     - 0.731, 0.798, 0.683
+     - 4.587 (99.7 %), 1.558 (99.7 %), 3.739 (99.6 %)
+     - 1.388, 1.396, 1.398
+     - 0.710, 0.795, 0.683
      - 75, 75, 75
-     - 240
+     - 15.7
+     - 1.03, 1.04
+     - 246
    * - ff_hot_low
-     - 4.877 (4.888), 1.844 (1.848), 4.404 (4.413)
-     - 1.168, 1.163, 1.166
-     - 0.478, 0.568, 0.428
-     - 64, 69, 66
-     - 250
+     - 5.438 (99.8 %), 1.845 (99.8 %), 4.404 (99.8 %)
+     - 1.150, 1.163, 1.166
+     - 0.450, 0.566, 0.428
+     - 71, 69, 66
+     - 10.8
+     - 1.05, 0.96
+     - 257
    * - ss_rc_low
-     - 4.056 (4.038), 1.532 (1.525), 3.660 (3.644)
-     - 0.783, 0.814, 0.717
-     - 0.100, 0.164, 0.063
-     - 83, 82, 86
-     - 210
+     - 4.490 (100.4 %), 1.532 (100.4 %), 3.660 (100.4 %)
+     - 0.738, 0.813, 0.717
+     - 0.081, 0.162, 0.063
+     - 85, 82, 86
+     - 9.3
+     - 1.20, 0.94
+     - 216
    * - ff_rc_high
-     - 2.873 (2.885), 1.082 (1.087), 2.597 (2.607)
-     - 1.439, 1.435, 1.437
-     - 0.801, 0.858, 0.757
-     - 73, 73, 73
-     - 173
+     - 3.187 (99.6 %), 1.083 (99.6 %), 2.597 (99.6 %)
+     - 1.428, 1.435, 1.437
+     - 0.783, 0.856, 0.757
+     - 74, 73, 73
+     - 12.8
+     - 1.03, 0.97
+     - 177
 
 Start-up
    The same bench ramps the supply over 1 us from all nodes at zero and reads each ratio after 30 us.

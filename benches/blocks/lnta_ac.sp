@@ -16,7 +16,7 @@ cwire_rf_n rf_n 0 60f
 
 xdut rf_p rf_n out_p out_n hg1 hg2 hdr1 hdr2 vdd vss lnta
 xloops ibp1 ibp2 ibp_gm hg1 hg2 hg_gm hi_gm hdr1 hdr2 head vdd vss header_loops
-ib1 ibp1 0 47.6u
+ib1 ibp1 0 52.8u
 ib2 ibp2 0 51u
 
 * transconductor load on its own supply, sources into 100 ohm for the quad

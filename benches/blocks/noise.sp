@@ -12,7 +12,7 @@ noise: dsb noise figure estimate at code 15 from .noise of each block
 vdd vdd 0 {vdd}
 
 * bias references
-iibp1 ibp1 0 47.6u
+iibp1 ibp1 0 52.8u
 iibp2 ibp2 0 51u
 iibp_gm ibp_gm 0 47.2u
 iibn_q 0 ibn_q 20u
