@@ -284,11 +284,13 @@ rather than 20 uA.
 Gain, current and noise budget
 ------------------------------
 
-The table shows how gain, current and noise are shared among the stages. Every figure in it was taken
-on 2026-12-23 before the signal path's passives were drawn and before the header loops were added, from
-the schematic except the extracted core's conversion gain. The block figures come from block benches
-with ideal 20 uA references, so they leave out the bias block's own spread (14.9 uA at ss_cold,
-``ctl_bias``). The present design has not yet been run through this table.
+The table shows how gain, current and noise are shared among the stages on the committed design (the
+second centring attempt of the design notes). The block figures come from the block benches of
+``benches/blocks/`` on the schematic, run with ``signoff sim`` at each corner on 2026-12-24. They feed
+the bias pins from ideal sources at the tt currents (52.8, 51.0 and 47.2 uA for the header loops), so
+their stage currents stay at the tt values at every corner, which flatters the slow corners and
+understates the fast ones. The conversion gain, the model's noise and IIP3 and the power come from
+``make targets`` on commit 74f4172, with the extracted core, the real bias and the header loops.
 
 .. list-table::
    :header-rows: 1
@@ -300,76 +302,76 @@ with ideal 20 uA references, so they leave out the bias block's own spread (14.9
      - ff_cold
      - Bench
    * - Port to LNTA output, voltage gain (dB)
-     - 23.7
-     - 23.6
-     - 23.0
      - 23.3
+     - 25.5
+     - 23.5
+     - 22.0
      - lnta_ac
    * - Gm from the LNTA output through Cc1 (mS a side)
-     - 6.33
-     - 6.80
-     - 5.72
-     - 6.70
+     - 6.37
+     - 7.77
+     - 6.02
+     - 6.52
      - mix_static
    * - Current division to the quad
      - 0.906
-     - 0.912
-     - 0.895
-     - 0.911
+     - 0.914
+     - 0.897
+     - 0.910
      - mix_static
    * - Commutation factor
-     - 0.597
-     - 0.602
-     - 0.578
-     - 0.599
+     - 0.593
+     - 0.601
+     - 0.574
+     - 0.594
      - mix_tran
    * - Quad load (ohm a side)
-     - 232
-     - 258
-     - 271
-     - 195
+     - 266
+     - 296
+     - 311
+     - 223
      - mix_tran
-   * - Conversion gain, schematic (dB)
-     - 21.32
-     - 19.51
-     - 19.87
-     - 21.05
-     - rx_tran
    * - Conversion gain, extracted core (dB)
-     - 19.60
-     - 17.28
-     - 17.67
-     - 19.69
-     - rx_tran
+     - 19.05
+     - 20.67
+     - 18.41
+     - 18.15
+     - rx_tran (make targets)
    * - IIP3 at -35 dBm a tone (dBm)
-     - -13.10
-     - -13.87
-     - -11.98
-     - -12.85
+     - -12.87
+     - -14.51
+     - -12.22
+     - -12.29
      - two_tone
-   * - IIP3 at -45 dBm a tone (dBm)
-     - -13.18
-     - -14.11
-     - -11.78
-     - -12.95
-     - two_tone
-   * - DSB noise figure estimate (dB)
-     - 6.31
-     - 6.08
-     - 7.27
-     - 6.14
+   * - DSB noise figure estimate, block bench (dB)
+     - 6.32
+     - 4.86
+     - 6.65
+     - 6.69
      - noise
+   * - DSB noise figure, model (dB)
+     - 6.58
+     - 6.19
+     - 7.46
+     - 6.29
+     - model (make targets)
+   * - IIP3, model in phase (dBm)
+     - -13.03
+     - -14.76
+     - -12.16
+     - -12.59
+     - model (make targets)
    * - LNTA current (mA)
-     - 5.08
-     - 3.65
-     - 4.63
-     - 5.59
+     - 5.73
+     - 5.74
+     - 5.73
+     - 5.73
      - lnta_ac
-   * - Gm current (mA)
-     - 3.35
-     - 2.29
-     - 2.99
-     - 3.68
+   * - Gm current with the header loops (mA)
+     - 3.58
+     - 3.57
+     - 3.57
+     - 3.59
      - mix_static
    * - Quad and LO buffer current (mA)
      - 2.36, 1.69
@@ -378,73 +380,91 @@ with ideal 20 uA references, so they leave out the bias block's own spread (14.9
      - 2.37, 1.65
      - mix_static
 
-In the same design the model bench, which runs its blocks inside the receiver with the bias block and
-the extracted core, read a DSB noise figure of 6.27, 7.72, 7.79 and 5.58 dB and an IIP3 of -13.46,
--13.97, -11.90 and -13.36 dBm at tt, ss_cold, ss_hot and ff_cold (model bench, merged extraction view,
-2026-12-23), and the whole receiver drew 23.51 mW at tt (rx_tran, extracted core). The noise figure is
-an estimate from ``.noise``, because ngspice has no periodic noise analysis. The RF chain is taken in
+The whole receiver drew 24.07 mW at tt (rx_tran, extracted core, same run). The noise figure is an
+estimate from ``.noise``, because ngspice has no periodic noise analysis. The RF chain is taken in
 both sidebands at the quad input with one switch of each pair on, and the quad, its loads and the LO
 buffer at the IF output, as the mean of 32 static states along the quad's recorded gate waveform. The
-noise block bench feeds the bias pins from ideal sources, which flatter the slow corners (review row
-38), and weights the quad by the trapezoid.
+noise block bench weights the quad by the trapezoid.
 
 The PMOS headers have little voltage across them at the slow corners. With diode references they carried
 only 68 to 75 % of their ratio at ss_cold and ss_rc_low, because each header sat near 0.2 V while its
 diode sat near 0.75 V (whole-receiver operating point, taken before the loops). The header loops close
-this shortfall. The table below is the ``header_loops`` block bench on the schematic, run with ``signoff
-sim`` through ``benches/blocks/blocks.toml`` at the four corners and ``benches/crossings.toml`` at the
-three crossings (Design notes, Header loops). Each stage current is given with its ratio times the
-current at its bias pin in parentheses, and every one lies within 0.7 % of it, even with 63 mV across
-the transconductor's header at ss_rc_low. Under the kit's mismatch the ratio's sigma is 2.0 to 4.1 %
-over 20 samples at tt and ss_rc_low. The replica loops tried first gave 12 to 38 %, because their small
-replica devices matched poorly.
+this shortfall. The table below is the ``header_loops`` block bench on the committed design, which
+runs the real bias block, run with ``signoff sim`` through ``benches/blocks/blocks.toml`` at the four
+corners and ``benches/crossings.toml`` at the three crossings on 2026-12-24 (Design notes, Header
+loops). Every stage lies within 0.7 % of its ratio, even with 63 mV across the transconductor's header
+at ss_rc_low. Under the kit's mismatch the ratio's sigma is 2.0 to 4.1 % over 20 samples at tt and
+ss_rc_low (scratch deck, before the stage 1 sink was widened). The replica loops tried first gave 12 to
+38 %, because their small replica devices matched poorly.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Stage 1 (mA)
-     - Stage 2 (mA)
-     - Transconductor (mA)
-     - Header vds, stage 1, stage 2, Gm (V)
+     - Stage current (mA) and share of its ratio, stage 1, stage 2, Gm
+     - Gate (V)
+     - Header vds (V)
+     - Amplifier headroom (mV)
+     - Injector (uA)
+     - Gate to vdd at 1, 10 MHz (worst)
+     - Loops (uA)
    * - tt
-     - 3.713 (3.712)
-     - 1.402 (1.402)
-     - 3.351 (3.350)
-     - 0.505, 0.576, 0.467
+     - 4.123 (100.0 %), 1.403 (100.0 %), 3.351 (100.0 %)
+     - 1.195, 1.203, 1.207
+     - 0.483, 0.574, 0.467
+     - 78, 77, 77
+     - 10.9
+     - 1.04, 0.96
+     - 207
    * - ss_cold
-     - 2.801 (2.786)
-     - 1.058 (1.053)
-     - 2.528 (2.514)
-     - 0.168, 0.223, 0.136
+     - 3.104 (100.5 %), 1.059 (100.5 %), 2.528 (100.5 %)
+     - 0.848, 0.865, 0.854
+     - 0.152, 0.220, 0.136
+     - 82, 81, 82
+     - 7.5
+     - 1.08, 0.96
+     - 153
    * - ss_hot
-     - 3.476 (3.460)
-     - 1.317 (1.312)
-     - 3.141 (3.120)
-     - 0.299, 0.375, 0.259
+     - 3.881 (100.6 %), 1.318 (100.4 %), 3.141 (100.7 %)
+     - 1.007, 1.022, 1.020
+     - 0.274, 0.371, 0.259
+     - 78, 77, 77
+     - 7.7
+     - 1.07, 0.96
+     - 183
    * - ff_cold
-     - 4.137 (4.151)
-     - 1.558 (1.563)
-     - 3.739 (3.752)
-     - 0.731, 0.798, 0.683
+     - 4.587 (99.7 %), 1.558 (99.7 %), 3.739 (99.6 %)
+     - 1.388, 1.396, 1.398
+     - 0.710, 0.795, 0.683
+     - 75, 75, 75
+     - 15.7
+     - 1.03, 1.04
+     - 246
    * - ff_hot_low
-     - 4.877 (4.888)
-     - 1.844 (1.848)
-     - 4.404 (4.413)
-     - 0.478, 0.568, 0.428
+     - 5.438 (99.8 %), 1.845 (99.8 %), 4.404 (99.8 %)
+     - 1.150, 1.163, 1.166
+     - 0.450, 0.566, 0.428
+     - 71, 69, 66
+     - 10.8
+     - 1.05, 0.96
+     - 257
    * - ss_rc_low
-     - 4.056 (4.038)
-     - 1.532 (1.525)
-     - 3.660 (3.644)
-     - 0.100, 0.164, 0.063
+     - 4.490 (100.4 %), 1.532 (100.4 %), 3.660 (100.4 %)
+     - 0.738, 0.813, 0.717
+     - 0.081, 0.162, 0.063
+     - 85, 82, 86
+     - 9.3
+     - 1.20, 0.94
+     - 216
    * - ff_rc_high
-     - 2.873 (2.885)
-     - 1.082 (1.087)
-     - 2.597 (2.607)
-     - 0.801, 0.858, 0.757
+     - 3.187 (99.6 %), 1.083 (99.6 %), 2.597 (99.6 %)
+     - 1.428, 1.435, 1.437
+     - 0.783, 0.856, 0.757
+     - 74, 73, 73
+     - 12.8
+     - 1.03, 0.97
+     - 177
 
-The run was made before the stage 1 bias sink was last widened, so its stage 1 currents are not those
-of the present cells.
 
 Corners and benches
 -------------------
