@@ -119,7 +119,8 @@ covers the fix, and says so where that part is not built yet.
      - An amplifier drives each header gate. The first loops sensed the NMOS of a scaled replica, and
        row 66 replaced that with a reference of the header's own fingers whose drain the amplifier holds
        at the header's drain. The gate stays inside its range at the four corners and three crossings,
-       and each stage carries 99.3 to 100.8 % of its ratio (header_loops block bench). psrr runs at
+       and each stage carries 99.6 to 100.7 % of its ratio (header_loops block bench on the committed design,
+       2026-12-24). psrr runs at
        ss_rc_low in the crossings configuration.
      - header_loops block bench at seven conditions, stability (header loops), psrr at ss_rc_low
        (``signoff/squall_rx_crossings.toml``, CI)
