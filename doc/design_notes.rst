@@ -711,9 +711,9 @@ bias block gives 27.07 uA at ff_hot_low and 15.90 uA at ff_rc_high against about
      - 100.4, 100.4, 100.4
      - 99.6, 99.6, 99.6
    * - gain_steps, range and smallest step (dB), extracted core
-     - GAINSTEPS_FHL
-     - GAINSTEPS_SRL
-     - GAINSTEPS_FRH
+     - 18.71, 1.06
+     - 16.53, 0.91
+     - 20.55, 0.69
    * - s11 (dB), extracted core
      - -11.30
      - -12.46
@@ -742,7 +742,8 @@ resistors, not a fault.
 Every row of ``signoff/squall_rx_crossings.toml`` holds: the conversion gain, gain steps and S11, and
 since this change psrr at ss_rc_low and the model's nf_dsb and iip3 at all three crossings. The
 thinnest are the gain at ff_hot_low, 0.66 dB over 15 dB, nf_dsb there, 0.36 dB under 8 dB, and the
-iip3 at ff_rc_high, 0.64 dB over -15 dBm, which closed the miss of -15.38 dBm that the diode-referenced
+iip3 at ff_rc_high, 0.64 dB over -15 dBm. psrr at ss_rc_low reads 57.81 dB at its worst of 10 samples.
+The iip3 row there closed the miss of -15.38 dBm that the diode-referenced
 headers gave there. The noise block bench reads 9.32 dB at ff_hot_low because its ideal references
 starve the stages there, it weights the quad by the trapezoid, and it applies no current division.
 
