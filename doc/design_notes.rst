@@ -1454,53 +1454,72 @@ Two-tone and test-sweep records
 -------------------------------
 
 ``make two-tone-record`` runs the block bench ``two_tone`` on the whole receiver with the extracted
-core (the DAC, LO buffer and bias as schematics) at code 15 and each of the four corners. The tones
-are at 2413.125 and 2417.25 MHz against an LO at 2400.75 MHz, at -35 and -45 dBm a tone, and are read
-in one 242.42 ns window after 100 ns of settling. IIP3 is the worse of the two products, each taken
-against the tone beside it. The slope is the rise of each product, and of each tone, in dB for every
-dB of input between the two levels. The last run, on the committed core on 2026-12-23, took 7 minutes
-with two simulations at a time. The model's iip3 beside it comes from the model bench at the same
-corners and on the same day (``signoff sim`` of the receiver's configuration).
+core (the DAC, LO buffer, header loops and bias as schematics) at code 15, at the four corners and the
+three crossings. The tones are at 2413.125 and 2417.25 MHz against an LO at 2400.75 MHz, at -35 and
+-45 dBm a tone, and are read in one 242.42 ns window after 100 ns of settling. IIP3 is the worse of the
+two products, each taken against the tone beside it. The slope is the rise of each product, and of each
+tone, in dB for every dB of input between the two levels. The model bench runs beside each condition
+and gives its in-phase and phased IIP3. The last run was made on the committed design (the second
+centring attempt) on 2026-12-24.
 
-.. list-table:: Two-tone record at code 15, extracted core (make two-tone-record and the model bench, 2026-12-23)
+.. list-table:: Two-tone record at code 15, extracted core (make two-tone-record, 2026-12-24)
    :header-rows: 1
 
-   * - Corner
+   * - Condition
      - IIP3 at -35 dBm (dBm)
      - IIP3 at -45 dBm (dBm)
      - IM3 slope, lower and upper (dB/dB)
-     - Tone slope (dB/dB)
-     - Model iip3 (dBm)
+     - Model in phase, phased (dBm)
+     - Phased minus receiver (dB)
    * - tt
-     - -12.34
-     - -12.42
-     - 2.97, 2.96
-     - 0.99
-     - -13.46
-   * - ss_cold
-     - -13.01
-     - -13.30
-     - 2.95, 2.93
-     - 0.99
-     - -13.97
-   * - ss_hot
-     - -11.02
-     - -11.01
-     - 3.04, 2.97
-     - 0.99
      - -11.90
-   * - ff_cold
-     - -12.25
-     - -12.35
+     - -12.03
      - 2.97, 2.96
-     - 0.99
-     - -13.36
+     - -13.03, -12.98
+     - -1.08
+   * - ss_cold
+     - -13.22
+     - -13.53
+     - 2.93, 2.92
+     - -14.76, -14.72
+     - -1.50
+   * - ss_hot
+     - -10.97
+     - -11.53
+     - 2.94, 2.88
+     - -12.16, -12.09
+     - -1.12
+   * - ff_cold
+     - -11.53
+     - -11.61
+     - 2.97, 2.96
+     - -12.59, -12.53
+     - -1.00
+   * - ff_hot_low
+     - -9.39
+     - -8.92
+     - 3.13, 3.08
+     - -10.05, -9.96
+     - -0.57
+   * - ss_rc_low
+     - -11.40
+     - -11.58
+     - 2.97, 2.95
+     - -12.75, -12.65
+     - -1.26
+   * - ff_rc_high
+     - -13.04
+     - -13.20
+     - 2.96, 2.94
+     - -14.36, -14.32
+     - -1.27
 
-Every run gave its figures. Every product rises between 2.93 and 3.04 dB per dB and every tone
-0.99 dB per dB, so both levels sit in the third-order region and the two intercepts agree within
-0.29 dB. The lowest is -13.30 dBm at ss_cold. The model reads 0.88 to 1.12 dB below the receiver at
--35 dBm, because it adds the products of the RF chain and of the quad in phase. These figures gate
-nothing, because the iip3 row is judged on the model.
+Every run gave its figures. Every product rises between 2.88 and 3.13 dB per dB and every tone 0.98
+to 0.99 dB per dB, so both levels sit in the third-order region. The lowest intercept is -13.53 dBm
+at ss_cold, -45 dBm a tone. The phased model reads 0.57 to 1.50 dB below the receiver, outside the
+0.5 dB that it must meet at every condition, so the iip3 row keeps the in-phase sum, which reads 0.05
+to 0.10 dB lower still (Design notes, IIP3 with phases). These figures gate nothing, because the iip3
+row is judged on the model.
 
 ``make test-sweep`` runs the bench ``test_sweep`` at each of the four corners with the extracted core
 (the DAC and gain shunt as schematics). The sequencer RTL (DWELL 128, SETTLE 64) runs in Icarus through ``d_cosim`` on a
