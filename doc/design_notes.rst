@@ -1517,7 +1517,7 @@ centring attempt) on 2026-12-24.
 Every run gave its figures. Every product rises between 2.88 and 3.13 dB per dB and every tone 0.98
 to 0.99 dB per dB, so both levels sit in the third-order region. The lowest intercept is -13.53 dBm
 at ss_cold, -45 dBm a tone. The phased model reads 0.57 to 1.50 dB below the receiver, outside the
-0.5 dB that it must meet at every condition, so the iip3 row keeps the in-phase sum, which reads 0.05
+0.5 dB that it must meet at every condition, so the iip3 row keeps the in-phase sum, which reads 0.04
 to 0.10 dB lower still (Design notes, IIP3 with phases). These figures gate nothing, because the iip3
 row is judged on the model.
 

@@ -139,7 +139,8 @@ covers the fix, and says so where that part is not built yet.
      - The targets pull against each other
      - The phased IIP3 was built first and judged against the receiver's two-tone. It reads within
        0.1 dB of the in-phase sum, because the two stages' products lie within about 12 degrees of each
-       other, and both read 1.1 to 1.5 dB under the receiver, so the row keeps the in-phase sum (Design
+       other, and both read 0.6 to 1.5 dB under the receiver at the seven conditions, so the row keeps
+       the in-phase sum (Design
        notes, Model). Stage 1's current is the lever that pays for the noise (Design notes, Centring).
      - The model bench with both sums, ``make two-tone-record`` at seven conditions, ``make targets``
    * - 10
@@ -660,8 +661,8 @@ covers the fix, and says so where that part is not built yet.
        two-tone inside each bench run, which no CI run has.
      - Would break iip3 at ff_rc_high in CI
      - The choice is one constant of the model bench, set from ``make two-tone-record`` at the seven
-       conditions. The phased sum missed the 0.5 dB agreement at tt and ff_rc_high, so the row reads the
-       in-phase sum everywhere, and the crossings configuration judges it at the three crossings.
+       conditions. The phased sum read 0.57 to 1.50 dB under the receiver, outside the 0.5 dB, at all
+       seven (2026-12-24), so the row reads the in-phase sum everywhere, and the crossings configuration judges it at the three crossings.
      - iip3 at four corners and three crossings (CI), the two-tone record
    * - 71
      - The last clean CI run took 10 min 51 s, and the model at three crossings with psrr at one adds
