@@ -35,78 +35,78 @@ conditions, results and production-test timing are gathered in the datasheet
 
 ## Results
 
-The rows below come from the benches of `signoff/squall_rx.toml` and `signoff/rf_core.toml`, each run
-with `signoff sim` at the four corners on 2026-12-23 on the committed design, with the drawn rf_core
-extracted (capacitance only, merged view) and the DAC, LO buffer and bias as schematics. signoff labels
-these rows "schematic" because those three cells are, while every transistor bench and the model run
-with the extracted rf_core. The schematic row is `signoff sim ... --schematic` of the same day.
-Mismatch rows use 10 fixed-seed samples.
+The rows below come from the clean-clone CI run of commit f440979 on 2026-12-24 (`signoff run` of
+`signoff/squall_rx.toml`, `signoff/squall_rx_crossings.toml` and `signoff/rf_core.toml`), on the
+committed design with the whole signal path drawn in rf_core and extracted (capacitance only, merged
+view), and the DAC, LO buffer, header loops and bias as schematics. signoff labels these rows
+"schematic" because those cells are, while every transistor bench and the model run with the
+extracted rf_core. Mismatch rows use 10 fixed-seed samples.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| cg_code15_tt, cg_code15 (dB) | 15 to 22 | 19.60 | 17.28 | 17.67 | 19.69 | extracted core, rx_tran |
-| same, schematic core (dB) | | 21.32 | 19.51 | 19.87 | 21.05 | schematic, rx_tran |
-| power (mW) | at most 25 | 23.51 | | | | extracted core, rx_tran |
-| gain_range (dB) | at least 15 | 19.74 | 18.33 | 18.55 | 20.57 | extracted core, gain_steps |
-| gain_step_min (dB) | at least 0.2 | 1.20 | 1.08 | 1.11 | 0.76 | extracted core, gain_steps |
-| s11 at codes 0 and 15 (dB) | at most -8 | -14.69 | -15.75 | -13.72 | -12.89 | extracted core, s11 |
-| s11_core (dB) | at most -8 | -16.39 | -18.30 | -14.78 | -14.96 | extracted core, core_s11 |
-| psrr, worst of 10 samples (dB) | at least 30 | 61.29 | 58.02 | 59.80 | 62.62 | extracted core with mismatch, psrr |
-| if_offset, sigma of 10 samples (mV) | no limit | 2.55 | 2.60 | 2.74 | 2.44 | extracted core with mismatch, offset |
-| stability, worst phase margin (deg) | at least 45 | 77.22 | 65.51 | 71.61 | 82.45 | extracted core, stability |
-| startup (us) | at most 10 | 0 | 0.13 | 0.04 | 0 | schematic (bias), startup |
-| nf_dsb (dB) | at most 8 | 6.27 | 7.72 | 7.79 | 5.58 | extracted core, model (estimate from `.noise`, quad weighted by its gate waveform) |
-| iip3 (dBm) | at least -15 | -13.46 | -13.97 | -11.90 | -13.36 | extracted core, model |
-| model_agreement (dB) | at most 1 | 0.40 | 0.53 | 0.31 | 0.39 | extracted core, model against the receiver at codes 0 and 15 |
+| cg_code15_tt, cg_code15 (dB) | 15 to 22 | 19.05 | 20.67 | 18.41 | 18.15 | extracted core, rx_tran |
+| power (mW) | at most 25 | 24.07 | | | | extracted core, rx_tran |
+| gain_range (dB) | at least 15 | 19.33 | 17.16 | 17.25 | 20.56 | extracted core, gain_steps |
+| gain_step_min (dB) | at least 0.2 | 1.21 | 1.01 | 1.04 | 0.79 | extracted core, gain_steps |
+| s11 at codes 0 and 15 (dB) | at most -8 | -12.62 | -14.41 | -12.85 | -11.58 | extracted core, s11 |
+| s11_core (dB) | at most -8 | -14.02 | -14.87 | -14.23 | -13.21 | extracted core, core_s11 |
+| psrr, worst of 10 samples (dB) | at least 30 | 55.57 | 51.71 | 53.70 | 57.96 | extracted core with mismatch, psrr |
+| if_offset, sigma of 10 samples (mV) | no limit | 3.20 | | | | extracted core with mismatch, offset |
+| stability, worst phase margin (deg) | at least 45 | 65.41 | 68.15 | 71.14 | 57.66 | extracted core, stability (LNTA, Gm self-bias and the three header loops) |
+| startup (us) | at most 10 | 0 | 0.13 | 0.05 | 0 | schematic (bias), startup |
+| nf_dsb (dB) | at most 8 | 6.58 | 6.19 | 7.46 | 6.29 | extracted core, model (estimate from `.noise`, quad weighted by its gate waveform) |
+| iip3 (dBm) | at least -15 | -13.03 | -14.76 | -12.16 | -12.59 | extracted core, model (in-phase sum) |
+| model_agreement (dB) | at most 1 | 0.34 | 0.43 | 0.26 | 0.35 | extracted core, model against the receiver at codes 0 and 15 |
 | sequencer_bench, failures | 0 | 0 | | | | sequencer RTL in Icarus, sequencer |
 | sequencer_reset, unknown outputs | 0 | 0 | | | | sequencer RTL in Icarus, sequencer |
 | flow_setup, flow_hold (ns) | at least 0 | 7.85, 0.17 | | | | routed sequencer, worst of slow and fast, flow |
 | flow_route, violations | 0 | 0 | | | | routed sequencer, flow |
 
-Every row is met at every corner. nf_dsb has 0.21 dB to spare at ss_hot. It was met on the third
-recorded attempt, which raised the transconductor's current, together with a correction of the noise
-estimate's current division (Design notes, Model). The sequencer and flow rows run once, because the
-RTL has no process corner and the flow times its own slow and fast corners. The stretch rows
-nf_dsb_stretch (5 dB) and iip3_stretch (-10 dBm) are printed and missed at every corner.
+Every row is met at every corner. The thinnest margins are the iip3 at ss_cold (0.24 dB) and nf_dsb at
+ss_hot (0.54 dB). The sequencer and flow rows run once, because the RTL has no process corner and the
+flow times its own slow and fast corners. The stretch rows nf_dsb_stretch (5 dB) and iip3_stretch
+(-10 dBm) are printed and missed at every corner.
 
-`signoff/squall_rx_crossings.toml` holds the same rows at the crossings of the specified ranges that
-the four corners leave out, with the extracted core. Its benches, run with `signoff sim` on the
-committed design on 2026-12-23, meet every row:
+`signoff/squall_rx_crossings.toml` holds the specification's rows at the crossings of the specified
+ranges that the four corners leave out, with the extracted core. In the same CI run it signed off:
 
 | Row | Limit | ff, 85 C, 1.62 V, passives low | ss, -20 C, 1.62 V, passives low | ff, -20 C, 1.98 V, passives high |
 |---|---|---|---|---|
-| cg_code15 (dB) | 15 to 22 | 16.43 | 15.85 | 21.67 |
-| gain_range (dB) | at least 15 | 19.11 | 18.67 | 20.47 |
-| gain_step_min (dB) | at least 0.2 | 1.05 | 1.03 | 0.66 |
-| s11 (dB) | at most -8 | -12.73 | -17.04 | -13.66 |
+| cg_code15 (dB) | 15 to 22 | 15.66 | 19.41 | 19.42 |
+| gain_range (dB) | at least 15 | 18.71 | 16.53 | 20.55 |
+| gain_step_min (dB) | at least 0.2 | 1.06 | 0.91 | 0.69 |
+| s11 (dB) | at most -8 | -11.30 | -12.46 | -12.25 |
+| psrr, worst of 10 samples (dB) | at least 30 | | 57.81 | |
+| nf_dsb (dB) | at most 8 | 7.64 | 5.90 | 6.58 |
+| iip3 (dBm) | at least -15 | -10.05 | -12.75 | -14.36 |
 
-`make crossings` runs the model bench there too (2026-12-23). It reads nf_dsb 7.06, 7.39 and 5.57 dB
-at the three crossings, all within 8 dB, and iip3 -10.72, -12.73 and -15.38 dBm. The -15.38 dBm at ff,
--20 C, 1.98 V with passives high is under the -15 dBm of iip3, while the whole receiver's two-tone
-there reads -13.78 dBm at -35 dBm a tone. It stands in `signoff/pending` as crossing_iip3.
+The design was centred on the drawn path in three recorded attempts against targets of its own (a code
+15 gain of 16.5 to 20.5 dB, nf_dsb at most 7 dB and the model's IIP3 at least -14 dBm at all seven
+conditions). The gain window, the noise and the intercept targets are still missed, because the gain
+spread between ss_cold and ff_hot_low (5.0 dB) is wider than the window (Design notes, Centring on the
+drawn path). Each PMOS header of the LNTA and the transconductor is driven by a loop that holds its
+current within 0.7 % of its ratio at all seven conditions (Design notes, Header loops).
 
-The rf_core layout has zero DRC errors, matches its schematic in LVS, and carries 2430 fF of extracted
-wiring capacitance (`signoff run signoff/rf_core.toml` of 2026-12-23, SIGNOFF PASS). Every planted fault
-is caught: startup_injector_off (startup), dac_taps_exchanged (gain_step_min), quad_reference_width
-(iip3, model), strobe_one_clock_late (sequencer_bench) and the layout fault body_leg_contacts (LVS).
+The rf_core layout has zero DRC errors in both decks, matches its schematic in LVS
+(`signoff run signoff/rf_core.toml` in the same run, SIGNOFF PASS), and the layout fault
+body_leg_contacts is caught by LVS. The planted circuit and logic faults are caught: startup_injector_off
+(startup), dac_taps_exchanged (gain_step_min), quad_reference_width (iip3, model) and
+strobe_one_clock_late (sequencer_bench).
 
-Records outside CI, each with the committed core extracted and the DAC, LO buffer and bias as
-schematics (runs of 2026-12-23):
+Records outside CI, each with the committed core extracted (runs of 2026-12-24):
 
-| Record | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| whole-receiver two-tone IIP3 at -35 dBm a tone (dBm), `make two-tone-record` | -12.34 | -13.01 | -11.02 | -12.25 |
-| same at -45 dBm a tone (dBm) | -12.42 | -13.30 | -11.01 | -12.35 |
-| model IIP3 at the same corner (dBm), model bench | -13.46 | -13.97 | -11.90 | -13.36 |
-| conversion gain range, codes 0 to 15 (dB), `make conversion-steps` | 19.58 | 18.07 | 18.37 | 20.44 |
+| Record | tt | ss_cold | ss_hot | ff_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|---|
+| whole-receiver two-tone IIP3 at -35 dBm a tone (dBm), `make two-tone-record` | -11.90 | -13.22 | -10.97 | -11.53 | -9.39 | -11.40 | -13.04 |
+| same at -45 dBm a tone (dBm) | -12.03 | -13.53 | -11.53 | -11.61 | -8.92 | -11.58 | -13.20 |
+| model IIP3 in phase, phased (dBm), model bench | -13.03, -12.98 | -14.76, -14.72 | -12.16, -12.09 | -12.59, -12.53 | -10.05, -9.96 | -12.75, -12.65 | -14.36, -14.32 |
+| conversion gain range, codes 0 to 15 (dB), `make conversion-steps` | 19.24 | 17.01 | 17.12 | 20.48 | | | |
 
-The model's IIP3 reads 0.88 to 1.12 dB below the whole receiver's at -35 dBm a tone, because it adds the
-RF chain's and the quad's products in phase. The IM3 products rise 2.93 to 3.04 dB per dB between the
-two levels. Every run of both records printed its figures (Design notes, Gain steps in conversion).
-`make test-sweep` runs the sequencer RTL against the DAC and gain shunt on transistors at the four
-corners, where every code lies within 0.0023 dB of its final gain at its strobe (filter time constant
-at most 94.8 ns, at ss_hot, run of 2026-12-23). `make crossings` runs each block's shortest bench and the model bench at the three
-crossings, and its results are in the design notes (Crossings).
+The model's IIP3 reads 0.57 to 1.50 dB below the whole receiver's, with or without the stages' phases,
+so the iip3 row keeps the in-phase sum as a bound (Design notes, IIP3 with phases). Every step of the
+conversion-steps record rises, the smallest by 0.73 dB at ff_cold. `make crossings` runs each block's
+shortest bench and the model bench at the three crossings, and its results are in the design notes
+(Crossings).
 
 ## Sign-off
 
