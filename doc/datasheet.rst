@@ -174,74 +174,66 @@ Electrical characteristics
 
 The table holds every row of the specification and of the sign-off limits, and each limit is the
 specification's. The source says whether a figure comes from the schematic, the extracted core or the
-model. The extracted core is rf_core extracted with capacitance only, in the merged view that ``make
-layout`` writes, while the DAC, the LO buffer and the bias stay schematics. Each run column names the
-bench and how it was run, and every figure in it is of the committed design on 2026-12-23, at the
-corner of its column. A row with no figure at a corner says why in its run column.
+model. The extracted core is rf_core, the whole signal path, extracted with capacitance only in the
+merged view that ``make layout`` writes, while the DAC, the LO buffer, the header loops and the bias stay
+schematics. Each run column names the bench and the run, and every figure is of the committed design at
+the corner of its column.
 
 .. csv-table::
    :header: "Row", "Parameter", "Limit", "tt", "ss_cold", "ss_hot", "ff_cold", "Unit", "Source", "Run"
    :widths: 10 20 7 6 6 6 6 5 12 22
 
-   "cg_code15_tt, cg_code15", "Conversion gain, code 15, 2.41 GHz to 10 MHz", "15 to 22", "19.60", "17.28", "17.67", "19.69", "dB", "extracted core", "rx_tran, signoff sim, 2026-12-23"
-   "", "Conversion gain, code 15, schematic", "", "21.32", "19.51", "19.87", "21.05", "dB", "schematic", "rx_tran, signoff sim --schematic, 2026-12-23"
-   "power", "Supply power, code 15, 1.8 V", "at most 25", "23.51", "", "", "", "mW", "extracted core", "rx_tran, signoff sim, 2026-12-23, specified at tt only"
-   "gain_range", "Gain range, code 0 to 15, small-signal", "at least 15", "19.74", "18.33", "18.55", "20.57", "dB", "extracted core", "gain_steps, signoff sim, 2026-12-23"
-   "gain_step_min", "Smallest step between adjacent codes, rising", "at least 0.2", "1.20", "1.08", "1.11", "0.76", "dB", "extracted core", "gain_steps, signoff sim, 2026-12-23"
-   "", "Gain range in conversion, code 0 to 15", "", "19.58", "18.07", "18.37", "20.44", "dB", "extracted core", "rx_tran at each code, make conversion-steps, 2026-12-23"
-   "s11", "S11, 2.40 to 2.48 GHz, codes 0 and 15, worst", "at most -8", "-14.69", "-15.75", "-13.72", "-12.89", "dB", "extracted core", "s11, signoff sim, 2026-12-23"
-   "s11_core", "S11 of the drawn core alone through the balun", "at most -8", "-16.39", "-18.30", "-14.78", "-14.96", "dB", "extracted core", "core_s11, signoff run of signoff/rf_core.toml, 2026-12-23"
-   "psrr", "Supply rejection at 1 and 10 MHz to the differential IF, worst of 10 samples and both quad states", "at least 30", "61.29", "58.02", "59.80", "62.62", "dB", "extracted core, mismatch", "psrr, signoff sim, 2026-12-23"
-   "if_offset", "IF DC offset before trim, sigma of 10 samples", "no limit", "2.55", "2.60", "2.74", "2.44", "mV", "extracted core, mismatch", "offset, signoff sim, 2026-12-23"
-   "nf_dsb", "DSB noise figure, code 15, 10 MHz IF, estimate from .noise", "at most 8", "6.27", "7.72", "7.79", "5.58", "dB", "model, extracted core", "model, signoff sim, 2026-12-23"
-   "nf_dsb_stretch", "DSB noise figure, stretch", "at most 5", "6.27", "7.72", "7.79", "5.58", "dB", "model, extracted core", "model, signoff sim, 2026-12-23, missed"
-   "", "DSB noise figure, schematic core", "", "", "", "7.04", "", "dB", "model, schematic", "model, signoff sim --schematic, 2026-12-23, ss_hot only"
-   "iip3", "IIP3, code 15, tones 4.125 MHz apart at -35 dBm", "at least -15", "-13.46", "-13.97", "-11.90", "-13.36", "dBm", "model, extracted core", "model, signoff sim, 2026-12-23"
-   "iip3_stretch", "IIP3, stretch", "at least -10", "-13.46", "-13.97", "-11.90", "-13.36", "dBm", "model, extracted core", "model, signoff sim, 2026-12-23, missed"
-   "", "IIP3 of the whole receiver at -35 dBm a tone", "", "-12.34", "-13.01", "-11.02", "-12.25", "dBm", "extracted core", "two_tone, make two-tone-record, 2026-12-23"
-   "", "IIP3 of the whole receiver at -45 dBm a tone", "", "-12.42", "-13.30", "-11.01", "-12.35", "dBm", "extracted core", "two_tone, make two-tone-record, 2026-12-23"
-   "", "IIP3 from the fitted 1:1 and 3:1 lines", "", "-12.42", "", "", "", "dBm", "extracted core", "two_tone at six levels, make plots, 2026-12-23, run at tt only"
-   "model_agreement", "Model against transistors, conversion gain at codes 0 and 15, worst", "at most 1", "0.40", "0.53", "0.31", "0.39", "dB", "model against the receiver, extracted core", "model, signoff sim, 2026-12-23"
-   "stability", "Phase margin, worst negative-feedback loop", "at least 45", "77.22", "65.51", "71.61", "82.45", "deg", "extracted core", "stability, signoff sim, 2026-12-23"
-   "startup", "Bias start-up after a supply ramp, worst time to 5 %", "at most 10", "0", "0.13", "0.04", "0", "us", "schematic (bias)", "startup, signoff sim, 2026-12-23"
-   "sequencer_bench", "Sequencer against its reference model, failed checks", "0", "0", "", "", "", "", "RTL", "sequencer, signoff sim, 2026-12-23"
-   "sequencer_reset", "Sequencer outputs unknown after reset", "0", "0", "", "", "", "", "RTL", "sequencer, signoff sim, 2026-12-23"
-   "flow_setup, flow_hold", "Worst setup and hold slack after routing, 5 % derate", "at least 0", "7.85, 0.17", "", "", "", "ns", "routed sequencer", "flow, signoff sim, 2026-12-23"
-   "flow_route", "Violations after detailed routing", "0", "0", "", "", "", "", "routed sequencer", "flow, signoff sim, 2026-12-23"
+   "cg_code15_tt, cg_code15", "Conversion gain, code 15, 2.41 GHz to 10 MHz", "15 to 22", "19.05", "20.67", "18.41", "18.15", "dB", "extracted core", "rx_tran, clean-clone CI run of f440979, 2026-12-24"
+   "power", "Supply power, code 15, 1.8 V", "at most 25", "24.07", "", "", "", "mW", "extracted core", "rx_tran, clean-clone CI run of f440979, 2026-12-24, specified at tt only"
+   "gain_range", "Gain range, code 0 to 15, small-signal", "at least 15", "19.33", "17.16", "17.25", "20.56", "dB", "extracted core", "gain_steps, clean-clone CI run of f440979, 2026-12-24"
+   "gain_step_min", "Smallest step between adjacent codes, rising", "at least 0.2", "1.21", "1.01", "1.04", "0.79", "dB", "extracted core", "gain_steps, clean-clone CI run of f440979, 2026-12-24"
+   "", "Gain range in conversion, code 0 to 15", "", "19.24", "17.01", "17.12", "20.48", "dB", "extracted core", "rx_tran at each code, make conversion-steps, 2026-12-24"
+   "s11", "S11, 2.40 to 2.48 GHz, codes 0 and 15, worst", "at most -8", "-12.62", "-14.41", "-12.85", "-11.58", "dB", "extracted core", "s11, clean-clone CI run of f440979, 2026-12-24"
+   "s11_core", "S11 of the drawn core alone through the balun", "at most -8", "-14.02", "-14.87", "-14.23", "-13.21", "dB", "extracted core", "core_s11, clean-clone CI run of f440979, 2026-12-24"
+   "psrr", "Supply rejection at 1 and 10 MHz to the differential IF, worst of 10 samples and both quad states", "at least 30", "55.57", "51.71", "53.70", "57.96", "dB", "extracted core, mismatch", "psrr, clean-clone CI run of f440979, 2026-12-24"
+   "if_offset", "IF DC offset before trim, sigma of 10 samples", "no limit", "3.20", "", "", "", "mV", "extracted core, mismatch", "offset, clean-clone CI run of f440979, 2026-12-24, tt only"
+   "nf_dsb", "DSB noise figure, code 15, 10 MHz IF, estimate from .noise", "at most 8", "6.58", "6.19", "7.46", "6.29", "dB", "model, extracted core", "model, clean-clone CI run of f440979, 2026-12-24"
+   "nf_dsb_stretch", "DSB noise figure, stretch", "at most 5", "6.58", "6.19", "7.46", "6.29", "dB", "model, extracted core", "model, clean-clone CI run of f440979, 2026-12-24, missed"
+   "iip3", "IIP3, code 15, tones 4.125 MHz apart at -35 dBm, in-phase sum", "at least -15", "-13.03", "-14.76", "-12.16", "-12.59", "dBm", "model, extracted core", "model, clean-clone CI run of f440979, 2026-12-24"
+   "iip3_stretch", "IIP3, stretch", "at least -10", "-13.03", "-14.76", "-12.16", "-12.59", "dBm", "model, extracted core", "model, clean-clone CI run of f440979, 2026-12-24, missed"
+   "", "IIP3 of the whole receiver at -35 dBm a tone", "", "-11.90", "-13.22", "-10.97", "-11.53", "dBm", "extracted core", "two_tone, make two-tone-record, 2026-12-24"
+   "", "IIP3 of the whole receiver at -45 dBm a tone", "", "-12.03", "-13.53", "-11.53", "-11.61", "dBm", "extracted core", "two_tone, make two-tone-record, 2026-12-24"
+   "model_agreement", "Model against transistors, conversion gain at codes 0 and 15, worst", "at most 1", "0.34", "0.43", "0.26", "0.35", "dB", "model against the receiver, extracted core", "model, clean-clone CI run of f440979, 2026-12-24"
+   "stability", "Phase margin, worst negative-feedback loop, header loops included", "at least 45", "65.41", "68.15", "71.14", "57.66", "deg", "extracted core", "stability, clean-clone CI run of f440979, 2026-12-24"
+   "startup", "Bias start-up after a supply ramp, worst time to 5 %", "at most 10", "0", "0.13", "0.05", "0", "us", "schematic (bias)", "startup, clean-clone CI run of f440979, 2026-12-24"
+   "sequencer_bench", "Sequencer against its reference model, failed checks", "0", "0", "", "", "", "", "RTL", "sequencer, clean-clone CI run of f440979, 2026-12-24"
+   "sequencer_reset", "Sequencer outputs unknown after reset", "0", "0", "", "", "", "", "RTL", "sequencer, clean-clone CI run of f440979, 2026-12-24"
+   "flow_setup, flow_hold", "Worst setup and hold slack after routing, 5 % derate", "at least 0", "7.85, 0.17", "", "", "", "ns", "routed sequencer", "flow, clean-clone CI run of f440979, 2026-12-24"
+   "flow_route", "Violations after detailed routing", "0", "0", "", "", "", "", "routed sequencer", "flow, clean-clone CI run of f440979, 2026-12-24"
 
-Every row is met at every corner, and nf_dsb keeps 0.21 dB to spare at ss_hot. Both stretch rows are
-missed at every corner. The sequencer and flow rows run at one corner, because the RTL has no process
-corner and the flow times its own slow and fast corners.
+Every row is met at every corner. The thinnest margins are the iip3 at ss_cold (0.24 dB) and nf_dsb at
+ss_hot (0.54 dB). Both stretch rows are missed at every corner. The sequencer and flow rows run at one
+corner, because the RTL has no process corner and the flow times its own slow and fast corners.
 
-The model's iip3 reads 0.88 to 1.12 dB below the whole receiver's at -35 dBm a tone, because the model
-adds the products of the RF chain and of the quad in phase. Between -45 and -35 dBm a tone the
-receiver's IM3 products rise by 2.93 to 3.04 dB per dB and its tones by 0.99 dB per dB, so both levels
-lie in the third-order region (``make two-tone-record``, build/two_tone_record.out).
+The model's iip3 reads 0.57 to 1.50 dB below the whole receiver's at -35 dBm a tone over the four
+corners and three crossings, with or without the stages' phases, so it is a bound. Between -45 and -35
+dBm a tone the receiver's IM3 products rise by 2.88 to 3.13 dB per dB and its tones by 0.98 to 0.99 dB
+per dB, so both levels lie in the third-order region (``make two-tone-record``, 2026-12-24).
 
-The crossings of the specified ranges that the corners leave out are signed off for the gain, the steps
-and the match in ``signoff/squall_rx_crossings.toml``. The model bench, the whole-receiver two-tone and
-the noise block bench run at the same crossings in ``make crossings``. Every figure in the table is of
-the committed core, extracted in the merged view, from runs of 2026-12-23.
+The crossings of the specified ranges that the corners leave out are signed off in
+``signoff/squall_rx_crossings.toml`` for the gain, the steps, the match, psrr at ss_rc_low and the
+model's nf_dsb and iip3. The whole-receiver two-tone runs there in ``make two-tone-record``.
 
 .. csv-table::
    :header: "Row", "Limit", "ff_hot_low", "ss_rc_low", "ff_rc_high", "Unit", "Run"
    :widths: 14 10 9 9 9 6 28
 
-   "cg_code15", "15 to 22", "16.43", "15.85", "21.67", "dB", "rx_tran, signoff sim of the crossings configuration"
-   "gain_range", "at least 15", "19.11", "18.67", "20.47", "dB", "gain_steps, signoff sim of the crossings configuration"
-   "gain_step_min", "at least 0.2", "1.05", "1.03", "0.66", "dB", "gain_steps, signoff sim of the crossings configuration"
-   "s11", "at most -8", "-12.73", "-17.04", "-13.66", "dB", "s11, signoff sim of the crossings configuration"
-   "nf_dsb", "at most 8", "7.06", "7.39", "5.57", "dB", "model, make crossings"
-   "iip3", "at least -15", "-10.72", "-12.73", "-15.38", "dBm", "model, make crossings"
-   "", "IIP3 of the whole receiver at -35 dBm a tone", "-10.12", "-11.93", "-13.78", "dBm", "two_tone, make crossings"
+   "cg_code15", "15 to 22", "15.66", "19.41", "19.42", "dB", "rx_tran, clean-clone CI run of f440979, 2026-12-24"
+   "gain_range", "at least 15", "18.71", "16.53", "20.55", "dB", "gain_steps, clean-clone CI run of f440979, 2026-12-24"
+   "gain_step_min", "at least 0.2", "1.06", "0.91", "0.69", "dB", "gain_steps, clean-clone CI run of f440979, 2026-12-24"
+   "s11", "at most -8", "-11.30", "-12.46", "-12.25", "dB", "s11, clean-clone CI run of f440979, 2026-12-24"
+   "psrr", "at least 30", "", "57.81", "", "dB", "psrr, worst of 10 samples, clean-clone CI run of f440979, 2026-12-24, ss_rc_low only"
+   "nf_dsb", "at most 8", "7.64", "5.90", "6.58", "dB", "model, clean-clone CI run of f440979, 2026-12-24"
+   "iip3", "at least -15", "-10.05", "-12.75", "-14.36", "dBm", "model, clean-clone CI run of f440979, 2026-12-24"
+   "", "IIP3 of the whole receiver at -35 dBm a tone", "-9.39", "-11.40", "-13.04", "dBm", "two_tone, make two-tone-record, 2026-12-24"
 
-The four rows of the crossings configuration hold at every crossing. The code 15 gain keeps 0.85 dB
-above 15 dB at ss_rc_low and 0.33 dB under 22 dB at ff_rc_high. The model meets nf_dsb at every
-crossing. Its iip3 misses -15 dBm at ff_rc_high by 0.38 dB, while the whole receiver's two-tone reads
--13.78 dBm there. The miss stands open in ``signoff/pending`` as crossing_iip3 (Design notes,
-Crossings). The noise block bench runs on the schematic, feeds every block from an ideal 20 uA,
-applies no current division and weights the quad by the trapezoid. It reads 8.57, 7.53 and 5.05 dB at
-the three crossings (``make crossings``, 2026-12-23) and gates nothing.
+Every row of the crossings configuration holds. The code 15 gain keeps 0.66 dB above 15 dB at
+ff_hot_low, where nf_dsb keeps 0.36 dB under 8 dB.
 
 Typical characteristics
 -----------------------
