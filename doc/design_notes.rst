@@ -1528,17 +1528,16 @@ the LO idle. The gate (vgate) at each strobe rise is compared with its value at 
 code's dwell. The difference is taken to dB with the gain of each code from ``gain_steps`` at the same corner,
 linear in gate voltage between the final gates of adjacent codes, and must stay within 0.1 dB. The
 clocks to each strobe are counted from the code change at the gain pins to the strobe rise. The last
-run, on the committed core on 2026-12-23, took 27 to 31 s for each sweep and 9 to 10 s for each
-gain_steps, 2 min 39 s in all. The four corners read as below, and the code-by-code table is the one at
-ss_hot.
+run, on the committed design on 2026-12-24, read as below at the four corners. The code-by-code table
+under it is from the run of 2026-12-23 at ss_hot, before the passives were drawn.
 
 =======  =====================  =========================  =======================
 Corner   Worst gain error (dB)  Filter time constant (ns)  Fewest clocks to strobe
 =======  =====================  =========================  =======================
-tt       -0.0014 (code 8)       72.7                       63.99
-ss_cold  -0.0012 (code 8)       92.7                       63.99
-ss_hot   -0.0008 (code 8)       94.8                       63.99
-ff_cold  -0.0023 (code 4)       51.9                       63.99
+tt       -0.0013 (code 8)       72.9                       63.99
+ss_cold  -0.0014 (code 8)       93.0                       63.99
+ss_hot   -0.0016 (code 8)       90.8                       63.99
+ff_cold  -0.0019 (code 4)       52.5                       63.99
 =======  =====================  =========================  =======================
 
 
