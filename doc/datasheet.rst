@@ -240,32 +240,32 @@ Typical characteristics
 
 The plots below are made by ``make plots``, which runs the benches of ``benches/plots.toml`` in
 build/plots and draws them with ``tools/plots.py``. Every one is of the committed core, extracted in the
-merged view, with the DAC, the LO buffer and the bias as schematics, and the figures quoted with them
-come from its run of 2026-12-23.
+merged view, with the DAC, the LO buffer, the header loops and the bias as schematics, and the figures
+quoted with them come from its run of 2026-12-24 on the committed design.
 
 .. image:: plot_gain_code.png
    :width: 100%
 
 The conversion gain is plotted at tt and at the corners of the lowest and highest code 15 gain. Code 15
 is the rx_tran transient in conversion at each corner, and every other code is stepped down from it by
-the small-signal steps of gain_steps. The middle codes therefore read up to 0.63 dB low against a
-transient at each code (0.47 dB at tt, 0.44 dB at ss_cold and 0.63 dB at ff_cold), while the range
-agrees within 0.26 dB (``make conversion-steps``, extracted core, 2026-12-23). The cause lies in the
+the small-signal steps of gain_steps. The middle codes therefore read up to 0.56 dB low against a
+transient at each code (at ff_cold, and under 0.5 dB at tt and ss_cold), while the range agrees within
+0.15 dB (``make conversion-steps``, extracted core, 2026-12-24). The cause lies in the
 quad and is described in Design notes, Gain steps in conversion.
 
 .. csv-table::
    :header: "Figure", "tt", "ss_cold", "ff_cold", "Unit"
 
-   "Conversion gain, code 0", "-0.14", "-1.06", "-0.88", "dB"
-   "Conversion gain, code 15", "19.60", "17.27", "19.69", "dB"
-   "Range, code 0 to 15", "19.74", "18.33", "20.57", "dB"
+   "Conversion gain, code 0", "-0.28", "3.51", "-2.41", "dB"
+   "Conversion gain, code 15", "19.05", "20.67", "18.15", "dB"
+   "Range, code 0 to 15", "19.33", "17.16", "20.56", "dB"
 
 .. image:: plot_s11.png
    :width: 100%
 
 S11 at tt is swept from 2.30 to 2.60 GHz in 5 MHz steps at codes 0 and 15, which differ by less than
-0.04 dB. It rises with frequency from -18.2 dB at 2.30 GHz to -12.6 dB at 2.60 GHz. The worst point from
-2.40 to 2.48 GHz lies at the band edge, 2.48 GHz, with -14.69 dB at code 0 and -14.72 dB at code 15.
+0.04 dB. The worst point from 2.40 to 2.48 GHz lies at the band edge, 2.48 GHz, with -12.62 dB at
+code 0 and -12.65 dB at code 15.
 
 .. image:: plot_two_tone.png
    :width: 100%
@@ -278,12 +278,12 @@ where the tone still rises within 0.1 dB of 1:1, and cross at the intercept.
 .. csv-table::
    :header: "Figure", "Value", "Unit"
 
-   "IIP3 from the fitted lines", "-12.42", "dBm"
-   "OIP3 from the fitted lines, differential peak", "-3.54", "dBV"
+   "IIP3 from the fitted lines", "-12.03", "dBm"
+   "OIP3 from the fitted lines, differential peak", "-3.42", "dBV"
    "Free slope of the IF tone, -50 to -35 dBm", "0.99", ""
-   "Free slope of IM3, -50 to -35 dBm", "2.97", ""
-   "IIP3 of the two_tone bench at each level, -50 to -35 dBm", "-12.51 to -12.34", "dBm"
-   "IIP3 of the two_tone bench at -30 and -25 dBm", "-12.06, -11.37", "dBm"
+   "Free slope of IM3, -50 to -35 dBm", "2.96", ""
+   "IIP3 of the two_tone bench at each level, -50 to -35 dBm", "-12.19 to -11.90", "dBm"
+   "IIP3 of the two_tone bench at -30 and -25 dBm", "-11.65, -11.00", "dBm"
 
 The fitted intercept with the extracted core reads 0.68 dB above the schematic figure of the two_tone
 block bench at -35 dBm a tone, -13.10 dBm (two_tone, tt, schematic, 2026-12-23). Neither is the gating

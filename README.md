@@ -104,7 +104,9 @@ Records outside CI, each with the committed core extracted (runs of 2026-12-24):
 
 The model's IIP3 reads 0.57 to 1.50 dB below the whole receiver's, with or without the stages' phases,
 so the iip3 row keeps the in-phase sum as a bound (Design notes, IIP3 with phases). Every step of the
-conversion-steps record rises, the smallest by 0.73 dB at ff_cold. `make crossings` runs each block's
+conversion-steps record rises, the smallest by 0.73 dB at ff_cold. `make test-sweep` runs the sequencer
+RTL against the DAC and gain shunt on transistors at the four corners, where every code lies within
+0.0019 dB of its final gain at its strobe (filter time constant at most 93.0 ns, at ss_cold). `make crossings` runs each block's
 shortest bench and the model bench at the three crossings, and its results are in the design notes
 (Crossings).
 
@@ -134,11 +136,13 @@ conversion, both outside CI. `make plots` runs the benches of `benches/plots.tom
 regenerates the datasheet's plots under doc/ with `tools/plots.py`, also outside CI. `make two-tone-record`
 runs the whole receiver's two-tone at every corner and two levels, and `make test-sweep` the sequencer
 against the DAC on transistors at every corner, both outside CI. CI runs `.ci/run`, which installs the
-packages and runs `make check`. A fresh-clone run with an empty HOME on the third noise attempt
-(2026-12-23), with the model bench at half the machine's cores, ended SIGNOFF PASS on all three
-configurations and took 10 min 51 s of wall time and 60.6 CPU minutes on 8 cores, so about 30 minutes
-of wall time can be expected on 2 cores. The offset bench has since moved from a 10 ps to a 20 ps step,
-which runs it in about a third of the time (Design notes, CI time of the third noise attempt). Every configuration signs off on the merged
+packages and runs `make check`. The fresh-clone run with an empty HOME of commit f440979 (2026-12-24)
+ended SIGNOFF PASS on all three configurations, but it ran beside the record runs on the same 8 cores
+and took CI1_WALL of wall time, so it does not give the CI time alone. The last run alone, before the
+passives were drawn and the model and psrr joined the crossings configuration, took 10 min 51 s and
+60.6 CPU minutes on 8 cores. The additions cost about 13 CPU minutes more (Design review, row 71), so a
+run alone is expected to take over 10 minutes on 8 cores and about 35 minutes on 2; neither was
+measured. Every configuration signs off on the merged
 extraction view that `make layout` writes, and `make extraction-check` holds it against Magic's
 finger-by-finger netlist, outside CI.
 
