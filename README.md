@@ -138,7 +138,7 @@ runs the whole receiver's two-tone at every corner and two levels, and `make tes
 against the DAC on transistors at every corner, both outside CI. CI runs `.ci/run`, which installs the
 packages and runs `make check`. The fresh-clone run with an empty HOME of commit f440979 (2026-12-24)
 ended SIGNOFF PASS on all three configurations, but it ran beside the record runs on the same 8 cores
-and took CI1_WALL of wall time, so it does not give the CI time alone. The last run alone, before the
+and took 53 min 19 s of wall time, so it does not give the CI time alone. The last run alone, before the
 passives were drawn and the model and psrr joined the crossings configuration, took 10 min 51 s and
 60.6 CPU minutes on 8 cores. The additions cost about 13 CPU minutes more (Design review, row 71), so a
 run alone is expected to take over 10 minutes on 8 cores and about 35 minutes on 2; neither was
