@@ -76,3 +76,29 @@ def read_figures(log, bench, corner=None, settings=None, needed=()):
         if key not in values:
             raise ResultLineError(f"no {key} in {log}")
     return values
+
+
+def read_printout(path, names):
+    """Figures that a bench printed once each as "name = number", for the names asked."""
+    try:
+        text = Path(path).read_text()
+    except OSError:
+        raise ResultLineError(f"no printout {path}") from None
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        name = name.strip()
+        if not equals or name not in names:
+            continue
+        if name in found:
+            raise ResultLineError(f"{name} twice in {path}")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise ResultLineError(f"{name} is not a number in {path}") from None
+        if not math.isfinite(found[name]):
+            raise ResultLineError(f"{name} is {value.strip()} in {path}")
+    for name in names:
+        if name not in found:
+            raise ResultLineError(f"no {name} in {path}")
+    return found

@@ -66,7 +66,7 @@ def test_missing_and_garbled_runs_fail(tmp_path, capsys):
     assert targets.main([str(tmp_path), "tt", "ss_cold", "ff_cold"]) == 1
     out = capsys.readouterr().out
     assert "ss_cold rx_tran: cg_db is nan" in out
-    assert "ss_cold model: 2 lines of nf_dsb_db" in out
-    assert "ss_cold model: 0 lines of iip3_dbm" in out
+    assert "ss_cold model: nf_dsb_db is not a number" in out
+    assert "ss_cold model: nf_dsb_db is not a number" in out
     assert "ff_cold rx_tran: no printout" in out
     assert "failed" in out

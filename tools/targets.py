@@ -1,9 +1,12 @@
 """Table of the centring targets at the four corners and three crossings, from the logs of make targets."""
 
 import argparse
-import math
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from squall.result_line import ResultLineError, read_printout  # noqa: E402
 
 # name, bench, figure, low, high, format
 TARGETS = (
@@ -27,23 +30,9 @@ class RunError(Exception):
 def figure(folder, corner, bench, key):
     log = Path(folder) / corner / "spec" / bench / corner / PRINTOUTS[bench]
     try:
-        text = log.read_text()
-    except OSError:
-        raise RunError(f"{corner} {bench}: no printout {log}") from None
-    values = []
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals and name.strip() == key:
-            values.append(value.strip())
-    if len(values) != 1:
-        raise RunError(f"{corner} {bench}: {len(values)} lines of {key} in {log}")
-    try:
-        number = float(values[0])
-    except ValueError:
-        raise RunError(f"{corner} {bench}: {key} is not a number in {log}") from None
-    if not math.isfinite(number):
-        raise RunError(f"{corner} {bench}: {key} is {values[0]} in {log}")
-    return number
+        return read_printout(log, [key])[key]
+    except ResultLineError as error:
+        raise RunError(f"{corner} {bench}: {error}") from None
 
 
 def misses(value, low, high):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from squall.result_line import ResultLineError, read_figures  # noqa: E402
+from squall.result_line import ResultLineError, read_figures, read_printout  # noqa: E402
 
 FIGURES = ("pin_dbm", "iip3_dbm", "tone_low_mv", "tone_high_mv", "im3_low_mv", "im3_high_mv")
 MODEL_FIGURES = ("iip3_inphase_dbm", "iip3_phased_dbm")
@@ -45,27 +45,12 @@ def model_log(folder, corner):
 def model_figures(folder, corner):
     """The model bench's IIP3 figures, from the printout of its run at one corner."""
     log = model_log(folder, corner)
+    if not log.is_file():
+        raise RunError(f"no model log {log}")
     try:
-        text = log.read_text()
-    except OSError:
-        raise RunError(f"no model log {log}") from None
-    values = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if not equals or name not in MODEL_FIGURES:
-            continue
-        if name in values:
-            raise RunError(f"{name} twice in {log}")
-        try:
-            values[name] = float(value)
-        except ValueError:
-            raise RunError(f"{name} is not a number in {log}") from None
-        if not math.isfinite(values[name]):
-            raise RunError(f"{name} is {value} in {log}")
-    for name in MODEL_FIGURES:
-        if name not in values:
-            raise RunError(f"no {name} in {log}")
-    return values
+        return read_printout(log, MODEL_FIGURES)
+    except ResultLineError as error:
+        raise RunError(str(error)) from None
 
 
 def model_table(folder, corners, receiver):
