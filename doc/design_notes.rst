@@ -1679,7 +1679,7 @@ project's own and are not locked. Each table below is one ``make targets`` run o
 
 A star marks a missed target.
 
-Attempt 0, commit 4ac96fd: the drawn path with the header loops, before any change (stage 1 sink 18 um, stage 2 feedback 500 ohm, Cc1 13.5 um, quad loads 6.9 um). Power at tt 23.33 mW.
+Attempt 0, commit 4ac96fd (make targets of 2026-12-23, 22:54): the drawn path with the header loops, before any change (stage 1 sink 18 um, stage 2 feedback 500 ohm, Cc1 13.5 um, quad loads 6.9 um). Power at tt 23.33 mW.
 
    ====================  ======  ========  ======  =======  ==========  =========  ==========
    Row                   tt      ss_cold   ss_hot  ff_cold  ff_hot_low  ss_rc_low  ff_rc_high
@@ -1691,7 +1691,7 @@ Attempt 0, commit 4ac96fd: the drawn path with the header loops, before any chan
    s11 (dB)              -13.65  -15.55    -13.06  -12.47   -12.02      -13.79     -12.95
    ====================  ======  ========  ======  =======  ==========  =========  ==========
 
-Attempt 1, commit 41f2895: quad loads 7.7 um, stage 2 feedback 2.75 um (about 440 ohm), stage 1 sink 20 um (about 10 % more current). Power at tt 24.07 mW.
+Attempt 1, commit 41f2895 (make targets of 2026-12-23, 23:18): quad loads 7.7 um, stage 2 feedback 2.75 um (about 440 ohm), stage 1 sink 20 um (about 10 % more current). Power at tt 24.07 mW.
 
    ====================  ======  ========  ======  =======  ==========  =========  ==========
    Row                   tt      ss_cold   ss_hot  ff_cold  ff_hot_low  ss_rc_low  ff_rc_high
@@ -1703,7 +1703,7 @@ Attempt 1, commit 41f2895: quad loads 7.7 um, stage 2 feedback 2.75 um (about 44
    s11 (dB)              -13.13  -15.03    -13.17  -11.94   -11.66      -12.94     -12.61
    ====================  ======  ========  ======  =======  ==========  =========  ==========
 
-Attempt 2, commit 74f4172: stage 2 feedback 2.3 um (about 380 ohm), quad loads 8.1 um. Power at tt 24.07 mW.
+Attempt 2, commit 74f4172 (make targets of 2026-12-23, 23:41): stage 2 feedback 2.3 um (about 380 ohm), quad loads 8.1 um. Power at tt 24.07 mW.
 
    ====================  ======  ========  ======  =======  ==========  =========  ==========
    Row                   tt      ss_cold   ss_hot  ff_cold  ff_hot_low  ss_rc_low  ff_rc_high
@@ -1715,7 +1715,7 @@ Attempt 2, commit 74f4172: stage 2 feedback 2.3 um (about 380 ohm), quad loads 8
    s11 (dB)              -12.62  -14.41    -12.85  -11.58   -11.30      -12.46     -12.25
    ====================  ======  ========  ======  =======  ==========  =========  ==========
 
-Attempt 3, commit 04390c5: Cc1 12.5 um a side, quad loads 9 um. Power at tt 24.07 mW.
+Attempt 3, commit 04390c5 (make targets of 2026-12-24, 00:02): Cc1 12.5 um a side, quad loads 9 um. Power at tt 24.07 mW.
 
    ====================  ======  ========  ======  =======  ==========  =========  ==========
    Row                   tt      ss_cold   ss_hot  ff_cold  ff_hot_low  ss_rc_low  ff_rc_high
