@@ -177,7 +177,8 @@ specification's. The source says whether a figure comes from the schematic, the 
 model. The extracted core is rf_core, the whole signal path, extracted with capacitance only in the
 merged view that ``make layout`` writes, while the DAC, the LO buffer, the header loops and the bias stay
 schematics. Each run column names the bench and the run, and every figure is of the committed design at
-the corner of its column.
+the corner of its column. Conversion gain is the differential IF amplitude over the RF amplitude at the
+balun's 50 ohm port.
 
 .. csv-table::
    :header: "Row", "Parameter", "Limit", "tt", "ss_cold", "ss_hot", "ff_cold", "Unit", "Source", "Run"
@@ -200,7 +201,7 @@ the corner of its column.
    "", "IIP3 of the whole receiver at -45 dBm a tone", "", "-12.03", "-13.53", "-11.53", "-11.61", "dBm", "extracted core", "two_tone, make two-tone-record, 2026-12-24"
    "model_agreement", "Model against transistors, conversion gain at codes 0 and 15, worst", "at most 1", "0.34", "0.43", "0.26", "0.35", "dB", "model against the receiver, extracted core", "model, clean-clone CI run of f440979, 2026-12-24"
    "stability", "Phase margin, worst negative-feedback loop, header loops included", "at least 45", "65.41", "68.15", "71.14", "57.66", "deg", "extracted core", "stability, clean-clone CI run of f440979, 2026-12-24"
-   "startup", "Bias start-up after a supply ramp, worst time to 5 %", "at most 10", "0", "0.13", "0.05", "0", "us", "schematic (bias)", "startup, clean-clone CI run of f440979, 2026-12-24"
+   "startup", "Bias start-up after a supply ramp, worst time to 5 %. Bias block alone. The header loops settle later, and the time from power-up until the gain is final is not measured, so a gain measurement, the production sweep included, must wait for them", "at most 10", "0", "0.13", "0.05", "0", "us", "schematic (bias)", "startup, clean-clone CI run of f440979, 2026-12-24"
    "sequencer_bench", "Sequencer against its reference model, failed checks", "0", "0", "", "", "", "", "RTL", "sequencer, clean-clone CI run of f440979, 2026-12-24"
    "sequencer_reset", "Sequencer outputs unknown after reset", "0", "0", "", "", "", "", "RTL", "sequencer, clean-clone CI run of f440979, 2026-12-24"
    "flow_setup, flow_hold", "Worst setup and hold slack after routing, 5 % derate", "at least 0", "7.85, 0.17", "", "", "", "ns", "routed sequencer", "flow, clean-clone CI run of f440979, 2026-12-24"
