@@ -484,6 +484,8 @@ def main():
           "hard-switched value on average")
     if not math.isclose(static_noise, static_ohm, rel_tol=0.02):
         print(f"note: the noise run's static transimpedance is {static_noise:.2f} ohm")
+    print(f"note: nf_dsb_db is referred to a 50 ohm source at 290 K, and the bench's source resistor ran at "
+          f"{result['source_kelvin']:.1f} K")
     print(f"nf_rf_chain_db = {10 * math.log10(result['rf_factor']):.3f}")
     print(f"nf_dsb_db = {10 * math.log10(factor):.3f}")
     print(f"iip3_lnta_dbm = {model.available_dbm(lnta_intercept):.3f}")

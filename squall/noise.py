@@ -28,7 +28,9 @@ eta            the same division in conversion, |Z_o / (Z_o + Z_q)| with Z_q fro
                transient
 
 The source and every device are referred to the same quad input current, so F is the DSB
-figure at the 50 ohm port. N_src is measured where |d| of the source's short-circuit current
+figure at the 50 ohm port. The figure is defined with the source at T0 = 290 K, while ngspice
+takes every resistor at the circuit temperature, so N_src is scaled by T0 / T_src, with T_src
+read from the source's own part of each .noise run. N_src is measured where |d| of the source's short-circuit current
 enters the quad, and in conversion eta of it does, hence (|d| / eta)^2 on the quad's term. A
 tail is a current at the quad sources beside the transconductor's, so in conversion it divides
 by the same eta as the source. S_tail / |H|^2 is the tail's whole current, because H is taken
@@ -59,6 +61,11 @@ from squall.rx_tran import IF_HZ, RF_HZ, WINDOW_S
 
 MIN_PHASES = 16
 SOURCE = "rsrc"
+SOURCE_OHM = 50.0
+STANDARD_KELVIN = 290.0
+BOLTZMANN = 1.380649e-23
+# a source outside this range is not the bench's 50 ohm resistor at any corner of the range
+SOURCE_KELVIN_RANGE = (200.0, 400.0)
 RF_BLOCKS = ("xbalun", "xlnta", "xgm", "xshunt")
 QUAD_BLOCKS = ("xquad", "xlo")
 TAIL_INSTANCE = "xmtail"
@@ -214,6 +221,27 @@ def phase_conversion(phases, transimpedances):
                    for phase, value in zip(phases, transimpedances)) / count)
 
 
+def source_temperature(columns, ohm=SOURCE_OHM):
+    """Noise temperature of the source resistor, from a .noise run whose input is the source's emf.
+
+    The resistor sits in series with the emf, so its noise reaches the output through the same
+    gain, onoise_spectrum / inoise_spectrum, and 4 k T R is its density referred back.
+    """
+    output, referred = columns["onoise_spectrum"], columns["inoise_spectrum"]
+    if not (output > 0 and referred > 0):
+        raise MeasureError("the noise run has no gain from the source to its output")
+    kelvin = (columns[f"onoise_{SOURCE}"] * referred / output) ** 2 / (4 * BOLTZMANN * ohm)
+    low, high = SOURCE_KELVIN_RANGE
+    if not low <= kelvin <= high:
+        raise MeasureError(f"the source's noise reads as {kelvin:.4g} K, outside {low:.0f} to {high:.0f} K")
+    return kelvin
+
+
+def standard_source_power(columns):
+    """Noise power of the source at the output, as a source at 290 K would give it."""
+    return columns[f"onoise_{SOURCE}"] ** 2 * STANDARD_KELVIN / source_temperature(columns)
+
+
 def read_phases(folder, count):
     return [read_noise(os.path.join(folder, f"noise_phase{index}.txt")) for index in range(count)]
 
@@ -304,7 +332,7 @@ def noise_figure(rf_low, rf_high, if_hard, quad, transimpedance, static_division
     conversion_division = conversion_division_magnitude(conversion_division)
     static = static_transimpedance(if_hard)
     low, high, hard = devices(rf_low), devices(rf_high), devices(if_hard)
-    source = low[SOURCE][0] + high[SOURCE][0]
+    source = standard_source_power(rf_low) + standard_source_power(rf_high)
     if not source > 0:
         raise MeasureError("the source makes no noise at the quad input")
 
@@ -333,6 +361,7 @@ def noise_figure(rf_low, rf_high, if_hard, quad, transimpedance, static_division
         "static_ohm": static,
         "static_division": static_division,
         "conversion_division": conversion_division,
+        "source_kelvin": source_temperature(rf_high),
         "parts": parts,
     }
 

@@ -29,9 +29,12 @@ def spectrum(columns, output):
     return columns
 
 
-def rf_side(lnta_a):
+def rf_side(lnta_a, source_kelvin=290.0):
+    # inoise is the output over the gain from the emf, which puts the source at source_kelvin
+    output = 1e-10
+    gain = SOURCE_A / math.sqrt(4 * noise.BOLTZMANN * source_kelvin * noise.SOURCE_OHM)
     return spectrum({"onoise_rsrc": SOURCE_A, f"onoise.m.xlnta.xmn1_p.{NMOS}": lnta_a,
-                     "onoise_rlo_p": 5e-11}, 1e-10)
+                     "onoise_rlo_p": 5e-11, "inoise_spectrum": output / gain}, output)
 
 
 def if_side(load_power, tail_power=0.0, tail_flicker=0.0):
@@ -333,3 +336,32 @@ def test_missing_files_fail(tmp_path, monkeypatch, capsys):
 ])
 def test_tails_are_found_at_any_depth_of_the_quad(device, tail):
     assert noise.is_tail(device) is tail
+
+
+def test_source_temperature_reads_the_resistor_back():
+    assert noise.source_temperature(rf_side(SOURCE_A)) == pytest.approx(290.0, rel=1e-9)
+    assert noise.source_temperature(rf_side(SOURCE_A, 358.15)) == pytest.approx(358.15, rel=1e-9)
+    assert noise.source_temperature(rf_side(SOURCE_A, 253.15)) == pytest.approx(253.15, rel=1e-9)
+
+
+def test_a_hot_source_is_referred_to_290_kelvin():
+    # the same devices with the source simulated at 85 C: the figure stays that of a 290 K source,
+    # where the source's own noise would have given 1 + 3 * 290 / 358.15
+    hard, quad = unit_terms()
+    hot = [rf_side(SOURCE_A), rf_side(SOURCE_A)]
+    for columns in hot:
+        columns["onoise_rsrc"] = SOURCE_A * math.sqrt(358.15 / 290)
+    result = noise.noise_figure(*hot, hard, quad, CONVERSISTATIC_OHM, **UNDIVIDED)
+    assert result["source_kelvin"] == pytest.approx(358.15, rel=1e-9)
+    assert result["factor"] == pytest.approx(4.0, rel=1e-6)
+    assert result["factor"] != pytest.approx(1 + 3 * 290 / 358.15, rel=1e-3)
+
+
+def test_a_source_that_is_no_resistor_at_a_corner_fails():
+    for kelvin in (100.0, 600.0):
+        with pytest.raises(MeasureError, match="outside"):
+            noise.source_temperature(rf_side(SOURCE_A, kelvin))
+    columns = rf_side(SOURCE_A)
+    columns["inoise_spectrum"] = 0.0
+    with pytest.raises(MeasureError, match="no gain"):
+        noise.source_temperature(columns)

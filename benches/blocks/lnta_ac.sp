@@ -55,9 +55,11 @@ echo "av_port_db = $&av_port_db"
 
 * meas has no noise mode, so the noise factor is read from the spectrum plot as the
 * whole output noise over the part that comes from the 50 ohm port
+* ngspice holds the port's resistor at the circuit temperature, so its excess is rescaled to a 290 K source
 noise v(out_p, out_n) vsrc lin 1 2.41g 2.41g 1
 setplot noise1
-let nf_db = 10*log10((onoise_spectrum / onoise_rsrc)^2)
+let source_kelvin = @rsrc[temp] + 273.15
+let nf_db = 10*log10(1 + ((onoise_spectrum / onoise_rsrc)^2 - 1) * source_kelvin / 290)
 echo "nf_db = $&nf_db"
 
 option noinit
