@@ -34,7 +34,7 @@ block:
 # each block's shortest bench at the crossings of benches/crossings.toml, outside CI;
 # the receiver's own rows there are signed off by signoff/squall_rx_crossings.toml
 CROSSING_BENCHES := startup ctl_bias ctl_dac lnta_ac mix_static noise two_tone header_loops model
-CROSSING_CORNERS := ff_hot_low ss_rc_low ff_rc_high
+CROSSING_CORNERS := ff_hot_low ff_hot_high ff_hot_low_rc_high ss_rc_low ff_rc_high
 crossings: build/pex/rf_core.spice
 	@mkdir -p build/crossings
 	@status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
@@ -47,7 +47,7 @@ crossings: build/pex/rf_core.spice
 # rx_tran, s11 and the model at the four corners and the three crossings against the centring
 # targets, extracted core, outside CI
 TARGET_CORNERS := tt ss_cold ss_hot ff_cold
-TARGET_CROSSINGS := ff_hot_low ss_rc_low ff_rc_high
+TARGET_CROSSINGS := ff_hot_low ff_hot_high ff_hot_low_rc_high ss_rc_low ff_rc_high
 TARGET_JOBS ?= 4
 targets: build/pex/rf_core.spice
 	@rm -rf build/targets && mkdir -p build/targets
@@ -95,7 +95,7 @@ extraction-check: build/pex/rf_core.spice
 # crossing, extracted core, outside CI; TWO_TONE_SCHEMATIC=1 runs the schematic core instead.
 # A model run ends non-zero on a missed row, so the table judges it by its figures, and it takes one
 # ngspice process, so that TWO_TONE_JOBS bounds the processes
-TWO_TONE_CORNERS := tt ss_cold ss_hot ff_cold ff_hot_low ss_rc_low ff_rc_high
+TWO_TONE_CORNERS := tt ss_cold ss_hot ff_cold ff_hot_low ff_hot_high ff_hot_low_rc_high ss_rc_low ff_rc_high
 TWO_TONE_LEVELS := -35 -45
 TWO_TONE_JOBS ?= 2
 TWO_TONE_OUT = build/two_tone$(if $(TWO_TONE_SCHEMATIC),_schematic)

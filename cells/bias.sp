@@ -18,12 +18,25 @@ xmsu_pu su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd
 xmsu_sense su ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmsu_inj pg su ng vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* temperature tilt for stage 1 and the transconductor
+* two core units feed a diode with a poly resistor beside it. the resistor takes vgs over r, nearly
+* flat in temperature, so the diode keeps a small share of the feed at -20 C and a large one at 85 C,
+* where the stages' noise set the noise figure
+xmt_feed1 nt pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt_feed2 nt pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmt_diode nt nt vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xrt nt vss vss sky130_fd_pr__res_high_po w=0.69 l=36
+
 * sinks for the ibp pins
-* the header loops pass these at 78, 27.5 and 71 to the stages, for about 4.1, 1.4 and 3.35 mA at tt
-* stage 1 takes the widest, because its current pays for the noise at the hot corners
-xmo_lnta1 ibp_lnta1 ng vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* the header loops pass these at 78, 27.5 and 71 to the stages, for about 4.3, 1.4 and 3.45 mA at tt
+* stage 1 and the transconductor take about two thirds from the core and one third from the tilt at
+* tt, which keeps their current at ss_cold above 0.7 of the core-fed value
+* stage 2 stays on the core, because its current holds the lnta's intercept at ss_cold
+xmo_lnta1 ibp_lnta1 ng vss vss sky130_fd_pr__nfet_01v8 w=13.4 l=1 nf=4 ad=1.943 as=2.914 pd=14.56 ps=21.84
+xmt_lnta1 ibp_lnta1 nt vss vss sky130_fd_pr__nfet_01v8 w=29 l=1 nf=4 ad=4.205 as=6.308 pd=30.16 ps=45.24
 xmo_lnta2 ibp_lnta2 ng vss vss sky130_fd_pr__nfet_01v8 w=19.4 l=1 nf=4 ad=2.813 as=4.22 pd=20.56 ps=30.84
-xmo_gm ibp_gm ng vss vss sky130_fd_pr__nfet_01v8 w=17.8 l=1 nf=4 ad=2.581 as=3.872 pd=18.96 ps=28.44
+xmo_gm ibp_gm ng vss vss sky130_fd_pr__nfet_01v8 w=11.92 l=1 nf=4 ad=1.728 as=2.593 pd=13.08 ps=19.62
+xmt_gm ibp_gm nt vss vss sky130_fd_pr__nfet_01v8 w=25.82 l=1 nf=4 ad=3.744 as=5.616 pd=26.98 ps=40.47
 xmo_dac ibp_dac ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * sources for the ibn pins

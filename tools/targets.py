@@ -1,4 +1,4 @@
-"""Table of the centring targets at the four corners and three crossings, from the logs of make targets."""
+"""Table of the centring targets at the four corners and the crossings, from the logs of make targets."""
 
 import argparse
 import sys
