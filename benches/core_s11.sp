@@ -14,11 +14,11 @@ rrf rf_emf port 50
 xbalun port rf_p rf_n 0 balun
 
 * bias references, the loop currents of the bias sinks at tt with 2 Mohm across, as a mirror output
-iibp_lnta1 ibp_lnta1 0 55.1u
+iibp_lnta1 ibp_lnta1 0 54.9u
 ribp_lnta1 ibp_lnta1 0 2meg
 iibp_lnta2 ibp_lnta2 0 51u
 ribp_lnta2 ibp_lnta2 0 2meg
-iibp_gm ibp_gm 0 48.8u
+iibp_gm ibp_gm 0 48.6u
 ribp_gm ibp_gm 0 2meg
 iibn_quad vdd ibn_quad 20u
 ribn_quad vdd ibn_quad 2meg

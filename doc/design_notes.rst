@@ -1671,7 +1671,9 @@ Cost of the drawn passives
 Centring on the drawn path
 --------------------------
 
-The drawn path was centred with ``make targets``, which runs rx_tran, s11 and the model bench on the
+The noise figures of this section were read against a 50 ohm source at the circuit temperature, so at
+85 C they lie 0.77 dB under the figure referred to 290 K and at -20 C about 0.44 dB over it (Noise
+figure at 85 C). The drawn path was centred with ``make targets``, which runs rx_tran, s11 and the model bench on the
 extracted core at the four corners and the three crossings and tables them against the centring
 targets: a code 15 conversion gain of 16.5 to 20.5 dB, nf_dsb at most 7 dB, the model's IIP3 at least
 -14 dBm, S11 at most -10 dB at every condition, and power at most 25 mW at tt. These targets are the
@@ -1753,7 +1755,8 @@ Analysis
    core's, or a gain set less by the passives' corner, and neither was built.
 
 Choice
-   The committed design is attempt 2. Its thinnest margin on a locked row is the in-phase IIP3 at
+   Attempt 2 was kept, and its stage bias has since been replaced by the temperature tilt of the next
+   section. Its thinnest margin on a locked row is the in-phase IIP3 at
    ss_cold, -14.76 dBm against -15 dBm, then nf_dsb at ff_hot_low, 7.64 dB against 8 dB. Attempt 1
    left the IIP3 at ss_cold 0.02 dB over its limit, and attempt 3 bought 0.19 dB of it there for
    nf_dsb at ff_hot_low, which rose to 7.91 dB. Every target but S11 and power stays missed after the
@@ -1772,3 +1775,53 @@ Choice
 
    No attempt met the gain window at both ends, because the spread between ss_cold and ff_hot_low
    (4.75, 4.87, 5.01 and 5.27 dB) is wider than the window.
+
+Noise figure at 85 C
+--------------------
+
+ngspice holds every resistor at the circuit temperature, the model bench's 50 ohm source among them,
+and the model divided each device's noise by that source's noise. At 85 C the source sat at 358 K, so
+the excess noise factor read 1.235 times low and nf_dsb 0.77 dB low. The model now reads the source's
+temperature back from its own part of each ``.noise`` run and rescales its noise to 290 K. ngspice's
+resistor instance parameter ``temp`` was tried first and gave a noise temperature of the parameter plus
+300.15 K at any circuit temperature, so it is not used. Referred to 290 K, the committed design read
+8.22 dB at ss_hot, 8.41 dB at ff_hot_low, 8.14 dB at ff, 1.98 V, 85 C with low passives (ff_hot_high)
+and 9.14 dB at ff, 1.62 V, 85 C with high passives (ff_hot_low_rc_high), against 8 dB (model bench,
+extracted core, 2026-12-24). Most of it was the RF chain's own: the stage 1 NMOS, the transconductor
+NMOS, stage 2 and the two feedback resistors. Their noise grows with temperature while the constant-gm
+core, near moderate inversion in regular devices, raises the stage currents by only about 11 % from 27
+to 85 C. A scratch run with the three stage sinks 30 % wider read 7.36 dB at ff_hot_low_rc_high, so
+the noise follows the stage current steeply there, but the power at tt (24.07 mW) left no room for more
+current at every corner.
+
+The stage 1 and transconductor sinks now take part of their current from a tilt leg: two core units
+feed a diode with a poly resistor beside it, and the resistor's current, about vgs over R, is nearly
+flat in temperature, so the diode's share rises steeply with it. Pushing the core itself into strong
+inversion was tried in scratch operating points and rejected, because it moved current to the corners
+with low passives rather than to the hot ones. The attempts, each with the model bench on the extracted
+core at the four corners and five crossings (2026-12-24, scratch worktrees):
+
+   ==========================  ======  =======  ======  =======  ======  ======  =========  ======  ======
+   nf_dsb (dB), 290 K source   tt      ss_cold  ss_hot  ff_cold  ff_hot  ff_hot  ff_hot     ss_rc   ff_rc
+                                                                 _low    _high   _low_rc    _low    _high
+                                                                                 _high
+   ==========================  ======  =======  ======  =======  ======  ======  =========  ======  ======
+   Before                                       8.22             8.41    8.14    9.14
+   1, whole sinks, R 60 um     6.49    7.03     7.56    5.89     7.40    7.05    8.06       6.08    6.41
+   4, whole sinks, R 52 um     6.60    8.02     7.56    6.07     7.29    6.92    7.98       6.55    6.75
+   5, split sinks, R 36 um     6.58    7.02     7.51    6.04     7.16    6.79    7.86       6.25    6.66
+   ==========================  ======  =======  ======  =======  ======  ======  =========  ======  ======
+
+Attempt 1 ran its sinks 5 to 7 % above the old at tt, because the sink currents were first set in
+operating points without the HSPICE compatibility mode that sign-off uses, and drew 24.97 mW at tt. With
+stage 2 tilted as well (attempt 2) the worst crossing read 7.71 dB but ss_cold rose to 7.89 dB, and a
+resistor of 57 um with stage 2 on the core (attempt 3) read 7.94 and 7.20 dB. Attempt 4 held the tt
+current 3 % above the old and steepened the tilt to reach the hot crossing, which starved stage 1 at
+ss_cold (0.58 of its old current) and broke nf_dsb there. Attempt 5, committed, takes about two thirds
+of each sink's tt current from the core and one third from a steeper tilt, which keeps 0.71 of the old
+current at ss_cold and gives 1.31 times it at ff_hot_low_rc_high. Its code 15 gain in the model bench's
+transistor run spans 17.59 dB (ss_rc_low) to 19.69 dB (ss_hot), the in-phase IIP3 is at least
+-14.06 dBm (ss_cold), and rx_tran draws 24.63 mW at tt. The noise figure still leans on a steep
+tilt, so a die whose tilt current sits low keeps less margin at the hot crossings (Design review,
+row 76).
+

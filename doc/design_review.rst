@@ -22,7 +22,11 @@ single blocks rebuilt on the kit from the plan's sizes. Rows R11 to R13 are the 
 shared review of the plan after the specification stood (R10 and R14 belong to the power-down work and
 are not built yet). Rows 64 to 72 come from a review of the plan for the drawn signal path and the header
 loops, given only the specification and that plan before the loops were built, and worked by hand and
-with scratch decks of the stages and loops on the kit's models, with ideal amplifiers. Every row below is a fault that was argued with a failing case; a row that a
+with scratch decks of the stages and loops on the kit's models, with ideal amplifiers. Row 73 comes from a
+run of the model bench after the noise reference was corrected. Rows 74 to 79 come from a review of the plan
+for the temperature tilt of the stage 1 and transconductor bias, given only the specification and that plan
+with the first tilt's sizes, and worked with scratch decks of the bias, the header stages and one side of
+the RF chain on the kit's models. Every row below is a fault that was argued with a failing case; a row that a
 run showed wrong says so and names the run. The last column names the run or test that
 covers the fix, and says so where that part is not built yet.
 
@@ -678,3 +682,53 @@ covers the fix, and says so where that part is not built yet.
        near 36 kHz at ss_rc_low. Phase margins are 57.7 to 90.4 degrees at the four corners and
        ss_rc_low (Design notes, Header loops).
      - stability at four corners (CI)
+   * - 73
+     - The model divided each device's noise by a 50 ohm source at the circuit temperature, so at 85 C
+       nf_dsb read 0.77 dB low, and 8.22 dB at ss_hot against 8 dB when referred to 290 K.
+     - Breaks nf_dsb
+     - The source's noise is rescaled to 290 K, and the stage bias tilts with temperature (rows 74 to 79).
+     - nf_dsb at four corners and five crossings (CI), ``tests/test_noise.py``
+   * - 74
+     - With the whole sinks on the tilt leg, stage 1 and the transconductor fall to 0.58 of their old
+       current at ss_cold. The review put nf_dsb there at 7.5 to 8.3 dB, and the model read 8.02 dB
+       (fourth attempt, Design notes, Noise figure at 85 C).
+     - Breaks nf_dsb
+     - Each sink takes about two thirds of its tt current from the core and one third from a steeper
+       tilt, which keeps 0.71 of the old current at ss_cold. The model reads 7.02 dB there.
+     - nf_dsb at ss_cold (CI)
+   * - 75
+     - At ss, 1.62 V, 85 C with the passives low the stages draw the most current, and with the sink
+       17 to 20 % high the transconductor's header gate would have to go below 0.3 V.
+     - Thin margin
+     - None in the circuit. The header_loops bench at that condition holds every ratio within 0.32 %,
+       with gates at 0.73, 0.96 and 0.69 V and 77 to 90 mV of headroom (run of 2026-12-24). The
+       condition is not a crossing of the CI, and stability was not run there.
+     - header_loops at ss_rc_low with temp=85 (``benches/crossings.toml``, outside CI)
+   * - 76
+     - The tilt amplifies the feed's and the diode's mismatch. 80 scratch samples gave a sink sigma of
+       8.7 % against 4.4 % for a core-mirrored sink, about 0.7 dB of gain sigma.
+     - Thin margin
+     - None. The final split keeps the sigma, because its steeper tilt amplifies more: 80 scratch
+       samples at tt give 8.8 % for the stage 1 sink (4.7 % core-mirrored), 1.3 % between the stage 1
+       and transconductor sinks. A larger feed and diode would lower it and were not tried. No row is
+       judged on gain or noise under mismatch, and a die with a 9 % low sink would lose about 0.7 dB of
+       gain and read about 0.4 dB more noise at the hot corners.
+     - Scratch mismatch run of the bias leg with the final sizes (80 samples, 2026-12-24), not in CI
+   * - 77
+     - With the whole tilt the code 15 gain falls about 4.3 dB at ss_cold, to about 16.4 dB.
+     - Thin margin on cg_code15
+     - The split of row 74. The model bench reads 18.00 dB of transistor gain at ss_cold and 17.59 dB
+       at ss_rc_low, the lowest of the nine conditions.
+     - cg_code15 at ss_cold and the crossings (CI)
+   * - 78
+     - The plan's tt sink currents were 4 to 6 % above the core-mirrored ones, which puts the power at
+       tt at 24.75 to 24.95 mW.
+     - Thin margin on power
+     - The sinks were trimmed to about 3 % above the old at tt, and rx_tran reads 24.63 mW.
+     - power at tt (CI)
+   * - 79
+     - Stage 2 stays on the core while stage 1 tilts, so the two stages no longer sit at one bias
+       voltage and RF2 carries 74 to 152 uA of DC at the extremes.
+     - Text only
+     - The architecture says so. Stage 2's devices stay saturated (0.31 V of margin at the hot case).
+     - Architecture, Bias
