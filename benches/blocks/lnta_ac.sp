@@ -16,12 +16,12 @@ cwire_rf_n rf_n 0 60f
 
 xdut rf_p rf_n out_p out_n hg1 hg2 hdr1 hdr2 vdd vss lnta
 xloops ibp1 ibp2 ibp_gm hg1 hg2 hg_gm hi_gm hdr1 hdr2 head vdd vss header_loops
-ib1 ibp1 0 52.8u
+ib1 ibp1 0 54.9u
 ib2 ibp2 0 51u
 
 * transconductor load on its own supply, sources into 100 ohm for the quad
 xgm out_p out_n gm_p gm_n src_p src_n hg_gm hi_gm head vdd_gm vss transconductor
-ib_gm ibp_gm 0 47.2u
+ib_gm ibp_gm 0 48.6u
 rquad_p src_p 0 100
 rquad_n src_n 0 100
 

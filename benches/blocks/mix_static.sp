@@ -9,8 +9,8 @@ vdd_q vdd_q 0 {vdd}
 vdd_lo vdd_lo 0 {vdd}
 
 * bias references
-iibp_gm ibp_gm 0 47.2u
-iibp1 ibp1 0 52.8u
+iibp_gm ibp_gm 0 48.6u
+iibp1 ibp1 0 54.9u
 iibp2 ibp2 0 51u
 iibn_q 0 ibn_q 20u
 iibn_lo 0 ibn_lo 20u

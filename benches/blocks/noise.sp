@@ -12,9 +12,9 @@ noise: dsb noise figure estimate at code 15 from .noise of each block
 vdd vdd 0 {vdd}
 
 * bias references
-iibp1 ibp1 0 52.8u
+iibp1 ibp1 0 54.9u
 iibp2 ibp2 0 51u
-iibp_gm ibp_gm 0 47.2u
+iibp_gm ibp_gm 0 48.6u
 iibn_q 0 ibn_q 20u
 iibn_lo 0 ibn_lo 20u
 isense 0 sense 20u
