@@ -184,11 +184,12 @@ LNTA and in the share of the Gm current that reaches the quad (Design notes, Who
 Blocks
 ------
 
-The LNTA, transconductor and loop currents are from the ``header_loops`` block bench at tt, on the
-schematic with the bias block's own sinks (Design notes, Header loops). That run was made before the
-stage 1 bias sink was last widened, so its stage 1 current is not that of the present cells. The other
-currents are from ``mix_static`` with ideal 20 uA references, taken before the signal path was drawn and
-the header loops were added.
+The LNTA, transconductor and loop currents are from the ``header_loops`` block bench at tt on the
+committed design, run with ``signoff sim`` on 2026-12-24 on the schematic with the bias block's own
+sinks (header loops table below). The other currents are from ``mix_static`` with ideal 20 uA
+references, taken before the signal path was drawn, the header loops were added and the bias block
+gained its tilt leg, so the bias figure leaves out the tilt leg. The quad and LO buffer currents agree
+with the ``mix_static`` run of 2026-12-24 in the budget below.
 
 .. list-table::
    :header-rows: 1
@@ -202,12 +203,12 @@ the header loops were added.
      - 3.2 pF input MIM caps. Stage 1: nfet_lvt 222/0.15, pfet_lvt 228/0.35, RF1 550 ohm, header
        1872/0.5 (78 times its reference). Stage 2: nfet_lvt 80/0.15, pfet_lvt 144/0.35, RF2, header
        660/0.5 (27.5 times)
-     - 3.71 mA, 1.40 mA
+     - 4.29 mA, 1.40 mA
    * - transconductor
      - cells/transconductor.sp
      - Cc1 13.5 x 13.5 um, 9 x 9 um MIM across the gates, nfet_lvt 66.5/0.15 and pfet_lvt 264/0.35 a
        side, header 1704/0.5 (71 times), RFB 25 kohm, two 5/0.5 injectors on hi_gm, Cc2 4 pF
-     - 3.35 mA
+     - 3.45 mA
    * - gain_shunt
      - cells/gain_shunt.sp
      - nfet_lvt 140/0.15 in 28 fingers, two 2 kohm sense resistors
@@ -226,7 +227,7 @@ the header loops were added.
      - Three loops, each a 24/0.5 PMOS reference, a folded cascode amplifier (NMOS pair 40/2), a
        25 x 25 um MIM and a series gate resistor. A shared amplifier bias of about 10 uA, and the
        10/0.5 hi_gm diode
-     - 0.20 mA, the three bias sink currents included
+     - 0.21 mA, the three bias sink currents included
    * - dac
      - cells/dac.sp, cells/dac_string.sp
      - PMOS string source 160/1, 15-segment res_high_po string, replica, 4-level transmission-gate
@@ -239,9 +240,10 @@ the header loops were added.
      - 1.69 mA
    * - bias
      - cells/bias.sp
-     - Constant-gm core (RB res_high_po, PMOS lvt l = 2), start-up injector, three sinks for the header
-       loops and one 20 uA sink for the DAC, two 20 uA sources, lo_cm from four units into a
-       res_high_po and an NMOS diode
+     - Constant-gm core (RB res_high_po, PMOS lvt l = 2), start-up injector, a tilt leg (two core
+       units into an 8/1 diode beside a 0.69 by 36 um res_high_po) feeding part of the stage 1 and
+       transconductor sinks, three sinks for the header loops and one 20 uA sink for the DAC, two
+       20 uA sources, lo_cm from four units into a res_high_po and an NMOS diode
      - 0.16 mA
    * - squall_rx
      - cells/squall_rx.sp
@@ -284,13 +286,16 @@ rather than 20 uA.
 Gain, current and noise budget
 ------------------------------
 
-The table shows how gain, current and noise are shared among the stages on the committed design (the
-second centring attempt of the design notes). The block figures come from the block benches of
-``benches/blocks/`` on the schematic, run with ``signoff sim`` at each corner on 2026-12-24. They feed
-the bias pins from ideal sources at the tt currents (52.8, 51.0 and 47.2 uA for the header loops), so
-their stage currents stay at the tt values at every corner, which flatters the slow corners and
-understates the fast ones. The conversion gain, the model's noise and IIP3 and the power come from
-``make targets`` on commit 74f4172, with the extracted core, the real bias and the header loops.
+The table shows how gain, current and noise are shared among the stages on the committed design, with
+the bias tilt. The block figures come from the block benches of ``benches/blocks/`` on the schematic,
+each run with ``signoff sim`` at one corner on 2026-12-24. ``lnta_ac``, ``mix_static``, ``mix_tran``
+and ``noise`` feed the header pins from ideal sources at the tt currents (54.9, 51.0 and 48.6 uA), so
+their stage currents stay at the tt values at every corner. With the real bias the stage 1 and Gm
+currents are about half of those at ss_cold and about 7 % above them at ss_hot (header loops table
+below). These benches therefore flatter ss_cold most, and their noise figure there reads 2.6 dB below
+the model's. ``two_tone`` runs the whole receiver with its own bias block. The conversion gain,
+the model's noise figure and in-phase IIP3 and the power come from the model bench and ``rx_tran`` on
+the committed design with the extracted core, the real bias and the header loops, 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -302,16 +307,16 @@ understates the fast ones. The conversion gain, the model's noise and IIP3 and t
      - ff_cold
      - Bench
    * - Port to LNTA output, voltage gain (dB)
-     - 23.3
-     - 25.5
-     - 23.5
-     - 22.0
+     - 23.4
+     - 25.6
+     - 23.6
+     - 22.1
      - lnta_ac
    * - Gm from the LNTA output through Cc1 (mS a side)
-     - 6.37
-     - 7.77
-     - 6.02
-     - 6.52
+     - 6.43
+     - 7.84
+     - 6.09
+     - 6.57
      - mix_static
    * - Current division to the quad
      - 0.906
@@ -321,7 +326,7 @@ understates the fast ones. The conversion gain, the model's noise and IIP3 and t
      - mix_static
    * - Commutation factor
      - 0.593
-     - 0.601
+     - 0.602
      - 0.574
      - 0.594
      - mix_tran
@@ -332,46 +337,46 @@ understates the fast ones. The conversion gain, the model's noise and IIP3 and t
      - 223
      - mix_tran
    * - Conversion gain, extracted core (dB)
-     - 19.05
-     - 20.67
-     - 18.41
-     - 18.15
-     - rx_tran (make targets)
+     - 19.28
+     - 18.00
+     - 19.69
+     - 17.74
+     - model, transistor run
    * - IIP3 at -35 dBm a tone (dBm)
-     - -12.87
-     - -14.51
-     - -12.22
-     - -12.29
+     - -12.94
+     - -14.06
+     - -12.61
+     - -12.24
      - two_tone
    * - DSB noise figure estimate, block bench (dB)
      - 6.32
-     - 4.86
-     - 6.65
-     - 6.69
+     - 4.40
+     - 7.25
+     - 6.12
      - noise
    * - DSB noise figure, model (dB)
      - 6.58
-     - 6.19
-     - 7.46
-     - 6.29
-     - model (make targets)
+     - 7.02
+     - 7.51
+     - 6.04
+     - model
    * - IIP3, model in phase (dBm)
-     - -13.03
-     - -14.76
-     - -12.16
-     - -12.59
-     - model (make targets)
+     - -13.10
+     - -14.06
+     - -12.50
+     - -12.50
+     - model
    * - LNTA current (mA)
-     - 5.73
-     - 5.74
-     - 5.73
-     - 5.73
+     - 5.90
+     - 5.90
+     - 5.90
+     - 5.90
      - lnta_ac
    * - Gm current with the header loops (mA)
-     - 3.58
-     - 3.57
-     - 3.57
-     - 3.59
+     - 3.68
+     - 3.68
+     - 3.68
+     - 3.70
      - mix_static
    * - Quad and LO buffer current (mA)
      - 2.36, 1.69
@@ -380,22 +385,24 @@ understates the fast ones. The conversion gain, the model's noise and IIP3 and t
      - 2.37, 1.65
      - mix_static
 
-The whole receiver drew 24.07 mW at tt (rx_tran, extracted core, same run). The noise figure is an
-estimate from ``.noise``, because ngspice has no periodic noise analysis. The RF chain is taken in
-both sidebands at the quad input with one switch of each pair on, and the quad, its loads and the LO
-buffer at the IF output, as the mean of 32 static states along the quad's recorded gate waveform. The
-noise block bench weights the quad by the trapezoid.
+The whole receiver draws 24.63 mW at tt (rx_tran, extracted core, committed design, 2026-12-24). The
+noise figure is an estimate from ``.noise``, because ngspice has no periodic noise analysis. The RF
+chain is taken in both sidebands at the quad input with one switch of each pair on, and the quad, its
+loads and the LO buffer at the IF output, as the mean of 32 static states along the quad's recorded
+gate waveform. The noise block bench weights the quad by the trapezoid.
 
 The PMOS headers have little voltage across them at the slow corners. With diode references they carried
 only 68 to 75 % of their ratio at ss_cold and ss_rc_low, because each header sat near 0.2 V while its
 diode sat near 0.75 V (whole-receiver operating point, taken before the loops). The header loops close
-this shortfall. The table below is the ``header_loops`` block bench on the committed design, which
-runs the real bias block, run with ``signoff sim`` through ``benches/blocks/blocks.toml`` at the four
-corners and ``benches/crossings.toml`` at the three crossings on 2026-12-24 (Design notes, Header
-loops). Every stage lies within 0.7 % of its ratio, even with 63 mV across the transconductor's header
-at ss_rc_low. Under the kit's mismatch the ratio's sigma is 2.0 to 4.1 % over 20 samples at tt and
-ss_rc_low (scratch deck, before the stage 1 sink was widened). The replica loops tried first gave 12 to
-38 %, because their small replica devices matched poorly.
+this shortfall. The table below is the ``header_loops`` block bench on the committed design, which runs
+the real bias block. It was run with ``signoff sim`` on 2026-12-24 through ``benches/blocks/blocks.toml``
+at the four corners and ``benches/crossings.toml`` at the five crossings. The share is the stage current
+over its ratio times the current at its bias pin, and the gate transfer is the one of the three gates
+farthest from one. Every stage lies within 0.61 % of its ratio (the transconductor at ss_cold), even
+with 121 mV across the transconductor's header at ss_rc_low. The smallest amplifier headroom is 24 mV,
+for stage 2 at ff_hot_high. Before the bias tilt, the ratio's sigma under the kit's mismatch was 2.0 to
+4.1 % over 20 samples at tt and ss_rc_low (scratch deck, before the stage 1 sink was widened). The
+replica loops tried first gave 12 to 38 %, because their small replica devices matched poorly.
 
 .. list-table::
    :header-rows: 1
@@ -409,61 +416,77 @@ ss_rc_low (scratch deck, before the stage 1 sink was widened). The replica loops
      - Gate to vdd at 1, 10 MHz (worst)
      - Loops (uA)
    * - tt
-     - 4.123 (100.0 %), 1.403 (100.0 %), 3.351 (100.0 %)
-     - 1.195, 1.203, 1.207
-     - 0.483, 0.574, 0.467
+     - 4.287 (100.0 %), 1.403 (100.0 %), 3.452 (100.0 %)
+     - 1.190, 1.203, 1.203
+     - 0.475, 0.572, 0.461
      - 78, 77, 77
      - 10.9
-     - 1.04, 0.96
-     - 207
+     - 1.03, 0.95
+     - 211
    * - ss_cold
-     - 3.104 (100.5 %), 1.059 (100.5 %), 2.528 (100.5 %)
-     - 0.848, 0.865, 0.854
-     - 0.152, 0.220, 0.136
-     - 82, 81, 82
-     - 7.5
-     - 1.08, 0.96
-     - 153
+     - 2.202 (100.6 %), 1.058 (100.5 %), 1.770 (100.6 %)
+     - 0.890, 0.866, 0.900
+     - 0.205, 0.230, 0.196
+     - 80, 81, 80
+     - 7.6
+     - 1.08, 0.95
+     - 131
    * - ss_hot
-     - 3.881 (100.6 %), 1.318 (100.4 %), 3.141 (100.7 %)
-     - 1.007, 1.022, 1.020
-     - 0.274, 0.371, 0.259
-     - 78, 77, 77
-     - 7.7
-     - 1.07, 0.96
-     - 183
+     - 4.599 (100.4 %), 1.318 (100.4 %), 3.692 (100.4 %)
+     - 0.975, 1.021, 0.989
+     - 0.233, 0.365, 0.217
+     - 79, 77, 79
+     - 7.6
+     - 1.04, 0.95
+     - 200
    * - ff_cold
-     - 4.587 (99.7 %), 1.558 (99.7 %), 3.739 (99.6 %)
-     - 1.388, 1.396, 1.398
-     - 0.710, 0.795, 0.683
-     - 75, 75, 75
-     - 15.7
-     - 1.03, 1.04
-     - 246
+     - 4.290 (99.7 %), 1.558 (99.7 %), 3.476 (99.6 %)
+     - 1.396, 1.396, 1.407
+     - 0.724, 0.797, 0.699
+     - 75, 75, 74
+     - 15.8
+     - 1.02, 1.04
+     - 238
    * - ff_hot_low
-     - 5.438 (99.8 %), 1.845 (99.8 %), 4.404 (99.8 %)
-     - 1.150, 1.163, 1.166
-     - 0.450, 0.566, 0.428
-     - 71, 69, 66
-     - 10.8
-     - 1.05, 0.96
-     - 257
+     - 7.625 (99.7 %), 1.846 (99.8 %), 6.140 (99.7 %)
+     - 1.084, 1.162, 1.101
+     - 0.352, 0.554, 0.324
+     - 77, 69, 76
+     - 10.6
+     - 1.07, 0.96
+     - 310
+   * - ff_hot_high
+     - 8.496 (99.8 %), 1.946 (99.8 %), 6.843 (99.8 %)
+     - 1.451, 1.531, 1.470
+     - 0.677, 0.900, 0.646
+     - 72, 24, 71
+     - 14.9
+     - 1.02, 0.97
+     - 354
+   * - ff_hot_low_rc_high
+     - 4.890 (99.8 %), 1.261 (99.7 %), 3.936 (99.8 %)
+     - 1.168, 1.218, 1.184
+     - 0.482, 0.641, 0.460
+     - 72, 44, 71
+     - 8.7
+     - 1.03, 0.95
+     - 210
    * - ss_rc_low
-     - 4.490 (100.4 %), 1.532 (100.4 %), 3.660 (100.4 %)
-     - 0.738, 0.813, 0.717
-     - 0.081, 0.162, 0.063
-     - 85, 82, 86
-     - 9.3
-     - 1.20, 0.94
-     - 216
+     - 3.403 (100.5 %), 1.531 (100.4 %), 2.739 (100.5 %)
+     - 0.829, 0.816, 0.838
+     - 0.131, 0.170, 0.121
+     - 81, 82, 81
+     - 9.4
+     - 1.19, 0.96
+     - 189
    * - ff_rc_high
-     - 3.187 (99.6 %), 1.083 (99.6 %), 2.597 (99.6 %)
-     - 1.428, 1.435, 1.437
-     - 0.783, 0.856, 0.757
-     - 74, 73, 73
-     - 12.8
-     - 1.03, 0.97
-     - 177
+     - 2.732 (99.6 %), 1.082 (99.6 %), 2.212 (99.6 %)
+     - 1.444, 1.435, 1.453
+     - 0.809, 0.859, 0.786
+     - 73, 73, 72
+     - 12.9
+     - 1.03, 0.96
+     - 165
 
 
 Corners and benches
