@@ -158,6 +158,16 @@ well.
      - 1.62
      - 85
      - low
+   * - ff_hot_high (crossing)
+     - ff
+     - 1.98
+     - 85
+     - low
+   * - ff_hot_low_rc_high (crossing)
+     - ff
+     - 1.62
+     - 85
+     - high
    * - ss_rc_low (crossing)
      - ss
      - 1.62
@@ -193,8 +203,8 @@ balun's 50 ohm port.
    "s11_core", "S11 of the drawn core alone through the balun", "at most -8", "-14.02", "-14.87", "-14.23", "-13.21", "dB", "extracted core", "core_s11, clean-clone CI run of f440979, 2026-12-24"
    "psrr", "Supply rejection at 1 and 10 MHz to the differential IF, worst of 10 samples and both quad states", "at least 30", "55.57", "51.71", "53.70", "57.96", "dB", "extracted core, mismatch", "psrr, clean-clone CI run of f440979, 2026-12-24"
    "if_offset", "IF DC offset before trim, sigma of 10 samples", "no limit", "3.20", "", "", "", "mV", "extracted core, mismatch", "offset, clean-clone CI run of f440979, 2026-12-24, tt only"
-   "nf_dsb", "DSB noise figure, code 15, 10 MHz IF, estimate from .noise", "at most 8", "6.58", "6.19", "7.46", "6.29", "dB", "model, extracted core", "model, clean-clone CI run of f440979, 2026-12-24"
-   "nf_dsb_stretch", "DSB noise figure, stretch", "at most 5", "6.58", "6.19", "7.46", "6.29", "dB", "model, extracted core", "model, clean-clone CI run of f440979, 2026-12-24, missed"
+   "nf_dsb", "DSB noise figure, code 15, 10 MHz IF, estimate from .noise, referred to a 50 ohm source at 290 K at the balun's port, so the balun's loss is counted", "at most 8", "6.58", "6.19", "7.46", "6.29", "dB", "model, extracted core", "model, clean-clone CI run of f440979, 2026-12-24"
+   "nf_dsb_stretch", "DSB noise figure, stretch, referred as above", "at most 5", "6.58", "6.19", "7.46", "6.29", "dB", "model, extracted core", "model, clean-clone CI run of f440979, 2026-12-24, missed"
    "iip3", "IIP3, code 15, tones 4.125 MHz apart at -35 dBm, in-phase sum", "at least -15", "-13.03", "-14.76", "-12.16", "-12.59", "dBm", "model, extracted core", "model, clean-clone CI run of f440979, 2026-12-24"
    "iip3_stretch", "IIP3, stretch", "at least -10", "-13.03", "-14.76", "-12.16", "-12.59", "dBm", "model, extracted core", "model, clean-clone CI run of f440979, 2026-12-24, missed"
    "", "IIP3 of the whole receiver at -35 dBm a tone", "", "-11.90", "-13.22", "-10.97", "-11.53", "dBm", "extracted core", "two_tone, make two-tone-record, 2026-12-24"
