@@ -35,6 +35,8 @@ conditions, results and production-test timing are gathered in the datasheet
 
 ## Results
 
+The tables below are of the design before the stage 1 and transconductor bias tilt (Design notes, Noise figure at 85 C), and their nf_dsb figures were read against a source at the circuit temperature. The clean-clone CI run of commit ebf9cf3 on 2026-12-24 signed off every configuration of the present design (SIGNOFF PASS, pending list empty), and its figures are not yet copied here.
+
 The rows below come from the clean-clone CI run of commit f440979 on 2026-12-24 (`signoff run` of
 `signoff/squall_rx.toml`, `signoff/squall_rx_crossings.toml` and `signoff/rf_core.toml`), on the
 committed design with the whole signal path drawn in rf_core and extracted (capacitance only, merged
