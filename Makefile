@@ -44,7 +44,7 @@ crossings: build/pex/rf_core.spice
 	    || { echo "$$bench $$corner: failed, see build/crossings/$$bench.$$corner.log"; status=1; }; \
 	done; done; exit $$status
 
-# rx_tran, s11 and the model at the four corners and the three crossings against the centring
+# rx_tran, s11 and the model at the four corners and the five crossings against the centring
 # targets, extracted core, outside CI
 TARGET_CORNERS := tt ss_cold ss_hot ff_cold
 TARGET_CROSSINGS := ff_hot_low ff_hot_high ff_hot_low_rc_high ss_rc_low ff_rc_high

@@ -30,14 +30,14 @@ eta            the same division in conversion, |Z_o / (Z_o + Z_q)| with Z_q fro
 The source and every device are referred to the same quad input current, so F is the DSB
 figure at the 50 ohm port. The figure is defined with the source at T0 = 290 K, while ngspice
 takes every resistor at the circuit temperature, so N_src is scaled by T0 / T_src, with T_src
-read from the source's own part of each .noise run. N_src is measured where |d| of the source's short-circuit current
-enters the quad, and in conversion eta of it does, hence (|d| / eta)^2 on the quad's term. A
-tail is a current at the quad sources beside the transconductor's, so in conversion it divides
-by the same eta as the source. S_tail / |H|^2 is the tail's whole current, because H is taken
-with a test current at the same nodes, hence |d|^2 on the tails' term. The bench's LO
-generator, IF load and ideal bias references are left out. The frozen states convert by
-Z_K = |(1/K) sum over k of H_k exp(-2 pi j k/K)|, with H_k the signed static transimpedance at
-phase k, which checks them against Z.
+read from the source's own part of each .noise run. N_src is measured where |d| of the
+source's short-circuit current enters the quad, and in conversion eta of it does, hence
+(|d| / eta)^2 on the quad's term. A tail is a current at the quad sources beside the
+transconductor's, so in conversion it divides by the same eta as the source. S_tail / |H|^2
+is the tail's whole current, because H is taken with a test current at the same nodes, hence
+|d|^2 on the tails' term. The bench's LO generator, IF load and ideal bias references are left
+out. The frozen states convert by Z_K = |(1/K) sum over k of H_k exp(-2 pi j k/K)|, with H_k the
+signed static transimpedance at phase k, which checks them against Z.
 
 The noise block bench records no gate waveform. It takes <S_quad> = (1 - t) S_hard + t S_bal,
 from one switch of each pair on and both pairs balanced, with t the fraction of the LO period
