@@ -24,8 +24,10 @@ Signal path
               bias (constant gm, start-up) -- ibp_* into the loops, references to the blocks, lo_cm
 
 Each side of the LNTA is a CMOS inverter (current reuse) with a res_high_po feedback resistor from drain
-to gate, twice in cascade. Stage 2 is DC-coupled to stage 1, and its NMOS runs at the current density of
-stage 1 so both stages sit at the same bias voltage. The two sides of each stage share one PMOS header,
+to gate, twice in cascade. Stage 2 is DC-coupled to stage 1, and at tt its NMOS runs at the current
+density of stage 1, so both stages sit at the same bias voltage. Away from tt the bias tilt moves stage
+1's current against stage 2's, and stage 2's feedback resistor carries the difference as DC (Design
+review, row 79). The two sides of each stage share one PMOS header,
 so the header node is a virtual ground for the differential signal and the header current sets each
 stage's gm. The transconductor (Gm) is an inverter pair under one header, AC-coupled at both ends. Its
 input cap Cc1 (about 380 fF) works into the Gm input capacitance and a 170 fF MIM cap across the two Gm
@@ -101,6 +103,17 @@ gate follows most of the ripple.
 Every gain-setting gm comes from the constant-gm bias through mirrors and the header loops, and the
 string is fed from the same bias current, so the triode's on-resistance follows RB squared over the
 string resistance and the current division at the Gm output is a ratio of poly resistors.
+
+Stage 1 and the transconductor are the exception. About a third of their sink current at tt comes from
+a tilt leg in the bias block, where two core units feed an NMOS diode with a 36 um res_high_po beside
+it. The resistor takes a nearly fixed current, the diode's vgs over R, so the diode's share of the
+feed, and the sinks mirrored from it, rise steeply with temperature. Stage 1 carries 2.20 mA at
+ss_cold, 4.29 mA at tt, 4.60 mA at ss_hot and 8.50 mA at ff_hot_high (header loops table below). The
+extra current at 85 C holds the stages' gm, and with it the noise figure, which the constant-gm law
+alone let rise above 8 dB there (Design notes, Noise figure at 85 C). Stage 2 and the DAC stay on the
+core, so the LNTA's intercept at ss_cold and the gain steps keep their constant-gm ratios. The code 15
+gain lies between 17.59 dB (ss_rc_low) and 19.69 dB (ss_hot) over the four corners and five crossings
+(clean-clone CI run of ebf9cf3, 2026-12-24).
 
 The LO input is DC-coupled through a centre-tapped termination of 2 x 50 ohm held at lo_cm (1.15 V at
 tt, made in the bias block). A generator connects through external DC blocks. Static benches drive
@@ -494,10 +507,12 @@ Corners and benches
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V,
 -20 C), with poly resistors and MIM caps high at ss and low at ff. The crossings of ``make crossings``
-(``benches/crossings.toml``) are ff at 85 C and 1.62 V with passives low (ff_hot_low), ss at -20 C and
-1.62 V with passives low (ss_rc_low), and ff at -20 C and 1.98 V with passives high (ff_rc_high).
-``signoff/squall_rx_crossings.toml`` holds cg_code15, gain_range, gain_step_min and s11 at the same three
-crossings with the extracted core. Every bench is a plain ngspice deck unless marked as a command.
+(``benches/crossings.toml``) are ff at 85 C with passives low at 1.62 V (ff_hot_low) and at 1.98 V
+(ff_hot_high), ff at 85 C and 1.62 V with passives high (ff_hot_low_rc_high), ss at -20 C and 1.62 V
+with passives low (ss_rc_low), and ff at -20 C and 1.98 V with passives high (ff_rc_high).
+``signoff/squall_rx_crossings.toml`` holds cg_code15, gain_range, gain_step_min, s11, nf_dsb and iip3
+at the same five crossings, and psrr at ss_rc_low, with the extracted core. Every bench is a plain
+ngspice deck unless marked as a command.
 
 .. list-table::
    :header-rows: 1

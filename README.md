@@ -35,59 +35,61 @@ conditions, results and production-test timing are gathered in the datasheet
 
 ## Results
 
-The tables below are of the design before the stage 1 and transconductor bias tilt (Design notes, Noise figure at 85 C), and their nf_dsb figures were read against a source at the circuit temperature. The clean-clone CI run of commit ebf9cf3 on 2026-12-24 signed off every configuration of the present design (SIGNOFF PASS, pending list empty), and its figures are not yet copied here.
-
-The rows below come from the clean-clone CI run of commit f440979 on 2026-12-24 (`signoff run` of
+The rows below come from the clean-clone CI run of commit ebf9cf3 on 2026-12-24 (`signoff run` of
 `signoff/squall_rx.toml`, `signoff/squall_rx_crossings.toml` and `signoff/rf_core.toml`), on the
-committed design with the whole signal path drawn in rf_core and extracted (capacitance only, merged
-view), and the DAC, LO buffer, header loops and bias as schematics. signoff labels these rows
-"schematic" because those cells are, while every transistor bench and the model run with the
-extracted rf_core. Mismatch rows use 10 fixed-seed samples.
+present design with the whole signal path drawn in rf_core and extracted (capacitance only, merged
+view), and the DAC, LO buffer, header loops and bias as schematics. Later commits left the circuit and
+the signed-off benches alone, apart from the ideal bias currents of core_s11, whose s11_core figures
+come from `signoff sim` of that bench at commit 74d4789. signoff labels these rows "schematic" because
+those cells are, while every transistor bench and the model run with the extracted rf_core. Mismatch
+rows use 10 fixed-seed samples.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| cg_code15_tt, cg_code15 (dB) | 15 to 22 | 19.05 | 20.67 | 18.41 | 18.15 | extracted core, rx_tran |
-| power (mW) | at most 25 | 24.07 | | | | extracted core, rx_tran |
-| gain_range (dB) | at least 15 | 19.33 | 17.16 | 17.25 | 20.56 | extracted core, gain_steps |
-| gain_step_min (dB) | at least 0.2 | 1.21 | 1.01 | 1.04 | 0.79 | extracted core, gain_steps |
-| s11 at codes 0 and 15 (dB) | at most -8 | -12.62 | -14.41 | -12.85 | -11.58 | extracted core, s11 |
-| s11_core (dB) | at most -8 | -14.02 | -14.87 | -14.23 | -13.21 | extracted core, core_s11 |
-| psrr, worst of 10 samples (dB) | at least 30 | 55.57 | 51.71 | 53.70 | 57.96 | extracted core with mismatch, psrr |
+| cg_code15_tt, cg_code15 (dB) | 15 to 22 | 19.28 | 18.00 | 19.69 | 17.74 | extracted core, rx_tran |
+| power (mW) | at most 25 | 24.63 | | | | extracted core, rx_tran |
+| gain_range (dB) | at least 15 | 19.30 | 17.65 | 16.92 | 20.63 | extracted core, gain_steps |
+| gain_step_min (dB) | at least 0.2 | 1.21 | 1.06 | 1.01 | 0.79 | extracted core, gain_steps |
+| s11 at codes 0 and 15 (dB) | at most -8 | -12.55 | -14.44 | -13.01 | -11.72 | extracted core, s11 |
+| s11_core (dB) | at most -8 | -13.96 | -14.70 | -14.29 | -13.12 | extracted core, core_s11 |
+| psrr, worst of 10 samples (dB) | at least 30 | 55.62 | 51.47 | 53.85 | 57.99 | extracted core with mismatch, psrr |
 | if_offset, sigma of 10 samples (mV) | no limit | 3.20 | | | | extracted core with mismatch, offset |
-| stability, worst phase margin (deg) | at least 45 | 65.41 | 68.15 | 71.14 | 57.66 | extracted core, stability (LNTA, Gm self-bias and the three header loops) |
-| startup (us) | at most 10 | 0 | 0.13 | 0.05 | 0 | schematic (bias), startup |
-| nf_dsb (dB) | at most 8 | 6.58 | 6.19 | 7.46 | 6.29 | extracted core, model (estimate from `.noise`, quad weighted by its gate waveform) |
-| iip3 (dBm) | at least -15 | -13.03 | -14.76 | -12.16 | -12.59 | extracted core, model (in-phase sum) |
-| model_agreement (dB) | at most 1 | 0.34 | 0.43 | 0.26 | 0.35 | extracted core, model against the receiver at codes 0 and 15 |
+| stability, worst phase margin (deg) | at least 45 | 65.72 | 64.46 | 72.58 | 56.62 | extracted core, stability (LNTA, Gm self-bias and the three header loops) |
+| startup (us) | at most 10 | 0.02 | 0.19 | 0.10 | 0 | schematic (bias), startup |
+| nf_dsb (dB) | at most 8 | 6.58 | 7.02 | 7.51 | 6.04 | extracted core, model (estimate from `.noise`, 50 ohm source at 290 K, quad weighted by its gate waveform) |
+| iip3 (dBm) | at least -15 | -13.10 | -14.06 | -12.49 | -12.50 | extracted core, model (in-phase sum) |
+| model_agreement (dB) | at most 1 | 0.34 | 0.44 | 0.24 | 0.35 | extracted core, model against the receiver at codes 0 and 15 |
 | sequencer_bench, failures | 0 | 0 | | | | sequencer RTL in Icarus, sequencer |
 | sequencer_reset, unknown outputs | 0 | 0 | | | | sequencer RTL in Icarus, sequencer |
 | flow_setup, flow_hold (ns) | at least 0 | 7.85, 0.17 | | | | routed sequencer, worst of slow and fast, flow |
 | flow_route, violations | 0 | 0 | | | | routed sequencer, flow |
 
-Every row is met at every corner. The thinnest margins are the iip3 at ss_cold (0.24 dB) and nf_dsb at
-ss_hot (0.54 dB). The sequencer and flow rows run once, because the RTL has no process corner and the
-flow times its own slow and fast corners. The stretch rows nf_dsb_stretch (5 dB) and iip3_stretch
-(-10 dBm) are printed and missed at every corner.
+Every row is met at every corner. The thinnest margins are the power at tt (0.37 mW), nf_dsb at ss_hot
+(0.49 dB) and the iip3 at ss_cold (0.94 dB). The sequencer and flow rows run once, because the RTL has
+no process corner and the flow times its own slow and fast corners. The stretch rows nf_dsb_stretch
+(5 dB) and iip3_stretch (-10 dBm) are printed and missed at every corner.
 
 `signoff/squall_rx_crossings.toml` holds the specification's rows at the crossings of the specified
 ranges that the four corners leave out, with the extracted core. In the same CI run it signed off:
 
-| Row | Limit | ff, 85 C, 1.62 V, passives low | ss, -20 C, 1.62 V, passives low | ff, -20 C, 1.98 V, passives high |
-|---|---|---|---|---|
-| cg_code15 (dB) | 15 to 22 | 15.66 | 19.41 | 19.42 |
-| gain_range (dB) | at least 15 | 18.71 | 16.53 | 20.55 |
-| gain_step_min (dB) | at least 0.2 | 1.06 | 0.91 | 0.69 |
-| s11 (dB) | at most -8 | -11.30 | -12.46 | -12.25 |
-| psrr, worst of 10 samples (dB) | at least 30 | | 57.81 | |
-| nf_dsb (dB) | at most 8 | 7.64 | 5.90 | 6.58 |
-| iip3 (dBm) | at least -15 | -10.05 | -12.75 | -14.36 |
+| Row | Limit | ff_hot_low | ff_hot_high | ff_hot_low_rc_high | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|
+| cg_code15 (dB) | 15 to 22 | 17.83 | 18.56 | 18.55 | 17.59 | 18.36 |
+| gain_range (dB) | at least 15 | 18.21 | 19.64 | 18.23 | 17.29 | 20.70 |
+| gain_step_min (dB) | at least 0.2 | 1.02 | 0.83 | 0.85 | 0.97 | 0.69 |
+| s11 (dB) | at most -8 | -10.93 | -10.75 | -11.12 | -13.43 | -12.38 |
+| psrr, worst of 10 samples (dB) | at least 30 | | | | 57.41 | |
+| nf_dsb (dB) | at most 8 | 7.16 | 6.79 | 7.86 | 6.25 | 6.66 |
+| iip3 (dBm) | at least -15 | -10.82 | -10.99 | -12.15 | -12.44 | -14.04 |
 
-The design was centred on the drawn path in three recorded attempts against targets of its own (a code
-15 gain of 16.5 to 20.5 dB, nf_dsb at most 7 dB and the model's IIP3 at least -14 dBm at all seven
-conditions). The gain window, the noise and the intercept targets are still missed, because the gain
-spread between ss_cold and ff_hot_low (5.0 dB) is wider than the window (Design notes, Centring on the
-drawn path). Each PMOS header of the LNTA and the transconductor is driven by a loop that holds its
-current within 0.7 % of its ratio at all seven conditions (Design notes, Header loops).
+The crossings are ff at 85 C with low passives at 1.62 V (ff_hot_low) and 1.98 V (ff_hot_high), ff at
+85 C and 1.62 V with high passives (ff_hot_low_rc_high), ss at -20 C and 1.62 V with low passives
+(ss_rc_low), and ff at -20 C and 1.98 V with high passives (ff_rc_high). Every row holds there. The
+thinnest margin is nf_dsb at ff_hot_low_rc_high, 0.14 dB under 8 dB. The noise figure holds at 85 C
+because the bias block tilts the current of LNTA stage 1 and the transconductor with temperature
+(Design notes, Noise figure at 85 C). Each PMOS header of the LNTA and the transconductor is driven by
+a loop that holds its current within 0.61 % of its ratio at the four corners and five crossings
+(Architecture, Gain, current and noise budget).
 
 The rf_core layout has zero DRC errors in both decks, matches its schematic in LVS
 (`signoff run signoff/rf_core.toml` in the same run, SIGNOFF PASS), and the layout fault
