@@ -136,7 +136,7 @@ test-sweep: build/pex/rf_core.spice
 
 # the runs behind the datasheet plots, then the plots themselves, outside CI;
 # the gain is plotted at tt and at the corners of lowest and highest code 15 gain
-PLOT_CORNERS := tt ss_cold ff_cold
+PLOT_CORNERS := tt ff_cold ss_hot
 PLOT_LEVELS := -50 -45 -40 -35 -30 -25
 PLOT_JOBS ?= 2
 plots: layout-png

@@ -1784,7 +1784,7 @@ and the model divided each device's noise by that source's noise. At 85 C the so
 the excess noise factor read 1.235 times low and nf_dsb 0.77 dB low. The model now reads the source's
 temperature back from its own part of each ``.noise`` run and rescales its noise to 290 K. ngspice's
 resistor instance parameter ``temp`` was tried first and gave a noise temperature of the parameter plus
-300.15 K at any circuit temperature, so it is not used. Referred to 290 K, the committed design read
+300.15 K at any circuit temperature, so it is not used. Referred to 290 K, the design before the tilt read
 8.22 dB at ss_hot, 8.41 dB at ff_hot_low, 8.14 dB at ff, 1.98 V, 85 C with low passives (ff_hot_high)
 and 9.14 dB at ff, 1.62 V, 85 C with high passives (ff_hot_low_rc_high), against 8 dB (model bench,
 extracted core, 2026-12-24). Most of it was the RF chain's own: the stage 1 NMOS, the transconductor
@@ -1823,5 +1823,6 @@ current at ss_cold and gives 1.31 times it at ff_hot_low_rc_high. Its code 15 ga
 transistor run spans 17.59 dB (ss_rc_low) to 19.69 dB (ss_hot), the in-phase IIP3 is at least
 -14.06 dBm (ss_cold), and rx_tran draws 24.63 mW at tt. The noise figure still leans on a steep
 tilt, so a die whose tilt current sits low keeps less margin at the hot crossings (Design review,
-row 76).
+row 76). The signed-off figures of attempt 5 at the four corners and five crossings are in the
+datasheet, Electrical characteristics, and every row that held before the tilt still holds there.
 

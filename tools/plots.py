@@ -16,7 +16,7 @@ from squall.measure import MeasureError, read_wrdata  # noqa: E402
 from squall.result_line import ResultLineError, read_figures  # noqa: E402
 
 DOC = ROOT / "doc"
-GAIN_CORNERS = ("tt", "ss_cold", "ff_cold")
+GAIN_CORNERS = ("tt", "ff_cold", "ss_hot")
 CODES = range(16)
 LEVELS_DBM = (-50, -45, -40, -35, -30, -25)
 TWO_TONE_FIGURES = ("pin_dbm", "tone_low_mv", "tone_high_mv", "im3_low_mv", "im3_high_mv", "iip3_dbm")
