@@ -198,7 +198,7 @@ balun's 50 ohm port.
    "power", "Supply power, code 15, 1.8 V", "at most 25", "24.63", "", "", "", "mW", "extracted core", "rx_tran, clean-clone CI run of ebf9cf3, 2026-12-24, specified at tt only"
    "gain_range", "Gain range, code 0 to 15, small-signal", "at least 15", "19.30", "17.65", "16.92", "20.63", "dB", "extracted core", "gain_steps, clean-clone CI run of ebf9cf3, 2026-12-24"
    "gain_step_min", "Smallest step between adjacent codes, rising", "at least 0.2", "1.21", "1.06", "1.01", "0.79", "dB", "extracted core", "gain_steps, clean-clone CI run of ebf9cf3, 2026-12-24"
-   "", "Gain range in conversion, code 0 to 15", "", "19.24", "17.01", "17.12", "20.48", "dB", "extracted core", "rx_tran at each code, make conversion-steps, 2026-12-24"
+   "", "Gain range in conversion, code 0 to 15", "", "19.21", "17.46", "16.81", "20.54", "dB", "extracted core", "rx_tran at each code, make conversion-steps, 2026-12-24"
    "s11", "S11, 2.40 to 2.48 GHz, codes 0 and 15, worst", "at most -8", "-12.55", "-14.44", "-13.01", "-11.72", "dB", "extracted core", "s11, clean-clone CI run of ebf9cf3, 2026-12-24"
    "s11_core", "S11 of the drawn core alone through the balun", "at most -8", "-13.96", "-14.70", "-14.29", "-13.12", "dB", "extracted core", "core_s11, signoff sim of 74d4789, 2026-12-24"
    "psrr", "Supply rejection at 1 and 10 MHz to the differential IF, worst of 10 samples and both quad states", "at least 30", "55.62", "51.47", "53.85", "57.99", "dB", "extracted core, mismatch", "psrr, clean-clone CI run of ebf9cf3, 2026-12-24"
@@ -259,13 +259,13 @@ quoted with them come from its run of 2026-12-24 on the committed design.
 
 The conversion gain is plotted at tt and at the corners of the lowest and highest code 15 gain. Code 15
 is the rx_tran transient in conversion at each corner, and every other code is stepped down from it by
-the small-signal steps of gain_steps. The middle codes therefore read up to 0.56 dB low against a
-transient at each code (at ff_cold, and under 0.5 dB at tt and ss_cold), while the range agrees within
-0.15 dB (``make conversion-steps``, extracted core, 2026-12-24). The cause lies in the
+the small-signal steps of gain_steps. The middle codes therefore read up to 0.64 dB low against a
+transient at each code (at ff_cold, and under 0.4 dB at tt and ss_hot), while the range agrees within
+0.11 dB (``make conversion-steps``, extracted core, 2026-12-24). The cause lies in the
 quad and is described in Design notes, Gain steps in conversion.
 
 .. csv-table::
-   :header: "Figure", "tt", "ss_cold", "ff_cold", "Unit"
+   :header: "Figure", "tt", "ff_cold", "ss_hot", "Unit"
 
    "Conversion gain, code 0", "-0.28", "3.51", "-2.41", "dB"
    "Conversion gain, code 15", "19.05", "20.67", "18.15", "dB"

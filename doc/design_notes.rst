@@ -799,8 +799,9 @@ Gain steps in conversion
 once at each of the four corners, with the extracted core and the DAC, LO buffer and bias as schematics.
 It compares the conversion gain code by code with the small-signal gain at the quad sources. Because the
 two gains have different references, the difference is taken relative to code 15, where the triode is
-off (conversion minus small-signal, each less its own code 15 value). The last run, on the committed
-core on 2026-12-23, took 14 minutes with three simulations at a time.
+off (conversion minus small-signal, each less its own code 15 value). The last run, on the present
+design with the bias tilt (commit 9d86414) on 2026-12-24, took 14 minutes with three simulations at a
+time beside the two-tone record, gave every figure and ended with status 0.
 
 .. list-table:: Conversion gain at each code and its difference from gain_steps, extracted core (dB)
    :header-rows: 1
@@ -815,159 +816,159 @@ core on 2026-12-23, took 14 minutes with three simulations at a time.
      - ff_cold
      - ff_cold difference
    * - 0
-     - 0.02
-     - 0.16
-     - -0.79
-     - 0.27
-     - -0.70
+     - 0.07
+     - 0.09
+     - 0.54
      - 0.19
-     - -0.75
-     - 0.13
+     - 2.87
+     - 0.11
+     - -2.81
+     - 0.09
    * - 1
-     - 1.27
-     - 0.21
-     - 0.43
-     - 0.30
-     - 0.45
-     - 0.22
-     - 0.61
-     - 0.18
+     - 1.32
+     - 0.13
+     - 1.79
+     - 0.23
+     - 4.04
+     - 0.13
+     - -1.46
+     - 0.15
    * - 2
-     - 2.53
+     - 2.59
+     - 0.19
+     - 3.00
      - 0.26
-     - 1.64
-     - 0.34
-     - 1.60
-     - 0.25
-     - 2.02
-     - 0.27
+     - 5.20
+     - 0.16
+     - -0.06
+     - 0.23
    * - 3
-     - 3.81
+     - 3.87
+     - 0.23
+     - 4.18
+     - 0.29
+     - 6.32
+     - 0.18
+     - 1.36
      - 0.31
-     - 2.82
-     - 0.38
-     - 2.75
-     - 0.28
-     - 3.46
-     - 0.34
    * - 4
-     - 5.10
-     - 0.36
-     - 3.97
-     - 0.41
-     - 3.89
-     - 0.30
-     - 4.96
-     - 0.42
+     - 5.16
+     - 0.28
+     - 5.34
+     - 0.31
+     - 7.43
+     - 0.19
+     - 2.84
+     - 0.39
    * - 5
-     - 6.41
-     - 0.40
-     - 5.10
-     - 0.43
-     - 5.02
-     - 0.32
      - 6.46
-     - 0.48
+     - 0.32
+     - 6.45
+     - 0.32
+     - 8.50
+     - 0.20
+     - 4.34
+     - 0.46
    * - 6
-     - 7.74
-     - 0.44
-     - 6.20
-     - 0.44
-     - 6.16
-     - 0.33
-     - 8.03
-     - 0.56
+     - 7.77
+     - 0.36
+     - 7.55
+     - 0.32
+     - 9.55
+     - 0.20
+     - 5.90
+     - 0.55
    * - 7
-     - 9.07
-     - 0.47
-     - 7.29
-     - 0.44
-     - 7.29
-     - 0.34
-     - 9.60
+     - 9.09
+     - 0.38
+     - 8.61
+     - 0.31
+     - 10.57
+     - 0.20
+     - 7.47
      - 0.60
    * - 8
-     - 10.42
-     - 0.47
-     - 8.36
-     - 0.43
-     - 8.41
-     - 0.33
-     - 11.18
-     - 0.63
-   * - 9
-     - 11.76
-     - 0.45
-     - 9.41
-     - 0.39
-     - 9.54
-     - 0.31
-     - 12.72
-     - 0.60
-   * - 10
-     - 13.11
-     - 0.41
-     - 10.47
-     - 0.35
-     - 10.69
-     - 0.28
-     - 14.25
-     - 0.57
-   * - 11
-     - 14.44
-     - 0.34
-     - 11.54
+     - 10.41
+     - 0.38
+     - 9.65
      - 0.29
-     - 11.85
-     - 0.22
-     - 15.66
-     - 0.47
-   * - 12
-     - 15.76
+     - 11.57
+     - 0.18
+     - 9.06
+     - 0.64
+   * - 9
+     - 11.72
+     - 0.36
+     - 10.66
      - 0.25
-     - 12.64
-     - 0.21
-     - 13.04
+     - 12.56
      - 0.16
-     - 16.97
+     - 10.61
+     - 0.62
+   * - 10
+     - 13.03
+     - 0.32
+     - 11.67
+     - 0.20
+     - 13.54
+     - 0.12
+     - 12.15
+     - 0.58
+   * - 11
+     - 14.32
+     - 0.25
+     - 12.68
+     - 0.14
+     - 14.52
+     - 0.09
+     - 13.59
+     - 0.48
+   * - 12
+     - 15.59
+     - 0.16
+     - 13.71
+     - 0.06
+     - 15.52
+     - 0.03
+     - 14.92
      - 0.35
    * - 13
-     - 17.04
-     - 0.14
-     - 13.80
-     - 0.10
-     - 14.29
+     - 16.81
      - 0.07
-     - 18.09
-     - 0.20
+     - 14.78
+     - -0.02
+     - 16.57
+     - -0.02
+     - 16.07
+     - 0.19
    * - 14
-     - 18.29
-     - 0.04
-     - 15.11
-     - 0.00
-     - 15.66
+     - 18.00
      - -0.01
-     - 19.00
-     - 0.07
+     - 15.99
+     - -0.08
+     - 17.73
+     - -0.05
+     - 17.01
+     - 0.06
    * - 15
-     - 19.60
+     - 19.28
      - 0.00
-     - 17.27
+     - 18.00
      - 0.00
-     - 17.67
+     - 19.68
      - 0.00
-     - 19.69
+     - 17.73
      - 0.00
 
-The range in conversion is 19.58, 18.07, 18.37 and 20.44 dB at tt, ss_cold, ss_hot and ff_cold,
-against 19.74, 18.33, 18.55 and 20.57 dB from gain_steps. Every step in conversion rises. The smallest
-is 1.25 dB (code 13 to 14) at tt, 1.06 dB (code 8 to 9) at ss_cold, 1.13 dB (code 7 to 8) at ss_hot
-and 0.69 dB (code 14 to 15) at ff_cold. The middle codes lose less gain in conversion than gain_steps
-predicts, by at most 0.47 dB at tt, 0.44 dB at ss_cold, 0.34 dB at ss_hot and 0.63 dB at ff_cold,
+The range in conversion is 19.21, 17.46, 16.81 and 20.54 dB at tt, ss_cold, ss_hot and ff_cold,
+against 19.30, 17.65, 16.92 and 20.63 dB from gain_steps. Every step in conversion rises. The smallest
+is 1.19 dB (code 13 to 14) at tt, 1.01 dB (code 10 to 11) at ss_cold, 0.98 dB (code 9 to 10) at ss_hot
+and 0.73 dB (code 14 to 15) at ff_cold. The middle codes lose less gain in conversion than gain_steps
+predicts, by at most 0.38 dB at tt, 0.32 dB at ss_cold, 0.20 dB at ss_hot and 0.64 dB at ff_cold,
 where codes 6 to 10 differ by more than 0.5 dB.
 
-Every run printed its figures, but the target ended with status 1 and reported 57 of the 64 rx_tran
-runs as failed. ``benches/conversion.toml`` ran the receiver under the bench name rx_tran, so signoff
+An earlier run of the target on 2026-12-23 printed every figure, but ended with status 1 and reported
+57 of the 64 rx_tran runs as failed. ``benches/conversion.toml`` ran the receiver under the bench name rx_tran, so signoff
 sim judged the rows of rx_tran on each run. cg_code15 missed at every code whose gain is under 15 dB,
 and power at every ff_cold code (27.95 mW at code 15), where the specification does not set it. The
 configuration now names its benches conversion_gain and small_signal_steps, which no row judges. A
