@@ -267,16 +267,16 @@ quad and is described in Design notes, Gain steps in conversion.
 .. csv-table::
    :header: "Figure", "tt", "ff_cold", "ss_hot", "Unit"
 
-   "Conversion gain, code 0", "-0.28", "3.51", "-2.41", "dB"
-   "Conversion gain, code 15", "19.05", "20.67", "18.15", "dB"
-   "Range, code 0 to 15", "19.33", "17.16", "20.56", "dB"
+   "Conversion gain, code 0", "-0.02", "-2.90", "2.77", "dB"
+   "Conversion gain, code 15", "19.28", "17.73", "19.68", "dB"
+   "Range, code 0 to 15", "19.30", "20.63", "16.92", "dB"
 
 .. image:: plot_s11.png
    :width: 100%
 
 S11 at tt is swept from 2.30 to 2.60 GHz in 5 MHz steps at codes 0 and 15, which differ by less than
-0.04 dB. The worst point from 2.40 to 2.48 GHz lies at the band edge, 2.48 GHz, with -12.62 dB at
-code 0 and -12.65 dB at code 15.
+0.05 dB. The worst point from 2.40 to 2.48 GHz lies at the band edge, 2.48 GHz, with -12.55 dB at
+code 0 and -12.58 dB at code 15.
 
 .. image:: plot_two_tone.png
    :width: 100%
@@ -289,12 +289,12 @@ where the tone still rises within 0.1 dB of 1:1, and cross at the intercept.
 .. csv-table::
    :header: "Figure", "Value", "Unit"
 
-   "IIP3 from the fitted lines", "-12.03", "dBm"
-   "OIP3 from the fitted lines, differential peak", "-3.42", "dBV"
+   "IIP3 from the fitted lines", "-12.07", "dBm"
+   "OIP3 from the fitted lines, differential peak", "-3.18", "dBV"
    "Free slope of the IF tone, -50 to -35 dBm", "0.99", ""
    "Free slope of IM3, -50 to -35 dBm", "2.96", ""
-   "IIP3 of the two_tone bench at each level, -50 to -35 dBm", "-12.19 to -11.90", "dBm"
-   "IIP3 of the two_tone bench at -30 and -25 dBm", "-11.65, -11.00", "dBm"
+   "IIP3 of the two_tone bench at each level, -50 to -35 dBm", "-12.24 to -11.95", "dBm"
+   "IIP3 of the two_tone bench at -30 and -25 dBm", "-11.70, -11.05", "dBm"
 
 The fitted intercept with the extracted core reads 0.68 dB above the schematic figure of the two_tone
 block bench at -35 dBm a tone, -13.10 dBm (two_tone, tt, schematic, 2026-12-23). Neither is the gating
@@ -371,10 +371,9 @@ kept below 180 ns. The block bench ctl_dac reads a time constant of 98.3 ns at s
 ss_cold, and settling to 1 % of the full step in 393 ns and 365 ns, against the 1.28 us of SETTLE at
 50 MHz (schematic, runs of 2026-12-23). ``make test-sweep`` drives the DAC and gain shunt on
 transistors at each of the four corners from the sequencer RTL through a whole sweep. It reads a time
-constant of at most 94.8 ns (ss_hot), and every code lies within 0.0023 dB of its final gain at its
-strobe, the worst being code 4 at ff_cold (test_sweep, four corners, committed core extracted in the
-merged view, 2026-12-23). DWELL and
-SETTLE are parameters of the RTL.
+constant of at most 93.4 ns (ss_cold), and every code lies within 0.0019 dB of its final gain at its
+strobe, the worst being code 8 at ff_cold (test_sweep, four corners, committed core extracted in the
+merged view, 2026-12-24). DWELL and SETTLE are parameters of the RTL.
 
 Layout
 ------

@@ -1529,16 +1529,17 @@ the LO idle. The gate (vgate) at each strobe rise is compared with its value at 
 code's dwell. The difference is taken to dB with the gain of each code from ``gain_steps`` at the same corner,
 linear in gate voltage between the final gates of adjacent codes, and must stay within 0.1 dB. The
 clocks to each strobe are counted from the code change at the gain pins to the strobe rise. The last
-run, on the committed design on 2026-12-24, read as below at the four corners. The code-by-code table
+run, on the present design with the bias tilt (commit 22dbd8a) on 2026-12-24, read as below at the
+four corners. The code-by-code table
 under it is from the run of 2026-12-23 at ss_hot, before the passives were drawn.
 
 =======  =====================  =========================  =======================
 Corner   Worst gain error (dB)  Filter time constant (ns)  Fewest clocks to strobe
 =======  =====================  =========================  =======================
-tt       -0.0013 (code 8)       72.9                       63.99
-ss_cold  -0.0014 (code 8)       93.0                       63.99
-ss_hot   -0.0016 (code 8)       90.8                       63.99
-ff_cold  -0.0019 (code 4)       52.5                       63.99
+tt       -0.0015 (code 8)       72.8                       63.99
+ss_cold  -0.0014 (code 8)       93.4                       63.99
+ss_hot   -0.0016 (code 8)       89.8                       63.99
+ff_cold  -0.0019 (code 8)       52.5                       63.99
 =======  =====================  =========================  =======================
 
 

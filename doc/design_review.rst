@@ -122,11 +122,10 @@ covers the fix, and says so where that part is not built yet.
      - The header loop as first written cannot work, and psrr loses margin
      - An amplifier drives each header gate. The first loops sensed the NMOS of a scaled replica, and
        row 66 replaced that with a reference of the header's own fingers whose drain the amplifier holds
-       at the header's drain. The gate stays inside its range at the four corners and three crossings,
-       and each stage carries 99.6 to 100.7 % of its ratio (header_loops block bench on the committed design,
-       2026-12-24). psrr runs at
-       ss_rc_low in the crossings configuration.
-     - header_loops block bench at seven conditions, stability (header loops), psrr at ss_rc_low
+       at the header's drain. The gate stays inside its range at the four corners and five crossings,
+       and each stage carries 99.6 to 100.6 % of its ratio (header_loops block bench on the design with
+       the bias tilt, 2026-12-24). psrr runs at ss_rc_low in the crossings configuration.
+     - header_loops block bench at nine conditions, stability (header loops), psrr at ss_rc_low
        (``signoff/squall_rx_crossings.toml``, CI)
    * - R12
      - Drawing the transistors cost 1.7 to 2.2 dB of gain, and the passives still to be drawn sit on
@@ -135,7 +134,7 @@ covers the fix, and says so where that part is not built yet.
      - The passives were drawn first and the gain was centred on the drawn path. Drawing them cost
        0.86 dB of gain at tt and 1.02 dB at ss_hot, and took nf_dsb at ss_hot to 8.07 dB before the
        loops and the centring (Design notes, Whole signal path drawn).
-     - rx_tran, s11 and the model on the extracted path at four corners (CI) and three crossings
+     - rx_tran, s11 and the model on the extracted path at four corners (CI) and five crossings
        (``signoff/squall_rx_crossings.toml``, CI), and ``make extraction-check``
    * - R13
      - nf_dsb near 7.8 dB at the slow corners against a 7 dB target, the in-phase IIP3 at -15.38 dBm at
@@ -384,7 +383,7 @@ covers the fix, and says so where that part is not built yet.
        reference and quad loads of about 300 ohm (Design notes, Gain across the passives). The
        crossings read 15.84, 15.39 and 21.16 dB, and the four corners 16.42 to 18.97 dB.
      - The rows of signoff/squall_rx_crossings.toml (cg_code15, gain_range, gain_step_min, s11 at the
-       three crossings, extracted core); make crossings
+       five crossings, extracted core); make crossings
    * - 38
      - The noise bench feeds every block from an ideal 20 uA reference. With each reference set to the
        bias block's current at that corner (19.17 uA at ss_hot, 15.1 uA at ss_cold) the estimate reads
@@ -619,14 +618,14 @@ covers the fix, and says so where that part is not built yet.
      - Breaks cg_code15 at ss_rc_low
      - The injectors have their own 10/0.5 diode (hi_gm) in the header loops, and carry 7.5 to 15.7 uA
        at the seven conditions with the Gm output at 0.35 to 0.62 V (Design notes, Header loops).
-     - header_loops block bench at seven conditions, rx_tran at ss_rc_low (crossings configuration, CI)
+     - header_loops block bench at nine conditions, rx_tran at ss_rc_low (crossings configuration, CI)
    * - 65
      - A Gm replica at 1/170 is narrower than one finger of the stage, needs 34 mV more gate voltage at
        the same current density, and at ss_rc_low drives the gate to 0 V while still short of balance.
      - Breaks the gate range at ss_rc_low
      - No replica of the stage is used. The reference is four fingers of the header's own geometry
        (24/0.5), so it needs no scaled inverter (row 66).
-     - header_loops block bench at seven conditions (gate voltage and amplifier headroom)
+     - header_loops block bench at nine conditions (gate voltage and amplifier headroom)
    * - 66
      - With the kit's mismatch on, the replica loops gave the Gm 103 % +- 18 % of its ratio and the LNTA
        stages 107 % +- 21 % and 99 % +- 16 % (20 seeds at tt), against about 3 % for the old diode
@@ -667,7 +666,7 @@ covers the fix, and says so where that part is not built yet.
      - The choice is one constant of the model bench, set from ``make two-tone-record`` at the seven
        conditions. The phased sum read 0.57 to 1.50 dB under the receiver, outside the 0.5 dB, at all
        seven (2026-12-24), so the row reads the in-phase sum everywhere, and the crossings configuration judges it at the three crossings.
-     - iip3 at four corners and three crossings (CI), the two-tone record
+     - iip3 at four corners and five crossings (CI), the two-tone record
    * - 71
      - The last clean CI run took 10 min 51 s, and the model at three crossings with psrr at one adds
        about 13 CPU minutes, so CI will pass 10 minutes of wall time on 8 cores.

@@ -110,7 +110,7 @@ The model's IIP3 reads 0.57 to 1.50 dB below the whole receiver's, with or witho
 so the iip3 row keeps the in-phase sum as a bound (Design notes, IIP3 with phases). Every step of the
 conversion-steps record rises, the smallest by 0.73 dB at ff_cold. `make test-sweep` runs the sequencer
 RTL against the DAC and gain shunt on transistors at the four corners, where every code lies within
-0.0019 dB of its final gain at its strobe (filter time constant at most 93.0 ns, at ss_cold). `make crossings` runs each block's
+0.0019 dB of its final gain at its strobe (filter time constant at most 93.4 ns, at ss_cold). `make crossings` runs each block's
 shortest bench and the model bench at the three crossings, and its results are in the design notes
 (Crossings).
 
