@@ -207,8 +207,8 @@ balun's 50 ohm port.
    "nf_dsb_stretch", "DSB noise figure, stretch, referred as above", "at most 5", "6.58", "7.02", "7.51", "6.04", "dB", "model, extracted core", "model, clean-clone CI run of ebf9cf3, 2026-12-24, missed"
    "iip3", "IIP3, code 15, tones 4.125 MHz apart at -35 dBm, in-phase sum", "at least -15", "-13.10", "-14.06", "-12.49", "-12.50", "dBm", "model, extracted core", "model, clean-clone CI run of ebf9cf3, 2026-12-24"
    "iip3_stretch", "IIP3, stretch", "at least -10", "-13.10", "-14.06", "-12.49", "-12.50", "dBm", "model, extracted core", "model, clean-clone CI run of ebf9cf3, 2026-12-24, missed"
-   "", "IIP3 of the whole receiver at -35 dBm a tone", "", "-11.90", "-13.22", "-10.97", "-11.53", "dBm", "extracted core", "two_tone, make two-tone-record, 2026-12-24"
-   "", "IIP3 of the whole receiver at -45 dBm a tone", "", "-12.03", "-13.53", "-11.53", "-11.61", "dBm", "extracted core", "two_tone, make two-tone-record, 2026-12-24"
+   "", "IIP3 of the whole receiver at -35 dBm a tone", "", "-11.95", "-12.96", "-11.25", "-11.50", "dBm", "extracted core", "two_tone, make two-tone-record, 2026-12-24"
+   "", "IIP3 of the whole receiver at -45 dBm a tone", "", "-12.07", "-13.25", "-11.52", "-11.59", "dBm", "extracted core", "two_tone, make two-tone-record, 2026-12-24"
    "model_agreement", "Model against transistors, conversion gain at codes 0 and 15, worst", "at most 1", "0.34", "0.44", "0.24", "0.35", "dB", "model against the receiver, extracted core", "model, clean-clone CI run of ebf9cf3, 2026-12-24"
    "stability", "Phase margin, worst negative-feedback loop, header loops included", "at least 45", "65.72", "64.46", "72.58", "56.62", "deg", "extracted core", "stability, clean-clone CI run of ebf9cf3, 2026-12-24"
    "startup", "Bias start-up after a supply ramp, worst time to 5 %. Bias block alone. The header loops settle later, and the time from power-up until the gain is final is not measured, so a gain measurement, the production sweep included, must wait for them", "at most 10", "0.02", "0.19", "0.10", "0", "us", "schematic (bias)", "startup, clean-clone CI run of ebf9cf3, 2026-12-24"
@@ -221,10 +221,10 @@ Every row is met at every corner. The thinnest margins are the power at tt (0.37
 ss_hot (0.49 dB) and the iip3 at ss_cold (0.94 dB). Both stretch rows are missed at every corner. The sequencer and flow rows run at one
 corner, because the RTL has no process corner and the flow times its own slow and fast corners.
 
-The model's iip3 reads 0.57 to 1.50 dB below the whole receiver's at -35 dBm a tone over the four
-corners and three crossings, with or without the stages' phases, so it is a bound. Between -45 and -35
-dBm a tone the receiver's IM3 products rise by 2.88 to 3.13 dB per dB and its tones by 0.98 to 0.99 dB
-per dB, so both levels lie in the third-order region (``make two-tone-record``, 2026-12-24).
+The model's iip3 reads 0.78 to 1.26 dB below the whole receiver's at -35 dBm a tone over the four
+corners and five crossings, with or without the stages' phases, so it is a bound. Between -45 and -35
+dBm a tone the receiver's IM3 products rise by 2.92 to 3.13 dB per dB and its tones by 0.99 dB per dB,
+so both levels lie in the third-order region (``make two-tone-record``, 2026-12-24).
 
 The crossings of the specified ranges that the corners leave out are signed off in
 ``signoff/squall_rx_crossings.toml`` for the gain, the steps, the match, psrr at ss_rc_low and the
@@ -241,7 +241,7 @@ model's nf_dsb and iip3. The whole-receiver two-tone runs there in ``make two-to
    "psrr", "at least 30", "", "", "", "57.41", "", "dB", "psrr, worst of 10 samples, clean-clone CI run of ebf9cf3, 2026-12-24, ss_rc_low only"
    "nf_dsb", "at most 8", "7.16", "6.79", "7.86", "6.25", "6.66", "dB", "model, clean-clone CI run of ebf9cf3, 2026-12-24"
    "iip3", "at least -15", "-10.82", "-10.99", "-12.15", "-12.44", "-14.04", "dBm", "model, clean-clone CI run of ebf9cf3, 2026-12-24"
-   "", "IIP3 of the whole receiver at -35 dBm a tone", "TT1", "TT2", "TT3", "TT4", "TT5", "dBm", "two_tone, make two-tone-record, 2026-12-24"
+   "", "IIP3 of the whole receiver at -35 dBm a tone", "-9.90", "-10.03", "-10.89", "-11.33", "-12.88", "dBm", "two_tone, make two-tone-record, 2026-12-24"
 
 Every row of the crossings configuration holds. The thinnest margins are nf_dsb at
 ff_hot_low_rc_high, 0.14 dB under 8 dB, and the iip3 at ff_rc_high, 0.96 dB above -15 dBm.
@@ -296,8 +296,8 @@ where the tone still rises within 0.1 dB of 1:1, and cross at the intercept.
    "IIP3 of the two_tone bench at each level, -50 to -35 dBm", "-12.24 to -11.95", "dBm"
    "IIP3 of the two_tone bench at -30 and -25 dBm", "-11.70, -11.05", "dBm"
 
-The fitted intercept with the extracted core reads 0.68 dB above the schematic figure of the two_tone
-block bench at -35 dBm a tone, -13.10 dBm (two_tone, tt, schematic, 2026-12-23). Neither is the gating
+The fitted intercept with the extracted core reads 0.87 dB above the schematic figure of the two_tone
+block bench at -35 dBm a tone, -12.94 dBm (two_tone, tt, schematic, 2026-12-24). Neither is the gating
 iip3 figure, which comes from the model.
 
 Production test

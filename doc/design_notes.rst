@@ -1456,12 +1456,12 @@ Two-tone and test-sweep records
 
 ``make two-tone-record`` runs the block bench ``two_tone`` on the whole receiver with the extracted
 core (the DAC, LO buffer, header loops and bias as schematics) at code 15, at the four corners and the
-three crossings. The tones are at 2413.125 and 2417.25 MHz against an LO at 2400.75 MHz, at -35 and
+five crossings. The tones are at 2413.125 and 2417.25 MHz against an LO at 2400.75 MHz, at -35 and
 -45 dBm a tone, and are read in one 242.42 ns window after 100 ns of settling. IIP3 is the worse of the
 two products, each taken against the tone beside it. The slope is the rise of each product, and of each
 tone, in dB for every dB of input between the two levels. The model bench runs beside each condition
-and gives its in-phase and phased IIP3. The last run was made on the committed design (the second
-centring attempt) on 2026-12-24.
+and gives its in-phase and phased IIP3. The last run was made on the present design with the bias
+tilt (commit 9d86414) on 2026-12-24, three runs at a time, and took 33 minutes.
 
 .. list-table:: Two-tone record at code 15, extracted core (make two-tone-record, 2026-12-24)
    :header-rows: 1
@@ -1473,53 +1473,65 @@ centring attempt) on 2026-12-24.
      - Model in phase, phased (dBm)
      - Phased minus receiver (dB)
    * - tt
-     - -11.90
-     - -12.03
+     - -11.95
+     - -12.07
      - 2.97, 2.96
-     - -13.03, -12.98
-     - -1.08
+     - -13.10, -13.06
+     - -1.11
    * - ss_cold
-     - -13.22
-     - -13.53
+     - -12.96
+     - -13.25
      - 2.93, 2.92
-     - -14.76, -14.72
-     - -1.50
+     - -14.06, -14.02
+     - -1.07
    * - ss_hot
-     - -10.97
-     - -11.53
-     - 2.94, 2.88
-     - -12.16, -12.09
-     - -1.12
+     - -11.25
+     - -11.52
+     - 2.99, 2.93
+     - -12.49, -12.43
+     - -1.18
    * - ff_cold
-     - -11.53
-     - -11.61
+     - -11.50
+     - -11.59
      - 2.97, 2.96
-     - -12.59, -12.53
-     - -1.00
+     - -12.50, -12.45
+     - -0.95
    * - ff_hot_low
-     - -9.39
-     - -8.92
-     - 3.13, 3.08
-     - -10.05, -9.96
-     - -0.57
+     - -9.90
+     - -9.60
+     - 3.08, 3.04
+     - -10.82, -10.67
+     - -0.78
+   * - ff_hot_high
+     - -10.03
+     - -9.33
+     - 3.13, 3.10
+     - -10.99, -10.87
+     - -0.84
+   * - ff_hot_low_rc_high
+     - -10.89
+     - -10.58
+     - 3.08, 3.02
+     - -12.15, -12.05
+     - -1.16
    * - ss_rc_low
-     - -11.40
-     - -11.58
-     - 2.97, 2.95
-     - -12.75, -12.65
-     - -1.26
+     - -11.33
+     - -11.52
+     - 2.95, 2.95
+     - -12.44, -12.37
+     - -1.04
    * - ff_rc_high
-     - -13.04
-     - -13.20
-     - 2.96, 2.94
-     - -14.36, -14.32
-     - -1.27
+     - -12.88
+     - -13.00
+     - 2.96, 2.95
+     - -14.04, -14.00
+     - -1.12
 
-Every run gave its figures. Every product rises between 2.88 and 3.13 dB per dB and every tone 0.98
-to 0.99 dB per dB, so both levels sit in the third-order region. The lowest intercept is -13.53 dBm
-at ss_cold, -45 dBm a tone. The phased model reads 0.57 to 1.50 dB below the receiver, outside the
+Every run gave its figures. Every product rises between 2.92 and 3.13 dB per dB and every tone 0.99
+dB per dB, so both levels sit in the third-order region. The lowest intercept is -13.25 dBm at
+ss_cold, -45 dBm a tone. The phased model reads 0.78 to 1.18 dB below the receiver, outside the
 0.5 dB that it must meet at every condition, so the iip3 row keeps the in-phase sum, which reads 0.04
-to 0.10 dB lower still (Design notes, IIP3 with phases). These figures gate nothing, because the iip3
+to 0.15 dB lower still (Design notes, IIP3 with phases). These figures gate nothing, because the iip3
 row is judged on the model.
 
 ``make test-sweep`` runs the bench ``test_sweep`` at each of the four corners with the extracted core

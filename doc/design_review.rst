@@ -663,9 +663,10 @@ covers the fix, and says so where that part is not built yet.
      - A rule that picks the phased IIP3 only where it agrees with the receiver's two-tone needs that
        two-tone inside each bench run, which no CI run has.
      - Would break iip3 at ff_rc_high in CI
-     - The choice is one constant of the model bench, set from ``make two-tone-record`` at the seven
-       conditions. The phased sum read 0.57 to 1.50 dB under the receiver, outside the 0.5 dB, at all
-       seven (2026-12-24), so the row reads the in-phase sum everywhere, and the crossings configuration judges it at the three crossings.
+     - The choice is one constant of the model bench, set from ``make two-tone-record`` at the nine
+       conditions. The phased sum read 0.78 to 1.18 dB under the receiver, outside the 0.5 dB, at all
+       nine (design with the bias tilt, 2026-12-24), so the row reads the in-phase sum everywhere, and
+       the crossings configuration judges it at the five crossings.
      - iip3 at four corners and five crossings (CI), the two-tone record
    * - 71
      - The last clean CI run took 10 min 51 s, and the model at three crossings with psrr at one adds

@@ -97,22 +97,28 @@ body_leg_contacts is caught by LVS. The planted circuit and logic faults are cau
 (startup), dac_taps_exchanged (gain_step_min), quad_reference_width (iip3, model) and
 strobe_one_clock_late (sequencer_bench).
 
-Records outside CI, each with the committed core extracted (runs of 2026-12-24):
+Records outside CI, each on the present design with the committed core extracted (runs of 2026-12-24):
 
-| Record | tt | ss_cold | ss_hot | ff_cold | ff_hot_low | ss_rc_low | ff_rc_high |
-|---|---|---|---|---|---|---|---|
-| whole-receiver two-tone IIP3 at -35 dBm a tone (dBm), `make two-tone-record` | -11.90 | -13.22 | -10.97 | -11.53 | -9.39 | -11.40 | -13.04 |
-| same at -45 dBm a tone (dBm) | -12.03 | -13.53 | -11.53 | -11.61 | -8.92 | -11.58 | -13.20 |
-| model IIP3 in phase, phased (dBm), model bench | -13.03, -12.98 | -14.76, -14.72 | -12.16, -12.09 | -12.59, -12.53 | -10.05, -9.96 | -12.75, -12.65 | -14.36, -14.32 |
-| conversion gain range, codes 0 to 15 (dB), `make conversion-steps` | 19.24 | 17.01 | 17.12 | 20.48 | | | |
+| Condition | Receiver two-tone IIP3 at -35, -45 dBm a tone (dBm) | Model IIP3 in phase, phased (dBm) | Conversion gain range, codes 0 to 15 (dB) |
+|---|---|---|---|
+| tt | -11.95, -12.07 | -13.10, -13.06 | 19.21 |
+| ss_cold | -12.96, -13.25 | -14.06, -14.02 | 17.46 |
+| ss_hot | -11.25, -11.52 | -12.49, -12.43 | 16.81 |
+| ff_cold | -11.50, -11.59 | -12.50, -12.45 | 20.54 |
+| ff_hot_low | -9.90, -9.60 | -10.82, -10.67 | |
+| ff_hot_high | -10.03, -9.33 | -10.99, -10.87 | |
+| ff_hot_low_rc_high | -10.89, -10.58 | -12.15, -12.05 | |
+| ss_rc_low | -11.33, -11.52 | -12.44, -12.37 | |
+| ff_rc_high | -12.88, -13.00 | -14.04, -14.00 | |
 
-The model's IIP3 reads 0.57 to 1.50 dB below the whole receiver's, with or without the stages' phases,
+The two-tone and model columns come from `make two-tone-record`, the range from `make conversion-steps`.
+The model's IIP3 reads 0.78 to 1.26 dB below the whole receiver's, with or without the stages' phases,
 so the iip3 row keeps the in-phase sum as a bound (Design notes, IIP3 with phases). Every step of the
 conversion-steps record rises, the smallest by 0.73 dB at ff_cold. `make test-sweep` runs the sequencer
 RTL against the DAC and gain shunt on transistors at the four corners, where every code lies within
-0.0019 dB of its final gain at its strobe (filter time constant at most 93.4 ns, at ss_cold). `make crossings` runs each block's
-shortest bench and the model bench at the three crossings, and its results are in the design notes
-(Crossings).
+0.0019 dB of its final gain at its strobe (filter time constant at most 93.4 ns, at ss_cold). `make
+crossings` runs each block's shortest bench and the model bench at the five crossings, and its results
+are in the design notes (Crossings).
 
 ## Sign-off
 
