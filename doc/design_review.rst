@@ -145,7 +145,7 @@ covers the fix, and says so where that part is not built yet.
        other, and both read 0.6 to 1.5 dB under the receiver at the seven conditions, so the row keeps
        the in-phase sum (Design
        notes, Model). Stage 1's current is the lever that pays for the noise (Design notes, Centring).
-     - The model bench with both sums, ``make two-tone-record`` at seven conditions, ``make targets``
+     - The model bench with both sums, ``make two-tone-record`` at nine conditions, ``make targets``
    * - 10
      - The startup row measures settling to a final value taken from the same transient. If the start-up
        circuit fails, the bias stays at leakage, "settles" at once, and passes, while benches that start
