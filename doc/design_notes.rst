@@ -178,57 +178,70 @@ triode.
    * - Loop
      - Header
      - Ratio
-     - Bias sink at tt (uA)
+     - Bias sinks (width in um)
+     - Pin current at tt (uA)
      - Stage current at tt (mA)
    * - Stage 1
      - 1872/0.5, 312 fingers
      - 78
-     - 52.8
-     - 4.12
+     - xmo_lnta1 13.4 on the core, xmt_lnta1 29 on the tilt leg
+     - 54.9
+     - 4.29
    * - Stage 2
      - 660/0.5, 110 fingers
      - 27.5
+     - xmo_lnta2 19.4 on the core
      - 51.0
      - 1.40
    * - Transconductor
      - 1704/0.5, 284 fingers
      - 71
-     - 47.2
-     - 3.35
+     - xmo_gm 11.92 on the core, xmt_gm 25.82 on the tilt leg
+     - 48.6
+     - 3.45
 
-The bias sinks in ``bias`` are 20, 19.4 and 17.8 um wide (L = 1 um, four fingers). Stage 2 and the
-transconductor keep the currents at tt that the earlier references gave them, and stage 1 carries
-about 10 % more for the noise (Design notes, Centring). The reference has four fingers and not
-two, because two gave 2.9 to 4.6 % of ratio sigma over 20 mismatch samples at tt, at 72 uA less supply
-current. A bench that feeds the bias pins from ideal sources must use the currents at tt above,
-not the 20 uA of the earlier references.
+Every sink in ``bias`` has L = 1 um and four fingers. The xmo sinks mirror the core's NMOS diode and
+the xmt sinks the tilt leg's diode (node nt), which at tt gives about a third of the stage 1 and
+transconductor pin currents and rises steeply with temperature (Noise figure at 85 C). Stage 2 stays
+on the core, because its current holds the LNTA's intercept at ss_cold. The pin and stage currents
+are those of ``header_loops`` at tt with the real bias block, on the present design with the bias tilt
+(2026-12-24). Before the tilt the three sinks were 20, 19.4 and 17.8 um wide on the core alone, for
+52.8, 51.0 and 47.2 uA at tt (``header_loops``, 2026-12-24). The reference has four fingers and not
+two, because two gave 2.9 to 4.6 % of ratio sigma over 20 mismatch samples at tt, at 72 uA less
+supply current (the mismatch study below, made before the tilt). A bench that feeds the bias pins
+from ideal sources must use the tt currents above. It then holds every stage at its tt current at
+every corner, while the tilted bias moves stage 1 and the transconductor well away from it hot and
+cold.
 
 Amplifier
-   A folded cascode with an NMOS input pair (40/2), because both inputs sit between 0.06 and 0.86 V
-   below vdd. The tail carries 2.5 uA. The PMOS sources (16/6) are long and the NMOS mirror is
-   cascoded, because the amplifier's offset enters through the header's vds and, with the header in
-   triode at ss_rc_low (63 mV across the transconductor's), each millivolt moves the ratio by about
-   1.6 %. The three amplifiers share a bias of their own, about 10 uA from a 280 um by 0.69 um poly
-   resistor into an NMOS diode. It is not mirrored from the bias pins, since every pin's current must
-   reach its reference. The remaining error between the two drains is 0.18 to 1.05 mV over
-   the seven conditions. The gate is in range while the amplifier's four output devices stay in
-   saturation, and ``header_loops`` prints the smallest margin as ``headroom_*_mv``.
+   A folded cascode with an NMOS input pair (40/2), because both inputs sit between 0.12 and 0.90 V
+   below vdd over the four corners and five crossings. The tail carries 2.5 uA. The PMOS sources
+   (16/6) are long and the NMOS mirror is cascoded, because the amplifier's offset enters through the
+   header's vds. With the header in triode a millivolt of offset moves the ratio by about 1 mV divided
+   by the header's vds. That was 1.6 % at the 63 mV that the transconductor's header had at ss_rc_low
+   before the bias tilt, and the header has 121 mV there now. The three amplifiers share a bias of
+   their own, about 10 uA from a 280 um by 0.69 um poly resistor into an NMOS diode. It is not mirrored from the bias
+   pins, since every pin's current must reach its reference. The remaining error between the two
+   drains is 0.30 to 1.44 mV over the four corners and five crossings, largest for stage 2 at
+   ff_hot_high. The gate is in range while the amplifier's four output devices stay in saturation,
+   and ``header_loops`` prints the smallest margin as ``headroom_*_mv``.
 
 Compensation
    The loop has two high-impedance nodes, the reference drain and the header gate. A 25 by 25 um MIM
    (about 1.3 pF) from the gate to the reference drain splits them. The crossover is then set by the
-   amplifier's gm and the MIM, and the header's gate capacitance places the second pole above it.
-   With the header in triode the reference's own gain falls by more than 30 dB, which lowers the
-   crossover at ss_rc_low but leaves the margin. The crossover therefore still moves, from 36 kHz
-   (transconductor, ss_rc_low) to 4.3 MHz (stage 2, ff_cold), while the phase margin stays between
-   58 and 90 degrees. A short poly resistor in series with each gate is
-   where ``stability`` breaks the loop.
+   amplifier's gm and the MIM, and the header's gate capacitance places the second pole above it. With
+   the header in triode the reference's own gain falls, which lowers the crossover at ss_rc_low and
+   ss_hot but leaves the margin. The transconductor loop's peak gain is 51.8 dB at ss_rc_low against
+   66.5 dB at tt (``stability``, below). The crossover moves from 0.47 MHz (transconductor, ss_rc_low)
+   to 4.26 MHz (stage 2, ff_cold), while the phase margin stays between 56.6 degrees (transconductor,
+   ff_cold) and 85.1 degrees. A short poly resistor in series with each gate is where ``stability``
+   breaks the loop.
 
 Injector gate
    The transconductor's level-shift injectors (xminj_p and xminj_n, 5/0.5) take their gate from
    hi_gm, a 10/0.5 PMOS diode carrying about 17 uA from the amplifier bias. They carry 10.9 uA at
-   tt and 7.5 to 15.7 uA over the seven conditions, and the transconductor output sits at
-   0.35 to 0.62 V.
+   tt and 7.6 to 15.8 uA over the four corners and five crossings, and the transconductor output
+   sits at 0.34 to 0.60 V.
 
 Replica loops
    The loops that these replace compared a scaled replica of each stage's inverter NMOS with a
@@ -237,93 +250,32 @@ Replica loops
    match, so the ratio spread over mismatch was about ten times that of a diode mirror (table below).
    The injectors hung on the header gate and carried 38 to 42 uA at ss_rc_low, where the gate is pulled
    low, so the transconductor output fell and its NMOS left saturation. The loop gain moved by about
-   20 dB between ss_rc_low and ff_cold.
+   20 dB between ss_rc_low and ff_cold. These figures were taken on 2026-12-23, before the bias tilt.
 
 Results
-   ``signoff sim`` of ``header_loops`` on the committed design (the second centring attempt), through
-   ``benches/blocks/blocks.toml`` at the four corners and ``benches/crossings.toml`` (``make
-   crossings``) at the three crossings, 2026-12-24. The share is the stage current over its ratio
-   times the current at its bias pin, and the gate transfer is the worst of the three gates. The
-   loops' current includes the three bias sink currents, which pass through the references.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Stage current (mA) and share of its ratio, stage 1, stage 2, Gm
-     - Gate (V)
-     - Header vds (V)
-     - Amplifier headroom (mV)
-     - Injector (uA)
-     - Gate to vdd at 1, 10 MHz (worst)
-     - Loops (uA)
-   * - tt
-     - 4.123 (100.0 %), 1.403 (100.0 %), 3.351 (100.0 %)
-     - 1.195, 1.203, 1.207
-     - 0.483, 0.574, 0.467
-     - 78, 77, 77
-     - 10.9
-     - 1.04, 0.96
-     - 207
-   * - ss_cold
-     - 3.104 (100.5 %), 1.059 (100.5 %), 2.528 (100.5 %)
-     - 0.848, 0.865, 0.854
-     - 0.152, 0.220, 0.136
-     - 82, 81, 82
-     - 7.5
-     - 1.08, 0.96
-     - 153
-   * - ss_hot
-     - 3.881 (100.6 %), 1.318 (100.4 %), 3.141 (100.7 %)
-     - 1.007, 1.022, 1.020
-     - 0.274, 0.371, 0.259
-     - 78, 77, 77
-     - 7.7
-     - 1.07, 0.96
-     - 183
-   * - ff_cold
-     - 4.587 (99.7 %), 1.558 (99.7 %), 3.739 (99.6 %)
-     - 1.388, 1.396, 1.398
-     - 0.710, 0.795, 0.683
-     - 75, 75, 75
-     - 15.7
-     - 1.03, 1.04
-     - 246
-   * - ff_hot_low
-     - 5.438 (99.8 %), 1.845 (99.8 %), 4.404 (99.8 %)
-     - 1.150, 1.163, 1.166
-     - 0.450, 0.566, 0.428
-     - 71, 69, 66
-     - 10.8
-     - 1.05, 0.96
-     - 257
-   * - ss_rc_low
-     - 4.490 (100.4 %), 1.532 (100.4 %), 3.660 (100.4 %)
-     - 0.738, 0.813, 0.717
-     - 0.081, 0.162, 0.063
-     - 85, 82, 86
-     - 9.3
-     - 1.20, 0.94
-     - 216
-   * - ff_rc_high
-     - 3.187 (99.6 %), 1.083 (99.6 %), 2.597 (99.6 %)
-     - 1.428, 1.435, 1.437
-     - 0.783, 0.856, 0.757
-     - 74, 73, 73
-     - 12.8
-     - 1.03, 0.97
-     - 177
+   The loops' operating points at the four corners and five crossings are in the header loops table
+   of Architecture, Gain, current and noise budget, where the loops' current includes the three bias
+   sink currents, since they pass through the references. The figures in this section that are not
+   marked otherwise come from the same ``header_loops`` runs, made with ``signoff sim`` through
+   ``benches/blocks/blocks.toml`` at the four corners and ``benches/crossings.toml`` at the five
+   crossings on the present design with the bias tilt (2026-12-24).
 
 Start-up
    The same bench ramps the supply over 1 us from all nodes at zero and reads each ratio after 30 us.
-   It ends within 0.37 % of the operating point at all seven conditions. ``startup`` passes at
-   the four corners (settling at most 0.13 us, at ss_cold).
+   It ends within 0.17 % of the operating point at the four corners and five crossings, the largest
+   being the transconductor at ff_hot_low. ``startup`` passes at the four corners, settling at most
+   0.19 us at ss_cold (``signoff/squall_rx.toml``, clean-clone CI run of ebf9cf3, present design with
+   the bias tilt, 2026-12-24).
 
 Stability
    ``stability`` breaks each loop at its series resistor, with one probe and one mode (``se``) for
-   each loop. The margins come from the receiver with the extracted core. At the crossings the same
-   bench was run from a scratch configuration with the sweep started at 1 kHz, because at ss_rc_low
-   the transconductor's loop crosses over near 36 kHz, below the bench's 100 kHz start.
+   each loop, and sweeps from 1 kHz. The margins come from the receiver with the extracted core on the
+   present design with the bias tilt (2026-12-24). The corner rows are from ``signoff/squall_rx.toml``
+   in the clean-clone CI run of ebf9cf3. The crossings configuration has no stability row, so the
+   crossing rows were run from a scratch configuration kept outside the repository, a copy of
+   ``signoff/squall_rx_crossings.toml`` with the stability bench and row added. The bench prints the
+   crossover to 1 MHz, so the crossovers below are interpolated from its probe data with
+   ``squall.loopgain``.
 
 .. list-table::
    :header-rows: 1
@@ -333,39 +285,48 @@ Stability
      - Stage 2
      - Transconductor
    * - tt
-     - 65.4, 2.221
-     - 68.8, 2.563
-     - 65.4, 2.204
+     - 67.0, 2.154
+     - 68.9, 2.567
+     - 65.7, 2.178
    * - ss_cold
-     - 80.3, 0.783
-     - 75.8, 1.417
-     - 83.7, 0.491
+     - 74.2, 1.158
+     - 75.5, 1.446
+     - 73.4, 1.145
    * - ss_hot
-     - 75.8, 1.024
-     - 74.7, 1.415
-     - 78.1, 0.852
+     - 82.9, 0.567
+     - 74.9, 1.407
+     - 83.0, 0.531
    * - ff_cold
-     - 58.1, 3.693
-     - 63.2, 4.254
-     - 57.7, 3.712
+     - 58.4, 3.653
+     - 63.3, 4.257
+     - 56.6, 3.709
    * - ff_hot_low
-     - 67.1, 2.122
-     - 68.6, 2.624
-     - 68.2, 2.025
+     - 78.5, 1.285
+     - 68.8, 2.631
+     - 78.8, 1.196
+   * - ff_hot_high
+     - 65.9, 2.858
+     - 64.9, 3.538
+     - 64.6, 2.886
+   * - ff_hot_low_rc_high
+     - 72.6, 1.380
+     - 72.1, 1.699
+     - 71.8, 1.389
    * - ss_rc_low
-     - 88.4, 0.188
-     - 80.5, 1.245
-     - 90.4, 0.036
+     - 84.9, 0.538
+     - 79.9, 1.326
+     - 85.1, 0.474
    * - ff_rc_high
-     - 62.6, 2.434
-     - 67.6, 2.690
-     - 62.2, 2.446
+     - 61.9, 2.429
+     - 67.7, 2.691
+     - 60.1, 2.459
 
 Supply ripple at the header gates
    The bench drives vdd with an AC source and prints the gate ripple over the supply ripple, which is
    one when the gate follows vdd exactly. Within the loop bandwidth the loop holds the reference's
-   current, and the gate moves slightly more than vdd to cancel the ripple on the header's vds.
-   Above it the header's gate capacitance to vdd holds the gate.
+   current, and the gate moves with vdd or slightly more to cancel the ripple on the header's vds.
+   Above it the header's gate capacitance to vdd holds the gate. The figures are from ``header_loops``
+   on the present design with the bias tilt (2026-12-24).
 
 .. list-table::
    :header-rows: 1
@@ -374,33 +335,40 @@ Supply ripple at the header gates
      - 1 MHz, stage 1, stage 2, Gm
      - 10 MHz, stage 1, stage 2, Gm
    * - tt
-     - 1.033, 1.029, 1.036
-     - 0.965, 0.989, 0.965
+     - 1.002, 1.029, 1.004
+     - 0.954, 0.993, 0.954
    * - ss_cold
-     - 1.092, 1.078, 1.080
-     - 0.960, 0.964, 0.960
+     - 1.064, 1.075, 1.070
+     - 0.952, 0.967, 0.950
    * - ss_hot
-     - 1.056, 1.043, 1.067
-     - 0.958, 0.963, 0.958
+     - 1.033, 1.043, 1.036
+     - 0.952, 0.966, 0.952
    * - ff_cold
-     - 1.026, 1.025, 1.027
-     - 0.991, 1.036, 0.993
+     - 0.995, 1.024, 0.997
+     - 0.977, 1.040, 0.979
    * - ff_hot_low
-     - 1.038, 1.030, 1.047
-     - 0.963, 0.981, 0.962
+     - 1.057, 1.031, 1.068
+     - 0.956, 0.984, 0.956
+   * - ff_hot_high
+     - 1.001, 1.024, 1.003
+     - 0.966, 1.014, 0.967
+   * - ff_hot_low_rc_high
+     - 1.004, 1.028, 1.008
+     - 0.950, 0.972, 0.949
    * - ss_rc_low
-     - 1.023, 1.198, 0.951
-     - 0.955, 0.955, 0.935
+     - 1.102, 1.194, 1.101
+     - 0.957, 0.957, 0.956
    * - ff_rc_high
-     - 1.029, 1.027, 1.029
-     - 0.969, 1.006, 0.970
+     - 1.002, 1.026, 1.004
+     - 0.958, 1.010, 0.956
 
 Mismatch
    A scratch deck holds the ``header_loops`` bench's circuit and prints only the three ratios from an
    operating point. It was run through ``signoff sim --samples 20`` (the kit's mismatch, seeds 1 to
    20) at tt and at ss_rc_low, once with these cells and once with the cells of the replica loops.
    The ratio is the header current over its ratio times the current at its bias pin, so the bias
-   sinks' own mismatch against the core is not included.
+   sinks' own mismatch against the core is not included. The study was run on 2026-12-23, on the
+   design before the bias tilt, with stage 1's sink 18 um wide on the core, and has not been repeated.
 
 .. list-table::
    :header-rows: 1
@@ -431,20 +399,21 @@ Mismatch
      - 108.1 +- 36.9 (39 to 181)
      - 84.1 +- 11.5 (64 to 104)
 
-At ss_rc_low the transconductor's header has 63 mV across it, and in one sample (seed 18) only
-20 mV, where a 2.6 mV difference between the drains gives 116 % of the ratio. The transconductor has
-little headroom left there, and a lower amplifier offset would help only that corner.
+In that study the transconductor's header had 63 mV across it at ss_rc_low, and in one sample
+(seed 18) only 20 mV, where a 2.6 mV difference between the drains gave 116 % of the ratio. With the
+bias tilt it has 121 mV there at the nominal point, so the same offset would move the ratio less, but
+the samples have not been rerun.
 
 Receiver with the loops
-   ``rx_tran`` at code 15 with the extracted core, through ``signoff/squall_rx.toml`` at tt, gives
-   19.42 dB of conversion gain and 23.33 mW (19.40 dB and 23.72 mW with the replica loops). The other
-   corners and the crossings have not been run with these loops, so the replica loops' figures there
-   (15.80 dB at ff_hot_low among them) no longer apply.
+   Before the bias tilt and the wider stage 1 sink, ``rx_tran`` at code 15 with the extracted core
+   gave 19.42 dB of conversion gain and 23.33 mW at tt with these loops, and 19.40 dB and 23.72 mW
+   with the replica loops (2026-12-23). The present design's receiver figures are in Architecture,
+   Gain, current and noise budget, at the four corners, and under Crossings at the five crossings.
 
 Constant-gm core
-   The core's devices were not changed. With the loops every stage current is a fixed multiple of the
-   core current, and whether lvt devices in the core make the stages' gm follow 1/R more closely has not
-   been simulated.
+   The core's devices were not changed. With the loops the stage 2 current is a fixed multiple of the
+   core current, while stage 1 and the transconductor follow the core and the tilt leg together.
+   Whether lvt devices in the core make the stages' gm follow 1/R more closely has not been simulated.
 
 Power-down
    Not built. An enable can open the amplifier bias resistor, which stops the three amplifiers and
@@ -678,74 +647,97 @@ CI time of the third noise attempt
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest bench on the schematic at ff, 85 C and 1.62 V with low
-passives (ff_hot_low), ss at -20 C and 1.62 V with low passives (ss_rc_low), and ff at -20 C and 1.98 V
-with high passives (ff_rc_high). Its whole-receiver benches, two_tone and the model bench, run with the
-extracted core. The receiver figures rx_tran and s11 come from ``make targets`` on the committed design
-(the second centring attempt, commit 74f4172), and gain_steps from ``signoff/squall_rx_crossings.toml``
-in the clean-clone CI run named in the README. The block benches were run on the committed design on
-2026-12-24. The block benches feed the bias pins from ideal sources at the tt currents, while the
-bias block gives 27.07 uA at ff_hot_low and 15.90 uA at ff_rc_high against about 21 uA at tt.
+``make crossings`` runs each block's shortest bench on the schematic at five crossings of the
+specified ranges that the four corners do not reach: ff at 85 C and 1.62 V with low passives
+(ff_hot_low), ff at 85 C and 1.98 V with low passives (ff_hot_high), ff at 85 C and 1.62 V with high
+passives (ff_hot_low_rc_high), ss at -20 C and 1.62 V with low passives (ss_rc_low), and ff at -20 C
+and 1.98 V with high passives (ff_rc_high). Its whole-receiver benches, two_tone and the model bench,
+run with the extracted core.
+
+The block bench rows below were run with ``signoff sim`` through ``benches/crossings.toml``, one bench
+and crossing at a time, on the present design with the bias tilt (2026-12-24). The receiver rows
+(gain_steps, s11, rx_tran and the model) come from ``signoff/squall_rx_crossings.toml`` in the
+clean-clone CI run of ebf9cf3 on the same design and date. ``lnta_ac``, ``mix_static`` and ``noise``
+feed the bias pins from ideal sources at the tt currents (54.9, 51.0 and 48.6 uA), while ``startup``
+and ``header_loops`` run the bias block itself, whose core gives 20.28 uA at tt (``ctl_bias`` through
+``benches/blocks/blocks.toml``, same date). The header loops' figures at the crossings are in
+Architecture, Gain, current and noise budget.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench, figure
      - ff_hot_low
+     - ff_hot_high
+     - ff_hot_low_rc_high
      - ss_rc_low
      - ff_rc_high
    * - startup, bias core (uA), gm times RB, settling (us)
-     - 27.07, 0.92, 0
-     - 21.66, 0.91, 0.12
+     - 27.07, 0.92, 0.01
+     - 28.53, 0.95, 0
+     - 18.52, 0.97, 0.02
+     - 21.66, 0.91, 0.18
      - 15.90, 1.02, 0
    * - lnta_ac, S11 (dB), supply (mA)
-     - -12.86, 5.72
-     - -13.87, 5.75
-     - -13.06, 5.71
+     - -12.85, 5.88
+     - -12.85, 5.90
+     - -12.41, 5.87
+     - -13.73, 5.92
+     - -12.97, 5.88
    * - mix_static, Gm NMOS vds and vdsat (V)
      - 0.45, 0.15
+     - 0.36, 0.15
+     - 0.43, 0.15
      - 0.61, 0.12
      - 0.37, 0.11
-   * - header_loops, share of each stage's ratio (%)
-     - 99.8, 99.8, 99.8
-     - 100.4, 100.4, 100.4
-     - 99.6, 99.6, 99.6
-   * - gain_steps, range and smallest step (dB), extracted core
-     - 18.71, 1.06
-     - 16.53, 0.91
-     - 20.55, 0.69
-   * - s11 (dB), extracted core
-     - -11.30
-     - -12.46
-     - -12.25
-   * - rx_tran, conversion gain (dB), extracted core
-     - 15.66
-     - 19.41
-     - 19.42
-   * - model, nf_dsb estimate (dB) and iip3 in phase (dBm), extracted core
-     - 7.64, -10.05
-     - 5.90, -12.75
-     - 6.58, -14.36
    * - noise block bench, DSB estimate (dB)
-     - 9.32
-     - 6.02
-     - 5.34
-   * - two_tone at -35 dBm a tone, IIP3 (dBm), extracted core
-     - -9.39
-     - -11.40
-     - -13.05
+     - 9.93
+     - 9.95
+     - 7.99
+     - 5.49
+     - 4.85
+   * - gain_steps, range and smallest step (dB), extracted core
+     - 18.21, 1.02
+     - 19.64, 0.83
+     - 18.23, 0.85
+     - 17.29, 0.97
+     - 20.70, 0.69
+   * - s11 (dB), extracted core
+     - -10.93
+     - -10.75
+     - -11.12
+     - -13.43
+     - -12.38
+   * - rx_tran, conversion gain (dB), extracted core
+     - 17.83
+     - 18.56
+     - 18.55
+     - 17.59
+     - 18.36
+   * - model, nf_dsb (dB) and iip3 in phase (dBm), extracted core
+     - 7.16, -10.82
+     - 6.79, -10.99
+     - 7.86, -12.15
+     - 6.25, -12.44
+     - 6.66, -14.04
 
 The core keeps gm times RB between 0.91 and 1.02 at every corner and crossing (``ctl_bias``), so the
-higher current at ff_hot_low is the constant-gm law making up for the lower mobility at 85 C with low
-resistors, not a fault.
+higher core current at ff_hot_low and ff_hot_high is the constant-gm law making up for the lower
+mobility at 85 C with low resistors, not a fault. With high resistors at 85 C (ff_hot_low_rc_high) the
+core gives less than at tt, and the tilt leg is what keeps stage 1 and the transconductor above their
+tt currents there.
 
-Every row of ``signoff/squall_rx_crossings.toml`` holds: the conversion gain, gain steps and S11, and
-since this change psrr at ss_rc_low and the model's nf_dsb and iip3 at all three crossings. The
-thinnest are the gain at ff_hot_low, 0.66 dB over 15 dB, nf_dsb there, 0.36 dB under 8 dB, and the
-iip3 at ff_rc_high, 0.64 dB over -15 dBm. psrr at ss_rc_low reads 57.81 dB at its worst of 10 samples.
-The iip3 row there closed the miss of -15.38 dBm that the diode-referenced
-headers gave there. The noise block bench reads 9.32 dB at ff_hot_low because its ideal references
-starve the stages there, it weights the quad by the trapezoid, and it applies no current division.
+Every row of ``signoff/squall_rx_crossings.toml`` holds at the five crossings: the conversion gain,
+gain range and smallest step, S11, the model's nf_dsb and iip3, and psrr at ss_rc_low, which reads
+57.41 dB at its worst of 10 samples. The thinnest are nf_dsb at ff_hot_low_rc_high, 0.14 dB under
+8 dB, and iip3 at ff_rc_high, 0.96 dB over -15 dBm. The smallest gain step, 0.69 dB at ff_rc_high, is
+more than three times its 0.2 dB floor, and the gain range and conversion gain keep at least 2.29 dB
+over 15 dB (ss_rc_low). ff_hot_low_rc_high is the worst crossing for noise, ff_rc_high for the
+intercept and ss_rc_low for gain. The whole-receiver two_tone at the crossings is under Two-tone and
+test-sweep records, and among them it too is lowest at ff_rc_high. The noise block bench reads 9.93
+and 9.95 dB at ff_hot_low and ff_hot_high because its ideal references hold the stages at their tt
+currents, far below what the tilted bias gives them at 85 C, it weights the quad by the trapezoid, and
+it applies no current division.
 
 The figures below this point, down to Gain steps in conversion, are the history of the design before the
 passives were drawn and the header loops built.
