@@ -616,8 +616,9 @@ covers the fix, and says so where that part is not built yet.
        ss_rc_low the loop pulls that gate to about 0.7 V, the injectors carry 38 to 42 uA instead of
        11 uA, the Gm output falls below 0.1 V and its NMOS leaves saturation (scratch sweep).
      - Breaks cg_code15 at ss_rc_low
-     - The injectors have their own 10/0.5 diode (hi_gm) in the header loops, and carry 7.5 to 15.7 uA
-       at the seven conditions with the Gm output at 0.35 to 0.62 V (Design notes, Header loops).
+     - The injectors have their own 10/0.5 diode (hi_gm) in the header loops, and carry 7.6 to 15.8 uA
+       at the four corners and five crossings with the Gm output at 0.34 to 0.60 V (Design notes,
+       Header loops).
      - header_loops block bench at nine conditions, rx_tran at ss_rc_low (crossings configuration, CI)
    * - 65
      - A Gm replica at 1/170 is narrower than one finger of the stage, needs 34 mV more gate voltage at
@@ -678,10 +679,10 @@ covers the fix, and says so where that part is not built yet.
      - The header's gain from gate to current spans 3.5 mS at ss_rc_low to 34.5 mS at ff_cold, so the
        loop gain moves by 20 dB, and the stability bench had no header loop.
      - Thin margin, and a stability requirement not covered
-     - The three loops are in the stability bench, swept from 1 kHz because the Gm loop crosses over
-       near 36 kHz at ss_rc_low. Phase margins are 57.7 to 90.4 degrees at the four corners and
-       ss_rc_low (Design notes, Header loops).
-     - stability at four corners (CI)
+     - The three loops are in the stability bench, swept from 1 kHz, because a loop whose header is in
+       triode crosses over low (0.47 MHz for the Gm loop at ss_rc_low with the bias tilt). Phase margins
+       are 56.6 to 85.1 degrees at the four corners and five crossings (Design notes, Header loops).
+     - stability at four corners (CI), and at the five crossings from a scratch configuration
    * - 73
      - The model divided each device's noise by a 50 ohm source at the circuit temperature, so at 85 C
        nf_dsb read 0.77 dB low, and 8.22 dB at ss_hot against 8 dB when referred to 290 K.
