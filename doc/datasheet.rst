@@ -196,6 +196,7 @@ balun's 50 ohm port.
 
    "cg_code15_tt, cg_code15", "Conversion gain, code 15, 2.41 GHz to 10 MHz", "15 to 22", "19.28", "18.00", "19.69", "17.74", "dB", "extracted core", "rx_tran, clean-clone CI run of ebf9cf3, 2026-12-24"
    "power", "Supply power, code 15, 1.8 V", "at most 25", "24.63", "", "", "", "mW", "extracted core", "rx_tran, clean-clone CI run of ebf9cf3, 2026-12-24, specified at tt only"
+   "", "Supply power, code 15, at each corner's supply", "", "24.63", "13.42", "22.19", "28.88", "mW", "extracted core", "rx_tran, clean-clone CI run of ebf9cf3, 2026-12-24"
    "gain_range", "Gain range, code 0 to 15, small-signal", "at least 15", "19.30", "17.65", "16.92", "20.63", "dB", "extracted core", "gain_steps, clean-clone CI run of ebf9cf3, 2026-12-24"
    "gain_step_min", "Smallest step between adjacent codes, rising", "at least 0.2", "1.21", "1.06", "1.01", "0.79", "dB", "extracted core", "gain_steps, clean-clone CI run of ebf9cf3, 2026-12-24"
    "", "Gain range in conversion, code 0 to 15", "", "19.21", "17.46", "16.81", "20.54", "dB", "extracted core", "rx_tran at each code, make conversion-steps, 2026-12-24"
@@ -242,9 +243,13 @@ model's nf_dsb and iip3. The whole-receiver two-tone runs there in ``make two-to
    "nf_dsb", "at most 8", "7.16", "6.79", "7.86", "6.25", "6.66", "dB", "model, clean-clone CI run of ebf9cf3, 2026-12-24"
    "iip3", "at least -15", "-10.82", "-10.99", "-12.15", "-12.44", "-14.04", "dBm", "model, clean-clone CI run of ebf9cf3, 2026-12-24"
    "", "IIP3 of the whole receiver at -35 dBm a tone", "-9.90", "-10.03", "-10.89", "-11.33", "-12.88", "dBm", "two_tone, make two-tone-record, 2026-12-24"
+   "", "Supply power, code 15", "35.14", "47.14", "23.17", "20.08", "19.23", "mW", "rx_tran, clean-clone CI run of ebf9cf3, 2026-12-24"
 
 Every row of the crossings configuration holds. The thinnest margins are nf_dsb at
-ff_hot_low_rc_high, 0.14 dB under 8 dB, and the iip3 at ff_rc_high, 0.96 dB above -15 dBm.
+ff_hot_low_rc_high, 0.14 dB under 8 dB, and the iip3 at ff_rc_high, 0.96 dB above -15 dBm. The bias
+tilt that holds the noise figure at 85 C roughly doubles the current of LNTA stage 1 and the
+transconductor with fast devices there, so the supply power reaches 47.14 mW at ff_hot_high, where the
+specification sets no power limit. A supply must be sized for it.
 
 Typical characteristics
 -----------------------

@@ -1831,4 +1831,7 @@ transistor run spans 17.59 dB (ss_rc_low) to 19.69 dB (ss_hot), the in-phase IIP
 tilt, so a die whose tilt current sits low keeps less margin at the hot crossings (Design review,
 row 76). The signed-off figures of attempt 5 at the four corners and five crossings are in the
 datasheet, Electrical characteristics, and every row that held before the tilt still holds there.
+The tilt costs power where devices are fast and hot. rx_tran reads 35.14 mW at ff_hot_low and
+47.14 mW at ff_hot_high against 24.63 mW at tt (clean-clone CI run of ebf9cf3), where the
+specification sets no power limit.
 

@@ -87,7 +87,9 @@ The crossings are ff at 85 C with low passives at 1.62 V (ff_hot_low) and 1.98 V
 (ss_rc_low), and ff at -20 C and 1.98 V with high passives (ff_rc_high). Every row holds there. The
 thinnest margin is nf_dsb at ff_hot_low_rc_high, 0.14 dB under 8 dB. The noise figure holds at 85 C
 because the bias block tilts the current of LNTA stage 1 and the transconductor with temperature
-(Design notes, Noise figure at 85 C). Each PMOS header of the LNTA and the transconductor is driven by
+(Design notes, Noise figure at 85 C). With fast devices at 85 C that tilt roughly doubles their
+current, and the supply power reaches 47.14 mW at ff_hot_high (rx_tran in the same run), where the
+specification sets no power limit. Each PMOS header of the LNTA and the transconductor is driven by
 a loop that holds its current within 0.61 % of its ratio at the four corners and five crossings
 (Architecture, Gain, current and noise budget).
 
