@@ -194,29 +194,29 @@ balun's 50 ohm port.
    :header: "Row", "Parameter", "Limit", "tt", "ss_cold", "ss_hot", "ff_cold", "Unit", "Source", "Run"
    :widths: 10 20 7 6 6 6 6 5 12 22
 
-   "cg_code15_tt, cg_code15", "Conversion gain, code 15, 2.41 GHz to 10 MHz", "15 to 22", "19.28", "18.00", "19.69", "17.74", "dB", "extracted core", "rx_tran, clean-clone CI run of ebf9cf3, 2026-12-24"
-   "power", "Supply power, code 15, 1.8 V", "at most 25", "24.63", "", "", "", "mW", "extracted core", "rx_tran, clean-clone CI run of ebf9cf3, 2026-12-24, specified at tt only"
-   "", "Supply power, code 15, at each corner's supply", "", "24.63", "13.42", "22.19", "28.88", "mW", "extracted core", "rx_tran, clean-clone CI run of ebf9cf3, 2026-12-24"
-   "gain_range", "Gain range, code 0 to 15, small-signal", "at least 15", "19.30", "17.65", "16.92", "20.63", "dB", "extracted core", "gain_steps, clean-clone CI run of ebf9cf3, 2026-12-24"
-   "gain_step_min", "Smallest step between adjacent codes, rising", "at least 0.2", "1.21", "1.06", "1.01", "0.79", "dB", "extracted core", "gain_steps, clean-clone CI run of ebf9cf3, 2026-12-24"
+   "cg_code15_tt, cg_code15", "Conversion gain, code 15, 2.41 GHz to 10 MHz", "15 to 22", "19.28", "18.00", "19.69", "17.74", "dB", "extracted core", "rx_tran, clean-clone CI run of 16bb04b, 2026-12-24"
+   "power", "Supply power, code 15, 1.8 V", "at most 25", "24.63", "", "", "", "mW", "extracted core", "rx_tran, clean-clone CI run of 16bb04b, 2026-12-24, specified at tt only"
+   "", "Supply power, code 15, at each corner's supply", "", "24.63", "13.42", "22.19", "28.88", "mW", "extracted core", "rx_tran, clean-clone CI run of 16bb04b, 2026-12-24"
+   "gain_range", "Gain range, code 0 to 15, small-signal", "at least 15", "19.30", "17.65", "16.92", "20.63", "dB", "extracted core", "gain_steps, clean-clone CI run of 16bb04b, 2026-12-24"
+   "gain_step_min", "Smallest step between adjacent codes, rising", "at least 0.2", "1.21", "1.06", "1.01", "0.79", "dB", "extracted core", "gain_steps, clean-clone CI run of 16bb04b, 2026-12-24"
    "", "Gain range in conversion, code 0 to 15", "", "19.21", "17.46", "16.81", "20.54", "dB", "extracted core", "rx_tran at each code, make conversion-steps, 2026-12-24"
-   "s11", "S11, 2.40 to 2.48 GHz, codes 0 and 15, worst", "at most -8", "-12.55", "-14.44", "-13.01", "-11.72", "dB", "extracted core", "s11, clean-clone CI run of ebf9cf3, 2026-12-24"
-   "s11_core", "S11 of the drawn core alone through the balun", "at most -8", "-13.96", "-14.70", "-14.29", "-13.12", "dB", "extracted core", "core_s11, signoff sim of 74d4789, 2026-12-24"
-   "psrr", "Supply rejection at 1 and 10 MHz to the differential IF, worst of 10 samples and both quad states", "at least 30", "55.62", "51.47", "53.85", "57.99", "dB", "extracted core, mismatch", "psrr, clean-clone CI run of ebf9cf3, 2026-12-24"
-   "if_offset", "IF DC offset before trim, sigma of 10 samples", "no limit", "3.20", "", "", "", "mV", "extracted core, mismatch", "offset, clean-clone CI run of ebf9cf3, 2026-12-24, tt only"
-   "nf_dsb", "DSB noise figure, code 15, 10 MHz IF, estimate from .noise, referred to a 50 ohm source at 290 K at the balun's port, so the balun's loss is counted", "at most 8", "6.58", "7.02", "7.51", "6.04", "dB", "model, extracted core", "model, clean-clone CI run of ebf9cf3, 2026-12-24"
-   "nf_dsb_stretch", "DSB noise figure, stretch, referred as above", "at most 5", "6.58", "7.02", "7.51", "6.04", "dB", "model, extracted core", "model, clean-clone CI run of ebf9cf3, 2026-12-24, missed"
-   "iip3", "IIP3, code 15, tones 4.125 MHz apart at -35 dBm, in-phase sum", "at least -15", "-13.10", "-14.06", "-12.49", "-12.50", "dBm", "model, extracted core", "model, clean-clone CI run of ebf9cf3, 2026-12-24"
-   "iip3_stretch", "IIP3, stretch", "at least -10", "-13.10", "-14.06", "-12.49", "-12.50", "dBm", "model, extracted core", "model, clean-clone CI run of ebf9cf3, 2026-12-24, missed"
+   "s11", "S11, 2.40 to 2.48 GHz, codes 0 and 15, worst", "at most -8", "-12.55", "-14.44", "-13.01", "-11.72", "dB", "extracted core", "s11, clean-clone CI run of 16bb04b, 2026-12-24"
+   "s11_core", "S11 of the drawn core alone through the balun", "at most -8", "-13.96", "-14.70", "-14.29", "-13.12", "dB", "extracted core", "core_s11, clean-clone CI run of 16bb04b, 2026-12-24"
+   "psrr", "Supply rejection at 1 and 10 MHz to the differential IF, worst of 10 samples and both quad states", "at least 30", "55.62", "51.47", "53.85", "57.99", "dB", "extracted core, mismatch", "psrr, clean-clone CI run of 16bb04b, 2026-12-24"
+   "if_offset", "IF DC offset before trim, sigma of 10 samples", "no limit", "3.20", "", "", "", "mV", "extracted core, mismatch", "offset, clean-clone CI run of 16bb04b, 2026-12-24, tt only"
+   "nf_dsb", "DSB noise figure, code 15, 10 MHz IF, estimate from .noise, referred to a 50 ohm source at 290 K at the balun's port, so the balun's loss is counted", "at most 8", "6.58", "7.02", "7.51", "6.04", "dB", "model, extracted core", "model, clean-clone CI run of 16bb04b, 2026-12-24"
+   "nf_dsb_stretch", "DSB noise figure, stretch, referred as above", "at most 5", "6.58", "7.02", "7.51", "6.04", "dB", "model, extracted core", "model, clean-clone CI run of 16bb04b, 2026-12-24, missed"
+   "iip3", "IIP3, code 15, tones 4.125 MHz apart at -35 dBm, in-phase sum", "at least -15", "-13.10", "-14.06", "-12.49", "-12.50", "dBm", "model, extracted core", "model, clean-clone CI run of 16bb04b, 2026-12-24"
+   "iip3_stretch", "IIP3, stretch", "at least -10", "-13.10", "-14.06", "-12.49", "-12.50", "dBm", "model, extracted core", "model, clean-clone CI run of 16bb04b, 2026-12-24, missed"
    "", "IIP3 of the whole receiver at -35 dBm a tone", "", "-11.95", "-12.96", "-11.25", "-11.50", "dBm", "extracted core", "two_tone, make two-tone-record, 2026-12-24"
    "", "IIP3 of the whole receiver at -45 dBm a tone", "", "-12.07", "-13.25", "-11.52", "-11.59", "dBm", "extracted core", "two_tone, make two-tone-record, 2026-12-24"
-   "model_agreement", "Model against transistors, conversion gain at codes 0 and 15, worst", "at most 1", "0.34", "0.44", "0.24", "0.35", "dB", "model against the receiver, extracted core", "model, clean-clone CI run of ebf9cf3, 2026-12-24"
-   "stability", "Phase margin, worst negative-feedback loop, header loops included", "at least 45", "65.72", "64.46", "72.58", "56.62", "deg", "extracted core", "stability, clean-clone CI run of ebf9cf3, 2026-12-24"
-   "startup", "Bias start-up after a supply ramp, worst time to 5 %. Bias block alone. The header loops settle later, and the time from power-up until the gain is final is not measured, so a gain measurement, the production sweep included, must wait for them", "at most 10", "0.02", "0.19", "0.10", "0", "us", "schematic (bias)", "startup, clean-clone CI run of ebf9cf3, 2026-12-24"
-   "sequencer_bench", "Sequencer against its reference model, failed checks", "0", "0", "", "", "", "", "RTL", "sequencer, clean-clone CI run of ebf9cf3, 2026-12-24"
-   "sequencer_reset", "Sequencer outputs unknown after reset", "0", "0", "", "", "", "", "RTL", "sequencer, clean-clone CI run of ebf9cf3, 2026-12-24"
-   "flow_setup, flow_hold", "Worst setup and hold slack after routing, 5 % derate", "at least 0", "7.85, 0.17", "", "", "", "ns", "routed sequencer", "flow, clean-clone CI run of ebf9cf3, 2026-12-24"
-   "flow_route", "Violations after detailed routing", "0", "0", "", "", "", "", "routed sequencer", "flow, clean-clone CI run of ebf9cf3, 2026-12-24"
+   "model_agreement", "Model against transistors, conversion gain at codes 0 and 15, worst", "at most 1", "0.34", "0.44", "0.24", "0.35", "dB", "model against the receiver, extracted core", "model, clean-clone CI run of 16bb04b, 2026-12-24"
+   "stability", "Phase margin, worst negative-feedback loop, header loops included", "at least 45", "65.72", "64.46", "72.58", "56.62", "deg", "extracted core", "stability, clean-clone CI run of 16bb04b, 2026-12-24"
+   "startup", "Bias start-up after a supply ramp, worst time to 5 %. Bias block alone. The header loops settle later, and the time from power-up until the gain is final is not measured, so a gain measurement, the production sweep included, must wait for them", "at most 10", "0.02", "0.19", "0.10", "0", "us", "schematic (bias)", "startup, clean-clone CI run of 16bb04b, 2026-12-24"
+   "sequencer_bench", "Sequencer against its reference model, failed checks", "0", "0", "", "", "", "", "RTL", "sequencer, clean-clone CI run of 16bb04b, 2026-12-24"
+   "sequencer_reset", "Sequencer outputs unknown after reset", "0", "0", "", "", "", "", "RTL", "sequencer, clean-clone CI run of 16bb04b, 2026-12-24"
+   "flow_setup, flow_hold", "Worst setup and hold slack after routing, 5 % derate", "at least 0", "7.85, 0.17", "", "", "", "ns", "routed sequencer", "flow, clean-clone CI run of 16bb04b, 2026-12-24"
+   "flow_route", "Violations after detailed routing", "0", "0", "", "", "", "", "routed sequencer", "flow, clean-clone CI run of 16bb04b, 2026-12-24"
 
 Every row is met at every corner. The thinnest margins are the power at tt (0.37 mW), nf_dsb at
 ss_hot (0.49 dB) and the iip3 at ss_cold (0.94 dB). Both stretch rows are missed at every corner. The sequencer and flow rows run at one
@@ -235,15 +235,15 @@ model's nf_dsb and iip3. The whole-receiver two-tone runs there in ``make two-to
    :header: "Row", "Limit", "ff_hot_low", "ff_hot_high", "ff_hot_low_rc_high", "ss_rc_low", "ff_rc_high", "Unit", "Run"
    :widths: 12 9 8 8 8 8 8 5 24
 
-   "cg_code15", "15 to 22", "17.83", "18.56", "18.55", "17.59", "18.36", "dB", "rx_tran, clean-clone CI run of ebf9cf3, 2026-12-24"
-   "gain_range", "at least 15", "18.21", "19.64", "18.23", "17.29", "20.70", "dB", "gain_steps, clean-clone CI run of ebf9cf3, 2026-12-24"
-   "gain_step_min", "at least 0.2", "1.02", "0.83", "0.85", "0.97", "0.69", "dB", "gain_steps, clean-clone CI run of ebf9cf3, 2026-12-24"
-   "s11", "at most -8", "-10.93", "-10.75", "-11.12", "-13.43", "-12.38", "dB", "s11, clean-clone CI run of ebf9cf3, 2026-12-24"
-   "psrr", "at least 30", "", "", "", "57.41", "", "dB", "psrr, worst of 10 samples, clean-clone CI run of ebf9cf3, 2026-12-24, ss_rc_low only"
-   "nf_dsb", "at most 8", "7.16", "6.79", "7.86", "6.25", "6.66", "dB", "model, clean-clone CI run of ebf9cf3, 2026-12-24"
-   "iip3", "at least -15", "-10.82", "-10.99", "-12.15", "-12.44", "-14.04", "dBm", "model, clean-clone CI run of ebf9cf3, 2026-12-24"
+   "cg_code15", "15 to 22", "17.83", "18.56", "18.55", "17.59", "18.36", "dB", "rx_tran, clean-clone CI run of 16bb04b, 2026-12-24"
+   "gain_range", "at least 15", "18.21", "19.64", "18.23", "17.29", "20.70", "dB", "gain_steps, clean-clone CI run of 16bb04b, 2026-12-24"
+   "gain_step_min", "at least 0.2", "1.02", "0.83", "0.85", "0.97", "0.69", "dB", "gain_steps, clean-clone CI run of 16bb04b, 2026-12-24"
+   "s11", "at most -8", "-10.93", "-10.75", "-11.12", "-13.43", "-12.38", "dB", "s11, clean-clone CI run of 16bb04b, 2026-12-24"
+   "psrr", "at least 30", "", "", "", "57.41", "", "dB", "psrr, worst of 10 samples, clean-clone CI run of 16bb04b, 2026-12-24, ss_rc_low only"
+   "nf_dsb", "at most 8", "7.16", "6.79", "7.86", "6.25", "6.66", "dB", "model, clean-clone CI run of 16bb04b, 2026-12-24"
+   "iip3", "at least -15", "-10.82", "-10.99", "-12.15", "-12.44", "-14.04", "dBm", "model, clean-clone CI run of 16bb04b, 2026-12-24"
    "", "IIP3 of the whole receiver at -35 dBm a tone", "-9.90", "-10.03", "-10.89", "-11.33", "-12.88", "dBm", "two_tone, make two-tone-record, 2026-12-24"
-   "", "Supply power, code 15", "35.14", "47.14", "23.17", "20.08", "19.23", "mW", "rx_tran, clean-clone CI run of ebf9cf3, 2026-12-24"
+   "", "Supply power, code 15", "35.14", "47.14", "23.17", "20.08", "19.23", "mW", "rx_tran, clean-clone CI run of 16bb04b, 2026-12-24"
 
 Every row of the crossings configuration holds. The thinnest margins are nf_dsb at
 ff_hot_low_rc_high, 0.14 dB under 8 dB, and the iip3 at ff_rc_high, 0.96 dB above -15 dBm. The bias

@@ -35,12 +35,10 @@ conditions, results and production-test timing are gathered in the datasheet
 
 ## Results
 
-The rows below come from the clean-clone CI run of commit ebf9cf3 on 2026-12-24 (`signoff run` of
+The rows below come from the clean-clone CI run of commit 16bb04b on 2026-12-24 (`signoff run` of
 `signoff/squall_rx.toml`, `signoff/squall_rx_crossings.toml` and `signoff/rf_core.toml`), on the
 present design with the whole signal path drawn in rf_core and extracted (capacitance only, merged
-view), and the DAC, LO buffer, header loops and bias as schematics. Later commits left the circuit and
-the signed-off benches alone, apart from the ideal bias currents of core_s11, whose s11_core figures
-come from `signoff sim` of that bench at commit 74d4789. signoff labels these rows "schematic" because
+view), and the DAC, LO buffer, header loops and bias as schematics. signoff labels these rows "schematic" because
 those cells are, while every transistor bench and the model run with the extracted rf_core. Mismatch
 rows use 10 fixed-seed samples.
 
@@ -148,13 +146,12 @@ conversion, both outside CI. `make plots` runs the benches of `benches/plots.tom
 regenerates the datasheet's plots under doc/ with `tools/plots.py`, also outside CI. `make two-tone-record`
 runs the whole receiver's two-tone at every corner and two levels, and `make test-sweep` the sequencer
 against the DAC on transistors at every corner, both outside CI. CI runs `.ci/run`, which installs the
-packages and runs `make check`. The fresh-clone run with an empty HOME of commit f440979 (2026-12-24)
-ended SIGNOFF PASS on all three configurations, but it ran beside the record runs on the same 8 cores
-and took 53 min 19 s of wall time, so it does not give the CI time alone. The last run alone, before the
-passives were drawn and the model and psrr joined the crossings configuration, took 10 min 51 s and
-60.6 CPU minutes on 8 cores. The additions cost about 13 CPU minutes more (Design review, row 71), so a
-run alone is expected to take over 10 minutes on 8 cores and about 35 minutes on 2; neither was
-measured. Every configuration signs off on the merged
+packages and runs `make check`. The fresh-clone run of `.ci/run` with an empty HOME of commit 16bb04b
+(2026-12-24) ran alone on 8 cores and ended SIGNOFF PASS on all three configurations with no pending
+row. It took 31 min 16 s of wall time and 148 CPU minutes, so it is three times over the 10 minutes
+that CI may take on 8 cores, and a 2-core machine, which was not tried, would need well over an hour.
+Most of the wall time is `signoff/squall_rx.toml`, whose rows (979 s) and planted faults (876 s) run
+one after the other. Every configuration signs off on the merged
 extraction view that `make layout` writes, and `make extraction-check` holds it against Magic's
 finger-by-finger netlist, outside CI.
 
