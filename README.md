@@ -38,9 +38,9 @@ conditions, results and production-test timing are gathered in the datasheet
 The rows below come from the clean-clone CI run of commit 16bb04b on 2026-12-24 (`signoff run` of
 `signoff/squall_rx.toml`, `signoff/squall_rx_crossings.toml` and `signoff/rf_core.toml`), on the
 present design with the whole signal path drawn in rf_core and extracted (capacitance only, merged
-view), and the DAC, LO buffer, header loops and bias as schematics. signoff labels these rows "schematic" because
-those cells are, while every transistor bench and the model run with the extracted rf_core. Mismatch
-rows use 10 fixed-seed samples.
+view), and the DAC, LO buffer, header loops and bias as schematics. signoff labels these rows
+"schematic" because those cells are, while every transistor bench and the model run with the
+extracted rf_core. Mismatch rows use 10 fixed-seed samples.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
