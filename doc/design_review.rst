@@ -684,11 +684,10 @@ covers the fix, and says so where that part is not built yet.
        are 56.6 to 85.1 degrees at the four corners and five crossings (Design notes, Header loops).
      - stability at four corners (CI), and at the five crossings from a scratch configuration
    * - 73
-     - The model divided each device's noise by a 50 ohm source at the circuit temperature, so at 85 C
-       nf_dsb read 0.77 dB low, and 8.22 dB at ss_hot against 8 dB when referred to 290 K.
+     - The model held its 50 ohm source at circuit temperature, so nf_dsb read 0.77 dB low at 85 C.
      - Breaks nf_dsb
-     - The source's noise is rescaled to 290 K, and the stage bias tilts with temperature (rows 74 to 79).
-     - nf_dsb at four corners and five crossings (CI), ``tests/test_noise.py``
+     - Source referred to 290 K, stage bias tilted (rows 74 to 79).
+     - nf_dsb at nine conditions (CI), ``tests/test_noise.py``
    * - 74
      - With the whole sinks on the tilt leg, stage 1 and the transconductor fall to 0.58 of their old
        current at ss_cold. The review put nf_dsb there at 7.5 to 8.3 dB, and the model read 8.02 dB
