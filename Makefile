@@ -149,7 +149,7 @@ plots: layout-png
 	} | xargs -P $(PLOT_JOBS) -L 1 sh -c 'name=$$1 bench=$$2 corner=$$3; shift 3; \
 	  $(SIGNOFF) sim benches/plots.toml $$bench --corner $$corner "$$@" -j 1 --out build/plots/$$name \
 	    > build/plots/$$name.log 2>&1 || { echo "$$name: failed, see build/plots/$$name.log"; exit 1; }' job
-	$(PYTHON) tools/plots.py build/plots
+	$(PYTHON) tools/plots.py build/plots --corners $(PLOT_CORNERS) --levels $(PLOT_LEVELS)
 
 # the drawn core from its magic script, then its capacitance-only extraction with the parallel
 # fingers merged, which every configuration signs off on

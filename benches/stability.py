@@ -22,7 +22,7 @@ LOOPS = [
     ("header_lnta2", (("xloops_xlnta2_drive", "hg_lnta2"),)),
     ("header_gm", (("xloops_xgm_drive", "hg_gm"),)),
 ]
-# from 1 kHz, because a header loop crosses over far lower than the LNTA loops when its header is in triode
+# from 1 kHz, because a header loop in triode crosses over far below the LNTA loops
 SWEEP = "dec 20 1k 200g"
 ROOT = Path(__file__).resolve().parents[1]
 BALUN = ROOT / "benches" / "parts" / "balun.sp"

@@ -97,4 +97,4 @@ def test_summary_fails_without_a_log(tmp_path):
 
 
 def test_main_fails_on_an_empty_folder(tmp_path):
-    assert plots.main([str(tmp_path)]) == 1
+    assert plots.main([str(tmp_path), "--corners", "tt", "--levels", "-35"]) == 1

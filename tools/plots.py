@@ -3,6 +3,7 @@
 doc/rf_core_layout.png comes from make layout-png and is only checked for here.
 """
 
+import argparse
 import math
 import sys
 from pathlib import Path
@@ -16,9 +17,7 @@ from squall.measure import MeasureError, read_wrdata  # noqa: E402
 from squall.result_line import ResultLineError, read_figures  # noqa: E402
 
 DOC = ROOT / "doc"
-GAIN_CORNERS = ("tt", "ff_cold", "ss_hot")
 CODES = range(16)
-LEVELS_DBM = (-50, -45, -40, -35, -30, -25)
 TWO_TONE_FIGURES = ("pin_dbm", "tone_low_mv", "tone_high_mv", "im3_low_mv", "im3_high_mv", "iip3_dbm")
 BAND_HZ = (2.40e9, 2.48e9)
 S11_LIMIT_DB = -8.0
@@ -92,9 +91,9 @@ def db_volt(millivolt):
     return 20.0 * math.log10(millivolt * 1e-3)
 
 
-def gain_data(folder):
+def gain_data(folder, corners):
     curves = {}
-    for corner in GAIN_CORNERS:
+    for corner in corners:
         conversion = summary(folder, f"conversion_gain.{corner}", "conversion_gain", corner, ["cg_db"])
         keys = [f"gain_code{code}" for code in CODES]
         small = summary(folder, f"small_signal_steps.{corner}", "small_signal_steps", corner, keys)
@@ -114,9 +113,9 @@ def s11_data(folder):
     return curves
 
 
-def two_tone_data(folder):
+def two_tone_data(folder, levels):
     rows = []
-    for level in LEVELS_DBM:
+    for level in levels:
         name = f"two_tone.tt.{level}"
         values = summary(folder, name, "two_tone", "tt", TWO_TONE_FIGURES)
         tones = [values["tone_low_mv"], values["tone_high_mv"]]
@@ -205,17 +204,19 @@ def plot_two_tone(rows, fit):
 
 
 def main(arguments):
-    if len(arguments) != 1:
-        print("usage: plots.py FOLDER", file=sys.stderr)
-        return 2
-    folder = arguments[0]
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder")
+    parser.add_argument("--corners", nargs="+", required=True)
+    parser.add_argument("--levels", type=int, nargs="+", required=True)
+    options = parser.parse_args(arguments)
+    folder = options.folder
     layout_png = DOC / "rf_core_layout.png"
     try:
         if not layout_png.is_file():
             raise RunError(f"{layout_png} is missing, run make layout-png")
-        gains = gain_data(folder)
+        gains = gain_data(folder, options.corners)
         s11 = s11_data(folder)
-        rows = two_tone_data(folder)
+        rows = two_tone_data(folder, options.levels)
         fitted = [row for row in rows if row[0] <= FIT_MAX_DBM + 0.5]
         if len(fitted) < 2:
             raise RunError(f"{len(fitted)} levels at or below {FIT_MAX_DBM} dBm to fit")
