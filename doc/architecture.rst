@@ -113,7 +113,7 @@ extra current at 85 C holds the stages' gm, and with it the noise figure, which 
 alone let rise above 8 dB there (Design notes, Noise figure at 85 C). Stage 2 and the DAC stay on the
 core, so the LNTA's intercept at ss_cold and the gain steps keep their constant-gm ratios. The code 15
 gain lies between 17.59 dB (ss_rc_low) and 19.69 dB (ss_hot) over the four corners and five crossings
-(clean-clone CI run of ebf9cf3, 2026-12-24).
+(clean-clone CI run of 16bb04b, 2026-12-24).
 
 The LO input is DC-coupled through a centre-tapped termination of 2 x 50 ohm held at lo_cm (1.15 V at
 tt, made in the bias block). A generator connects through external DC blocks. Static benches drive

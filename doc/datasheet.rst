@@ -201,7 +201,7 @@ balun's 50 ohm port.
    "gain_step_min", "Smallest step between adjacent codes, rising", "at least 0.2", "1.21", "1.06", "1.01", "0.79", "dB", "extracted core", "gain_steps, clean-clone CI run of 16bb04b, 2026-12-24"
    "", "Gain range in conversion, code 0 to 15", "", "19.21", "17.46", "16.81", "20.54", "dB", "extracted core", "rx_tran at each code, make conversion-steps, 2026-12-24"
    "s11", "S11, 2.40 to 2.48 GHz, codes 0 and 15, worst", "at most -8", "-12.55", "-14.44", "-13.01", "-11.72", "dB", "extracted core", "s11, clean-clone CI run of 16bb04b, 2026-12-24"
-   "s11_core", "S11 of the drawn core alone through the balun", "at most -8", "-13.96", "-14.70", "-14.29", "-13.12", "dB", "extracted core", "core_s11, clean-clone CI run of 16bb04b, 2026-12-24"
+   "s11_core", "S11 of the drawn core alone through the balun", "at most -8", "-13.95", "-14.70", "-14.29", "-13.12", "dB", "extracted core", "core_s11, clean-clone CI run of 16bb04b, 2026-12-24"
    "psrr", "Supply rejection at 1 and 10 MHz to the differential IF, worst of 10 samples and both quad states", "at least 30", "55.62", "51.47", "53.85", "57.99", "dB", "extracted core, mismatch", "psrr, clean-clone CI run of 16bb04b, 2026-12-24"
    "if_offset", "IF DC offset before trim, sigma of 10 samples", "no limit", "3.20", "", "", "", "mV", "extracted core, mismatch", "offset, clean-clone CI run of 16bb04b, 2026-12-24, tt only"
    "nf_dsb", "DSB noise figure, code 15, 10 MHz IF, estimate from .noise, referred to a 50 ohm source at 290 K at the balun's port, so the balun's loss is counted", "at most 8", "6.58", "7.02", "7.51", "6.04", "dB", "model, extracted core", "model, clean-clone CI run of 16bb04b, 2026-12-24"

@@ -1829,8 +1829,136 @@ current at ss_cold and gives 1.31 times it at ff_hot_low_rc_high. Its code 15 ga
 transistor run spans 17.59 dB (ss_rc_low) to 19.69 dB (ss_hot), the in-phase IIP3 is at least
 -14.06 dBm (ss_cold), and rx_tran draws 24.63 mW at tt. The noise figure still leans on a steep
 tilt, so a die whose tilt current sits low keeps less margin at the hot crossings (Design review,
-row 76). The signed-off figures of attempt 5 at the four corners and five crossings are in the
-datasheet, Electrical characteristics, and every row that held before the tilt still holds there.
+row 76). Every row that held before the tilt still holds on attempt 5. The table gives the noise
+figure and the rows that the change had to keep, at the four corners and five crossings. Empty cells
+are conditions where the configurations do not run the row (power is specified at tt only, s11_core
+and stability run at the four corners, psrr at the four corners and ss_rc_low).
+
+.. list-table:: Noise figure and the kept rows on attempt 5, extracted core (clean-clone CI run of 16bb04b, 2026-12-24)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot_low
+     - ff_hot_high
+     - ff_hot_low_rc_high
+     - ss_rc_low
+     - ff_rc_high
+   * - nf_dsb (dB), model
+     - at most 8
+     - 6.58
+     - 7.02
+     - 7.51
+     - 6.04
+     - 7.16
+     - 6.79
+     - 7.86
+     - 6.25
+     - 6.66
+   * - cg_code15 (dB), rx_tran
+     - 15 to 22
+     - 19.28
+     - 18.00
+     - 19.69
+     - 17.74
+     - 17.83
+     - 18.56
+     - 18.55
+     - 17.59
+     - 18.36
+   * - power (mW), rx_tran
+     - at most 25 at tt
+     - 24.63
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+   * - iip3 in phase (dBm), model
+     - at least -15
+     - -13.10
+     - -14.06
+     - -12.49
+     - -12.50
+     - -10.82
+     - -10.99
+     - -12.15
+     - -12.44
+     - -14.04
+   * - s11 (dB)
+     - at most -8
+     - -12.55
+     - -14.44
+     - -13.01
+     - -11.72
+     - -10.93
+     - -10.75
+     - -11.12
+     - -13.43
+     - -12.38
+   * - s11_core (dB)
+     - at most -8
+     - -13.95
+     - -14.70
+     - -14.29
+     - -13.12
+     -
+     -
+     -
+     -
+     -
+   * - psrr, worst of 10 samples (dB)
+     - at least 30
+     - 55.62
+     - 51.47
+     - 53.85
+     - 57.99
+     -
+     -
+     -
+     - 57.41
+     -
+   * - gain_range (dB), gain_steps
+     - at least 15
+     - 19.30
+     - 17.65
+     - 16.92
+     - 20.63
+     - 18.21
+     - 19.64
+     - 18.23
+     - 17.29
+     - 20.70
+   * - gain_step_min (dB), gain_steps
+     - at least 0.2
+     - 1.21
+     - 1.06
+     - 1.01
+     - 0.79
+     - 1.02
+     - 0.83
+     - 0.85
+     - 0.97
+     - 0.69
+   * - stability, worst phase margin (deg)
+     - at least 45
+     - 65.72
+     - 64.46
+     - 72.58
+     - 56.62
+     -
+     -
+     -
+     -
+     -
+
 The tilt costs power where devices are fast and hot. rx_tran reads 35.14 mW at ff_hot_low and
 47.14 mW at ff_hot_high against 24.63 mW at tt (clean-clone CI run of ebf9cf3), where the
 specification sets no power limit.

@@ -49,7 +49,7 @@ extracted rf_core. Mismatch rows use 10 fixed-seed samples.
 | gain_range (dB) | at least 15 | 19.30 | 17.65 | 16.92 | 20.63 | extracted core, gain_steps |
 | gain_step_min (dB) | at least 0.2 | 1.21 | 1.06 | 1.01 | 0.79 | extracted core, gain_steps |
 | s11 at codes 0 and 15 (dB) | at most -8 | -12.55 | -14.44 | -13.01 | -11.72 | extracted core, s11 |
-| s11_core (dB) | at most -8 | -13.96 | -14.70 | -14.29 | -13.12 | extracted core, core_s11 |
+| s11_core (dB) | at most -8 | -13.95 | -14.70 | -14.29 | -13.12 | extracted core, core_s11 |
 | psrr, worst of 10 samples (dB) | at least 30 | 55.62 | 51.47 | 53.85 | 57.99 | extracted core with mismatch, psrr |
 | if_offset, sigma of 10 samples (mV) | no limit | 3.20 | | | | extracted core with mismatch, offset |
 | stability, worst phase margin (deg) | at least 45 | 65.72 | 64.46 | 72.58 | 56.62 | extracted core, stability (LNTA, Gm self-bias and the three header loops) |
